@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan of the column was reviewed before design work by reviewers who had no part
+in it, working by hand from the requirements, the plan and the kit's model files.
+A second review of the plan followed. Each fault they showed is listed here with the
+case that fails, how serious it is, what was changed, and the bench or test that
+covers it now. "Not run yet" means that no simulation covers the case so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - An nMOS follower with its bulk on VSS has a gain of 0.70 to 0.79 and the
+       amplifier's finite gain costs At/(kappa A0). At ss, 3.0 V, 0 C the pad sees
+       38 to 42 mV for a 40 mV limit.
+     - blocks first_sample
+     - pMOS follower in its own n-well tied to its source; amplifier gain of 600 or
+       more; At raised to 42 (see R13); budget carried to the pad.
+     - column bench at every corner, both photocurrents
+   * - R2
+     - An nMOS adapt switch leaks 1 to 24 pA at ff, 70 C while VP is collapsed, and
+       drains VFB through the element far beyond 0.4 fC in 100 ms.
+     - blocks wake at fast
+     - pMOS adapt switch, n-well on VDDA, gate at VDDA in power-down.
+     - wake bench at fast, which prints the charge moved on VFB (vfb_charge_fc)
+   * - R3
+     - Resets held through frame 1 load VP with C while it recovers from 0 V, so
+       VP is still short when the resets open.
+     - blocks wake
+     - Superseded by S1: resets are now held through two wake frames and the
+       receptor is fast enough to settle with C as its load.
+     - wake bench at every corner; sequencer testbench (wake sequence)
+   * - R4
+     - Power-down waited for clock edges, so a stopped CLK could leave the bias on,
+       and a short EN-low pulse could leave it off with EN high.
+     - blocks pd_current
+     - Power-down asserted asynchronously by EN low, released through a two-flop
+       synchroniser.
+     - sequencer testbench (CLK stopped one edge after EN falls, EN-low pulses of
+       1 to 3 ticks); wake bench with CLK stopped
+   * - R5
+     - An nMOS-only reset at ss, 3.0 V, 0 C with VRST at 1.8 to 2.0 V leaves up to
+       32% of each sample on VS.
+     - costs margin
+     - VRST is 1.2 V (1.0 to 1.4 V), where the nMOS keeps 0.6 V of overdrive. The
+       transmission gate of the plan was dropped again, see R14.
+     - column bench at slow with VRST at 1.0 and 1.4 V: not run yet
+   * - R6
+     - The reset's charge injection leaves a pedestal that the rebound builds up by
+       1/(1 - alpha beta), which moves the measured ratio.
+     - costs margin
+     - The stepped pixel is measured against the same-frame mean of the unstepped
+       pixels. The model is to carry the pedestal.
+     - extractor test with a synthetic pedestal; model: not built yet
+   * - R7
+     - VALID fell on the edge that starts RST, and the quoted instant was VALID's
+       rise.
+     - minor
+     - VALID on ticks 7 to 13, sample at its fall, RST[k] in the first half of
+       tick 15.
+     - sequencer testbench; extractor test of the sampling edge
+   * - R8
+     - A deselected follower's source floats and kicks VS at select; 2.7 mV still
+       reaches AOUT after 200 us.
+     - blocks settle
+     - Superseded by S2: every follower keeps its own constant 40 nA.
+     - settle bench with real pixels
+   * - R9
+     - CI time did not close for 6-frame column runs.
+     - blocks the CI budget
+     - CLK stopped in the wake bench's power-down, spread over 3 frames, run times
+       measured.
+     - run times in the design notes
+   * - R10
+     - The MIM Miller capacitor drops to 0.9 times at the fast corner, costing
+       about 2.4 degrees of phase margin.
+     - costs margin
+     - Aim for 64 degrees at typical.
+     - buffer_ac at every corner
+   * - R11
+     - Power-down current at ff, 70 C with 1 nA on every pixel is 20 to 45 nA.
+     - costs margin
+     - Budget of 35 nA; long-channel level shifter pull-downs; the level shifter
+       draws nothing from VDDD.
+     - wake bench at fast
+   * - R12
+     - alpha beta holds only while the element leaks 4 to 15 fA or less at ff, 70 C.
+     - costs margin
+     - Long narrow nMOS element devices, with their bulk on VSS.
+     - receptor bench (element current); column bench at fast
+   * - S1
+     - At wake, VS was held at VRST while VP collapsed, then released. VP's 1.1 V
+       recovery lifts VS by about 1 V, and one reset removes only alpha beta of it
+       a frame: samples 0.70 V high in frame 2 and 0.49 V high in frame 3.
+     - blocks wake
+     - Every RST is held, BLANK on and VALID low through two wake frames; ADAPT
+       closes at tick 192 of the second; the resets open together at its end and
+       scanning starts in frame 3.
+     - sequencer testbench (wake sequence); wake bench at every corner
+   * - S2
+     - With a 5 nA keeper and a 100 nA column source, selection raises a
+       follower's current 21 times, so its source steps by about 95 mV and kicks
+       VS by about 19 mV, of which 7 to 9 mV drifts back within the settling window.
+     - blocks settle
+     - No column current source. Each follower, the blank reference's too, has
+       its own constant 40 nA.
+     - settle bench with real pixels at slow

@@ -1,0 +1,1 @@
+"""megamotioncolumn: extractors and the behavioural model of the column."""

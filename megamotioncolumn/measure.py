@@ -1,0 +1,273 @@
+"""Sample, alpha-beta and settling extractors for the column benches.
+
+The benches call this as a post script: `python3 -m megamotioncolumn.measure column`
+reads column.dat from $SIGNOFF_DIR (or a path given after the bench name) and prints
+figures as `name = value` lines.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file (a time column before every vector) into a dict."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no waveform file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable waveform ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns of data, found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: waveform holds values that are not numbers")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    waves = {"time": time}
+    for index, name in enumerate(names):
+        waves[name] = data[:, 2 * index + 1]
+    return waves
+
+
+# edges and samples
+
+def falling_edges(time, signal, threshold):
+    """Times at which signal falls through threshold, by linear interpolation."""
+    above = signal > threshold
+    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    edges = []
+    for i in crossings:
+        fraction = (signal[i] - threshold) / (signal[i] - signal[i + 1])
+        edges.append(time[i] + fraction * (time[i + 1] - time[i]))
+    return np.array(edges)
+
+
+def rising_edges(time, signal, threshold):
+    return falling_edges(time, -signal, -threshold)
+
+
+def value_at(time, signal, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"no waveform at {instant:.6g} s")
+    return float(np.interp(instant, time, signal))
+
+
+def samples(waves, logic_high):
+    """One (time, pixel, value) per fall of VALID; the pixel is read from PIX just before."""
+    threshold = logic_high / 2
+    result = []
+    for edge in falling_edges(waves["time"], waves["valid"], threshold):
+        before = edge - 1e-6
+        pixel = 0
+        for bit in range(4):
+            if value_at(waves["time"], waves[f"pix{bit}"], before) > threshold:
+                pixel |= 1 << bit
+        result.append((edge, pixel, value_at(waves["time"], waves["aout"], edge)))
+    return result
+
+
+def frames(sample_list):
+    """Whole frames of 16 samples in scan order, as arrays indexed by pixel."""
+    whole, current = [], []
+    for instant, pixel, value in sample_list:
+        if pixel == 0:
+            current = []
+        if pixel != len(current):
+            current = None if pixel else []
+            continue
+        if current is None:
+            continue
+        current.append((instant, value))
+        if len(current) == 16:
+            whole.append(np.array(current))
+            current = None
+    if not whole:
+        raise MeasureError("no whole frame of 16 samples in scan order")
+    return whole
+
+
+# figures
+
+def step_samples(frame_list, pixel, step_time):
+    """Samples of the stepped pixel against the same-frame mean of the others.
+
+    The last frame sampled before the step is the baseline, which removes the
+    pixel's own offset. Returns the differences of the frames after the step."""
+    others = [p for p in range(16) if p != pixel]
+    relative = [(f[pixel, 0], f[pixel, 1] - f[others, 1].mean()) for f in frame_list]
+    before = [value for instant, value in relative if instant < step_time]
+    after = [value for instant, value in relative if instant > step_time]
+    if not before:
+        raise MeasureError("no sample of the stepped pixel before the step")
+    if not after:
+        raise MeasureError("no sample of the stepped pixel after the step")
+    return np.array(after) - before[-1]
+
+
+def alpha_beta(differences):
+    """Decay per frame: geometric mean of the ratios of successive samples."""
+    if len(differences) < 3:
+        raise MeasureError(f"{len(differences)} samples after the step; alpha beta needs 3")
+    first, last = differences[0], differences[-1]
+    if first == 0 or np.any(np.sign(differences) != np.sign(first)):
+        raise MeasureError("samples after the step change sign; no decay to measure")
+    return float((last / first) ** (1.0 / (len(differences) - 1)))
+
+
+def tau_ms(ratio, frame_rate):
+    if not 0 < ratio < 1:
+        raise MeasureError(f"alpha beta of {ratio:.4g} gives no time constant")
+    return 1000.0 / (frame_rate * math.log(1.0 / ratio))
+
+
+def quiet_mv(frame_list, stepped):
+    """Largest excursion of any unstepped pixel from its own median over the frames."""
+    worst = 0.0
+    for pixel in range(16):
+        if pixel == stepped:
+            continue
+        values = np.array([f[pixel, 1] for f in frame_list])
+        worst = max(worst, float(np.max(np.abs(values - np.median(values)))))
+    return 1000.0 * worst
+
+
+def settling_error(time, output, windows, delay):
+    """Worst |output(start + delay) - output(end)| over the select windows (start, end)."""
+    if not windows:
+        raise MeasureError("no select window")
+    worst = 0.0
+    for start, end in windows:
+        if end - start <= delay:
+            raise MeasureError(f"select of {end - start:.3g} s is shorter than the {delay:.3g} s delay")
+        error = abs(value_at(time, output, start + delay) - value_at(time, output, end))
+        worst = max(worst, error)
+    return worst
+
+
+def select_windows(time, select, threshold, hold):
+    """(rise, end) of each select pulse that lasts the hold, within 1%; the final
+    value is taken 1 us before the select falls."""
+    falls = falling_edges(time, select, threshold)
+    windows = []
+    for rise in rising_edges(time, select, threshold):
+        later = falls[falls > rise]
+        if len(later) and later[0] - rise >= hold * 0.99:
+            windows.append((rise, later[0] - 1e-6))
+    return windows
+
+
+# benches
+
+SAMPLE_NAMES = ["aout", "valid", "pix0", "pix1", "pix2", "pix3"]
+
+
+def logic_level(waves):
+    high = float(np.max(waves["valid"]))
+    if high < 0.5:
+        raise MeasureError("VALID never rises")
+    return high
+
+
+def column_figures(path, step_pixel=5, step_time=None, frame_rate=100.0):
+    if step_time is None:
+        raise MeasureError("the step time is not given")
+    waves = read_wrdata(path, SAMPLE_NAMES)
+    frame_list = frames(samples(waves, logic_level(waves)))
+    differences = step_samples(frame_list, step_pixel, step_time)
+    ratio = alpha_beta(differences)
+    return {
+        "first_mv": 1000.0 * differences[0],
+        "alpha_beta": ratio,
+        "tau_ms": tau_ms(ratio, frame_rate),
+        "quiet_mv": quiet_mv(frame_list, step_pixel),
+        "frames": len(frame_list),
+    }
+
+
+def spread_figures(path):
+    """Three times the RMS deviation of the last frame's 16 samples about their mean."""
+    waves = read_wrdata(path, SAMPLE_NAMES)
+    last = frames(samples(waves, logic_level(waves)))[-1][:, 1]
+    deviation = last - last.mean()
+    return {"offset_3sigma_mv": 3000.0 * float(np.sqrt(np.mean(deviation ** 2)))}
+
+
+def wake_figures(path, power_down, enable):
+    """Largest change of any pixel's sample from the last frame before power-down
+    to the first whole frame after enable."""
+    waves = read_wrdata(path, SAMPLE_NAMES)
+    frame_list = frames(samples(waves, logic_level(waves)))
+    before = [f for f in frame_list if f[-1, 0] < power_down]
+    after = [f for f in frame_list if f[0, 0] > enable]
+    if not before:
+        raise MeasureError("no whole frame before power-down")
+    if not after:
+        raise MeasureError("no whole frame after enable")
+    change = after[0][:, 1] - before[-1][:, 1]
+    return {"max_error_mv": 1000.0 * float(np.max(np.abs(change))),
+            "wake_frame_ms": 1000.0 * float(after[0][0, 0] - enable)}
+
+
+def settle_figures(path, hold=2e-3, delay=200e-6):
+    waves = read_wrdata(path, ["aout", "sela", "selb"])
+    high = max(float(np.max(waves["sela"])), float(np.max(waves["selb"])))
+    if high < 0.5:
+        raise MeasureError("no select ever rises")
+    windows = []
+    for name in ("sela", "selb"):
+        windows += select_windows(waves["time"], waves[name], high / 2, hold)
+    if len(windows) < 2:
+        raise MeasureError(f"{len(windows)} whole selects; both directions need 2")
+    return {"error_mv": 1000.0 * settling_error(waves["time"], waves["aout"], windows, delay),
+            "selects": len(windows)}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("column", "spread", "settle", "wake"):
+        print("usage: python3 -m megamotioncolumn.measure column|spread|settle|wake [FILE] [key=value ...]",
+              file=sys.stderr)
+        return 2
+    bench = argv[1]
+    rest = argv[2:]
+    path = None
+    options = {}
+    for word in rest:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            options[key] = float(value)
+        else:
+            path = word
+    if path is None:
+        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.dat")
+    try:
+        if bench == "column":
+            figures = column_figures(path, step_pixel=int(options.get("pixel", 5)),
+                                     step_time=options.get("step"), frame_rate=options.get("rate", 100.0))
+        elif bench == "spread":
+            figures = spread_figures(path)
+        elif bench == "wake":
+            if "pd" not in options or "en" not in options:
+                raise MeasureError("wake needs pd= and en=, the times of power-down and enable")
+            figures = wake_figures(path, options["pd"], options["en"])
+        else:
+            figures = settle_figures(path)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,116 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import make_cases  # noqa: E402
+from megamotioncolumn import measure  # noqa: E402
+
+CASES = make_cases.CASES
+
+
+@pytest.fixture(scope="module", autouse=True)
+def cases():
+    make_cases.write_all()
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# alpha beta and the first sample
+
+def test_known_decay_is_read_within_one_percent():
+    figures = measure.column_figures(case("decay_070.dat"), step_time=make_cases.step_time())
+    assert figures["alpha_beta"] == pytest.approx(0.70, rel=0.01)
+    assert figures["first_mv"] == pytest.approx(50.0, rel=0.01)
+    assert figures["tau_ms"] == pytest.approx(1000 / (100 * np.log(1 / 0.7)), rel=0.02)
+
+
+def test_same_frame_reference_removes_a_pedestal():
+    figures = measure.column_figures(case("decay_pedestal.dat"), step_time=make_cases.step_time())
+    assert figures["alpha_beta"] == pytest.approx(0.70, rel=0.01)
+    assert figures["first_mv"] == pytest.approx(50.0, rel=0.01)
+
+
+def test_a_falling_step_keeps_its_sign():
+    figures = measure.column_figures(case("decay_negative.dat"), step_time=make_cases.step_time())
+    assert figures["first_mv"] == pytest.approx(-60.0, rel=0.01)
+    assert figures["alpha_beta"] == pytest.approx(0.65, rel=0.01)
+
+
+def test_samples_are_taken_at_the_fall_of_valid():
+    waves = measure.read_wrdata(case("decay_ramp_in_valid.dat"), measure.SAMPLE_NAMES)
+    first = measure.samples(waves, 1.2)[0]
+    assert first[1] == 0
+    assert first[2] == pytest.approx(2.0, abs=1e-6)
+    assert first[0] == pytest.approx(60e-6 + 14 * make_cases.TICK, abs=1e-8)
+
+
+def test_step_time_before_every_sample_is_refused():
+    with pytest.raises(measure.MeasureError):
+        measure.column_figures(case("decay_070.dat"), step_time=0.0)
+
+
+# worst of several
+
+def test_settling_worst_is_found_in_either_order():
+    first = measure.settle_figures(case("settle_3_then_1.dat"))["error_mv"]
+    second = measure.settle_figures(case("settle_1_then_3.dat"))["error_mv"]
+    assert first == pytest.approx(3.0, rel=0.02)
+    assert second == pytest.approx(3.0, rel=0.02)
+
+
+def test_settling_is_timed_from_the_rise_of_select():
+    time, (out, sela, selb) = make_cases.settle_wave([0.003, 0.001])
+    windows = measure.select_windows(time, sela, 0.6, 2e-3)
+    assert len(windows) == 1
+    assert windows[0][0] == pytest.approx(100e-6, abs=1e-7)
+
+
+def test_quiet_picks_the_largest_excursion_of_any_pixel():
+    figures = measure.column_figures(case("quiet_two_pixels.dat"), step_time=make_cases.step_time())
+    assert figures["quiet_mv"] == pytest.approx(11.0, rel=0.01)
+
+
+def test_wake_picks_the_pixel_that_moved_most():
+    figures = measure.wake_figures(case("wake_one_pixel.dat"), power_down=10.03e-3, enable=10.05e-3)
+    change = np.linspace(-0.003, 0.002, 16)[7] + 0.015
+    assert figures["max_error_mv"] == pytest.approx(1000 * change, rel=0.01)
+
+
+def test_worst_of_unequal_windows_in_both_orders():
+    time = np.linspace(0, 1, 1001)
+    output = np.where(time < 0.5, time, 1.0 - time)
+    one = measure.settling_error(time, output, [(0.0, 0.3), (0.6, 0.9)], 0.1)
+    two = measure.settling_error(time, output, [(0.6, 0.9), (0.0, 0.3)], 0.1)
+    assert one == two == pytest.approx(0.2)
+
+
+# bad input
+
+def test_missing_waveform_fails():
+    with pytest.raises(measure.MeasureError, match="no waveform file"):
+        measure.column_figures(case("absent.dat"), step_time=1e-3)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        measure.column_figures(case("garbled.dat"), step_time=1e-3)
+
+
+def test_waveform_with_too_few_columns_fails():
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.settle_figures(case("short_columns.dat"))
+
+
+def test_command_line_fails_clearly_on_a_missing_waveform():
+    done = subprocess.run([sys.executable, "-m", "megamotioncolumn.measure", "column", case("absent.dat"), "step=1e-3"],
+                          capture_output=True, text=True, cwd=os.path.dirname(os.path.dirname(CASES)))
+    assert done.returncode == 1
+    assert "no waveform file" in done.stderr

@@ -1,0 +1,61 @@
+# megamotioncolumn
+
+megamotioncolumn is a hard macro on IHP SG13G2 for an edge-vision accelerator that sleeps until something moves. It holds one column of 16 time-derivative adaptive photoreceptors. Each receptor's output is coupled through a MIM capacitor C onto a sampling node, which is read by a pMOS follower and then reset to VRST, so every sample is the change of the receptor output since the previous frame (sampled high-pass filtering by reset). The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the die's analog pad. A SystemVerilog sequencer on sg13g2_stdcell runs the scan through kit buffers and level shifters, and powers the column down and wakes it without false motion.
+
+After a step of light the samples decay by alpha times beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 and C2 load the receptor and sampler sides of C. The time constant is tau = 1/(f ln(1/(alpha beta))).
+
+```
+ PD0..PD15 (photocurrent + kit n+ diode, in the testbench)       4 x core4 = 4 pixels + 4 mux switches
+   |
+ [photoreceptor]--VP--||C--VS--[sampler: nMOS reset to VRST, pMOS follower, own 40 nA]--[mux switch]--+-- COL
+   Qfb, Qn on Qs, Qp, Cf/Cp (At = 42), diode-pair element, pMOS adapt switch                          |
+                                                        [blank reference follower, gate at VRST]------+
+ [bias: beta multiplier, rppd, start-up, power-down] --> VAMP, VBP, VBN                               |
+                                                                             [buffer: Miller OTA]--- AOUT (5 pF + ESD)
+ CLK RST_N EN --> [sequencer, sg13g2_stdcell, VDDD] --> [sg13g2_buf_1] --> [level shifters, VDDA]
+                   PIX[3:0] VALID FRAME                  SEL/SELB[15:0] RST[15:0] ADAPT BIAS_EN BLANK
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog blocks and level shifter outputs |
+| VDDD | supply | 1.08 to 1.32 V | sequencer and its output buffers |
+| VSS | ground | 0 V | common ground, substrate |
+| PD[15:0] | analog | 0.6 to 1.1 V | photodiode nodes |
+| VRST | analog input | 1.2 V (1.0 to 1.4 V) | reset level of the sampling nodes |
+| CLK | input | VDDD | scan clock, 256 ticks a frame (25.6 kHz at 100 Hz frames) |
+| RST_N | input | VDDD | asynchronous reset; the column stays biased and reset while it is low |
+| EN | input | VDDD | 1 runs the column, 0 powers it down at once |
+| AOUT | analog output | 1.3 to 2.5 V | buffered pixel output to the pad |
+| VALID | output | VDDD | AOUT carries a settled sample of pixel PIX; the sample is taken at its fall |
+| PIX[3:0] | output | VDDD | pixel on AOUT |
+| FRAME | output | VDDD | high during the slot of pixel 0 |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make sim CORNER=typ` | the whole column at transistor level, 100 Hz frames, a 10% step on pixel 5; prints the figures |
+| `make wake CORNER=slow` | a reference frame, 100 ms of power-down with CLK stopped, enable, three frames |
+| `make test` | extractor tests, the sequencer's testbench and synthesis check, then `signoff run` on every configuration in signoff/, then the open items |
+| `make core`, `make model`, `make sweep-rate`, `make datasheet` | not built yet; each fails with that message and is listed in signoff/pending |
+
+The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim bridge to Icarus (ivlng), Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest (`requirements.txt`), and `signoff`, the sign-off command installed on the machine. `signoff run` judges every figure against the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which `make test` prints.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | one block a file: photoreceptor, sampler, pixel, mux_switch, core4, buffer, bias, level_shifter, sequencer (d_cosim wrapper), column (top level) |
+| rtl/ | the sequencer and its co-simulation wrapper |
+| benches/ | plain ngspice testbenches, one for each row of the specification |
+| megamotioncolumn/measure.py | the sample, alpha-beta and settling extractors that the benches call |
+| tests/ | the extractors' tests (inputs written into tests/cases/ by tests/make_cases.py) and the sequencer's testbench |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/ | the design review table and the design notes |

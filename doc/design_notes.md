@@ -1,0 +1,28 @@
+# Design notes
+
+Failures met while designing the column, with their cause and fix. Figures name the run that made them; all are from the schematic (no layout exists yet).
+
+## Adapt switch cut off at low VP
+
+With Qn's source on VSS, PD sat at 0.32 to 0.45 V and VP (equal to VFB at rest) at 0.7 to 1.0 V. The pMOS adapt switch, whose n-well is on VDDA, then has 0.7 to 1.0 V of gate drive against a threshold raised by 2 to 3 V of body bias, and passed under 1e-16 A at 50 mV (single-device DC sweep, slow and fast). The element was cut off and the operating point failed at fast.
+Fix: a diode-connected nMOS (Qs) under Qn lifts PD and VP by one gate-source voltage. VFB now sits at 1.1 to 1.8 V over the corners. Qn was lengthened to L = 8 um to win back the gain that the degeneration costs.
+
+## Photodiode's own reverse current
+
+The kit's model of the 10 by 10 um n+ diode carries 30 pA (slow), 70 pA (typical) and 230 pA (fast) of reverse current at 0.9 V (DC sweep of the bench photodiode). A 10% step of a 100 pA photocurrent is then only a 3% step of the current through Qfb at the fast corner. With At = 21 the single-pixel bench gave 36 mV on VP at typical.
+Fix: At raised to 42 (Cf = 20 fF, Cp = 820 fF), Qp widened to 2 um for 200 pA so the receptor keeps its speed, and C reduced to 120 fF so that alpha beta stays near 0.75 with the lighter VP side. Single-pixel bench afterwards: 65 mV (typical), 74 mV (slow) and 45 mV (fast) on VS for the first sample, alpha beta 0.74 to 0.77.
+
+## Reset switch leaking into VS at fast
+
+With a transmission-gate reset, VS climbed by about 3 V/s at ff, 70 C, so every sample carried a growing offset and the measured ratio exceeded 1. The pMOS half, with its gate at VDDA and its drain at VS, passes 0.23 pA of gate-induced drain leakage from its n-well into VS (DC probe, fast).
+Fix: the reset is an nMOS alone. VRST is 1.0 to 1.4 V, where the nMOS keeps 0.6 V of overdrive at ss, 3.0 V. The cost is a larger reset pedestal (about 14 mV, common to every pixel), which the same-frame reference removes.
+
+## Operating point of the adaptive element
+
+The diode-pair element passes femtoamps near zero bias, below ngspice's default absolute current tolerance, so VFB is not defined at DC: the operating point failed or landed anywhere in the element's dead band (VP - VFB from -0.24 to +0.45 V in single-pixel runs). In the 16-pixel benches, gmin and source stepping failed at one corner or another and the transient operating point left VFB near 0 V, so the pixels spent the run adapting.
+Fix: the benches give every pixel a 1 nS bench conductance from VP to VFB and to VA for the operating point and the first microsecond, which stands in for the seconds of steady light before a run. The column line must also be driven at the operating point (BLANK high), or the buffer's unity-gain loop leaves it floating. Options: gear integration, reltol 1e-4 and gshunt 1e-16 (10 Tohm from every node, about 0.15 fA at VFB). abstol = 1e-15 also converged a single pixel but made runs 2.4 times slower.
+
+## Settling bench and the reset pedestal
+
+The first settle run released pixel 0's reset 160 us before selecting it. The reset pedestal (-14 mV on VS) and the receptor's rebound from it then moved AOUT by 11 mV during the select, which read as a settling error. In the column a pixel's reset opens a whole frame before it is read.
+Fix: the bench waits 8 ms after the reset opens before the first select. Pixel 1 is held in reset at 1.7 V, so its VS stays put while its receptor rebounds from the step of VRST.
