@@ -21,13 +21,13 @@ Crst VRST 0 10p
 * control lines, 50 ns edges through 1 kohm
 Vhigh high_source 0 {vdd}
 Vlow low_source 0 0
-Vfree free_source 0 PWL(0 {vdd} {trelease} {vdd} {trelease+50n} 0)
+Vrelease release_source 0 PWL(0 {vdd} {trelease} {vdd} {trelease+50n} 0)
 Ren high_source BIAS_EN 1k
 Renb low_source BIAS_ENB 1k
 Radapt low_source ADAPTB 1k
-Rrst0 free_source RST0 1k
+Rrst0 release_source RST0 1k
 Rrst1 high_source RST1 1k
-Rrst2 free_source RST2 1k
+Rrst2 release_source RST2 1k
 Rrst3 high_source RST3 1k
 Rsel0 high_source SEL0 1k
 Rselb0 low_source SELB0 1k
@@ -57,6 +57,7 @@ Cpad AOUT 0 5p
 Xesd1 VDDA AOUT 0 diodevdd_2kv
 Xesd2 VDDA AOUT 0 diodevss_2kv
 
+* adapted state, held during the operating point
 .ic v(xcore.xpix0.xrec.vfb)={seed_vfb} v(xcore.xpix0.vp)={seed_vp} v(xcore.xpix0.xrec.va)={seed_vp}
 .ic v(xcore.xpix1.xrec.vfb)={seed_vfb} v(xcore.xpix1.vp)={seed_vp} v(xcore.xpix1.xrec.va)={seed_vp}
 .ic v(xcore.xpix2.xrec.vfb)={seed_vfb} v(xcore.xpix2.vp)={seed_vp} v(xcore.xpix2.xrec.va)={seed_vp}
@@ -76,6 +77,7 @@ let vfb_seed = v(xcore.xpix0.xrec.vfb)
 let pair_v = v(xcore.xpix0.xrec.va) - vfb_seed
 let pair_i = @n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[ids]
 let pair_g = @n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[gm] + @n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[gds]
+* leakage counts the 1e-17 S shunt on VFB and on its two capacitor nodes
 let leak_i = @n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[isb] + @n.xcore.xpix0.xrec.xqe2.nsg13_hv_nmos[idb] + 3e-17*vfb_seed
 if v(PD0) < 0.3 or pair_i <= leak_i or pair_g <= 0
   echo "seed operating point failed"
@@ -90,7 +92,7 @@ option gshunt=1e-17
 save v(xcore.xpix0.vp) v(xcore.xpix1.vp) v(xcore.xpix2.vp) v(xcore.xpix3.vp) v(PD0)
 save v(xcore.xpix0.xrec.vfb) v(xcore.xpix0.xrec.va) v(VDDA)
 save @n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[ids] @n.xcore.xpix0.xrec.xqe2.nsg13_hv_nmos[ids]
-tran 2u 25m 0 20u
+tran 10u 25m 0 100u
 
 * Operating point check
 if v(PD0)[0] < 0.3 or v(xcore.xpix0.vp)[0] < 0.5 or v(xcore.xpix0.vp)[0] > v(VDDA)[0] - 0.2
@@ -103,10 +105,12 @@ let pair_fa = (@n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[ids][0] - @n.xcore.xpix0.x
 let pair_mv = (v(xcore.xpix0.xrec.va)[0] - v(xcore.xpix0.xrec.vfb)[0])*1e3
 
 * Step responses, each against its twin
-* The simulated VFB charge is only good to a few femtoamps (the rounding of the current in the
-* capacitors' series resistors), which moves VP by up to about 1 mV over several milliseconds at
-* random. The final values are therefore taken early, 7 to 9 ms after the step with the reset
-* released and 17 to 22 ms with it held, and the peak is looked for within five time constants.
+* Times below follow tstep = 3 ms.
+* The charge on VFB is simulated only to a few femtoamps, most likely because the current in
+* the 55 mohm series resistor of the MIM model is rounded, and VP then wanders by up to 1 mV
+* over milliseconds. The 100 us step limit of the transient keeps this small. Final values are
+* taken 7 to 9 ms after the step with the reset released and 17 to 22 ms with it held, and the
+* peak is looked for within five time constants of the step.
 let released = v(xcore.xpix0.vp) - v(xcore.xpix2.vp)
 let held = v(xcore.xpix1.vp) - v(xcore.xpix3.vp)
 let from_released = 10m
@@ -118,7 +122,9 @@ foreach response released held
   let start_$response = 0
   let final_$response = 0
   meas tran start_$response avg $response from=2.5m to=3m
-  meas tran final_$response avg $response from=$&from_$response to=$&to_$response
+  let window_from = from_$response
+  let window_to = to_$response
+  meas tran final_$response avg $response from=$&window_from to=$&window_to
   let size_$response = final_$response - start_$response
   if abs(size_$response) < 1e-4
     echo "measure failed: no step response in $response"
@@ -132,8 +138,8 @@ foreach response released held
       let failed = 1
     else
       let window_end = 3m + 5*(t63_$response - 3m)
-      if window_end > to_$response
-        let window_end = to_$response
+      if window_end > window_to
+        let window_end = window_to
       end
       let peak_$response = -1
       meas tran peak_$response max norm_$response from=3m to=$&window_end

@@ -22,7 +22,8 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
        38 to 42 mV for a 40 mV limit.
      - blocks first_sample
      - pMOS follower in its own n-well tied to its source; amplifier gain of 600 or
-       more; At raised to 42 (see R13); budget carried to the pad.
+       more; At raised to 42 to cover the photodiode's own reverse current (design
+       notes); budget carried to the pad.
      - column bench at every corner, both photocurrents
    * - R2
      - An nMOS adapt switch leaks 1 to 24 pA at ff, 70 C while VP is collapsed, and
@@ -50,7 +51,8 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
        32% of each sample on VS.
      - costs margin
      - VRST is 1.2 V (1.0 to 1.4 V), where the nMOS keeps 0.6 V of overdrive. The
-       transmission gate of the plan was dropped again, see R14.
+       transmission gate of the plan was dropped again because its pMOS leaks into
+       VS at fast (design notes).
      - column bench at slow with VRST at 1.0 and 1.4 V: not run yet
    * - R6
      - The reset's charge injection leaves a pedestal that the rebound builds up by
