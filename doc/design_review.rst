@@ -30,7 +30,9 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
        drains VFB through the element far beyond 0.4 fC in 100 ms.
      - blocks wake at fast
      - pMOS adapt switch, n-well on VDDA, gate at VDDA in power-down.
-     - wake bench at fast, which prints the charge moved on VFB (vfb_charge_fc)
+     - wake bench at fast, which prints the charge moved on VFB (vfb_charge_fc).
+       It reads 30 fC at fast: the pMOS switch's own leakage at VDDA gate bias is
+       still too large, an open item (design notes).
    * - R3
      - Resets held through frame 1 load VP with C while it recovers from 0 V, so
        VP is still short when the resets open.
@@ -73,7 +75,7 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
        reaches AOUT after 200 us.
      - blocks settle
      - Superseded by S2: every follower keeps its own constant 40 nA.
-     - settle bench with real pixels
+     - settle bench with real pixels at slow (1.38 mV)
    * - R9
      - CI time did not close for 6-frame column runs.
      - blocks the CI budget
@@ -105,7 +107,8 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
      - Every RST is held, BLANK on and VALID low through two wake frames; ADAPT
        closes at tick 192 of the second; the resets open together at its end and
        scanning starts in frame 3.
-     - sequencer testbench (wake sequence); wake bench at every corner
+     - sequencer testbench (wake sequence); wake bench at every corner (typical
+       6.6 mV; fast misses, see R2)
    * - S2
      - With a 5 nA keeper and a 100 nA column source, selection raises a
        follower's current 21 times, so its source steps by about 95 mV and kicks
@@ -113,4 +116,4 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
      - blocks settle
      - No column current source. Each follower, the blank reference's too, has
        its own constant 40 nA.
-     - settle bench with real pixels at slow
+     - settle bench with real pixels at slow (1.38 mV)

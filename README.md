@@ -35,7 +35,29 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from the sign-off run `signoff run signoff/megamotioncolumn.toml` of 2026-12-23, at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 66.4 / 107.2 mV | 75.7 / 100.8 mV | 44.8 / 109.9 mV | met on the schematic; extracted core not drawn |
+| alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.721 / 0.721 | 0.742 / 0.732 | 0.719 / 0.727 | met on the schematic; extracted core not drawn |
+| tau, 100 pA / 1 nA | 20 to 45 ms | 30.5 / 30.6 ms | 33.5 / 32.1 ms | 30.4 / 31.4 ms | met on the schematic; extracted core not drawn |
+| function at typical (whole column) | 40 mV or more | 66.4 mV | | | met |
+| false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 3.3 / 4.3 mV | 3.9 / 3.6 mV | 5.5 / 5.1 mV | met |
+| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 13.8 mV | | | met |
+| settling 200 us after select | 2 mV or less | | 1.38 mV | | met |
+| buffer phase margin | 60 deg or more | 67.4 deg | 68.4 deg | 66.2 deg | met |
+| receptor overshoot, 100 pA / 1 nA | 20% or less | 0.17 / 2.2% | 1.9 / 0% | 0 / 0.18% | met |
+| active power, 100 Hz frames | 8 uW or less | 3.93 uW | | | met |
+| bias start-up to 5% | 10 ms or less | 0.33 ms | 0.47 ms | 0.21 ms | met |
+| power-down current, 1 nA on every pixel | 50 nA or less | 17.3 nA | | 20.1 nA | met (the row is judged at fast) |
+| wake: largest change in frame 3 after enable | 20 mV or less | 6.6 mV | see signoff/pending | 260 mV | missed at fast (design notes) |
+| first sample from 20 pA to 20 nA (stretch) | within 6 dB | 8.1 dB | 6.2 dB | 11.0 dB | missed |
+| temporal noise, estimate (stretch) | under 1 mV rms | 7.2 mV | 6.6 mV | 8.0 mV | missed |
+| model against transistors on alpha beta | 0.03 | | | | not built yet |
+| sequencer bench, slack, routing | 0 failures, no negative slack, 0 violations | | | | not built yet (the Icarus testbench passes 13402 checks, 0 failed) |
+
+The column deck runs five frames in about 11 minutes of CPU at typical and 12 at slow on one thread (ngspice with KLU).
 
 ## Commands
 

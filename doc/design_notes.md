@@ -26,3 +26,13 @@ Fix: the benches give every pixel a 1 nS bench conductance from VP to VFB and to
 
 The first settle run released pixel 0's reset 160 us before selecting it. The reset pedestal (-14 mV on VS) and the receptor's rebound from it then moved AOUT by 11 mV during the select, which read as a settling error. In the column a pixel's reset opens a whole frame before it is read.
 Fix: the bench waits 8 ms after the reset opens before the first select. Pixel 1 is held in reset at 1.7 V, so its VS stays put while its receptor rebounds from the step of VRST.
+
+## Run time of the column deck
+
+The first whole-column runs took 3.3 minutes of CPU for each frame at typical and over 30 minutes for five frames at slow, where the sign-off run's 30-minute limit stopped them. ngspice's own accounting over 2.2 ms of the column showed the same number of iterations at both corners (about 10,000), but 65 s of matrix factoring at slow against 5 s at typical.
+Fixes: KLU as the solver (2.4 s of factoring for the same 2.2 ms at slow, 40 s in all against 113 s), trtol restored to 7 (ngspice cuts it to 1 wherever XSPICE devices are present, and ours are digital bridges only), clock edges of 50 ns, and five frames instead of six (the step is applied in frame 1 and read in frames 2 to 5, three ratios).
+
+## Wake at the fast corner (open)
+
+The wake bench at fast (signoff run of 2026-12-23, schematic) reads 260 mV in frame 3 after enable against 20 mV, while typical reads 6.6 mV. VFB gains 30 fC during the 100 ms of power-down against the 0.4 fC budget. The cause is the pMOS adapt switch: in power-down its gate sits at VDDA, 2.5 V above VA, and at ff, 70 C it passes about 0.3 pA of gate-induced drain leakage and junction current from its n-well into VA (the same mechanism measured at 0.23 pA on the reset pMOS). VA rises until the element conducts it into VFB. After enable VP sits 1.5 V away from its adapted level and the element only reconnects at tick 192 of the second wake frame, so the pixels are still re-adapting in frame 3.
+Not fixed yet. Candidates are a gate level for the switch well below VDDA in power-down, a minimum-width switch, or a clamp that returns VA's leakage to VP rather than VFB; each needs the wake bench at fast (about 15 minutes of CPU) to confirm.
