@@ -50,14 +50,14 @@ Every figure below is from the schematic (no layout is drawn yet), from the sign
 | receptor overshoot, 100 pA / 1 nA | 20% or less | 0.17 / 2.2% | 1.9 / 0% | 0 / 0.18% | met |
 | active power, 100 Hz frames | 8 uW or less | 3.93 uW | | | met |
 | bias start-up to 5% | 10 ms or less | 0.33 ms | 0.47 ms | 0.21 ms | met |
-| power-down current, 1 nA on every pixel | 50 nA or less | 17.3 nA | | 20.1 nA | met (the row is judged at fast) |
-| wake: largest change in frame 3 after enable | 20 mV or less | 6.6 mV | see signoff/pending | 260 mV | missed at fast (design notes) |
+| power-down current, 1 nA on every pixel | 50 nA or less | 17.3 nA | 16.6 nA | 20.1 nA | met (the row is judged at fast) |
+| wake: largest change in frame 3 after enable | 20 mV or less | 6.6 mV | 10.8 mV | 260 mV | missed at fast (design notes) |
 | first sample from 20 pA to 20 nA (stretch) | within 6 dB | 8.1 dB | 6.2 dB | 11.0 dB | missed |
 | temporal noise, estimate (stretch) | under 1 mV rms | 7.2 mV | 6.6 mV | 8.0 mV | missed |
 | model against transistors on alpha beta | 0.03 | | | | not built yet |
 | sequencer bench, slack, routing | 0 failures, no negative slack, 0 violations | | | | not built yet (the Icarus testbench passes 13402 checks, 0 failed) |
 
-The column deck runs five frames in about 11 minutes of CPU at typical and 12 at slow on one thread (ngspice with KLU).
+The column deck runs five frames in about 11 minutes at slow on one thread (ngspice with KLU), and the wake deck in about 14 minutes; the whole sign-off run took 32 minutes on 8 cores.
 
 ## Commands
 

@@ -32,6 +32,18 @@ Fix: the bench waits 8 ms after the reset opens before the first select. Pixel 1
 The first whole-column runs took 3.3 minutes of CPU for each frame at typical and over 30 minutes for five frames at slow, where the sign-off run's 30-minute limit stopped them. ngspice's own accounting over 2.2 ms of the column showed the same number of iterations at both corners (about 10,000), but 65 s of matrix factoring at slow against 5 s at typical.
 Fixes: KLU as the solver (2.4 s of factoring for the same 2.2 ms at slow, 40 s in all against 113 s), trtol restored to 7 (ngspice cuts it to 1 wherever XSPICE devices are present, and ours are digital bridges only), clock edges of 50 ns, and five frames instead of six (the step is applied in frame 1 and read in frames 2 to 5, three ratios).
 
+Measured wall times, one thread per deck, eight decks side by side on 8 cores (signoff run of 2026-12-23):
+
+| Run | Wall time |
+|---|---|
+| column deck at slow, 100 pA | 11.2 min |
+| wake deck at slow | 14.4 min |
+| whole sign-off run (spec check) | 32 min |
+| `make sim CORNER=typ` on a clean clone, beside the CI run | 14.7 min |
+| `.ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN, exit 0) | 35 min |
+
+The column deck still misses the 8 minutes asked for at slow, and the item stays open.
+
 ## Wake at the fast corner (open)
 
 The wake bench at fast (signoff run of 2026-12-23, schematic) reads 260 mV in frame 3 after enable against 20 mV, while typical reads 6.6 mV. VFB gains 30 fC during the 100 ms of power-down against the 0.4 fC budget. The cause is the pMOS adapt switch: in power-down its gate sits at VDDA, 2.5 V above VA, and at ff, 70 C it passes about 0.3 pA of gate-induced drain leakage and junction current from its n-well into VA (the same mechanism measured at 0.23 pA on the reset pMOS). VA rises until the element conducts it into VFB. After enable VP sits 1.5 V away from its adapted level and the element only reconnects at tick 192 of the second wake frame, so the pixels are still re-adapting in frame 3.
