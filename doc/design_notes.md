@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while designing the column, with their cause and fix. Figures name the run that made them; all are from the schematic (no layout exists yet).
+Failures met while designing the column, with their cause and fix. All figures are from the schematic (no layout exists yet). Figures called single-pixel, DC sweep or DC probe come from short scratch decks run with the kit models while designing; those decks are not kept in the project. The others come from the sign-off run of 2026-12-23.
 
 ## Adapt switch cut off at low VP
 
@@ -26,6 +26,11 @@ Fix: the benches give every pixel a 1 nS bench conductance from VP to VFB and to
 
 The first settle run released pixel 0's reset 160 us before selecting it. The reset pedestal (-14 mV on VS) and the receptor's rebound from it then moved AOUT by 11 mV during the select, which read as a settling error. In the column a pixel's reset opens a whole frame before it is read.
 Fix: the bench waits 8 ms after the reset opens before the first select. Pixel 1 is held in reset at 1.7 V, so its VS stays put while its receptor rebounds from the step of VRST.
+
+## Decay ratio near its upper limit
+
+With C = 120 fF the first whole-column run at typical (scratch run of the column deck, six frames) read alpha beta = 0.79 and tau = 42.9 ms, just inside the limits of 0.80 and 45 ms. The lighter VP side after the change of Cf left beta near 0.85.
+Fix: C = 90 fF. The sign-off run then read 0.72 to 0.74 at every corner, with the first sample still 44.8 mV or more.
 
 ## Run time of the column deck
 
