@@ -25,9 +25,11 @@ Rrstn rstn_source RST_N 100
 Ven en_source 0 PWL(0 {vddd} {tpd} {vddd} {tpd + 5n} 0 {twake} 0 {twake + 5n} {vddd})
 Ren en_source EN 100
 
-* photodiodes: photocurrent beside the kit's 10 x 10 um n+ diode
+* Photodiodes: photocurrent and the junction capacitance of a 10 x 10 um n+ diode at
+* 0.9 V. The kit's dantenna is not used, because its model carries tens of pA of
+* soft-breakdown current that a real junction of this size does not have.
 .subckt photodiode PD VSS iph=100p
-XD VSS PD dantenna w=10u l=10u
+Cj PD VSS 74f
 Iph PD VSS {iph}
 .ends photodiode
 Xpd0 PD0 0 photodiode iph={iph}
@@ -35,7 +37,7 @@ Xpd1 PD1 0 photodiode iph={iph}
 Xpd2 PD2 0 photodiode iph={iph}
 Xpd3 PD3 0 photodiode iph={iph}
 Xpd4 PD4 0 photodiode iph={iph}
-XD5 0 PD5 dantenna w=10u l=10u
+Cj5 PD5 0 74f
 Iph5 PD5 0 PWL(0 {iph} {tstep} {iph} {tstep + 10u} {step * iph})
 Xpd6 PD6 0 photodiode iph={iph}
 Xpd7 PD7 0 photodiode iph={iph}

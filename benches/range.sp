@@ -29,6 +29,9 @@ Renb low_source BIAS_ENB 1k
 Radapt low_source ADAPTB 1k
 Rrst0 reset_source RST0 1k
 Rhold high_source RST 1k
+Vresetb resetb_source 0 PWL(0 0 {trelease} 0 {trelease+50n} {vdd})
+Rrstb0 resetb_source RSTB0 1k
+Rholdb low_source RSTB 1k
 Rsel0 high_source SEL0 1k
 Rselb0 low_source SELB0 1k
 Rsel low_source SEL 1k
@@ -37,17 +40,17 @@ Rblank low_source BLANK 1k
 Rblankb high_source BLANKB 1k
 
 * photodiodes, 10% step on pixel 0
-XD0 0 PD0 dantenna w=10u l=10u
+Cj0 PD0 0 74f
 Iph0 PD0 0 PWL(0 {iph} {tstep} {iph} {tstep+10u} {1.1*iph})
-XD1 0 PD1 dantenna w=10u l=10u
+Cj1 PD1 0 74f
 Iph1 PD1 0 {iph}
-XD2 0 PD2 dantenna w=10u l=10u
+Cj2 PD2 0 74f
 Iph2 PD2 0 {iph}
-XD3 0 PD3 dantenna w=10u l=10u
+Cj3 PD3 0 74f
 Iph3 PD3 0 {iph}
 
 * core, bias, buffer and pad
-Xcore PD0 PD1 PD2 PD3 COL VRST RST0 RST RST RST SEL0 SEL SEL SEL
+Xcore PD0 PD1 PD2 PD3 COL VRST RST0 RST RST RST RSTB0 RSTB RSTB RSTB SEL0 SEL SEL SEL
 + SELB0 SELB SELB SELB ADAPTB VAMP VBP VDDA 0 core4
 Xbias VDDA 0 BIAS_EN BIAS_ENB VAMP VBP VBN bias
 Xbuf COL AOUT VRST BLANK BLANKB VBP VBN VDDA 0 buffer

@@ -29,6 +29,11 @@ Rrst0 release_source RST0 1k
 Rrst1 high_source RST1 1k
 Rrst2 release_source RST2 1k
 Rrst3 high_source RST3 1k
+Vreleaseb releaseb_source 0 PWL(0 0 {trelease} 0 {trelease+50n} {vdd})
+Rrstb0 releaseb_source RSTB0 1k
+Rrstb1 low_source RSTB1 1k
+Rrstb2 releaseb_source RSTB2 1k
+Rrstb3 low_source RSTB3 1k
 Rsel0 high_source SEL0 1k
 Rselb0 low_source SELB0 1k
 Rsel low_source SEL 1k
@@ -39,17 +44,17 @@ Rblankb high_source BLANKB 1k
 * photodiodes
 * Pixels 0 and 1 take the step, with the reset released on 0 and held on 1.
 * Pixels 2 and 3 are their unstepped twins, which carry the same slow drift.
-XD0 0 PD0 dantenna w=10u l=10u
+Cj0 PD0 0 74f
 Iph0 PD0 0 PWL(0 {iph} {tstep} {iph} {tstep+10u} {1.01*iph})
-XD1 0 PD1 dantenna w=10u l=10u
+Cj1 PD1 0 74f
 Iph1 PD1 0 PWL(0 {iph} {tstep} {iph} {tstep+10u} {1.01*iph})
-XD2 0 PD2 dantenna w=10u l=10u
+Cj2 PD2 0 74f
 Iph2 PD2 0 {iph}
-XD3 0 PD3 dantenna w=10u l=10u
+Cj3 PD3 0 74f
 Iph3 PD3 0 {iph}
 
 * core, bias, buffer and pad
-Xcore PD0 PD1 PD2 PD3 COL VRST RST0 RST1 RST2 RST3 SEL0 SEL SEL SEL
+Xcore PD0 PD1 PD2 PD3 COL VRST RST0 RST1 RST2 RST3 RSTB0 RSTB1 RSTB2 RSTB3 SEL0 SEL SEL SEL
 + SELB0 SELB SELB SELB ADAPTB VAMP VBP VDDA 0 core4
 Xbias VDDA 0 BIAS_EN BIAS_ENB VAMP VBP VBN bias
 Xbuf COL AOUT VRST BLANK BLANKB VBP VBN VDDA 0 buffer

@@ -21,8 +21,12 @@ Rrst vrst_source VRST 1k
 Crst VRST 0 10p
 Vr0 r0_source 0 PWL(0 {vdd} 40u {vdd} 40.01u 0)
 Rr0 r0_source RST0 1k
+Vr0b r0b_source 0 PWL(0 0 40u 0 40.01u {vdd})
+Rr0b r0b_source RSTB0 1k
 Vrh rh_source 0 {vdd}
 Rrh rh_source RSTH 1k
+Vrhb rhb_source 0 0
+Rrhb rhb_source RSTBH 1k
 
 * select, once pixel 0 has rebounded from its reset pedestal: pixel 0 for 2 ms,
 * a tick of nothing, pixel 1 for 2 ms, a tick, pixel 0 again
@@ -49,7 +53,7 @@ Rblb blb_source BLANKB 1k
 
 * photodiodes
 .subckt photodiode PD VSS iph=100p
-XD VSS PD dantenna w=10u l=10u
+Cj PD VSS 74f
 Iph PD VSS {iph}
 .ends photodiode
 Xpd0 PD0 0 photodiode iph={iph}
@@ -70,13 +74,13 @@ Xpd14 PD14 0 photodiode iph={iph}
 Xpd15 PD15 0 photodiode iph={iph}
 
 * the column: pixels 0 and 1 are selected in turn, the other 14 load COL
-Xcore0 PD0 PD1 PD2 PD3 COL VRST RST0 RSTH RSTH RSTH SEL0 SEL1 OFF OFF
+Xcore0 PD0 PD1 PD2 PD3 COL VRST RST0 RSTH RSTH RSTH RSTB0 RSTBH RSTBH RSTBH SEL0 SEL1 OFF OFF
 + SELB0 SELB1 ON ON ADAPTB VAMP VBP VDDA 0 core4
-Xcore1 PD4 PD5 PD6 PD7 COL VRST RSTH RSTH RSTH RSTH OFF OFF OFF OFF
+Xcore1 PD4 PD5 PD6 PD7 COL VRST RSTH RSTH RSTH RSTH RSTBH RSTBH RSTBH RSTBH OFF OFF OFF OFF
 + ON ON ON ON ADAPTB VAMP VBP VDDA 0 core4
-Xcore2 PD8 PD9 PD10 PD11 COL VRST RSTH RSTH RSTH RSTH OFF OFF OFF OFF
+Xcore2 PD8 PD9 PD10 PD11 COL VRST RSTH RSTH RSTH RSTH RSTBH RSTBH RSTBH RSTBH OFF OFF OFF OFF
 + ON ON ON ON ADAPTB VAMP VBP VDDA 0 core4
-Xcore3 PD12 PD13 PD14 PD15 COL VRST RSTH RSTH RSTH RSTH OFF OFF OFF OFF
+Xcore3 PD12 PD13 PD14 PD15 COL VRST RSTH RSTH RSTH RSTH RSTBH RSTBH RSTBH RSTBH OFF OFF OFF OFF
 + ON ON ON ON ADAPTB VAMP VBP VDDA 0 core4
 XwCOL COL 0 cparasitic c=60f
 Xbuf COL AOUT VRST BLANK BLANKB VBP VBN VDDA 0 buffer

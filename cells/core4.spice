@@ -2,12 +2,13 @@
 .include pixel.spice
 .include mux_switch.spice
 
-.subckt core4 PD0 PD1 PD2 PD3 COL VRST RST0 RST1 RST2 RST3 SEL0 SEL1 SEL2 SEL3
+.subckt core4 PD0 PD1 PD2 PD3 COL VRST RST0 RST1 RST2 RST3 RSTB0 RSTB1 RSTB2 RSTB3
++ SEL0 SEL1 SEL2 SEL3
 + SELB0 SELB1 SELB2 SELB3 ADAPTB VAMP VBP VDDA VSS
-Xpix0 PD0 FS0 VRST RST0 ADAPTB VAMP VBP VDDA VSS pixel
-Xpix1 PD1 FS1 VRST RST1 ADAPTB VAMP VBP VDDA VSS pixel
-Xpix2 PD2 FS2 VRST RST2 ADAPTB VAMP VBP VDDA VSS pixel
-Xpix3 PD3 FS3 VRST RST3 ADAPTB VAMP VBP VDDA VSS pixel
+Xpix0 PD0 FS0 VRST RST0 RSTB0 ADAPTB VAMP VBP VDDA VSS pixel
+Xpix1 PD1 FS1 VRST RST1 RSTB1 ADAPTB VAMP VBP VDDA VSS pixel
+Xpix2 PD2 FS2 VRST RST2 RSTB2 ADAPTB VAMP VBP VDDA VSS pixel
+Xpix3 PD3 FS3 VRST RST3 RSTB3 ADAPTB VAMP VBP VDDA VSS pixel
 Xsw0 FS0 COL SEL0 SELB0 VDDA VSS mux_switch
 Xsw1 FS1 COL SEL1 SELB1 VDDA VSS mux_switch
 Xsw2 FS2 COL SEL2 SELB2 VDDA VSS mux_switch

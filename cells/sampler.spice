@@ -1,5 +1,5 @@
 * capacitive sampler with reset and pMOS follower
-.subckt sampler VP VS FS VRST RST VBP VDDA VSS
+.subckt sampler VP VS FS VRST RST RSTB VBP VDDA VSS
 
 * coupling capacitor C = 90 fF for alpha beta near 0.74 (C1 about 21 fF,
 * C2 about 9 fF); top plate on VS keeps C2 small
