@@ -1,1 +1,1 @@
-"""megamotioncolumn: extractors and the behavioural model of the column."""
+"""megamotioncolumn: the sample, alpha-beta and settling extractors of the column benches."""
