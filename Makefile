@@ -3,11 +3,13 @@
 CORNER ?= typ
 CONFIG := signoff/megamotioncolumn.toml
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps rtl rtl-test synth-check unit sim wake test signoff pending core model sweep-rate datasheet clean
+.PHONY: all deps rtl rtl-test synth-check unit sim wake test signoff pending layout core records model sweep-rate datasheet clean
 
 all: rtl
 
@@ -47,10 +49,37 @@ sim: deps rtl
 wake: deps rtl
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 
-signoff: deps rtl
+# core4 drawn by Magic; a Tcl error does not stop Magic, so the log is checked
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/core4.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core4.tcl > build/layout/magic.log 2>&1 </dev/null
+	@if grep -q "^Error" build/layout/magic.log || ! test -s build/layout/core4.gds; then \
+	  grep "^Error" build/layout/magic.log; echo "layout failed: see build/layout/magic.log"; exit 1; fi
+
+# core4 signed off, then the whole column on its extracted netlist
+core: deps rtl layout
+	signoff run signoff/core4.toml
+	signoff sim $(CONFIG) column --corner $(CORNER)
+
+doc/core4.png: layout/plot_core4.py layout
+	$(PYTHON_EXE) layout/plot_core4.py build/layout/core4.gds $@
+
+signoff: deps rtl layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; done; exit $$status
+
+# corner crossings and VRST at the ends of its range, run outside CI; the figures are
+# tabled in doc/design_notes.md
+RECORDS := signoff/records/records.toml
+records: deps rtl layout
+	for corner in fast_low slow_bcs fast_wcs; do \
+	  for bench in startup level_shift buffer_ac receptor settle pd_charge; do \
+	    signoff sim $(RECORDS) $$bench --corner $$corner || exit 1; done; \
+	  signoff sim $(RECORDS) column --corner $$corner --at iph=100p || exit 1; done
+	signoff sim $(RECORDS) column --corner slow --at iph=100p --at vrst=1.0,1.4
+	signoff sim $(RECORDS) column_kit_diode --corner typ
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -58,7 +87,7 @@ pending:
 
 test: deps rtl unit rtl-test synth-check signoff pending
 
-core model sweep-rate datasheet:
+model sweep-rate datasheet:
 	@echo "make $@: not built yet; it is listed in signoff/pending"; exit 1
 
 clean:

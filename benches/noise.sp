@@ -2,7 +2,7 @@ temporal noise of a sample at the pad, estimated from small-signal noise and kT/
 .include ../cells/core4.spice
 .include ../cells/bias.spice
 .include ../cells/buffer.spice
-.option method=gear reltol=1e-4 abstol=1e-15 gshunt=1e-17
+.option method=gear reltol=1e-4 gshunt=1e-16
 
 .param iph=100p
 .param reset_on=0
@@ -68,6 +68,7 @@ Rpair2 xcore.xpix2.xrec.va xcore.xpix2.xrec.vfb 10T
 Rpair3 xcore.xpix3.xrec.va xcore.xpix3.xrec.vfb 10T
 Rfloat xcore.xpix0.vs VRST 100T
 
+
 .control
 set num_threads=1
 
@@ -84,14 +85,67 @@ set num_threads=1
 echo "noise figures are estimates from small-signal .noise and kT/C (no periodic noise analysis)"
 
 * Released: receptor noise and the gains to the pad, taken at 100 Hz
-let pd_level = -1
 op
+
+* Adapted receptors
+* Every probed net must exist and sit in its pixel's adapted state. A net that is missing
+* from the netlist is created by its bench resistor, which leaves it near VA at DC; the
+* divider check below tells VFB from such a node.
+let failed = 0
+let vp_level = -1
+let vfb_level = -1
+let pd_level = -1
+let vp_level = v(xcore.xpix0.vp)
+let vfb_level = v(xcore.xpix0.xrec.vfb)
 let pd_level = v(PD0)
-if pd_level < 0.3 or v(xcore.xpix0.vp) < 0.5 or v(xcore.xpix0.vp) > v(VDDA) - 0.2
-  echo "operating point is not the adapted receptor"
+if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA) - 0.2 or abs(vfb_level - vp_level) > 0.3
+  echo "pixel 0 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
+  let failed = 1
+end
+let vp_level = -1
+let vfb_level = -1
+let pd_level = -1
+let vp_level = v(xcore.xpix1.vp)
+let vfb_level = v(xcore.xpix1.xrec.vfb)
+let pd_level = v(PD1)
+if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA) - 0.2 or abs(vfb_level - vp_level) > 0.3
+  echo "pixel 1 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
+  let failed = 1
+end
+let vp_level = -1
+let vfb_level = -1
+let pd_level = -1
+let vp_level = v(xcore.xpix2.vp)
+let vfb_level = v(xcore.xpix2.xrec.vfb)
+let pd_level = v(PD2)
+if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA) - 0.2 or abs(vfb_level - vp_level) > 0.3
+  echo "pixel 2 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
+  let failed = 1
+end
+let vp_level = -1
+let vfb_level = -1
+let pd_level = -1
+let vp_level = v(xcore.xpix3.vp)
+let vfb_level = v(xcore.xpix3.xrec.vfb)
+let pd_level = v(PD3)
+if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA) - 0.2 or abs(vfb_level - vp_level) > 0.3
+  echo "pixel 3 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
+  let failed = 1
+end
+if failed > 0
   quit 1
 end
 ac dec 20 0.1 1meg
+
+* At 100 Hz VFB follows VP through Cf and Cp alone (1/42), and VS follows VP through C.
+let divider = -1
+let coupling = -1
+let divider = mag(v(xcore.xpix0.xrec.vfb)[60]/v(xcore.xpix0.vp)[60])
+let coupling = mag(v(xcore.xpix0.vs)[60]/v(xcore.xpix0.vp)[60])
+if divider < 0.005 or divider > 0.1 or coupling < 0.3 or coupling > 1
+  echo "VFB or VS of pixel 0 is not probed: VFB/VP $&divider, VS/VP $&coupling at 100 Hz"
+  quit 1
+end
 noise v(xcore.xpix0.vp) Iph0 dec 20 0.1 1meg
 setplot noise1
 let f = frequency

@@ -2,14 +2,11 @@ photoreceptor loop stability, 1% photocurrent step on pixel 0 of a core
 .include ../cells/core4.spice
 .include ../cells/bias.spice
 .include ../cells/buffer.spice
-.option method=gear reltol=1e-4 abstol=1e-15 gshunt=1e-17
+.option method=gear reltol=1e-4 gshunt=1e-16
 
 .param iph=100p
 .param trelease=0.5m
 .param tstep=3m
-
-* operating point, replaced in the control block
-.param seed_vfb=1.6 seed_vp=2.0
 
 * supplies and references
 Vdda vdda_source 0 {vdd}
@@ -62,52 +59,74 @@ Cpad AOUT 0 5p
 Xesd1 VDDA AOUT 0 diodevdd_2kv
 Xesd2 VDDA AOUT 0 diodevss_2kv
 
-* adapted state, held during the operating point
-.ic v(xcore.xpix0.xrec.vfb)={seed_vfb} v(xcore.xpix0.vp)={seed_vp} v(xcore.xpix0.xrec.va)={seed_vp}
-.ic v(xcore.xpix1.xrec.vfb)={seed_vfb} v(xcore.xpix1.vp)={seed_vp} v(xcore.xpix1.xrec.va)={seed_vp}
-.ic v(xcore.xpix2.xrec.vfb)={seed_vfb} v(xcore.xpix2.vp)={seed_vp} v(xcore.xpix2.xrec.va)={seed_vp}
-.ic v(xcore.xpix3.xrec.vfb)={seed_vfb} v(xcore.xpix3.vp)={seed_vp} v(xcore.xpix3.xrec.va)={seed_vp}
+* Every pixel starts adapted. For the operating point and the first microsecond a
+* bench conductance of 1 nS joins each pixel's VP to VFB and to VA; it stands in for
+* the seconds of steady light before the run, which the element needs to adapt.
+Bfb0 xcore.xpix0.vp xcore.xpix0.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore.xpix0.vp) - v(xcore.xpix0.xrec.vfb))
+Bva0 xcore.xpix0.vp xcore.xpix0.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore.xpix0.vp) - v(xcore.xpix0.xrec.va))
+Bfb1 xcore.xpix1.vp xcore.xpix1.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore.xpix1.vp) - v(xcore.xpix1.xrec.vfb))
+Bva1 xcore.xpix1.vp xcore.xpix1.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore.xpix1.vp) - v(xcore.xpix1.xrec.va))
+Bfb2 xcore.xpix2.vp xcore.xpix2.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore.xpix2.vp) - v(xcore.xpix2.xrec.vfb))
+Bva2 xcore.xpix2.vp xcore.xpix2.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore.xpix2.vp) - v(xcore.xpix2.xrec.va))
+Bfb3 xcore.xpix3.vp xcore.xpix3.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore.xpix3.vp) - v(xcore.xpix3.xrec.vfb))
+Bva3 xcore.xpix3.vp xcore.xpix3.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore.xpix3.vp) - v(xcore.xpix3.xrec.va))
 
 .control
 set num_threads=1
 
-* Adapted operating point
-* VFB is held only by the femtoamp diode pair, so a plain operating point balances it only to
-* within abstol and the search wanders off. We solve once with a 0.1 pS shunt on every node,
-* which pins VFB, then move VA and VP back to where the pair carries just the junction leakage
-* of VFB. The transient starts with VFB, VP and VA held at those values.
-option gshunt=1e-13
-op
-let vfb_seed = v(xcore.xpix0.xrec.vfb)
-let pair_v = v(xcore.xpix0.xrec.va) - vfb_seed
-let pair_i = @n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[ids]
-let pair_g = @n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[gm] + @n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[gds]
-* leakage counts the 1e-17 S shunt on VFB and on its two capacitor nodes
-let leak_i = @n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[isb] + @n.xcore.xpix0.xrec.xqe2.nsg13_hv_nmos[idb] + 3e-17*vfb_seed
-if v(PD0) < 0.3 or pair_i <= leak_i or pair_g <= 0
-  echo "seed operating point failed"
-  quit 1
-end
-let vp_seed = vfb_seed + pair_v - pair_i/pair_g*ln(pair_i/leak_i)
-alterparam seed_vfb = $&vfb_seed
-alterparam seed_vp = $&vp_seed
-reset
-option gshunt=1e-17
-
-save v(xcore.xpix0.vp) v(xcore.xpix1.vp) v(xcore.xpix2.vp) v(xcore.xpix3.vp) v(PD0)
-save v(xcore.xpix0.xrec.vfb) v(xcore.xpix0.xrec.va) v(VDDA)
-save @n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[ids] @n.xcore.xpix0.xrec.xqe2.nsg13_hv_nmos[ids]
+save v(xcore.xpix0.vp) v(xcore.xpix1.vp) v(xcore.xpix2.vp) v(xcore.xpix3.vp)
+save v(xcore.xpix0.xrec.vfb) v(xcore.xpix1.xrec.vfb) v(xcore.xpix2.xrec.vfb) v(xcore.xpix3.xrec.vfb)
+save v(PD0) v(PD1) v(PD2) v(PD3) v(VDDA)
 tran 10u 25m 0 100u
 
-* Operating point check
-if v(PD0)[0] < 0.3 or v(xcore.xpix0.vp)[0] < 0.5 or v(xcore.xpix0.vp)[0] > v(VDDA)[0] - 0.2
-  echo "operating point is not the adapted receptor"
+* Adapted start
+* Every probed net must exist and every pixel must hold its adapted level once the bench
+* conductances let go at 1 us. A net that is missing from the netlist is either absent or
+* created by a bench source, and then falls to 0 V.
+let failed = 0
+let vp_level = -1
+let vfb_level = -1
+let pd_level = -1
+meas tran vp_level find v(xcore.xpix0.vp) at=5u
+meas tran vfb_level find v(xcore.xpix0.xrec.vfb) at=5u
+meas tran pd_level find v(PD0) at=5u
+if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
+  echo "pixel 0 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
+  let failed = 1
+end
+let vp_level = -1
+let vfb_level = -1
+let pd_level = -1
+meas tran vp_level find v(xcore.xpix1.vp) at=5u
+meas tran vfb_level find v(xcore.xpix1.xrec.vfb) at=5u
+meas tran pd_level find v(PD1) at=5u
+if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
+  echo "pixel 1 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
+  let failed = 1
+end
+let vp_level = -1
+let vfb_level = -1
+let pd_level = -1
+meas tran vp_level find v(xcore.xpix2.vp) at=5u
+meas tran vfb_level find v(xcore.xpix2.xrec.vfb) at=5u
+meas tran pd_level find v(PD2) at=5u
+if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
+  echo "pixel 2 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
+  let failed = 1
+end
+let vp_level = -1
+let vfb_level = -1
+let pd_level = -1
+meas tran vp_level find v(xcore.xpix3.vp) at=5u
+meas tran vfb_level find v(xcore.xpix3.xrec.vfb) at=5u
+meas tran pd_level find v(PD3) at=5u
+if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
+  echo "pixel 3 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
+  let failed = 1
+end
+if failed > 0
   quit 1
 end
-
-* Element current at the operating point
-let pair_fa = (@n.xcore.xpix0.xrec.xqe1.nsg13_hv_nmos[ids][0] - @n.xcore.xpix0.xrec.xqe2.nsg13_hv_nmos[ids][0])*1e15
-let pair_mv = (v(xcore.xpix0.xrec.va)[0] - v(xcore.xpix0.xrec.vfb)[0])*1e3
 
 * Step responses, each against its twin
 * Times below follow tstep = 3 ms.
@@ -177,8 +196,6 @@ echo "tau_held_ms = $&tau_held_ms"
 echo "overshoot_held_pct = $&overshoot_held_pct"
 echo "step_mv = $&step_mv"
 echo "step_held_mv = $&step_held_mv"
-echo "element_fa = $&pair_fa"
-echo "element_mv = $&pair_mv"
 quit 0
 .endc
 .end

@@ -13,10 +13,4 @@ Xsw0 FS0 COL SEL0 SELB0 VDDA VSS mux_switch
 Xsw1 FS1 COL SEL1 SELB1 VDDA VSS mux_switch
 Xsw2 FS2 COL SEL2 SELB2 VDDA VSS mux_switch
 Xsw3 FS3 COL SEL3 SELB3 VDDA VSS mux_switch
-
-* column wire across the core, shared bias lines
-XwCOL COL VSS cparasitic c=25f
-XwAMP VAMP VSS cparasitic c=10f
-XwBP VBP VSS cparasitic c=10f
-XwRST VRST VSS cparasitic c=10f
 .ends core4

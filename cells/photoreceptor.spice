@@ -11,11 +11,11 @@ XQn VP PD QS VSS sg13_hv_nmos w=1u l=8u
 XQs QS QS VSS VSS sg13_hv_nmos w=0.3u l=4u
 XQp VP VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
 
-* capacitive divider, At = (Cp+Cf)/Cf = 42; bottom plates on the driven sides.
-* The kit's photodiode carries 30 to 230 pA of its own reverse current, so a 10%
-* step at 100 pA moves Qfb's gate by only 1.3 mV at the fast corner.
-XCf VFB VP cap_cmim w=3.65u l=3.65u
-XCp VFB VSS cap_cmim w=23.4u l=23.4u
+* capacitive divider, At = (Cp+Cf)/Cf = 23; bottom plates on the driven sides.
+* Cf = 40 fF also keeps the charge that leaks onto VFB in power-down small
+* against n UT.
+XCf VFB VP cap_cmim w=5.1u l=5.1u
+XCp VFB VSS cap_cmim w=24.2u l=24.2u
 
 * diode-pair element, both devices diode-connected back to back.
 * Long narrow nMOS with their bulk on VSS: the body effect at about 1.1 V keeps
@@ -23,12 +23,8 @@ XCp VFB VSS cap_cmim w=23.4u l=23.4u
 XQe1 VA VA VFB VSS sg13_hv_nmos w=0.3u l=2u
 XQe2 VFB VFB VA VSS sg13_hv_nmos w=0.3u l=2u
 
-* adapt switch; n-well on VDDA and gate at VDDA in power-down, so only
-* junction leakage reaches VFB while VP is collapsed
-XQa VA ADAPTB VP VDDA sg13_hv_pmos w=1u l=0.4u
+* adapt switch, minimum width for the least junction and gate-induced drain
+* leakage into VA in power-down. Its gate then sits at 4/7 of VDDA rather than VDDA.
+XQa VA ADAPTB VP VDDA sg13_hv_pmos w=0.3u l=0.4u
 
-* wire loads
-XwPD PD VSS cparasitic c=2f
-XwVP VP VSS cparasitic c=3f
-XwFB VFB VSS cparasitic c=1f
 .ends photoreceptor

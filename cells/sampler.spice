@@ -1,14 +1,21 @@
 * capacitive sampler with reset and pMOS follower
 .subckt sampler VP VS FS VRST RST RSTB VBP VDDA VSS
 
-* coupling capacitor C = 90 fF for alpha beta near 0.74 (C1 about 21 fF,
-* C2 about 9 fF); top plate on VS keeps C2 small
-XC VS VP cap_cmim w=7.7u l=7.7u
+* coupling capacitor C = 125 fF for alpha beta near 0.72; top plate on VS keeps
+* C2 small
+XC VS VP cap_cmim w=9.08u l=9.08u
 
 * reset switch, nMOS alone. A pMOS half with its gate at VDDA leaks 0.23 pA of
 * gate-induced drain current into VS at ff, 70 C (3 V/s). With VRST at 1.0 to
-* 1.4 V the nMOS keeps 0.6 V of overdrive at ss, 3.0 V.
-XRn VS RST VRST VSS sg13_hv_nmos w=0.3u l=0.45u
+* 1.4 V the nMOS keeps 0.6 V of overdrive at ss, 3.0 V. Its width balances the
+* minimum-size compensator below.
+XRn VS RST VRST VSS sg13_hv_nmos w=0.84u l=0.45u
+
+* Pedestal cancellation: an nMOS with its gate on VS and source and drain on RSTB.
+* Its channel exists only while RSTB is below VS - Vth, so it returns charge to VS
+* that scales with the switch's own, from ss to ff. A dummy with source and drain
+* on VS takes its whole channel charge from VS and misses by 10% either way.
+XRc RSTB VS RSTB VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * follower in its own n-well tied to its source (gain about 0.95).
 * 4u x 2u keeps the threshold mismatch near 2 mV at one sigma.
@@ -17,7 +24,4 @@ XQf VSS VS FS FS sg13_hv_pmos w=4u l=2u
 * constant 40 nA, selected or not, so selection does not kick VS
 XQb FS VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
 
-* wire loads
-XwVS VS VSS cparasitic c=2f
-XwFS FS VSS cparasitic c=3f
 .ends sampler

@@ -22,17 +22,15 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
        38 to 42 mV for a 40 mV limit.
      - blocks first_sample
      - pMOS follower in its own n-well tied to its source; amplifier gain of 600 or
-       more; At raised to 42 to cover the photodiode's own reverse current (design
-       notes); budget carried to the pad.
+       more; At of 23 (C3 below); budget carried to the pad.
      - column bench at every corner, both photocurrents
    * - R2
      - An nMOS adapt switch leaks 1 to 24 pA at ff, 70 C while VP is collapsed, and
        drains VFB through the element far beyond 0.4 fC in 100 ms.
      - blocks wake at fast
      - pMOS adapt switch, n-well on VDDA, gate at VDDA in power-down.
-     - wake bench at fast, which prints the charge moved on VFB (vfb_charge_fc).
-       It reads 30 fC at fast: the pMOS switch's own leakage at VDDA gate bias is
-       still too large, an open item (design notes).
+     - Superseded by C1: the pMOS switch's gate-induced drain leakage at VDDA gate
+       bias was still 30 fC in 100 ms; pd_charge and wake benches at every corner
    * - R3
      - Resets held through frame 1 load VP with C while it recovers from 0 V, so
        VP is still short when the resets open.
@@ -55,14 +53,17 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
      - VRST is 1.2 V (1.0 to 1.4 V), where the nMOS keeps 0.6 V of overdrive. The
        transmission gate of the plan was dropped again because its pMOS leaks into
        VS at fast (design notes).
-     - column bench at slow with VRST at 1.0 and 1.4 V: not run yet
+     - column bench at slow with VRST at 1.0 and 1.4 V (`make records`, design
+       notes)
    * - R6
      - The reset's charge injection leaves a pedestal that the rebound builds up by
        1/(1 - alpha beta), which moves the measured ratio.
      - costs margin
      - The stepped pixel is measured against the same-frame mean of the unstepped
-       pixels. The model is to carry the pedestal.
-     - extractor test with a synthetic pedestal; model: not built yet
+       pixels, and the pedestal is cancelled at its source (C2). The model is to
+       carry the rest.
+     - extractor test with a synthetic pedestal; spread bench (pedestal part);
+       model: not built yet
    * - R7
      - VALID fell on the edge that starts RST, and the quoted instant was VALID's
        rise.
@@ -98,7 +99,9 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
      - alpha beta holds only while the element leaks 4 to 15 fA or less at ff, 70 C.
      - costs margin
      - Long narrow nMOS element devices, with their bulk on VSS.
-     - receptor bench (element current); column bench at fast
+     - column bench at fast; pd_charge bench (element leakage in power-down). The
+       receptor bench no longer prints the element current, because it probes
+       nets only (C6).
    * - S1
      - At wake, VS was held at VRST while VP collapsed, then released. VP's 1.1 V
        recovery lifts VS by about 1 V, and one reset removes only alpha beta of it

@@ -194,12 +194,58 @@ def column_figures(path, step_pixel=5, step_time=None, frame_rate=100.0):
     }
 
 
-def spread_figures(path):
-    """Three times the RMS deviation of the last frame's 16 samples about their mean."""
-    waves = read_wrdata(path, SAMPLE_NAMES)
-    last = frames(samples(waves, logic_level(waves)))[-1][:, 1]
-    deviation = last - last.mean()
-    return {"offset_3sigma_mv": 3000.0 * float(np.sqrt(np.mean(deviation ** 2)))}
+SCAN_START = 60.025e-6
+TICK = 39.0625e-6
+SPREAD_NAMES = ["aout", "vrst"] + [f"vs{pixel}" for pixel in range(16)]
+
+# The remaining build-up is bounded with the largest alpha beta that the column may have.
+BUILDUP_RATIO = 0.8
+
+
+def three_sigma_mv(values):
+    deviation = np.asarray(values) - np.mean(values)
+    return 3000.0 * float(np.sqrt(np.mean(deviation ** 2)))
+
+
+def spread_figures(path, start=SCAN_START, tick=TICK, release_delay=5e-6):
+    """Spread of the 16 samples of the last whole frame about their mean, with its parts.
+
+    Pixel s of frame f is read at the start of tick 16 s + 14 of the frame and its reset
+    opens half a tick later; a frame is 256 ticks from start. Each sample is split into
+    the pedestal left on VS when its reset opened in the frame before, the change of VS
+    over the frame, and the follower and buffer from VS to the pad."""
+    waves = read_wrdata(path, SPREAD_NAMES)
+    time = waves["time"]
+    frame_count = max(0, int((time[-1] - start - 254 * tick) // (256 * tick)) + 1)
+    if frame_count < 3:
+        raise MeasureError(f"{frame_count} whole frames; the spread needs 3")
+
+    def read_time(frame, pixel):
+        return start + (frame * 256 + pixel * 16 + 14) * tick
+
+    def release_time(frame, pixel):
+        return start + (frame * 256 + pixel * 16 + 15.5) * tick + release_delay
+
+    sample = np.array([[value_at(time, waves["aout"], read_time(frame, pixel)) for pixel in range(16)]
+                       for frame in range(frame_count)])
+    last = frame_count - 1
+    node = np.array([value_at(time, waves[f"vs{pixel}"], read_time(last, pixel)) for pixel in range(16)])
+    released = np.array([value_at(time, waves[f"vs{pixel}"], release_time(last - 1, pixel))
+                         for pixel in range(16)])
+    reference = np.array([value_at(time, waves["vrst"], release_time(last - 1, pixel)) for pixel in range(16)])
+
+    change = sample[last] - sample[last - 1]
+    step = np.abs(change - change.mean())
+    return {
+        "offset_3sigma_mv": three_sigma_mv(sample[last]),
+        "frames": frame_count,
+        "follower_3sigma_mv": three_sigma_mv(sample[last] - node),
+        "pedestal_3sigma_mv": three_sigma_mv(released - reference),
+        "frame_change_3sigma_mv": three_sigma_mv(node - released),
+        "pedestal_mean_mv": 1000.0 * float(np.mean(released - reference)),
+        "buildup_left_mv": 1000.0 * float(np.max(np.abs(change))) * BUILDUP_RATIO / (1 - BUILDUP_RATIO),
+        "spread_left_mv": 1000.0 * float(np.max(step)) * BUILDUP_RATIO / (1 - BUILDUP_RATIO),
+    }
 
 
 def wake_figures(path, power_down, enable):

@@ -92,6 +92,46 @@ def test_worst_of_unequal_windows_in_both_orders():
     assert one == two == pytest.approx(0.2)
 
 
+# spread and its parts
+
+def three_sigma(values):
+    return 3000 * np.std(values)
+
+
+def spread_case(folder, name, *parts):
+    return make_cases.write_wrdata(name, *make_cases.spread_wave(*parts), folder=str(folder))
+
+
+def test_spread_splits_into_its_parts(tmp_path):
+    rng = np.random.default_rng(7)
+    follower, pedestal, drift = [rng.normal(0, 0.002, 16) for _ in range(3)]
+    path = spread_case(tmp_path, "spread_parts.dat", 0.9 + follower, -0.014 + pedestal, drift, np.zeros(16), 0.75, 3)
+    figures = measure.spread_figures(path)
+    assert figures["frames"] == 3
+    assert figures["follower_3sigma_mv"] == pytest.approx(three_sigma(follower), rel=0.02)
+    assert figures["pedestal_3sigma_mv"] == pytest.approx(three_sigma(pedestal), rel=0.02)
+    assert figures["frame_change_3sigma_mv"] == pytest.approx(three_sigma(drift), rel=0.05)
+    assert figures["offset_3sigma_mv"] == pytest.approx(three_sigma(follower + pedestal + drift), rel=0.05)
+    assert figures["pedestal_mean_mv"] == pytest.approx(-14 + 1000 * np.mean(pedestal), abs=0.05)
+
+
+def test_remaining_buildup_is_bounded_from_the_last_frame(tmp_path):
+    path = spread_case(tmp_path, "spread_buildup.dat", np.full(16, 0.9), np.full(16, -0.014), np.zeros(16),
+                       np.linspace(0.010, 0.014, 16), 0.75, 4)
+    figures = measure.spread_figures(path)
+    assert figures["frames"] == 4
+    last_change = 0.014 * (1 - 0.75) * 0.75 ** 2
+    assert figures["buildup_left_mv"] == pytest.approx(1000 * last_change * 4, rel=0.02)
+    assert figures["buildup_left_mv"] > 1000 * 0.014 * 0.75 ** 3
+
+
+def test_spread_needs_three_frames(tmp_path):
+    zeros = np.zeros(16)
+    path = spread_case(tmp_path, "spread_short.dat", zeros, zeros, zeros, zeros, 0.75, 2)
+    with pytest.raises(measure.MeasureError, match="whole frames"):
+        measure.spread_figures(path)
+
+
 # bad input
 
 def test_missing_waveform_fails():

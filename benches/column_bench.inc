@@ -1,0 +1,85 @@
+* supplies, photodiodes, pad and adapted start shared by the column rigs
+* Each deck sets iph, step (the photocurrent ratio of pixel 5 after tstep) and tstep.
+
+* supplies and references, each through its source impedance
+Vdda vdda_source 0 {vdd}
+Rdda vdda_source VDDA 1
+Vddd vddd_source 0 {vddd}
+Rddd vddd_source VDDD 1
+Vrst vrst_source 0 {vrst}
+Rrst vrst_source VRST 1k
+Crst VRST 0 10p
+
+* Photodiodes: photocurrent and the junction capacitance of a 10 x 10 um n+ diode at
+* 0.9 V. The kit's dantenna is not used, because its model carries tens of pA of
+* soft-breakdown current that a real junction of this size does not have.
+.subckt photodiode PD VSS iph=100p
+Cj PD VSS 74f
+Iph PD VSS {iph}
+.ends photodiode
+Xpd0 PD0 0 photodiode iph={iph}
+Xpd1 PD1 0 photodiode iph={iph}
+Xpd2 PD2 0 photodiode iph={iph}
+Xpd3 PD3 0 photodiode iph={iph}
+Xpd4 PD4 0 photodiode iph={iph}
+Cj5 PD5 0 74f
+Iph5 PD5 0 PWL(0 {iph} {tstep} {iph} {tstep + 10u} {step * iph})
+Xpd6 PD6 0 photodiode iph={iph}
+Xpd7 PD7 0 photodiode iph={iph}
+Xpd8 PD8 0 photodiode iph={iph}
+Xpd9 PD9 0 photodiode iph={iph}
+Xpd10 PD10 0 photodiode iph={iph}
+Xpd11 PD11 0 photodiode iph={iph}
+Xpd12 PD12 0 photodiode iph={iph}
+Xpd13 PD13 0 photodiode iph={iph}
+Xpd14 PD14 0 photodiode iph={iph}
+Xpd15 PD15 0 photodiode iph={iph}
+
+* analog pad: 5 pF and the kit's ESD diodes
+Cpad AOUT 0 5p
+Xesd1 VDDA AOUT 0 diodevdd_2kv
+Xesd2 VDDA AOUT 0 diodevss_2kv
+
+* Every pixel starts adapted. For the operating point and the first microsecond a
+* bench conductance of 1 nS joins each pixel's VP to VFB and to VA; it stands in for
+* the seconds of steady light before the run, which the element needs to adapt.
+Bfb0 xcore0.xpix0.vp xcore0.xpix0.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore0.xpix0.vp) - v(xcore0.xpix0.xrec.vfb))
+Bva0 xcore0.xpix0.vp xcore0.xpix0.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore0.xpix0.vp) - v(xcore0.xpix0.xrec.va))
+Bfb1 xcore0.xpix1.vp xcore0.xpix1.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore0.xpix1.vp) - v(xcore0.xpix1.xrec.vfb))
+Bva1 xcore0.xpix1.vp xcore0.xpix1.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore0.xpix1.vp) - v(xcore0.xpix1.xrec.va))
+Bfb2 xcore0.xpix2.vp xcore0.xpix2.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore0.xpix2.vp) - v(xcore0.xpix2.xrec.vfb))
+Bva2 xcore0.xpix2.vp xcore0.xpix2.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore0.xpix2.vp) - v(xcore0.xpix2.xrec.va))
+Bfb3 xcore0.xpix3.vp xcore0.xpix3.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore0.xpix3.vp) - v(xcore0.xpix3.xrec.vfb))
+Bva3 xcore0.xpix3.vp xcore0.xpix3.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore0.xpix3.vp) - v(xcore0.xpix3.xrec.va))
+Bfb4 xcore1.xpix0.vp xcore1.xpix0.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore1.xpix0.vp) - v(xcore1.xpix0.xrec.vfb))
+Bva4 xcore1.xpix0.vp xcore1.xpix0.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore1.xpix0.vp) - v(xcore1.xpix0.xrec.va))
+Bfb5 xcore1.xpix1.vp xcore1.xpix1.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore1.xpix1.vp) - v(xcore1.xpix1.xrec.vfb))
+Bva5 xcore1.xpix1.vp xcore1.xpix1.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore1.xpix1.vp) - v(xcore1.xpix1.xrec.va))
+Bfb6 xcore1.xpix2.vp xcore1.xpix2.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore1.xpix2.vp) - v(xcore1.xpix2.xrec.vfb))
+Bva6 xcore1.xpix2.vp xcore1.xpix2.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore1.xpix2.vp) - v(xcore1.xpix2.xrec.va))
+Bfb7 xcore1.xpix3.vp xcore1.xpix3.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore1.xpix3.vp) - v(xcore1.xpix3.xrec.vfb))
+Bva7 xcore1.xpix3.vp xcore1.xpix3.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore1.xpix3.vp) - v(xcore1.xpix3.xrec.va))
+Bfb8 xcore2.xpix0.vp xcore2.xpix0.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore2.xpix0.vp) - v(xcore2.xpix0.xrec.vfb))
+Bva8 xcore2.xpix0.vp xcore2.xpix0.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore2.xpix0.vp) - v(xcore2.xpix0.xrec.va))
+Bfb9 xcore2.xpix1.vp xcore2.xpix1.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore2.xpix1.vp) - v(xcore2.xpix1.xrec.vfb))
+Bva9 xcore2.xpix1.vp xcore2.xpix1.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore2.xpix1.vp) - v(xcore2.xpix1.xrec.va))
+Bfb10 xcore2.xpix2.vp xcore2.xpix2.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore2.xpix2.vp) - v(xcore2.xpix2.xrec.vfb))
+Bva10 xcore2.xpix2.vp xcore2.xpix2.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore2.xpix2.vp) - v(xcore2.xpix2.xrec.va))
+Bfb11 xcore2.xpix3.vp xcore2.xpix3.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore2.xpix3.vp) - v(xcore2.xpix3.xrec.vfb))
+Bva11 xcore2.xpix3.vp xcore2.xpix3.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore2.xpix3.vp) - v(xcore2.xpix3.xrec.va))
+Bfb12 xcore3.xpix0.vp xcore3.xpix0.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore3.xpix0.vp) - v(xcore3.xpix0.xrec.vfb))
+Bva12 xcore3.xpix0.vp xcore3.xpix0.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore3.xpix0.vp) - v(xcore3.xpix0.xrec.va))
+Bfb13 xcore3.xpix1.vp xcore3.xpix1.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore3.xpix1.vp) - v(xcore3.xpix1.xrec.vfb))
+Bva13 xcore3.xpix1.vp xcore3.xpix1.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore3.xpix1.vp) - v(xcore3.xpix1.xrec.va))
+Bfb14 xcore3.xpix2.vp xcore3.xpix2.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore3.xpix2.vp) - v(xcore3.xpix2.xrec.vfb))
+Bva14 xcore3.xpix2.vp xcore3.xpix2.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore3.xpix2.vp) - v(xcore3.xpix2.xrec.va))
+Bfb15 xcore3.xpix3.vp xcore3.xpix3.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore3.xpix3.vp) - v(xcore3.xpix3.xrec.vfb))
+Bva15 xcore3.xpix3.vp xcore3.xpix3.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore3.xpix3.vp) - v(xcore3.xpix3.xrec.va))
+
+* ngspice cuts trtol to 1 wherever XSPICE devices are present; ours are digital
+* bridges only, so the default of 7 is restored. KLU factors this matrix twelve
+* times faster than the default solver at the slow corner.
+* The decay ratio is not converged in the time step: at typ it reads 0.727, 0.708 and
+* 0.746 with a 5, 1 and 0.5 us maximum step, and tighter abstol and chgtol do not
+* move it at 5 us.
+.option method=gear reltol=1e-4 gshunt=1e-16 xtrtol=7 klu
