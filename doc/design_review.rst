@@ -120,3 +120,92 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
      - No column current source. Each follower, the blank reference's too, has
        its own constant 40 nA.
      - settle bench with real pixels at slow (1.38 mV)
+
+Review of the first cut
+-----------------------
+
+The first cut of the column was then read as at a design review: its netlists,
+benches, waveforms and sign-off results, with further hand checks of the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The pMOS adapt switch, gate at VDDA in power-down, leaks about 0.3 pA into
+       VA at ff, 70 C, mostly gate-induced drain leakage. VFB gains 30 fC in
+       100 ms and the wake bench reads 260 mV in frame 3 at fast.
+     - blocks wake at fast
+     - An adapt line driver holds the switch's gate at 4/7 of VDDA in power-down,
+       and the switch is 0.3 um wide. VFB gains 1.46 to 1.49 fC at fast against
+       1.6 fC (schematic); the margin is thin.
+     - pd_charge bench at every corner (checked once with a planted 16 fA); wake
+       bench at every corner, and once at 100 pA at fast (0.45 mV, schematic)
+   * - C2
+     - The wake deck's reference frame and its frame 3 both follow a held reset, and
+       the spread deck read frame 3, so neither saw the reset pedestal's build-up
+       to p'/(1 - alpha beta), about 13 mV.
+     - hides a binding miss
+     - The pedestal is cancelled at its source by an nMOS with its gate on VS and
+       source and drain on RSTB; its mean build-up is under 0.8 mV at every corner.
+       The spread deck scans 8 frames and reads the last; its mismatch part still
+       builds up over about 7 frames.
+     - single-pixel scratch deck (design notes); spread deck with its parts
+   * - C3
+     - At is 42 against the specification's "near 20", answering the kit antenna
+       diode's soft-breakdown current, and doubles the receptor's noise.
+     - departs from the specification
+     - At = 23.2 (Cf 39.8 fF, Cp 882 fF), C = 125 fF; the bench photodiode is a
+       current source with 74 fF. One record run keeps the kit diode.
+     - column bench at every corner, both photocurrents; column_kit_diode record
+   * - C4
+     - alpha beta reads 0.756, 0.721 and 0.744 with a 1, 5 and 20 us step.
+     - makes model_alpha_beta meaningless
+     - Open. Tolerances do not move it; the step does, down to 0.5 us (0.727,
+       0.708, 0.746 at 5, 1, 0.5 us). Listed in signoff/pending.
+     - convergence table in the design notes
+   * - C5
+     - CI took 146 CPU-minutes and 26.9 minutes; a 2-core machine must still finish
+       within 120 minutes, and the steady level and the extracted core add work.
+     - can stop every landing
+     - The spread deck runs without the sequencer. The figures of the last CI run
+       are in the design notes; what is over budget is listed in signoff/pending.
+     - CI run times in the design notes
+   * - C6
+     - receptor.sp and range.sp probe devices inside core4, and the column decks
+       reach its inner nets through the column subcircuit; on the extracted core
+       these probes are void or silently float.
+     - breaks the extracted sign-off
+     - Nets only, core4 at every deck's top level, and every deck quits when a
+       pixel is not at its adapted level 5 us in.
+     - every deck on the extracted core
+   * - C7
+     - spread reads 13.8 mV against 15 mV in frame 3.
+     - costs margin
+     - Taken at the steady level with its parts (design notes and README).
+     - spread deck
+   * - X1
+     - Decks run at the corners that the specification's ranges allow beyond the
+       locked three: ff at 3.0 V and 70 C, and passives against transistors.
+     - finds hidden misses
+     - Run once for bias, level shifter and buffer (design notes); the receptor,
+       settle, pd_charge and column runs of `make records` are listed where not run.
+     - `make records`
+   * - X2
+     - Matching of the bias start-up and of the level shifters.
+     - finds hidden misses
+     - Rows of the project's own: startup_mismatch at every corner and
+       level_shifter_flip at the slow corner, 10 draws each.
+     - startup_mc and level_shift benches
+   * - L1
+     - The first drawn core4 routed COL across the VAMP spine; a select step kicked
+       every receptor (1.83 mV settling error at slow, extracted).
+     - blocks settle once drawn
+     - VAMP spine moved to the left edge, where no switching line crosses it
+       (0.21 mV).
+     - settle bench on the extracted core

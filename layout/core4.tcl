@@ -224,6 +224,18 @@ proc capacitor {side x y top bottom bottom_x} {
     return [expr {$island_x + 1.4}]
 }
 
+# devices side by side from x, one gap apart; returns the x one gap past the last
+proc place {x specs} {
+    global gap row_y
+    upvar dev dev
+    foreach {name kind w l} $specs {
+        lassign [device_width $kind $w $l] width ox oy
+        set dev($name) [device $kind $w $l [expr {$x + $ox}] [expr {$row_y + $oy}]]
+        set x [expr {$x + $width + $gap}]
+    }
+    return $x
+}
+
 # one pixel with its column switch, origin at its lower left corner
 proc pixel {index px py} {
     global qfb_w qfb_l qn_w qn_l qs_w qs_l qp_w qp_l qe_w qe_l qa_w qa_l
@@ -242,14 +254,10 @@ proc pixel {index px py} {
 
     # nMOS group
     set n_start $x
-    foreach {name kind w l} [list \
+    set x [place $x [list \
         qs sg13_hv_nmos $qs_w $qs_l  qfb sg13_hv_nmos $qfb_w $qfb_l \
         qe1 sg13_hv_nmos $qe_w $qe_l  qe2 sg13_hv_nmos $qe_w $qe_l \
-        qn sg13_hv_nmos $qn_w $qn_l] {
-        lassign [device_width $kind $w $l] width ox oy
-        set dev($name) [device $kind $w $l [expr {$x + $ox}] [expr {$row_y + $oy}]]
-        set x [expr {$x + $width + $gap}]
-    }
+        qn sg13_hv_nmos $qn_w $qn_l]]
     set n_end [expr {$x - $gap}]
     wire $dev(qfb) VDDA VFB PD
     wire $dev(qn) VP PD QS
@@ -260,12 +268,7 @@ proc pixel {index px py} {
     # pMOS on VDDA
     set x [expr {$x + 1.5}]
     set w1_start $x
-    set x [expr {$x + 1.6}]
-    foreach {name kind w l} [list qa sg13_hv_pmos $qa_w $qa_l qp sg13_hv_pmos $qp_w $qp_l] {
-        lassign [device_width $kind $w $l] width ox oy
-        set dev($name) [device $kind $w $l [expr {$x + $ox}] [expr {$row_y + $oy}]]
-        set x [expr {$x + $width + $gap}]
-    }
+    set x [place [expr {$x + 1.6}] [list qa sg13_hv_pmos $qa_w $qa_l qp sg13_hv_pmos $qp_w $qp_l]]
     set w1_end [expr {$x - $gap + 1.6}]
     wire $dev(qa) VA ADAPTB VP
     wire $dev(qp) VP VAMP VDDA
@@ -273,10 +276,7 @@ proc pixel {index px py} {
     # follower in its own well on FS
     set x [expr {$w1_end + 2.5}]
     set w2_start $x
-    set x [expr {$x + 1.6}]
-    lassign [device_width sg13_hv_pmos $qf_w $qf_l] width ox oy
-    set dev(qf) [device sg13_hv_pmos $qf_w $qf_l [expr {$x + $ox}] [expr {$row_y + $oy}]]
-    set x [expr {$x + $width}]
+    set x [expr {[place [expr {$x + 1.6}] [list qf sg13_hv_pmos $qf_w $qf_l]] - $gap}]
     set w2_end [expr {$x + 1.6}]
     wire $dev(qf) VSS VS FS
 
@@ -285,25 +285,15 @@ proc pixel {index px py} {
     # VS stays short and the RST strap stays outside it.
     set x [expr {$w2_end + 2.5}]
     set r_start $x
-    lassign [device_width sg13_hv_nmos $rc_w $rc_l] width ox oy
-    set dev(rc) [device sg13_hv_nmos $rc_w $rc_l [expr {$x + $ox}] [expr {$row_y + $oy}]]
-    set x [expr {$x + $width + $gap}]
+    set x [expr {[place $x [list rc sg13_hv_nmos $rc_w $rc_l rn sg13_hv_nmos $rn_w $rn_l]] - $gap}]
     wire $dev(rc) RSTB VS RSTB
-    lassign [device_width sg13_hv_nmos $rn_w $rn_l] width ox oy
-    set dev(rn) [device sg13_hv_nmos $rn_w $rn_l [expr {$x + $ox}] [expr {$row_y + $oy}]]
-    set x [expr {$x + $width}]
     set r_end $x
     wire $dev(rn) VS RST VRST
 
     # bias source and column switch pMOS on VDDA
     set x [expr {$r_end + 2.5}]
     set w3_start $x
-    set x [expr {$x + 1.6}]
-    foreach {name kind w l} [list qb sg13_hv_pmos $qb_w $qb_l mp sg13_hv_pmos $mp_w $mp_l] {
-        lassign [device_width $kind $w $l] width ox oy
-        set dev($name) [device $kind $w $l [expr {$x + $ox}] [expr {$row_y + $oy}]]
-        set x [expr {$x + $width + $gap}]
-    }
+    set x [place [expr {$x + 1.6}] [list qb sg13_hv_pmos $qb_w $qb_l mp sg13_hv_pmos $mp_w $mp_l]]
     set w3_end [expr {$x - $gap + 1.6}]
     wire $dev(qb) FS VBP VDDA
     wire $dev(mp) FS SELB COL
@@ -311,9 +301,7 @@ proc pixel {index px py} {
     # column switch nMOS
     set x [expr {$w3_end + 2.5}]
     set m_start $x
-    lassign [device_width sg13_hv_nmos $mn_w $mn_l] width ox oy
-    set dev(mn) [device sg13_hv_nmos $mn_w $mn_l [expr {$x + $ox}] [expr {$row_y + $oy}]]
-    set x [expr {$x + $width}]
+    set x [expr {[place $x [list mn sg13_hv_nmos $mn_w $mn_l]] - $gap}]
     set m_end $x
     wire $dev(mn) FS SEL COL
 

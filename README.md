@@ -1,19 +1,19 @@
 # megamotioncolumn
 
-megamotioncolumn is a hard macro on IHP SG13G2 for an edge-vision accelerator that sleeps until something moves. It holds one column of 16 time-derivative adaptive photoreceptors. Each receptor's output is coupled through a MIM capacitor C onto a sampling node, which is read by a pMOS follower and then reset to VRST, so every sample is the change of the receptor output since the previous frame (sampled high-pass filtering by reset). The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the die's analog pad. A SystemVerilog sequencer on sg13g2_stdcell runs the scan through kit buffers and level shifters, and powers the column down and wakes it without false motion.
+megamotioncolumn is a hard macro on IHP SG13G2 for an edge-vision accelerator that sleeps until something moves. It holds one column of 16 time-derivative adaptive photoreceptors. Each receptor's output is coupled through a MIM capacitor C onto a sampling node, which is read by a pMOS follower and then reset to VRST, so every sample is the change of the receptor output since the previous frame (sampled high-pass filtering by reset). The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the die's analog pad. A SystemVerilog sequencer on sg13g2_stdcell runs the scan through kit buffers and level shifters, and powers the column down and wakes it without false motion. In power-down a driver holds the gates of the adapt switches at 4/7 of VDDA, above VA so that Cp stays isolated and far enough below VDDA that the switches pass no gate-induced drain leakage into the adaptation state.
 
 After a step of light the samples decay by alpha times beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 and C2 load the receptor and sampler sides of C. The time constant is tau = 1/(f ln(1/(alpha beta))).
 
 ```
  PD0..PD15 (photocurrent + kit n+ diode, in the testbench)       4 x core4 = 4 pixels + 4 mux switches
    |
- [photoreceptor]--VP--||C--VS--[sampler: nMOS reset to VRST, pMOS follower, own 40 nA]--[mux switch]--+-- COL
-   Qfb, Qn on Qs, Qp, Cf/Cp (At = 42), diode-pair element, pMOS adapt switch                          |
+ [photoreceptor]--VP--||C--VS--[sampler: nMOS reset to VRST, compensator, pMOS follower, own 40 nA]--[mux switch]--+-- COL
+   Qfb, Qn on Qs, Qp, Cf/Cp (At = 23), diode-pair element, pMOS adapt switch                                       |
                                                         [blank reference follower, gate at VRST]------+
  [bias: beta multiplier, rppd, start-up, power-down] --> VAMP, VBP, VBN                               |
                                                                              [buffer: Miller OTA]--- AOUT (5 pF + ESD)
- CLK RST_N EN --> [sequencer, sg13g2_stdcell, VDDD] --> [sg13g2_buf_1] --> [level shifters, VDDA]
-                   PIX[3:0] VALID FRAME                  SEL/SELB[15:0] RST[15:0] ADAPT BIAS_EN BLANK
+ CLK RST_N EN --> [sequencer, sg13g2_stdcell, VDDD] --> [sg13g2_buf_1] --> [level shifters, VDDA] --> [adapt driver]
+                   PIX[3:0] VALID FRAME                  SEL/SELB[15:0] RST/RSTB[15:0] ADAPT BIAS_EN BLANK
 ```
 
 ## Ports
@@ -66,7 +66,10 @@ The column deck runs five frames in about 11 minutes at slow on one thread (ngsp
 | `make sim CORNER=typ` | the whole column at transistor level, 100 Hz frames, a 10% step on pixel 5; prints the figures |
 | `make wake CORNER=slow` | a reference frame, 100 ms of power-down with CLK stopped, enable, three frames |
 | `make test` | extractor tests, the sequencer's testbench and synthesis check, then `signoff run` on every configuration in signoff/, then the open items |
-| `make core`, `make model`, `make sweep-rate`, `make datasheet` | not built yet; each fails with that message and is listed in signoff/pending |
+| `make layout` | draws core4 with Magic into build/layout/core4.gds (about 3 s) |
+| `make core CORNER=typ` | draws core4, runs `signoff run signoff/core4.toml` (DRC, LVS, extraction, its own row and its planted fault), then the whole column on the extracted core at the corner given |
+| `make records` | the runs kept outside CI: the corner crossings, VRST at 1.0 and 1.4 V at slow, and the column with the kit's n+ diode |
+| `make model`, `make sweep-rate`, `make datasheet` | not built yet; each fails with that message and is listed in signoff/pending |
 
 The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim bridge to Icarus (ivlng), Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest (`requirements.txt`), and `signoff`, the sign-off command installed on the machine. `signoff run` judges every figure against the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which `make test` prints.
 
@@ -74,10 +77,11 @@ The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file: photoreceptor, sampler, pixel, mux_switch, core4, buffer, bias, level_shifter, sequencer (d_cosim wrapper), column (top level) |
+| cells/ | one block a file: photoreceptor, sampler, pixel, mux_switch, core4, buffer, bias, level_shifter, adapt_driver, sequencer (d_cosim wrapper), column (top level, whose logic and analog parts are in column_logic.inc and column_analog.inc so that the column decks can place them at their own top level) |
+| layout/ | core4.tcl, the Magic script that draws core4; core4_alpha.sp, the short deck of its own row; plot_core4.py, which renders doc/core4.png |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | plain ngspice testbenches, one for each row of the specification |
 | megamotioncolumn/measure.py | the sample, alpha-beta and settling extractors that the benches call |
 | tests/ | the extractors' tests (inputs written into tests/cases/ by tests/make_cases.py) and the sequencer's testbench |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations (the column, and core4 of kind analog), the locked limits, the open items, and records/records.toml with the extra corners of `make records` |
 | doc/ | the design review table and the design notes |

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while designing the column, with their cause and fix. All figures are from the schematic (no layout exists yet). Figures called single-pixel, DC sweep or DC probe come from short scratch decks run with the kit models while designing; those decks are not kept in the project. The others come from the sign-off run of 2026-12-23.
+Failures met while designing the column, with their cause and fix. Figures called single-pixel, single-device, DC sweep, DC probe or scratch come from short decks run with the kit models while designing; those decks are not kept in the project. Figures marked schematic come from `signoff sim ... --schematic` or from runs made before core4 was drawn; figures marked extracted come from runs on the extracted core4. The first cut's figures come from its sign-off run of 2026-12-23.
 
 ## Adapt switch cut off at low VP
 
@@ -10,7 +10,7 @@ Fix: a diode-connected nMOS (Qs) under Qn lifts PD and VP by one gate-source vol
 ## Photodiode's own reverse current
 
 The kit's model of the 10 by 10 um n+ diode carries 30 pA (slow), 70 pA (typical) and 230 pA (fast) of reverse current at 0.9 V (DC sweep of the bench photodiode). A 10% step of a 100 pA photocurrent is then only a 3% step of the current through Qfb at the fast corner. With At = 21 the single-pixel bench gave 36 mV on VP at typical.
-Fix: At raised to 42 (Cf = 20 fF, Cp = 820 fF), Qp widened to 2 um for 200 pA so the receptor keeps its speed, and C reduced to 120 fF so that alpha beta stays near 0.75 with the lighter VP side. Single-pixel bench afterwards: 65 mV (typical), 74 mV (slow) and 45 mV (fast) on VS for the first sample, alpha beta 0.74 to 0.77.
+Fix in the first cut: At raised to 42 (Cf = 20 fF, Cp = 820 fF), Qp widened to 2 um for 200 pA so the receptor keeps its speed, and C reduced to 120 fF. This answered an artefact of the model, not of a photodiode, and doubled the receptor's noise. The benches now model the photodiode as the specification describes it, a current source with the junction capacitance of the 10 by 10 um diode at 0.9 V (74 fF, from the kit's dantenna parameters), and At is back near 20 (see Transient gain).
 
 ## Reset switch leaking into VS at fast
 
@@ -30,7 +30,7 @@ Fix: the bench waits 8 ms after the reset opens before the first select. Pixel 1
 ## Decay ratio near its upper limit
 
 With C = 120 fF the first whole-column run at typical (scratch run of the column deck, six frames) read alpha beta = 0.79 and tau = 42.9 ms, just inside the limits of 0.80 and 45 ms. The lighter VP side after the change of Cf left beta near 0.85.
-Fix: C = 90 fF. The sign-off run then read 0.72 to 0.74 at every corner, with the first sample still 44.8 mV or more.
+Fix: C = 90 fF. The sign-off run then read 0.72 to 0.74 at every corner, with the first sample still 44.8 mV or more. C is now 125 fF with the new At (see Transient gain).
 
 ## Run time of the column deck
 
@@ -49,7 +49,85 @@ Measured wall times, one thread per deck, eight decks side by side on 8 cores (s
 
 The column deck still misses the 8 minutes asked for at slow, and the item stays open.
 
-## Wake at the fast corner (open)
+## Wake at the fast corner
 
-The wake bench at fast (signoff run of 2026-12-23, schematic) reads 260 mV in frame 3 after enable against 20 mV, while typical reads 6.6 mV. VFB gains 30 fC during the 100 ms of power-down against the 0.4 fC budget. The cause is the pMOS adapt switch: in power-down its gate sits at VDDA, 2.5 V above VA, and at ff, 70 C it passes about 0.3 pA of gate-induced drain leakage and junction current from its n-well into VA (the same mechanism measured at 0.23 pA on the reset pMOS). VA rises until the element conducts it into VFB. After enable VP sits 1.5 V away from its adapted level and the element only reconnects at tick 192 of the second wake frame, so the pixels are still re-adapting in frame 3.
-Not fixed yet. Candidates are a gate level for the switch well below VDDA in power-down, a minimum-width switch, or a clamp that returns VA's leakage to VP rather than VFB; each needs the wake bench at fast (about 15 minutes of CPU) to confirm.
+The first cut's wake bench read 260 mV in frame 3 after enable at fast against 20 mV (typical 6.6 mV). In power-down the adapt switch had its gate at VDDA, about 2 V above VA. At ff, 70 C it passed about 0.3 pA into VA, mostly gate-induced drain leakage, and the element carried it on to VFB, which gained 30 fC in 100 ms. VP then came back Q/Cf off after enable, and the element's logarithmic re-adaptation left 260 mV in frame 3. Note that a wider Cf, a narrower switch or an earlier re-adaptation each leave 15 to 66 mV by hand estimate, so the leak itself had to go.
+Fix: the adapt line has its own driver (cells/adapt_driver.spice). While adapting it pulls the line to VSS. In power-down a chain of seven diode-connected pMOS, each in its own n-well on its source, holds the line at 4/7 of VDDA (1.71 V at slow, 2.06 V at fast). That is above VA at every corner, so the switch stays off, and far enough below VDDA that the gate-induced drain leakage is gone: a 0.3 by 1 um switch passes 116 fA into VA with its gate at 3.6 V and 16 fA at 2.0 V (single-device DC probe, ff, 70 C, VA at 1.5 V). The switch is now 0.3 um wide. Single-pixel scratch runs at fast and 1 nA gave 31 fC with the old switch at VDDA, 4.6 fC with the old switch at 2.0 to 2.4 V, and about 0 fC with the 0.3 um switch there. A first driver with six devices (tap at 2/3 of VDDA) left 1.55 fC in the pd_charge bench at fast, so a seventh device was added.
+What remains is the switch's drain junction to its n-well at VDDA. The pd_charge bench (one core4, the bias and the adapt driver, 20 pA to 20 nA on the four pixels) takes the charge from 25 to 125 ms, after VP has collapsed, because across the collapse two terms of about 60 fC cancel. It reads 1.46 to 1.49 fC at fast (the 20 pA pixel), 0.74 fC at typical and 0.53 fC at slow on the schematic, against 1.6 fC, which is n UT on Cf. The margin at fast is thin. A planted bench current of 16 fA into each VFB raised the fast figure by 1.40 to 1.63 fC per pixel (record run, `--at plant=16f`), so the bench reads a leak of the budget's size to within 12%.
+Wake bench on the schematic: 0.29 to 0.52 mV at fast with 1 nA, 0.45 mV at fast with 100 pA, 1.37 mV at typical and 2.55 mV at slow; power-down current 17.6 nA at fast (row pd_current).
+
+## Transient gain
+
+At was 42 in the first cut (see Photodiode's own reverse current). It is now 23.2: Cf is 5.1 by 5.1 um (39.8 fF) and Cp 24.2 by 24.2 um (882 fF). With Cf at 40 fF and C at 90 fF alpha beta fell to about 0.63, so C was raised to 125 fF (9.08 by 9.08 um). A scratch copy of the column deck with C at 140 fF read alpha beta 0.736 against 0.712, about 0.0016 for each fF of C.
+
+| Column deck, schematic | first sample, 100 pA / 1 nA | alpha beta, 100 pA / 1 nA |
+|---|---|---|
+| typical | 66.8 / 66.8 mV | 0.712 / 0.709 |
+| slow | 61.0 / 61.0 mV | 0.729 / 0.716 |
+| fast | 76.2 / 75.4 mV | 0.723 / 0.698 |
+
+## Reset pedestal
+
+The reset switch left about -4 mV on VS at every release, which a scanning column builds up by 1/(1 - alpha beta) to about 13 mV. A dummy with source and drain on VS takes its whole channel charge from VS, whereas the switch sends most of its own to VRST, and the ratio of the two charges ran from 0.91 (slow) to 1.13 (fast) with a 1.2 um switch, leaving up to 1.5 mV.
+Fix: a minimum nMOS (XRc) with its gate on VS and its source and drain on RSTB. Its channel exists only while RSTB is below VS less a threshold, so the charge it returns scales with the switch's own from ss to ff. The reset switch was widened to 0.84 um to balance it. Note that the pedestal must be measured with the real receptor on VP: with VP held by a source, the split of the channel charge between VS and VRST changes sign (-5.6 mV against +0.7 mV).
+
+| Single pixel, scratch deck | p' at 1 nA | p' at 100 pA | build-up at 1 nA | build-up at 100 pA |
+|---|---|---|---|---|
+| fast | -0.03 mV | -0.09 mV | 0.08 mV | 0.33 mV |
+| typical | -0.10 mV | 0.00 mV | 0.34 mV | 0.02 mV |
+| slow | -0.22 mV | -0.14 mV | 0.78 mV | 0.52 mV |
+
+p' is taken 5 ms after release as the change of VS less 0.93 times the change of VP, and the build-up is p'/(1 - alpha beta). At 100 pA VP drifts by up to 1.4 mV over those 5 ms, so those values carry about 0.1 mV of error. The mean pedestal is now below 1 mV in its build-up at every corner; its mismatch from pixel to pixel still builds up (see Spread).
+
+## Probes on the extracted core
+
+signoff names the inner nets of the extracted core4 after the schematic (xpix0/xrec/vfb becomes xpix0_xrec_vfb), and rewrites a deck's schematic paths to those names only where core4 is placed at the deck's top level. A path through the column subcircuit (xcol.xcore0.xpix0.vp) was left as it was, so the bench conductances of the adapted start attached to new floating nodes with no more than a singular-matrix warning, and a scratch column run on the extracted core read a first sample of 335 mV. Device probes (@n...) fail outright, because the extracted devices are renumbered.
+Fix: the column's top level is split into cells/column_logic.inc and cells/column_analog.inc, which the column subcircuit includes and which the column decks include at their own top level, so every core4 instance sits at the top. Names are written out in full in the decks (a name built at run time from a foreach variable is not rewritten). Every deck probes nets only and quits when a pixel's PD, VP or VFB is not at its adapted level 5 us after the bench conductances let go, which is what a missing or misnamed net looks like. The receptor bench no longer prints the element current, which needed device probes.
+
+## Coupling from COL onto VAMP in the layout
+
+On the first extracted core the settling error at slow was 1.83 mV against 0.03 mV on the schematic, and only the pixel whose VS floats showed it, decaying with the receptor time constant. Each pixel's COL track crossed the VAMP spine (about 0.2 fF a core), so a 1 V step of COL at select kicked the high-impedance VAMP and moved every receptor at once. Fix: the VAMP spine was moved to the left edge of the core, where no switching line crosses it; settling fell to 0.21 mV (extracted, slow).
+
+## Wiring loads of the drawn core
+
+Extraction gives 13.6 fF of wiring on VP, 16.4 fF on VFB and 6.8 fF on VS of pixel 0, against the 3, 1 and 2 fF that the schematic estimated (core4 extraction, `signoff run signoff/core4.toml`). The extra C1 lowers beta, so alpha beta is lower on the extracted core than on the schematic (see the README's results). The alpha row of signoff/core4.toml reads 0.961 to 0.967, so C2 costs under 4% of the step.
+
+## Operating points that failed at the fast corner
+
+With the new pixel the noise bench's operating point failed at fast (gmin and source stepping both failed, and the transient operating point left every receptor collapsed), and the receptor bench crawled at fast, 100 pA (1.3 ms of 25 ms in 3 minutes). Both used abstol = 1e-15. Fix: abstol is back at its default in the receptor, range and noise benches, with gshunt at 1e-16 as in the column decks. The noise figures at typical did not move (4.778 mV either way). The short deck of signoff/core4.toml needed gshunt 1e-13 with more gmin and source steps for its starting point on the extracted core at fast.
+
+## Spread deck
+
+The spread deck no longer runs the sequencer. The bench drives the logic side of every control line in the sequencer's scan timing through the column's own kit buffers and level shifters (benches/scan_rig.inc), and reads each pixel at the start of tick 14 of its slot. It prints the spread of the last frame with its parts from the same run: the follower and buffer (AOUT less VS at the read), the pedestal at release, and the change of VS over the frame.
+One mismatch draw stopped on 'timestep too small' at a select edge in frame 8 with a 5 us maximum step and KLU. The same deck ran through with a 2 us step, and also without KLU (scratch reruns of that draw), so the deck uses 2 us.
+
+## Decay ratio and the time step (open)
+
+The first cut's column deck read alpha beta 0.756, 0.721 and 0.744 at typical, 100 pA with a 1, 5 and 20 us maximum step, while its first sample stayed within 0.1 mV. We studied the ratio on the pixel with At = 42 and C = 90 fF, running copies of the column deck's generated netlist with only the options and the step changed (CPU is user plus system time on a shared machine):
+
+| Run, typical unless noted | Maximum step | Other options | alpha beta | First sample | CPU |
+|---|---|---|---|---|---|
+| column deck as signed off | 5 us | | 0.7270 | 115.8 mV | about 11 min |
+| tolerances | 5 us | abstol 1e-15, chgtol 1e-18 | 0.7269 | 115.7 mV | 27.7 min |
+| tolerances and trtol | 5 us | the same, trtol 1 | 0.7282 | 115.8 mV | 46.8 min |
+| step | 1 us | abstol 1e-15, chgtol 1e-18 | 0.7083 | 114.5 mV | 31.1 min |
+| step | 0.5 us | abstol 1e-15, chgtol 1e-18 | 0.7458 | 117.6 mV | 40.1 min |
+| step, slow | 1 us | abstol 1e-15, chgtol 1e-18 | 0.7232 | 103.5 mV | 28.4 min |
+
+The tolerances move the ratio by 0.0015 at most, so the femtoamp currents on the floating nodes are not the cause. The step is, and the ratio has not converged down to 0.5 us: it moves by about 0.02 for each halving, and not monotonically. The stepped pixel's decay against its own frame-0 sample reads 0.707, 0.712 and 0.738 at 5, 1 and 0.5 us, and the mean of the other 15 pixels drifts by about -1 mV a frame at 5 us and stays flat at 1 us, so both parts of the figure move. Finer steps (0.25 and 0.1 us) would cost more than 40 CPU-minutes a run and were not run. The column decks keep their 5 us step. Every ratio in the table lies inside the row's 0.60 to 0.80, but the figure is not good to 0.005, and the item stays open until the finer steps show where it settles.
+
+## Corner crossings
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow, beyond the three locked corners: fast and hot at low supply (fast_low: ff, 3.0 V, 70 C, passives at bcs) and passives against transistors (slow_bcs: ss, 3.0 V, 0 C with res, cap and hbt at bcs; fast_wcs: ff, 3.6 V, 70 C at wcs). The corners are in signoff/records/records.toml and `make records` runs them, outside CI. Schematic runs of 2026-12-23 (`signoff sim signoff/records/records.toml BENCH --corner CORNER`):
+
+| Bench (block) | slow | fast_low | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| startup (bias), settle_ms | 0.47 | 0.22 | 0.37 | 0.26 |
+| startup (bias), VBP branch current | 33.3 nA | 51.3 nA | 41.2 nA | 42.6 nA |
+| level_shift, failures of 35 in 10 mismatch draws | 0 | 0 | 0 | 0 |
+| buffer_ac, phase margin | 68.4 deg | 66.3 deg | 65.7 deg | 68.9 deg |
+| buffer_ac, unity gain | 48.5 kHz | 47.6 kHz | 58.5 kHz | 39.6 kHz |
+
+## Mismatch rows
+
+Two rows of the project's own check matching where it matters, with fixed seeds. level_shifter_flip runs 35 kit buffers and level shifters in each of 10 mismatch draws at the slow corner (ss, 0 C, VDDD at 1.08 V) and counts those that have not flipped, both outputs within 10% of a rail, 2 us after each logic edge; none failed, and the slowest flip took 8.2 ns (schematic). startup_mismatch starts one bias from a supply ramp and again from enable in each of 10 draws at every corner (benches/startup_mc.sp, one copy so that its two running states can be compared under mismatch); it settled within 0.22 ms at fast in three draws while the rows were written.
