@@ -70,8 +70,8 @@ signoff: deps rtl layout
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; done; exit $$status
 
-# corner crossings and VRST at the ends of its range, run outside CI; the figures are
-# tabled in doc/design_notes.md
+# corner crossings, VRST at the ends of its range, the kit diode and the spread at slow and
+# fast, run outside CI; the figures are tabled in doc/design_notes.md
 RECORDS := signoff/records/records.toml
 records: deps rtl layout
 	for corner in fast_low slow_bcs fast_wcs; do \
@@ -80,6 +80,8 @@ records: deps rtl layout
 	  signoff sim $(RECORDS) column --corner $$corner --at iph=100p || exit 1; done
 	signoff sim $(RECORDS) column --corner slow --at iph=100p --at vrst=1.0,1.4
 	signoff sim $(RECORDS) column_kit_diode --corner typ
+	signoff sim $(RECORDS) spread --corner slow --samples 3
+	signoff sim $(RECORDS) spread --corner fast --samples 3
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -9,8 +9,8 @@ megamotioncolumn spread: steady light, the whole column scanned by the bench
 .include scan_rig.inc
 .param tstop={tscan + scanned*256*tick}
 
-* A 2 us step: with 5 us and KLU one mismatch draw stopped on 'timestep too small' at a
-* select edge in frame 8.
+* A 2 us step: with 5 us one mismatch draw stopped on 'timestep too small' at a select
+* edge in frame 8.
 .tran 1u {tstop} 0 2u
 .control
 set num_threads=1
