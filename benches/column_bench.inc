@@ -2,11 +2,8 @@
 * Each deck sets iph, step (the photocurrent ratio of pixel 5 after tstep) and tstep.
 
 * supplies and references, each through its source impedance
-* The analog supply has 1 nF of decoupling at the macro. Without it one mismatch draw of
-* the spread deck stopped on 'timestep too small' at a select edge, in the ESD diodes.
 Vdda vdda_source 0 {vdd}
 Rdda vdda_source VDDA 1
-Cdda VDDA 0 1n
 Vddd vddd_source 0 {vddd}
 Rddd vddd_source VDDD 1
 Vrst vrst_source 0 {vrst}

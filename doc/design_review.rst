@@ -142,8 +142,9 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
        100 ms and the wake bench reads 260 mV in frame 3 at fast.
      - blocks wake at fast
      - An adapt line driver holds the switch's gate at 4/7 of VDDA in power-down,
-       and the switch is 0.3 um wide. VFB gains 1.46 to 1.49 fC at fast against
-       1.6 fC (schematic); the margin is thin.
+       and the switch is 0.3 um wide. VFB gains 1.46 to 1.49 fC at fast on the
+       schematic and 0.85 to 1.32 fC on the extracted core against 1.6 fC; the
+       crossing slow_bcs reads 1.95 fC and is listed.
      - pd_charge bench at every corner (checked once with a planted 16 fA); wake
        bench at every corner, and once at 100 pA at fast (0.45 mV, schematic)
    * - C2
@@ -151,10 +152,12 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
        the spread deck read frame 3, so neither saw the reset pedestal's build-up
        to p'/(1 - alpha beta), about 13 mV.
      - hides a binding miss
-     - The pedestal is cancelled at its source by an nMOS with its gate on VS and
-       source and drain on RSTB; its mean build-up is under 0.8 mV at every corner.
-       The spread deck scans 8 frames and reads the last; its mismatch part still
-       builds up over about 7 frames.
+     - Partly fixed. An nMOS with its gate on VS and source and drain on RSTB
+       cancels the switch's charge (single-pixel build-up under 0.8 mV at every
+       corner, schematic), but on the extracted core the column mean still builds
+       up by 16 to 18 mV over 8 frames, so the wake bench's held-reset reference
+       misses the steady level; listed in signoff/pending. The spread deck scans 8
+       frames and reads the last.
      - single-pixel scratch deck (design notes); spread deck with its parts
    * - C3
      - At is 42 against the specification's "near 20", answering the kit antenna

@@ -99,7 +99,7 @@ With the new pixel the noise bench's operating point failed at fast (gmin and so
 ## Spread deck
 
 The spread deck no longer runs the sequencer. The bench drives the logic side of every control line in the sequencer's scan timing through the column's own kit buffers and level shifters (benches/scan_rig.inc), and reads each pixel at the start of tick 14 of its slot. It prints the spread of the last frame with its parts from the same run: the follower and buffer (AOUT less VS at the read), the pedestal at release, and the change of VS over the frame.
-One mismatch draw stopped on 'timestep too small' at a select edge in frame 8 with a 5 us maximum step and KLU. The same deck ran through with a 2 us step, and also without KLU (scratch reruns of that draw), so the deck uses 2 us.
+Three mismatch draws stopped on 'timestep too small' in the pad's ESD diodes (diodevdd_2kv and its substrate diode on VDDA), each at a select edge of the eighth frame, past 70 ms: one with a 5 us step and KLU, one with a 2 us step, and one with a 2 us step and 1 nF of bench decoupling on VDDA. Scratch reruns of the first two draws ran through with a 2 us step, without KLU, or with the decoupling, but no draw stopped before 70 ms. The deck therefore scans seven frames with a 2 us step and ends at 70 ms. Over nine draws of an 8-frame sign-off run the spread moved by -0.37 to +0.41 mV from the seventh frame to the eighth, so seven frames are within 1 mV of the steady level. The cause of the stops is not found.
 
 ## Decay ratio and the time step (open)
 
@@ -128,6 +128,24 @@ Each block's shortest bench was run once at the crossings that the specification
 | buffer_ac, phase margin | 68.4 deg | 66.3 deg | 65.7 deg | 68.9 deg |
 | buffer_ac, unity gain | 48.5 kHz | 47.6 kHz | 58.5 kHz | 39.6 kHz |
 
+The blocks inside core4 were run at the crossings on the extracted core (`signoff sim signoff/records/records.toml BENCH --corner CORNER`, 2026-12-23):
+
+| Bench, extracted core4 | fast_low | slow_bcs | fast_wcs |
+|---|---|---|---|
+| pd_charge, VFB charge in 100 ms of power-down (1.6 fC or less) | 0.94 fC | 1.95 fC, missed | 0.57 fC |
+| receptor, overshoot (20% or less) | 20.2 to 21.8%, missed | 57.7 to 61.3%, missed | 12.3 to 13.3% |
+| settle, error 200 us after select (2 mV or less) | 0.34 mV | 0.02 mV | 0.35 mV |
+
+pd_charge misses at slow_bcs and stays listed; the receptor's figure on the extracted core is open at every corner (see Receptor bench on the extracted core). The column at 100 pA at the crossings, VRST at 1.0 and 1.4 V, the column with the kit diode and the spread at slow and fast are in `make records` and were not run yet.
+
 ## Mismatch rows
 
-Two rows of the project's own check matching where it matters, with fixed seeds. level_shifter_flip runs 35 kit buffers and level shifters in each of 10 mismatch draws at the slow corner (ss, 0 C, VDDD at 1.08 V) and counts those that have not flipped, both outputs within 10% of a rail, 2 us after each logic edge; none failed, and the slowest flip took 8.2 ns (schematic). startup_mismatch starts one bias from a supply ramp and again from enable in each of 10 draws at every corner (benches/startup_mc.sp, one copy so that its two running states can be compared under mismatch); it settled within 0.22 ms at fast in three draws while the rows were written.
+Two rows of the project's own check matching where it matters, with fixed seeds. level_shifter_flip runs 35 kit buffers and level shifters in each of 10 mismatch draws at the slow corner (ss, 0 C, VDDD at 1.08 V) and counts those that have not flipped, both outputs within 10% of a rail, 2 us after each logic edge; none failed, and the slowest flip took 8.2 ns (schematic). startup_mismatch starts one bias from a supply ramp and again from enable in each of 10 draws at every corner (benches/startup_mc.sp, one copy so that its two running states can be compared under mismatch); it reads 0.21 to 0.50 ms over two draws at each corner (schematic bias).
+
+## Receptor bench on the extracted core (open)
+
+On the schematic the receptor bench reads an overshoot of 1.0% at typical. On the extracted core the same bench reads 29 to 31% at typical and 20 to 39% over the three corners (sign-off run of 2026-12-23), and the held pixel's time constant grows from 1.8 to 4.8 ms. A probe of the extracted run at typical, 100 pA shows that VP of the released unstepped twin drifts upward by 0.38 mV/ms and that of the held twin by 0.13 mV/ms while VFB stays within 0.1 mV, so a current of about 15 fA leaves VFB and the loop makes it up through Cf. The bench subtracts the twin and reads the drift as overshoot. The extracted VFB carries 2.5 fF to VA and 2.3 fF to VP, which lowers At from 23.2 to about 20, but no capacitance explains a steady current. The cause is not found yet. The column, settle and wake rows, which run on the same extracted core, are met.
+
+## Reset pedestal on the extracted core (open)
+
+The spread deck reads the column mean in every frame. On the schematic it builds up by 5 mV over 10 frames of scanning after the held reset (sample 1), and on the extracted core by 16 to 18 mV over 8 frames (samples 1 and 2 of the sign-off run), with up to 23 mV for a single pixel. The compensator balances the switch's own charge, but the layout adds coupling onto VS (0.30 fF from RSTB, 2.2 fF from FS, whose follower sees the select edges) that the schematic did not have. Since the wake bench's reference frame follows a held reset, its figure (1.4 to 2.6 mV on the extracted core) does not see this build-up, and the wake row at the steady level is likely missed at typical. Both stay open, and the next step is to balance the pedestal on the extracted core and take the wake bench's reference at the steady level.
