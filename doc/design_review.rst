@@ -190,7 +190,10 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
    * - C7
      - spread reads 13.8 mV against 15 mV in frame 3.
      - costs margin
-     - Taken at the steady level with its parts (design notes and README).
+     - Taken at the steady level, the seventh frame of scanning, with its parts:
+       10.4 mV, the mean of 10 draws on the extracted core (7.3 to 14.6 mV).
+       The follower part is 4.4 to 7.4 mV and the change of VS over the frame
+       6.1 to 13.5 mV.
      - spread deck
    * - X1
      - Decks run at the corners that the specification's ranges allow beyond the

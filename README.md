@@ -35,29 +35,40 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the sign-off run `signoff run signoff/megamotioncolumn.toml` of 2026-12-23, at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C.
+core4 (four pixels and their mux switches) is drawn and extracted; the column benches simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters, kit buffers) from its schematic. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 889c522 (2026-12-23), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C. `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.961 to 0.967 against 0.80 or more) and its planted fault.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 66.4 / 107.2 mV | 75.7 / 100.8 mV | 44.8 / 109.9 mV | met on the schematic; extracted core not drawn |
-| alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.721 / 0.721 | 0.742 / 0.732 | 0.719 / 0.727 | met on the schematic; extracted core not drawn |
-| tau, 100 pA / 1 nA | 20 to 45 ms | 30.5 / 30.6 ms | 33.5 / 32.1 ms | 30.4 / 31.4 ms | met on the schematic; extracted core not drawn |
-| function at typical (whole column) | 40 mV or more | 66.4 mV | | | met |
-| false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 3.3 / 4.3 mV | 3.9 / 3.6 mV | 5.5 / 5.1 mV | met |
-| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 13.8 mV | | | met |
-| settling 200 us after select | 2 mV or less | | 1.38 mV | | met |
+| first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 61.0 / 60.4 mV | 56.1 / 56.1 mV | 69.6 / 69.2 mV | met, extracted core |
+| alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.651 / 0.631 | 0.679 / 0.665 | 0.659 / 0.646 | met, extracted core; not converged in the time step (design notes) |
+| tau, 100 pA / 1 nA | 20 to 45 ms | 23.3 / 21.7 ms | 25.9 / 24.5 ms | 24.0 / 22.9 ms | met, extracted core |
+| function at typical (whole column) | 40 mV or more | 61.0 mV | | | met |
+| false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 10.9 / 11.6 mV | 9.2 / 9.2 mV | 11.9 / 11.5 mV | met |
+| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 10.4 mV (7.3 to 14.6) | | | met, extracted core, seventh frame of scanning |
+| settling 200 us after select | 2 mV or less | | 0.10 mV | | met |
 | buffer phase margin | 60 deg or more | 67.4 deg | 68.4 deg | 66.2 deg | met |
-| receptor overshoot, 100 pA / 1 nA | 20% or less | 0.17 / 2.2% | 1.9 / 0% | 0 / 0.18% | met |
+| receptor overshoot, 1% step | 20% or less | 29.2 to 30.7% | 37.9 to 39.0% | 20.5 to 21.9% | missed on the extracted core (1.0% on the schematic); open |
 | active power, 100 Hz frames | 8 uW or less | 3.93 uW | | | met |
 | bias start-up to 5% | 10 ms or less | 0.33 ms | 0.47 ms | 0.21 ms | met |
-| power-down current, 1 nA on every pixel | 50 nA or less | 17.3 nA | 16.6 nA | 20.1 nA | met (the row is judged at fast) |
-| wake: largest change in frame 3 after enable | 20 mV or less | 6.6 mV | 10.8 mV | 260 mV | missed at fast (design notes) |
-| first sample from 20 pA to 20 nA (stretch) | within 6 dB | 8.1 dB | 6.2 dB | 11.0 dB | missed |
-| temporal noise, estimate (stretch) | under 1 mV rms | 7.2 mV | 6.6 mV | 8.0 mV | missed |
+| power-down current, 1 nA on every pixel | 50 nA or less | | | 17.4 nA | met |
+| wake: largest change in frame 3 after enable | 20 mV or less | 2.6 mV | 1.4 mV | 1.6 mV | met against a reference frame that follows a held reset; at the steady level open (design notes) |
+| VFB charge in 100 ms of power-down (own row) | 1.6 fC or less | 1.24 fC | 1.32 fC | 0.85 fC | met |
+| level shifters that fail to flip, 10 mismatch samples (own row) | none | | 0 | | met |
+| bias start-up under mismatch, 10 samples at each corner (own row) | 10 ms or less | 0.20 to 0.50 ms over the three corners | | | met |
+| first sample from 20 pA to 20 nA (stretch) | within 6 dB | 0.12 dB | 0.13 dB | 0.30 dB | met |
+| temporal noise, estimate (stretch) | under 1 mV rms | 3.8 mV | 3.5 mV | 4.2 mV | missed |
 | model against transistors on alpha beta | 0.03 | | | | not built yet |
 | sequencer bench, slack, routing | 0 failures, no negative slack, 0 violations | | | | not built yet (the Icarus testbench passes 13402 checks, 0 failed) |
 
-The column deck runs five frames in about 11 minutes at slow on one thread (ngspice with KLU), and the wake deck in about 14 minutes; the whole sign-off run took 32 minutes on 8 cores.
+The run ended SIGNOFF OPEN for the column and SIGNOFF PASS for core4; `.ci/run` took 38.6 minutes and 231 CPU-minutes on 8 cores. Every row that is not met stands in signoff/pending with its reason, which `make test` prints.
+
+The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
+
+The layout of core4 is drawn by a Magic Tcl script from the kit's devices. Its four pixels are identical and stacked in one orientation, each with its MIM capacitors over its transistors and a 10 by 10 um photodiode area left open beside its PD pin. The shared lines run on Metal4 spines at the right edge, except VAMP, which runs at the left so that no switching line crosses it. The core measures 119 by 108 um (12852 um2).
+
+![core4 layout](doc/core4.png)
+
+core4 layout, drawn by layout/core4.tcl and rendered by layout/plot_core4.py.
 
 ## Commands
 

@@ -49,6 +49,15 @@ Measured wall times, one thread per deck, eight decks side by side on 8 cores (s
 
 The column deck still misses the 8 minutes asked for at slow, and the item stays open.
 
+With the extracted core, the spread deck at the steady level and the wake bench, CI has grown past its budget. Runs of `.ci/run` on clean clones with an empty HOME, on 8 cores with nothing else running, user plus system time of the whole run:
+
+| Run | Spread deck | Wall time | CPU | Verdict |
+|---|---|---|---|---|
+| first (commit dd86f6d) | 10 draws of 8 frames, 2 us step | 45.6 min | 253 CPU-min | FAIL: one spread draw stopped (see Spread deck) |
+| second (commit 1620071) | 10 draws of 8 frames, 2 us step, 1 nF on VDDA | stopped by hand at 28.4 min | | one spread draw stopped again |
+| third (commit 889c522) | 10 draws of 7 frames, 2 us step | 38.6 min | 231 CPU-min | SIGNOFF OPEN, exit 0 |
+The spread draws (about 11 CPU-minutes each with eight frames, 9 with seven), the six column runs (about 11 each) and the three wake runs (about 13 each) take most of it. signoff starts the benches in the order of the locked rows, so the wake runs start last and end the run. On 2 cores the run would pass 120 minutes, so the budget of 30 minutes and 180 CPU-minutes stays open.
+
 ## Wake at the fast corner
 
 The first cut's wake bench read 260 mV in frame 3 after enable at fast against 20 mV (typical 6.6 mV). In power-down the adapt switch had its gate at VDDA, about 2 V above VA. At ff, 70 C it passed about 0.3 pA into VA, mostly gate-induced drain leakage, and the element carried it on to VFB, which gained 30 fC in 100 ms. VP then came back Q/Cf off after enable, and the element's logarithmic re-adaptation left 260 mV in frame 3. Note that a wider Cf, a narrower switch or an earlier re-adaptation each leave 15 to 66 mV by hand estimate, so the leak itself had to go.
@@ -100,6 +109,8 @@ With the new pixel the noise bench's operating point failed at fast (gmin and so
 
 The spread deck no longer runs the sequencer. The bench drives the logic side of every control line in the sequencer's scan timing through the column's own kit buffers and level shifters (benches/scan_rig.inc), and reads each pixel at the start of tick 14 of its slot. It prints the spread of the last frame with its parts from the same run: the follower and buffer (AOUT less VS at the read), the pedestal at release, and the change of VS over the frame.
 Three mismatch draws stopped on 'timestep too small' in the pad's ESD diodes (diodevdd_2kv and its substrate diode on VDDA), each at a select edge of the eighth frame, past 70 ms: one with a 5 us step and KLU, one with a 2 us step, and one with a 2 us step and 1 nF of bench decoupling on VDDA. Scratch reruns of the first two draws ran through with a 2 us step, without KLU, or with the decoupling, but no draw stopped before 70 ms. The deck therefore scans seven frames with a 2 us step and ends at 70 ms. Over nine draws of an 8-frame sign-off run the spread moved by -0.37 to +0.41 mV from the seventh frame to the eighth, so seven frames are within 1 mV of the steady level. The cause of the stops is not found.
+
+The sign-off run with seven frames on the extracted core (10 draws at typical) reads a spread of 10.4 mV on average, from 7.3 to 14.6 mV, against 15 mV. Its parts, 3 sigma over the draws: the follower and buffer 4.4 to 7.4 mV (the follower's threshold and its current source, in line with the kit's mismatch coefficients), the pedestal at release 0.8 to 1.5 mV, and the change of VS over the frame 6.1 to 13.5 mV, which holds the pedestal's mismatch built up by the rebound and the drift over the frame. The change over the frame dominates, so a better matched reset switch and compensator are the lever for more margin.
 
 ## Decay ratio and the time step (open)
 
