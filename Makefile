@@ -45,7 +45,7 @@ unit: deps
 sim: deps rtl
 	signoff sim $(CONFIG) column --corner $(CORNER)
 
-# reference frame, 100 ms of power-down, enable, three frames
+# six frames of scanning, 100 ms of power-down, enable, three frames
 wake: deps rtl
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 

@@ -6,9 +6,11 @@ megamotioncolumn column: five 100 Hz frames, 10% step on pixel 5 in frame 1
 .param tpd=1
 .param twake=2
 .param tstop=50.2m
+* maximum time step (decay study in the design notes)
+.param tmax=5u
 .include column_rig.inc
 
-.tran 1u {tstop} 0 5u
+.tran 1u {tstop} 0 {tmax}
 .control
 set num_threads=1
 save AOUT VALID PIX0 PIX1 PIX2 PIX3 vdda#branch vddd#branch vdda_source vddd_source VDDA

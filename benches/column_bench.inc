@@ -79,7 +79,6 @@ Bva15 xcore3.xpix3.vp xcore3.xpix3.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore3.
 * ngspice cuts trtol to 1 wherever XSPICE devices are present; ours are digital
 * bridges only, so the default of 7 is restored. KLU factors this matrix twelve
 * times faster than the default solver at the slow corner.
-* The decay ratio is not converged in the time step: at typ it reads 0.727, 0.708 and
-* 0.746 with a 5, 1 and 0.5 us maximum step, and tighter abstol and chgtol do not
-* move it at 5 us.
-.option method=gear reltol=1e-4 gshunt=1e-16 xtrtol=7 klu
+* The operating point of the extracted core at slow needs more than the default 100
+* Newton iterations.
+.option method=gear reltol=1e-4 gshunt=1e-16 xtrtol=7 klu itl1=1000

@@ -11,10 +11,15 @@
 .param tick=39.0625u
 .param tclk0=60u
 
-* scan clock, 25.6 kHz with 50 ns edges, held low while powered down;
-* RST_N is released between clock edges
-Vclk clk_free 0 PULSE(0 {vddd} {tclk0} 50n 50n {tick/2 - 50n} {tick})
-Bclk clk_source 0 V = ((time < {tpd + tick}) || (time > {twake})) ? v(clk_free) : 0
+* scan clock, 25.6 kHz with 50 ns edges, stopped one tick after EN falls and
+* restarted on the first tick after EN rises; RST_N is released between clock edges.
+* Two finite pulse trains rather than one gated train, because a free-running source
+* keeps placing a breakpoint at every edge through power-down.
+.param clk_pulses={ceil((tpd + tick - tclk0)/tick)}
+.param tclk_wake={tclk0 + ceil((twake - tclk0)/tick)*tick}
+Vclk1 clk_scan 0 PULSE(0 {vddd} {tclk0} 50n 50n {tick/2 - 50n} {tick} {clk_pulses})
+Vclk2 clk_wake 0 PULSE(0 {vddd} {tclk_wake} 50n 50n {tick/2 - 50n} {tick})
+Bclk clk_source 0 V = v(clk_scan) + v(clk_wake)
 Rclk clk_source CLK 100
 Vrstn rstn_source 0 PWL(0 0 40u 0 40.005u {vddd})
 Rrstn rstn_source RST_N 100

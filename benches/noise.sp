@@ -2,7 +2,7 @@ temporal noise of a sample at the pad, estimated from small-signal noise and kT/
 .include ../cells/core4.spice
 .include ../cells/bias.spice
 .include ../cells/buffer.spice
-.option method=gear reltol=1e-4 gshunt=1e-16
+.option method=gear reltol=1e-4 gshunt=1e-16 itl1=1000
 
 .param iph=100p
 .param reset_on=0

@@ -2,7 +2,7 @@ first sample after a 10% photocurrent step, from 20 pA to 20 nA
 .include ../cells/core4.spice
 .include ../cells/bias.spice
 .include ../cells/buffer.spice
-.option method=gear reltol=1e-4 gshunt=1e-16
+.option method=gear reltol=1e-4 gshunt=1e-16 itl1=1000
 
 .param iph=100p
 .param trelease=20u

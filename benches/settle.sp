@@ -126,7 +126,7 @@ Bva14 xcore3.xpix2.vp xcore3.xpix2.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore3.
 Bfb15 xcore3.xpix3.vp xcore3.xpix3.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore3.xpix3.vp) - v(xcore3.xpix3.xrec.vfb))
 Bva15 xcore3.xpix3.vp xcore3.xpix3.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore3.xpix3.vp) - v(xcore3.xpix3.xrec.va))
 
-.option method=gear reltol=1e-4 gshunt=1e-16 klu
+.option method=gear reltol=1e-4 gshunt=1e-16 klu itl1=1000
 .tran 0.5u 14.3m 0 2u
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ megamotioncolumn spread: steady light, the whole column scanned by the bench
 .param step=1
 .param tstep=5m
 * frames scanned before the figure is read; buildup_left_mv bounds what more frames would add
-.param frames=7
+.param frames=4
 .param scanned={frames}
 .include scan_rig.inc
 .param tstop={tscan + scanned*256*tick}
@@ -12,7 +12,8 @@ megamotioncolumn spread: steady light, the whole column scanned by the bench
 * A 2 us step. Three mismatch draws stopped on 'timestep too small' in the ESD diodes at
 * select edges of the eighth frame, past 70 ms, with a 5 or a 2 us step; seven frames end
 * there.
-.tran 1u {tstop} 0 2u
+.param tmax=2u
+.tran 1u {tstop} 0 {tmax}
 .control
 set num_threads=1
 save AOUT VRST VDDA

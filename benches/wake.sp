@@ -1,14 +1,17 @@
-megamotioncolumn wake: reference frame, 100 ms powered down with CLK stopped, enable, three frames
+megamotioncolumn wake: six frames of scanning, 100 ms powered down with CLK stopped, enable, three frames
 .param vrst=1.2
 .param iph=1n
 .param step=1
 .param tstep=5m
-.param tpd=10.1m
-.param twake=110.1m
-.param tstop=140.4m
+* The reference is the sixth frame of scanning, within 1 mV of the steady level.
+.param tpd=60.1m
+.param twake=160.1m
+.param tstop=190.4m
+* maximum time step
+.param tmax=5u
 .include column_rig.inc
 
-.tran 1u {tstop} 0 5u
+.tran 1u {tstop} 0 {tmax}
 .control
 set num_threads=1
 save AOUT VALID PIX0 PIX1 PIX2 PIX3 vdda#branch VDDA

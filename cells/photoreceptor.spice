@@ -11,11 +11,14 @@ XQn VP PD QS VSS sg13_hv_nmos w=1u l=8u
 XQs QS QS VSS VSS sg13_hv_nmos w=0.3u l=4u
 XQp VP VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
 
-* capacitive divider, At = (Cp+Cf)/Cf = 23; bottom plates on the driven sides.
-* Cf = 40 fF also keeps the charge that leaks onto VFB in power-down small
-* against n UT.
-XCf VFB VP cap_cmim w=5.1u l=5.1u
-XCp VFB VSS cap_cmim w=24.2u l=24.2u
+* capacitive divider, At = (Cp+Cf)/Cf = 23. Cf = 40 fF also keeps the charge that
+* leaks onto VFB in power-down small against n UT.
+* Top plates (PLUS) on the driven sides and bottom plates on VFB: the kit's model
+* puts 55 mohm in series with PLUS, and the currents of a floating node on that pin
+* are resolved only to a few fA, which moves VP by tenths of a mV per ms. The
+* layout shields the bottom plates from the lines under them.
+XCf VP VFB cap_cmim w=5.1u l=5.1u
+XCp VSS VFB cap_cmim w=24.2u l=24.2u
 
 * diode-pair element, both devices diode-connected back to back.
 * Long narrow nMOS with their bulk on VSS: the body effect at about 1.1 V keeps

@@ -1,15 +1,18 @@
 * capacitive sampler with reset and pMOS follower
 .subckt sampler VP VS FS VRST RST RSTB VBP VDDA VSS
 
-* coupling capacitor C = 125 fF for alpha beta near 0.72; top plate on VS keeps
-* C2 small
-XC VS VP cap_cmim w=9.08u l=9.08u
+* coupling capacitor C = 164 fF for alpha beta near 0.7 on the drawn core, whose
+* wiring adds about 20 fF to VP and 8 fF to VS. Top plate (PLUS) on VP
+* and bottom plate on VS: the model's 55 mohm in series with PLUS would leave the
+* floating VS's charge resolved only to a few fA.
+XC VP VS cap_cmim w=10.4u l=10.4u
 
 * reset switch, nMOS alone. A pMOS half with its gate at VDDA leaks 0.23 pA of
 * gate-induced drain current into VS at ff, 70 C (3 V/s). With VRST at 1.0 to
 * 1.4 V the nMOS keeps 0.6 V of overdrive at ss, 3.0 V. Its width balances the
-* minimum-size compensator below.
-XRn VS RST VRST VSS sg13_hv_nmos w=0.84u l=0.45u
+* minimum-size compensator below together with the drawn core's 0.3 fF from RSTB
+* to VS, with the level shifters' edges (pedestal within 2 mV at every corner).
+XRn VS RST VRST VSS sg13_hv_nmos w=2.55u l=0.45u
 
 * Pedestal cancellation: an nMOS with its gate on VS and source and drain on RSTB.
 * Its channel exists only while RSTB is below VS - Vth, so it returns charge to VS

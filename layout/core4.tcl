@@ -8,7 +8,7 @@ set qs_w 0.3;    set qs_l 4.0
 set qp_w 2.0;    set qp_l 20.0
 set qe_w 0.3;    set qe_l 2.0
 set qa_w 0.3;    set qa_l 0.4
-set rn_w 0.84;   set rn_l 0.45
+set rn_w 2.55;   set rn_l 0.45
 set rc_w 0.3;    set rc_l 0.45
 set qf_w 4.0;    set qf_l 2.0
 set qb_w 2.0;    set qb_l 4.0
@@ -18,7 +18,7 @@ set mp_w 0.6;    set mp_l 0.5
 # MIM capacitors, square sides in um
 set cf_side 5.1
 set cp_side 24.2
-set c_side 9.08
+set c_side 10.4
 
 set output build/layout/core4.gds
 
@@ -200,8 +200,10 @@ proc plate_drop {x net} {
 
 # MIM capacitor with its bottom plate centred at (x, y). The top plate leaves
 # on TopMetal1 to the right, down through TopVia1 to a Metal5 island over the
-# top net's track. Returns the right edge of the island.
-proc capacitor {side x y top bottom bottom_x} {
+# top net's track. With shield_x, a Metal4 sheet on VSS under the bottom plate,
+# tied down to the VSS track at shield_x, keeps the lines below off it.
+# Returns the right edge of the island.
+proc capacitor {side x y top bottom bottom_x {shield_x {}}} {
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     getcell $cell child 0 0 parent [grid $x]um [grid $y]um
@@ -219,6 +221,16 @@ proc capacitor {side x y top bottom bottom_x} {
     }
     rect metal5 $island_x [expr {$ty - 0.6}] [expr {$island_x + 1.4}] [expr {$ty + 0.6}]
     rect via5 [expr {$island_x + 0.39}] [expr {$ty - 0.31}] [expr {$island_x + 1.01}] [expr {$ty + 0.31}]
+    if {$shield_x ne ""} {
+        set reach [expr {$half + 0.6}]
+        rect metal4 [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]
+        set by [track_y $bottom]
+        box [grid [expr {$bottom_x - 0.5}]]um [grid [expr {$by - 0.5}]]um \
+            [grid [expr {$bottom_x + 0.5}]]um [grid [expr {$by + 0.8}]]um
+        erase metal4
+        via via3 metal3 metal4 $shield_x [track_y VSS]
+        touch VSS $shield_x
+    }
     plate_drop [expr {$island_x + 0.7}] $top
     plate_drop $bottom_x $bottom
     return [expr {$island_x + 1.4}]
@@ -323,16 +335,20 @@ proc pixel {index px py} {
     tie n [expr {$w2_start + 0.7}] [expr {$w2_end - 0.7}] $tie_y [expr {$w2_end - 1.0}] FS
     tie n [expr {$w3_start + 0.7}] [expr {$w3_end - 0.7}] $tie_y [expr {$w3_start + 1.0}] VDDA
 
-    # capacitors: Cp and Cf side by side over the nMOS group, C over the follower
+    # capacitors: Cp and Cf side by side over the nMOS group, C over the follower.
+    # Top plates on the driven nets and bottom plates on the floating VFB and VS,
+    # because the kit's model puts its 55 mohm series resistor on the top plate
+    # (see the photoreceptor). The Metal4 shields keep the channel's switching
+    # lines off VFB; C covers only the VP, VSS, FS and VS tracks and needs none.
     set cp_x [expr {$n_start + $cp_side / 2.0 + 0.6}]
     set cap_y [expr {$py + $pixel_height / 2.0}]
-    set island [capacitor $cp_side $cp_x $cap_y VFB VSS [expr {$cp_x - 4.0}]]
+    set island [capacitor $cp_side $cp_x $cap_y VSS VFB [expr {$cp_x - 4.0}] [expr {$cp_x + 4.0}]]
     set cf_x [expr {$island + 1.0 + $cf_side / 2.0 + 0.6}]
-    set cf_y [expr {[track_y VP] + $cf_side / 2.0 - 0.2}]
-    capacitor $cf_side $cf_x $cf_y VFB VP $cf_x
+    set cf_y [expr {[track_y VFB] + $cf_side / 2.0 - 0.2}]
+    capacitor $cf_side $cf_x $cf_y VP VFB $cf_x [expr {$cf_x + 1.5}]
     set c_x [expr {$w2_start - $c_side / 2.0 - 0.6 + 2.0}]
     set c_y [expr {[track_y VP] + $c_side / 2.0 - 0.2}]
-    capacitor $c_side $c_x $c_y VS VP [expr {$c_x - 1.5}]
+    capacitor $c_side $c_x $c_y VP VS [expr {$c_x + $c_side / 2.0 - 1.0}]
 
     # photodiode pin
     set pd_y [track_y PD]

@@ -1,6 +1,7 @@
 share of a VP step that reaches VS, pixel 0 of one core against its twin
 .include ../cells/core4.spice
-.option method=gear reltol=1e-4 abstol=1e-15 gshunt=1e-17
+* KLU: with the sparse solver the starting point fails at slow.
+.option method=gear reltol=1e-4 abstol=1e-15 gshunt=1e-17 klu
 
 .param iph=100p
 .param trelease=0.2m
