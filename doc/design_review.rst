@@ -142,23 +142,26 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
        100 ms and the wake bench reads 260 mV in frame 3 at fast.
      - blocks wake at fast
      - An adapt line driver holds the switch's gate at 4/7 of VDDA in power-down,
-       and the switch is 0.3 um wide. VFB gains 1.46 to 1.49 fC at fast on the
-       schematic and 0.85 to 1.32 fC on the extracted core against 1.6 fC; the
-       crossing slow_bcs reads 1.95 fC and is listed.
-     - pd_charge bench at every corner (checked once with a planted 16 fA); wake
-       bench at every corner, and once at 100 pA at fast (0.45 mV, schematic)
+       and the switch is 0.3 um wide. VFB gains 0.15 to 0.25 fC on the extracted
+       core at the three corners and 0.13 to 0.26 fC at the crossings, against
+       1.6 fC (the 1.95 fC once read at slow_bcs was the rounding error of L2).
+     - pd_charge bench at every corner, which calibrates itself with a planted
+       16 fA; wake bench at every corner, and once at 100 pA at fast (0.45 mV,
+       schematic)
    * - C2
      - The wake deck's reference frame and its frame 3 both follow a held reset, and
        the spread deck read frame 3, so neither saw the reset pedestal's build-up
        to p'/(1 - alpha beta), about 13 mV.
      - hides a binding miss
-     - Partly fixed. An nMOS with its gate on VS and source and drain on RSTB
-       cancels the switch's charge (single-pixel build-up under 0.8 mV at every
-       corner, schematic), but on the extracted core the column mean still builds
-       up by 16 to 18 mV over 8 frames, so the wake bench's held-reset reference
-       misses the steady level; listed in signoff/pending. The spread deck scans 8
-       frames and reads the last.
-     - single-pixel scratch deck (design notes); spread deck with its parts
+     - An nMOS with its gate on VS and source and drain on RSTB returns the
+       switch's charge, and the switch is 2.55 um wide so that the two balance
+       on the drawn core with the level shifters' edges (pedestal 1.4, 1.8 and
+       -1.0 mV at typical, slow and fast, see L3). The wake bench takes its
+       reference in the sixth frame of scanning, within 0.8 mV of the steady
+       level, and the spread deck reads its fourth frame, where the pixels'
+       differences have settled.
+     - wake bench at every corner; spread deck with its parts; the frame table
+       in the design notes
    * - C3
      - At is 42 against the specification's "near 20", answering the kit antenna
        diode's soft-breakdown current, and doubles the receptor's noise.
@@ -169,8 +172,9 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
    * - C4
      - alpha beta reads 0.756, 0.721 and 0.744 with a 1, 5 and 20 us step.
      - makes model_alpha_beta meaningless
-     - Open. Tolerances do not move it; the step does, down to 0.5 us (0.727,
-       0.708, 0.746 at 5, 1, 0.5 us). Listed in signoff/pending.
+     - The cause was the MIM model's rounding on the floating nodes (L2). With
+       the top plates on the driven nets the ratio moves by 0.0006 at most from
+       a 20 us to a 1 us step, on the schematic and on the extracted core.
      - convergence table in the design notes
    * - C5
      - CI took 146 CPU-minutes and 26.9 minutes; a 2-core machine must still finish
@@ -215,3 +219,29 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
      - VAMP spine moved to the left edge, where no switching line crosses it
        (0.21 mV).
      - settle bench on the extracted core
+   * - L2
+     - On the extracted core the receptor bench read an overshoot of 20 to 39%
+       (1.0% on the schematic), and the figure changed with the solver's options.
+       The kit's MIM model has 55 mohm in series with its top plate, which was on
+       VFB and VS, so the charge on those floating nodes was resolved only to a
+       few femtoamps.
+     - voids the extracted sign-off
+     - Top plates on the driven nets and bottom plates on VFB and VS, with a
+       Metal4 shield on VSS under Cp and Cf. The receptor bench reads 0% on the
+       extracted core at every corner and crossing.
+     - receptor bench at every corner; the decay convergence table
+   * - L3
+     - With the level shifters' edges and the drawn core's 0.30 fF from RSTB to
+       VS, each release left +22.6 mV on VS, and the column mean built up by
+       15 mV after a held reset.
+     - costs wake and spread margin
+     - Reset switch widened from 0.84 to 2.55 um: 1.4, 1.8 and -1.0 mV at
+       typical, slow and fast.
+     - pedestal table in the design notes; wake and spread benches
+   * - L4
+     - The drawn core's wiring lowered alpha beta from 0.736 to 0.632 at typical
+       and tau to 21.7 ms, against a lower limit of 20 ms.
+     - costs tau margin
+     - C raised from 125 to 164 fF: alpha beta 0.69 and tau 27 ms at typical on
+       the extracted core.
+     - column bench at every corner

@@ -62,8 +62,9 @@ The spread draws (about 11 CPU-minutes each with eight frames, 9 with seven), th
 
 The first cut's wake bench read 260 mV in frame 3 after enable at fast against 20 mV (typical 6.6 mV). In power-down the adapt switch had its gate at VDDA, about 2 V above VA. At ff, 70 C it passed about 0.3 pA into VA, mostly gate-induced drain leakage, and the element carried it on to VFB, which gained 30 fC in 100 ms. VP then came back Q/Cf off after enable, and the element's logarithmic re-adaptation left 260 mV in frame 3. Note that a wider Cf, a narrower switch or an earlier re-adaptation each leave 15 to 66 mV by hand estimate, so the leak itself had to go.
 Fix: the adapt line has its own driver (cells/adapt_driver.spice). While adapting it pulls the line to VSS. In power-down a chain of seven diode-connected pMOS, each in its own n-well on its source, holds the line at 4/7 of VDDA (1.71 V at slow, 2.06 V at fast). That is above VA at every corner, so the switch stays off, and far enough below VDDA that the gate-induced drain leakage is gone: a 0.3 by 1 um switch passes 116 fA into VA with its gate at 3.6 V and 16 fA at 2.0 V (single-device DC probe, ff, 70 C, VA at 1.5 V). The switch is now 0.3 um wide. Single-pixel scratch runs at fast and 1 nA gave 31 fC with the old switch at VDDA, 4.6 fC with the old switch at 2.0 to 2.4 V, and about 0 fC with the 0.3 um switch there. A first driver with six devices (tap at 2/3 of VDDA) left 1.55 fC in the pd_charge bench at fast, so a seventh device was added.
-What remains is the switch's drain junction to its n-well at VDDA. The pd_charge bench (one core4, the bias and the adapt driver, 20 pA to 20 nA on the four pixels) takes the charge from 25 to 125 ms, after VP has collapsed, because across the collapse two terms of about 60 fC cancel. It reads 1.46 to 1.49 fC at fast (the 20 pA pixel), 0.74 fC at typical and 0.53 fC at slow on the schematic, against 1.6 fC, which is n UT on Cf. The margin at fast is thin. A planted bench current of 16 fA into each VFB raised the fast figure by 1.40 to 1.63 fC per pixel (record run, `--at plant=16f`), so the bench reads a leak of the budget's size to within 12%.
-Wake bench on the schematic: 0.29 to 0.52 mV at fast with 1 nA, 0.45 mV at fast with 100 pA, 1.37 mV at typical and 2.55 mV at slow; power-down current 17.6 nA at fast (row pd_current).
+What remains is the switch's drain junction to its n-well at VDDA. The pd_charge bench (one core4, the bias and the adapt driver, 20 pA to 20 nA on the four pixels) takes the charge from 25 to 125 ms, after VP has collapsed, because across the collapse two terms of about 60 fC cancel. Its divider capacitances come from the kit's MIM density, which leaves out the wiring on VFB (the 56 fF of the drawn core's shield), so the bench runs a second time with a known 16 fA into every VFB and scales each pixel's charge by the planted 1.6 fC over the change that it reads (1.06 to 1.08 on the extracted core, 1.00 on the schematic). With `--at plant=16e-15` the figure reads 1.44 to 1.47 fC against the 1.45 fC expected from the plant and the pixels' own -0.13 to -0.16 fC.
+On the extracted core the bench reads 0.15 to 0.25 fC over the corners and 0.13 to 0.26 fC at the crossings, against 1.6 fC (`signoff sim ... pd_charge`, 2026-12-23). The earlier figures of 0.85 to 1.95 fC carried the rounding error of the MIM model (see Charge on the floating nodes). The bench also checks the adapted start like the others, because on the extracted core the sparse solver's operating point failed at typical and left every pixel unadapted (it now uses KLU and 1000 Newton iterations).
+Wake bench on the schematic before the core was drawn: 0.29 to 0.52 mV at fast with 1 nA, 0.45 mV at fast with 100 pA, 1.37 mV at typical and 2.55 mV at slow; power-down current 17.6 nA at fast (row pd_current).
 
 ## Transient gain
 
@@ -99,11 +100,11 @@ On the first extracted core the settling error at slow was 1.83 mV against 0.03 
 
 ## Wiring loads of the drawn core
 
-Extraction gives 13.6 fF of wiring on VP, 16.4 fF on VFB and 6.8 fF on VS of pixel 0, against the 3, 1 and 2 fF that the schematic estimated (core4 extraction, `signoff run signoff/core4.toml`). The extra C1 lowers beta, so alpha beta is lower on the extracted core than on the schematic (see the README's results). The alpha row of signoff/core4.toml reads 0.961 to 0.967, so C2 costs under 4% of the step.
+Extraction gives 14.6 fF of wiring on VP, 61.9 fF on VFB (55.8 fF of it to VSS, mostly the shield under the bottom plates) and 9.1 fF on VS of pixel 0 (`signoff run signoff/core4.toml`, 2026-12-23), against the 3, 1 and 2 fF that the schematic first estimated. The extra load on VP lowers beta, so with C = 125 fF alpha beta read 0.632 to 0.648 at typical on the extracted core against 0.736 on the schematic, and tau 21.7 ms, close to its lower limit of 20 ms. C was raised to 164 fF (10.4 by 10.4 um), which brings alpha beta to 0.69 and tau to 27 ms at typical on the extracted core (column deck, 2026-12-23). The alpha row of signoff/core4.toml reads 0.954 to 0.962, so the VS side costs under 5% of the step.
 
 ## Operating points that failed at the fast corner
 
-With the new pixel the noise bench's operating point failed at fast (gmin and source stepping both failed, and the transient operating point left every receptor collapsed), and the receptor bench crawled at fast, 100 pA (1.3 ms of 25 ms in 3 minutes). Both used abstol = 1e-15. Fix: abstol is back at its default in the receptor, range and noise benches, with gshunt at 1e-16 as in the column decks. The noise figures at typical did not move (4.778 mV either way). The short deck of signoff/core4.toml needed gshunt 1e-13 with more gmin and source steps for its starting point on the extracted core at fast.
+With the new pixel the noise bench's operating point failed at fast (gmin and source stepping both failed, and the transient operating point left every receptor collapsed), and the receptor bench crawled at fast, 100 pA (1.3 ms of 25 ms in 3 minutes). Both used abstol = 1e-15. Fix: abstol is back at its default in the receptor, range and noise benches, with gshunt at 1e-16 as in the column decks. The noise figures at typical did not move (4.778 mV either way). The short deck of signoff/core4.toml needed gshunt 1e-13 with more gmin and source steps for its starting point on the extracted core at fast. With the wider reset switch and the larger C, the extracted core's operating point at slow also needed more than the default 100 Newton iterations in the column decks (itl1 = 1000 now in every deck that holds core4) and KLU in the short deck of signoff/core4.toml.
 
 ## Spread deck
 
@@ -112,20 +113,21 @@ Three mismatch draws stopped on 'timestep too small' in the pad's ESD diodes (di
 
 The sign-off run with seven frames on the extracted core (10 draws at typical) reads a spread of 10.4 mV on average, from 7.3 to 14.6 mV, against 15 mV. Its parts, 3 sigma over the draws: the follower and buffer 4.4 to 7.4 mV (the follower's threshold and its current source, in line with the kit's mismatch coefficients), the pedestal at release 0.8 to 1.5 mV, and the change of VS over the frame 6.1 to 13.5 mV, which holds the pedestal's mismatch built up by the rebound and the drift over the frame. The change over the frame dominates, so a better matched reset switch and compensator are the lever for more margin.
 
-## Decay ratio and the time step (open)
+## Decay ratio and the time step
 
-The first cut's column deck read alpha beta 0.756, 0.721 and 0.744 at typical, 100 pA with a 1, 5 and 20 us maximum step, while its first sample stayed within 0.1 mV. We studied the ratio on the pixel with At = 42 and C = 90 fF, running copies of the column deck's generated netlist with only the options and the step changed (CPU is user plus system time on a shared machine):
+The first cut's column deck read alpha beta 0.756, 0.721 and 0.744 at typical, 100 pA with a 1, 5 and 20 us maximum step, while its first sample stayed within 0.1 mV. A study on the pixel with At = 42 and C = 90 fF (copies of the column deck's generated netlist with only the options and the step changed) found that the tolerances moved the ratio by 0.0015 at most, while the step moved it by about 0.02 at each halving down to 0.5 us (0.727, 0.708 and 0.746 at 5, 1 and 0.5 us), and not monotonically. The cause was the MIM capacitors' model (see Charge on the floating nodes): the charge on VS and VFB was resolved only to a few femtoamps, and that error grew with the number of steps.
+With the top plates moved to the driven nets, the ratio settles (column deck, `signoff sim signoff/megamotioncolumn.toml column --corner typ --at tmax=...`, 2026-12-23; tmax is the deck's maximum step):
 
-| Run, typical unless noted | Maximum step | Other options | alpha beta | First sample | CPU |
-|---|---|---|---|---|---|
-| column deck as signed off | 5 us | | 0.7270 | 115.8 mV | about 11 min |
-| tolerances | 5 us | abstol 1e-15, chgtol 1e-18 | 0.7269 | 115.7 mV | 27.7 min |
-| tolerances and trtol | 5 us | the same, trtol 1 | 0.7282 | 115.8 mV | 46.8 min |
-| step | 1 us | abstol 1e-15, chgtol 1e-18 | 0.7083 | 114.5 mV | 31.1 min |
-| step | 0.5 us | abstol 1e-15, chgtol 1e-18 | 0.7458 | 117.6 mV | 40.1 min |
-| step, slow | 1 us | abstol 1e-15, chgtol 1e-18 | 0.7232 | 103.5 mV | 28.4 min |
+| Column deck, typical | Maximum step | alpha beta, 100 pA / 1 nA | First sample, 100 pA / 1 nA |
+|---|---|---|---|
+| schematic, C = 125 fF | 20 us | 0.73644 / 0.73345 | 67.77 / 67.71 mV |
+| schematic, C = 125 fF | 5 us | 0.73637 / 0.73326 | 67.80 / 67.69 mV |
+| schematic, C = 125 fF | 2 us | 0.73642 / 0.73282 | 67.80 / 67.64 mV |
+| schematic, C = 125 fF | 1 us | 0.73637 / 0.73285 | 67.77 / 67.63 mV |
+| extracted core, C = 125 fF, 2.65 um reset switch | 5 us | 0.64759 / 0.64585 | 64.31 / 64.23 mV |
+| extracted core, C = 125 fF, 2.65 um reset switch | 2 us | 0.64768 / 0.64621 | 64.30 / 64.27 mV |
 
-The tolerances move the ratio by 0.0015 at most, so the femtoamp currents on the floating nodes are not the cause. The step is, and the ratio has not converged down to 0.5 us: it moves by about 0.02 for each halving, and not monotonically. The stepped pixel's decay against its own frame-0 sample reads 0.707, 0.712 and 0.738 at 5, 1 and 0.5 us, and the mean of the other 15 pixels drifts by about -1 mV a frame at 5 us and stays flat at 1 us, so both parts of the figure move. Finer steps (0.25 and 0.1 us) would cost more than 40 CPU-minutes a run and were not run. The column decks keep their 5 us step. Every ratio in the table lies inside the row's 0.60 to 0.80, but the figure is not good to 0.005, and the item stays open until the finer steps show where it settles.
+From 20 us down to 1 us the ratio moves by 0.0006 at most, so it is converged to 0.005, and the column decks keep their 5 us step. The run time hardly depends on the step (9 to 13 minutes a run for 20 to 1 us), because the clock's edges, not the step, set the number of time points.
 
 ## Corner crossings
 
@@ -153,10 +155,29 @@ pd_charge misses at slow_bcs and stays listed; the receptor's figure on the extr
 
 Two rows of the project's own check matching where it matters, with fixed seeds. level_shifter_flip runs 35 kit buffers and level shifters in each of 10 mismatch draws at the slow corner (ss, 0 C, VDDD at 1.08 V) and counts those that have not flipped, both outputs within 10% of a rail, 2 us after each logic edge; none failed, and the slowest flip took 8.2 ns (schematic). startup_mismatch starts one bias from a supply ramp and again from enable in each of 10 draws at every corner (benches/startup_mc.sp, one copy so that its two running states can be compared under mismatch); it reads 0.21 to 0.50 ms over two draws at each corner (schematic bias).
 
-## Receptor bench on the extracted core (open)
+## Charge on the floating nodes and the MIM model
 
-On the schematic the receptor bench reads an overshoot of 1.0% at typical. On the extracted core the same bench reads 29 to 31% at typical and 20 to 39% over the three corners (sign-off run of 2026-12-23), and the held pixel's time constant grows from 1.8 to 4.8 ms. A probe of the extracted run at typical, 100 pA shows that VP of the released unstepped twin drifts upward by 0.38 mV/ms and that of the held twin by 0.13 mV/ms while VFB stays within 0.1 mV, so a current of about 15 fA leaves VFB and the loop makes it up through Cf. The bench subtracts the twin and reads the drift as overshoot. The extracted VFB carries 2.5 fF to VA and 2.3 fF to VP, which lowers At from 23.2 to about 20, but no capacitance explains a steady current. The cause is not found yet. The column, settle and wake rows, which run on the same extracted core, are met.
+On the schematic the receptor bench read an overshoot of 1.0% at typical, but on the first extracted core 20 to 39% over the corners, with the held pixel's time constant grown from 1.8 to 4.8 ms. VP of the released unstepped twin drifted upward by 0.38 mV/ms while VFB held, so about 15 fA was leaving VFB, and the bench read the drift as overshoot. Removing any of several unrelated groups of wiring capacitors from the extracted netlist brought the overshoot back to 0.5 to 1.9%, and KLU, abstol = 1e-16 or trapezoidal integration each gave a different figure (8.6 to 29.7%, and once a step of -13.5 mV). The figure was numerical noise.
+The kit's cap_cmim puts a 55 mohm resistor in series with its PLUS pin, the top plate. Every MIM in the pixel had its top plate on a floating node (VFB for Cf and Cp, VS for C). The current into such a node is then the difference of node voltages of about 1.5 V across 18 S, which double precision resolves only to a few femtoamps, and the charge on the node walks by that much. In a scratch copy of the extracted receptor run with the resistor raised to 1 ohm or 100 ohm, the overshoot read 0% and the held time constant 1.96 to 2.03 ms with every solver option, and with the pins swapped in the netlist the result was the same.
+Fix: the top plates are on the driven nets (VP for Cf and C, VSS for Cp) and the bottom plates on VFB and VS. A Metal4 sheet on VSS under Cp and Cf keeps the channel's switching lines off VFB's bottom plates (56 fF more from VFB to VSS, which raises At from about 20 to 22 on the drawn core). C covers only the VP, VSS, FS and VS tracks and has no shield. On the extracted core the receptor bench now reads 0% at every corner and crossing, with the held time constant at 1.7 to 2.6 ms (`signoff sim ... receptor`, 2026-12-23). The same fix settled the decay ratio (see Decay ratio and the time step), and the pd_charge figure at slow_bcs fell from 1.95 fC to 0.16 fC.
 
-## Reset pedestal on the extracted core (open)
+## Reset pedestal on the drawn core
 
-The spread deck reads the column mean in every frame. On the schematic it builds up by 5 mV over 10 frames of scanning after the held reset (sample 1), and on the extracted core by 16 to 18 mV over 8 frames (samples 1 and 2 of the sign-off run), with up to 23 mV for a single pixel. The compensator balances the switch's own charge, but the layout adds coupling onto VS (0.30 fF from RSTB, 2.2 fF from FS, whose follower sees the select edges) that the schematic did not have. Since the wake bench's reference frame follows a held reset, its figure (1.4 to 2.6 mV on the extracted core) does not see this build-up, and the wake row at the steady level is likely missed at typical. Both stay open, and the next step is to balance the pedestal on the extracted core and take the wake bench's reference at the steady level.
+With the MIMs fixed, the spread deck on the extracted core (no mismatch, typical) still read +22.6 mV on VS 5 us after each release, and the column mean built up by 15 mV from the first frame to the steady level. Probing pixel 0 with the real level shifters showed why. RST falls in about 4 ns and leaves -8 mV, then RSTB rises, after an undershoot to -0.5 V, and adds +26 mV through the compensator and the drawn core's 0.30 fF from RSTB to VS, which the schematic did not have. A scratch copy of the receptor bench without that one capacitor moved the pedestal by -14 mV.
+Fix: the reset switch was widened until its own charge balances the RSTB side on the drawn core. Pedestal 5 us after release, pixel 0, in scratch copies of the spread deck with the extracted core (2026-12-23):
+
+| Reset switch width | typical | slow | fast |
+|---|---|---|---|
+| 0.84 um (C = 125 fF) | 22.5 mV | 19.2 mV | 25.2 mV |
+| 2.65 um (C = 125 fF) | 0.9 mV | 1.2 mV | -1.8 mV |
+| 2.55 um (C = 164 fF, as drawn) | 1.4 mV | 1.8 mV | -1.0 mV |
+
+The switch's threshold mismatch grows with the square root of its area, about 1.7 times, which is small against the follower's share of the spread. The compensator is already of minimum size, so the switch is the side that moves.
+Even so the column's level still settles over several frames after a held reset: in the spread deck without mismatch the mean of the 16 samples rises by 4.1 mV (typical), 3.6 mV (slow) and 3.6 mV (fast) from the first frame to the seventh, with a ratio of about 0.7 a frame, and the first pixels released after the start sit 2 to 3 mV lower still. The sixth frame is within 0.8 mV of the end at every corner by that ratio. The wake bench therefore takes its reference in the sixth frame of scanning.
+
+| Spread deck, no mismatch, extracted core | frame 1 | frame 2 | frame 3 | frame 4 | frame 5 | frame 6 | frame 7 |
+|---|---|---|---|---|---|---|---|
+| typical, mean of VS less VRST at the read | -2.74 | -1.08 | -0.19 | 0.39 | 0.80 | 1.13 | 1.36 mV |
+| slow | -1.88 | -0.42 | 0.33 | 0.87 | 1.23 | 1.50 | 1.69 mV |
+| fast | -4.48 | -2.90 | -2.16 | -1.64 | -1.29 | -1.04 | -0.87 mV |
+
