@@ -180,8 +180,10 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
      - CI took 146 CPU-minutes and 26.9 minutes; a 2-core machine must still finish
        within 120 minutes, and the steady level and the extracted core add work.
      - can stop every landing
-     - The spread deck runs without the sequencer. The figures of the last CI run
-       are in the design notes; what is over budget is listed in signoff/pending.
+     - The spread deck runs without the sequencer and reads its fourth frame, and
+       the wake bench's clock no longer places breakpoints in power-down. CI took
+       165 CPU-minutes and 36.3 minutes; the wall time is listed in
+       signoff/pending.
      - CI run times in the design notes
    * - C6
      - receptor.sp and range.sp probe devices inside core4, and the column decks
@@ -194,10 +196,11 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
    * - C7
      - spread reads 13.8 mV against 15 mV in frame 3.
      - costs margin
-     - Taken at the steady level, the seventh frame of scanning, with its parts:
-       10.4 mV, the mean of 10 draws on the extracted core (7.3 to 14.6 mV).
-       The follower part is 4.4 to 7.4 mV and the change of VS over the frame
-       6.1 to 13.5 mV.
+     - Taken where the pixels' differences have settled (fourth frame, with a
+       printed bound of 0.5 to 1.3 mV on what more frames would add), with its
+       parts: 5.6 mV, the mean of 10 draws on the extracted core (3.0 to 8.2 mV).
+       The follower part is 3.0 to 7.9 mV and the change of VS over the frame
+       0.3 to 0.5 mV, since the MIM repair (L2) removed the rounding error on VS.
      - spread deck
    * - X1
      - Decks run at the corners that the specification's ranges allow beyond the

@@ -8,7 +8,7 @@ After a step of light the samples decay by alpha times beta each frame, with alp
  PD0..PD15 (photocurrent + kit n+ diode, in the testbench)       4 x core4 = 4 pixels + 4 mux switches
    |
  [photoreceptor]--VP--||C--VS--[sampler: nMOS reset to VRST, compensator, pMOS follower, own 40 nA]--[mux switch]--+-- COL
-   Qfb, Qn on Qs, Qp, Cf/Cp (At = 23), diode-pair element, pMOS adapt switch                                       |
+   Qfb, Qn on Qs, Qp, Cf/Cp (At = 22 drawn), diode-pair element, pMOS adapt switch                                       |
                                                         [blank reference follower, gate at VRST]------+
  [bias: beta multiplier, rppd, start-up, power-down] --> VAMP, VBP, VBN                               |
                                                                              [buffer: Miller OTA]--- AOUT (5 pF + ESD)
@@ -35,36 +35,36 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 
 ## Results
 
-core4 (four pixels and their mux switches) is drawn and extracted; the column benches simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters, kit buffers) from its schematic. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 889c522 (2026-12-23), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C. `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.961 to 0.967 against 0.80 or more) and its planted fault.
+core4 (four pixels and their mux switches) is drawn and extracted; the column benches simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters, kit buffers) from its schematic. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit db7ba02 (2026-12-23), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C. `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.954 to 0.962 against 0.80 or more) and its planted fault.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 61.0 / 60.4 mV | 56.1 / 56.1 mV | 69.6 / 69.2 mV | met, extracted core |
-| alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.651 / 0.631 | 0.679 / 0.665 | 0.659 / 0.646 | met, extracted core; not converged in the time step (design notes) |
-| tau, 100 pA / 1 nA | 20 to 45 ms | 23.3 / 21.7 ms | 25.9 / 24.5 ms | 24.0 / 22.9 ms | met, extracted core |
-| function at typical (whole column) | 40 mV or more | 61.0 mV | | | met |
-| false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 10.9 / 11.6 mV | 9.2 / 9.2 mV | 11.9 / 11.5 mV | met |
-| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 10.4 mV (7.3 to 14.6) | | | met, extracted core, seventh frame of scanning |
-| settling 200 us after select | 2 mV or less | | 0.10 mV | | met |
+| first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 63.3 / 63.2 mV | 57.7 / 57.6 mV | 72.3 / 72.2 mV | met, extracted core |
+| alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.695 / 0.692 | 0.704 / 0.702 | 0.684 / 0.680 | met, extracted core; converged in the time step (design notes) |
+| tau, 100 pA / 1 nA | 20 to 45 ms | 27.4 / 27.2 ms | 28.5 / 28.3 ms | 26.3 / 25.9 ms | met, extracted core |
+| function at typical (whole column) | 40 mV or more | 63.3 mV | | | met |
+| false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 5.5 / 5.5 mV | 4.3 / 4.3 mV | 5.9 / 6.0 mV | met |
+| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 5.6 mV | | | met, extracted core |
+| settling 200 us after select | 2 mV or less | | 0.02 mV | | met |
 | buffer phase margin | 60 deg or more | 67.4 deg | 68.4 deg | 66.2 deg | met |
-| receptor overshoot, 1% step | 20% or less | 29.2 to 30.7% | 37.9 to 39.0% | 20.5 to 21.9% | missed on the extracted core (1.0% on the schematic); open |
+| receptor overshoot, 1% step | 20% or less | 0% | 0% | 0% | met, extracted core |
 | active power, 100 Hz frames | 8 uW or less | 3.93 uW | | | met |
 | bias start-up to 5% | 10 ms or less | 0.33 ms | 0.47 ms | 0.21 ms | met |
-| power-down current, 1 nA on every pixel | 50 nA or less | | | 17.4 nA | met |
-| wake: largest change in frame 3 after enable | 20 mV or less | 2.6 mV | 1.4 mV | 1.6 mV | met against a reference frame that follows a held reset; at the steady level open (design notes) |
-| VFB charge in 100 ms of power-down (own row) | 1.6 fC or less | 1.24 fC | 1.32 fC | 0.85 fC | met |
+| power-down current, 1 nA on every pixel | 50 nA or less | | | 20.6 nA | met |
+| wake: largest change in frame 3 after enable | 20 mV or less | 7.7 mV | 4.7 mV | 7.8 mV | met, reference in the sixth frame of scanning |
+| VFB charge in 100 ms of power-down (own row) | 1.6 fC or less | 0.16 fC | 0.15 fC | 0.25 fC | met |
 | level shifters that fail to flip, 10 mismatch samples (own row) | none | | 0 | | met |
-| bias start-up under mismatch, 10 samples at each corner (own row) | 10 ms or less | 0.20 to 0.50 ms over the three corners | | | met |
-| first sample from 20 pA to 20 nA (stretch) | within 6 dB | 0.12 dB | 0.13 dB | 0.30 dB | met |
+| bias start-up under mismatch, 10 samples at each corner (own row) | 10 ms or less | 0.32 to 0.35 ms | 0.44 to 0.50 ms | 0.20 to 0.22 ms | met |
+| first sample from 20 pA to 20 nA (stretch) | within 6 dB | 0.21 dB | 0.29 dB | 0.20 dB | met |
 | temporal noise, estimate (stretch) | under 1 mV rms | 3.8 mV | 3.5 mV | 4.2 mV | missed |
 | model against transistors on alpha beta | 0.03 | | | | not built yet |
 | sequencer bench, slack, routing | 0 failures, no negative slack, 0 violations | | | | not built yet (the Icarus testbench passes 13402 checks, 0 failed) |
 
-The run ended SIGNOFF OPEN for the column and SIGNOFF PASS for core4; `.ci/run` took 38.6 minutes and 231 CPU-minutes on 8 cores. Every row that is not met stands in signoff/pending with its reason, which `make test` prints.
+The run ended SIGNOFF OPEN for the column and SIGNOFF PASS for core4; `.ci/run` took 36.3 minutes and 165 CPU-minutes on 8 cores, with six record runs of the spread deck beside it. Every row that is not met stands in signoff/pending with its reason, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 
-The layout of core4 is drawn by a Magic Tcl script from the kit's devices. Its four pixels are identical and stacked in one orientation, each with its MIM capacitors over its transistors and a 10 by 10 um photodiode area left open beside its PD pin. The shared lines run on Metal4 spines at the right edge, except VAMP, which runs at the left so that no switching line crosses it. The core measures 119 by 108 um (12852 um2).
+The layout of core4 is drawn by a Magic Tcl script from the kit's devices. Its four pixels are identical and stacked in one orientation, each with its MIM capacitors over its transistors and a 10 by 10 um photodiode area left open beside its PD pin. The MIMs have their top plates on the driven nets and their bottom plates on VFB and VS, with a Metal4 shield on VSS under Cp and Cf. The shared lines run on Metal4 spines at the right edge, except VAMP, which runs at the left so that no switching line crosses it. The core measures 119 by 108 um (12852 um2).
 
 ![core4 layout](doc/core4.png)
 
@@ -75,7 +75,7 @@ core4 layout, drawn by layout/core4.tcl and rendered by layout/plot_core4.py.
 | Command | What it does |
 |---|---|
 | `make sim CORNER=typ` | the whole column at transistor level, 100 Hz frames, a 10% step on pixel 5; prints the figures |
-| `make wake CORNER=slow` | a reference frame, 100 ms of power-down with CLK stopped, enable, three frames |
+| `make wake CORNER=slow` | six frames of scanning, 100 ms of power-down with CLK stopped, enable, three frames |
 | `make test` | extractor tests, the sequencer's testbench and synthesis check, then `signoff run` on every configuration in signoff/, then the open items |
 | `make layout` | draws core4 with Magic into build/layout/core4.gds (about 3 s) |
 | `make core CORNER=typ` | draws core4, runs `signoff run signoff/core4.toml` (DRC, LVS, extraction, its own row and its planted fault), then the whole column on the extracted core at the corner given |

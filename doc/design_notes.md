@@ -56,7 +56,8 @@ With the extracted core, the spread deck at the steady level and the wake bench,
 | first (commit dd86f6d) | 10 draws of 8 frames, 2 us step | 45.6 min | 253 CPU-min | FAIL: one spread draw stopped (see Spread deck) |
 | second (commit 1620071) | 10 draws of 8 frames, 2 us step, 1 nF on VDDA | stopped by hand at 28.4 min | | one spread draw stopped again |
 | third (commit 889c522) | 10 draws of 7 frames, 2 us step | 38.6 min | 231 CPU-min | SIGNOFF OPEN, exit 0 |
-The spread draws (about 11 CPU-minutes each with eight frames, 9 with seven), the six column runs (about 11 each) and the three wake runs (about 13 each) take most of it. signoff starts the benches in the order of the locked rows, so the wake runs start last and end the run. On 2 cores the run would pass 120 minutes, so the budget of 30 minutes and 180 CPU-minutes stays open.
+| fourth (commit db7ba02) | 10 draws of 4 frames, 2 us step; wake with six reference frames and finite clock trains | 36.3 min | 165 CPU-min | SIGNOFF OPEN, exit 0; six record runs of the spread deck ran beside it |
+In the fourth run the CPU time is within the budget of 180 CPU-minutes, so 2 cores would need about 83 minutes. The wall time is not: signoff starts the benches in the order of the locked rows, so the three wake runs (about 25 minutes each with other decks beside them, for 90 ms of scanning) start after the column and spread runs and end the run. That item stays open.
 
 ## Wake at the fast corner
 
@@ -66,9 +67,14 @@ What remains is the switch's drain junction to its n-well at VDDA. The pd_charge
 On the extracted core the bench reads 0.15 to 0.25 fC over the corners and 0.13 to 0.26 fC at the crossings, against 1.6 fC (`signoff sim ... pd_charge`, 2026-12-23). The earlier figures of 0.85 to 1.95 fC carried the rounding error of the MIM model (see Charge on the floating nodes). The bench also checks the adapted start like the others, because on the extracted core the sparse solver's operating point failed at typical and left every pixel unadapted (it now uses KLU and 1000 Newton iterations).
 Wake bench on the schematic before the core was drawn: 0.29 to 0.52 mV at fast with 1 nA, 0.45 mV at fast with 100 pA, 1.37 mV at typical and 2.55 mV at slow; power-down current 17.6 nA at fast (row pd_current).
 
+## Wake at the steady level
+
+The wake bench first took its reference in the first frame after a held reset, the same stage of the build-up as the frame it reads after enable, so the row never saw the difference between that stage and the steady level. It now scans six frames before power-down and takes the sixth as the reference, which is within 0.8 mV of the end at every corner (see Reset pedestal on the drawn core). After 100 ms of power-down, enable and the sequencer's two wake frames with every reset closed, the third frame after enable starts the build-up again from a held reset, and that difference is now part of the figure. On the drawn core it reads 7.7 mV at typical, 4.7 mV at slow and 7.8 mV at fast against 20 mV, with a power-down current of 18.5, 18.1 and 20.6 nA (`signoff sim signoff/megamotioncolumn.toml wake --corner CORNER`, 2026-12-23).
+The bench's scan clock was one free-running source gated by a behavioural source, so its edges kept placing breakpoints through the 100 ms of power-down, about 860 time points a millisecond there against 1400 while scanning (scratch runs of the wake deck to 10 ms and to 30 ms). It is now two finite pulse trains, one that stops a tick after EN falls and one that starts on the first tick after EN rises. The maximum step does not matter there (a 20 us step ran the old deck in 894 s against 912 s with 5 us), because the clock's edges set the time points.
+
 ## Transient gain
 
-At was 42 in the first cut (see Photodiode's own reverse current). It is now 23.2: Cf is 5.1 by 5.1 um (39.8 fF) and Cp 24.2 by 24.2 um (882 fF). With Cf at 40 fF and C at 90 fF alpha beta fell to about 0.63, so C was raised to 125 fF (9.08 by 9.08 um). A scratch copy of the column deck with C at 140 fF read alpha beta 0.736 against 0.712, about 0.0016 for each fF of C.
+At was 42 in the first cut (see Photodiode's own reverse current). It is now 23.2: Cf is 5.1 by 5.1 um (39.8 fF) and Cp 24.2 by 24.2 um (882 fF). With Cf at 40 fF and C at 90 fF alpha beta fell to about 0.63, so C was raised to 125 fF (9.08 by 9.08 um). A scratch copy of the column deck with C at 140 fF read alpha beta 0.736 against 0.712, about 0.0016 for each fF of C. On the drawn core C is now 164 fF (see Wiring loads of the drawn core), and the table below is of the schematic before the MIM repair.
 
 | Column deck, schematic | first sample, 100 pA / 1 nA | alpha beta, 100 pA / 1 nA |
 |---|---|---|
@@ -87,7 +93,7 @@ Fix: a minimum nMOS (XRc) with its gate on VS and its source and drain on RSTB. 
 | typical | -0.10 mV | 0.00 mV | 0.34 mV | 0.02 mV |
 | slow | -0.22 mV | -0.14 mV | 0.78 mV | 0.52 mV |
 
-p' is taken 5 ms after release as the change of VS less 0.93 times the change of VP, and the build-up is p'/(1 - alpha beta). At 100 pA VP drifts by up to 1.4 mV over those 5 ms, so those values carry about 0.1 mV of error. The mean pedestal is now below 1 mV in its build-up at every corner; its mismatch from pixel to pixel still builds up (see Spread).
+p' is taken 5 ms after release as the change of VS less 0.93 times the change of VP, and the build-up is p'/(1 - alpha beta). At 100 pA VP drifts by up to 1.4 mV over those 5 ms, so those values carry about 0.1 mV of error. The mean pedestal is now below 1 mV in its build-up at every corner; its mismatch from pixel to pixel still builds up (see Spread). These figures hold for the schematic with the bench's ideal edges; on the drawn core with the level shifters' edges the switch had to be widened to 2.55 um (see Reset pedestal on the drawn core).
 
 ## Probes on the extracted core
 
@@ -111,7 +117,7 @@ With the new pixel the noise bench's operating point failed at fast (gmin and so
 The spread deck no longer runs the sequencer. The bench drives the logic side of every control line in the sequencer's scan timing through the column's own kit buffers and level shifters (benches/scan_rig.inc), and reads each pixel at the start of tick 14 of its slot. It prints the spread of the last frame with its parts from the same run: the follower and buffer (AOUT less VS at the read), the pedestal at release, and the change of VS over the frame.
 Three mismatch draws stopped on 'timestep too small' in the pad's ESD diodes (diodevdd_2kv and its substrate diode on VDDA), each at a select edge of the eighth frame, past 70 ms: one with a 5 us step and KLU, one with a 2 us step, and one with a 2 us step and 1 nF of bench decoupling on VDDA. Scratch reruns of the first two draws ran through with a 2 us step, without KLU, or with the decoupling, but no draw stopped before 70 ms. The deck therefore scans seven frames with a 2 us step and ends at 70 ms. Over nine draws of an 8-frame sign-off run the spread moved by -0.37 to +0.41 mV from the seventh frame to the eighth, so seven frames are within 1 mV of the steady level. The cause of the stops is not found.
 
-The sign-off run with seven frames on the extracted core (10 draws at typical) reads a spread of 10.4 mV on average, from 7.3 to 14.6 mV, against 15 mV. Its parts, 3 sigma over the draws: the follower and buffer 4.4 to 7.4 mV (the follower's threshold and its current source, in line with the kit's mismatch coefficients), the pedestal at release 0.8 to 1.5 mV, and the change of VS over the frame 6.1 to 13.5 mV, which holds the pedestal's mismatch built up by the rebound and the drift over the frame. The change over the frame dominates, so a better matched reset switch and compensator are the lever for more margin.
+The deck now scans four frames and reads the last. Its figure is about the differences between pixels, which settle faster than the column's mean (see Reset pedestal on the drawn core). The deck prints spread_left_mv, a bound on what more frames would add to any pixel's difference from the mean, taken from the change of the last frame with a ratio of 0.8 a frame: 0.51 to 1.31 mV over the ten draws. On the drawn core as it stands (10 draws at typical, `signoff sim signoff/megamotioncolumn.toml spread --corner typ --samples 10`, 2026-12-23) the spread is 5.6 mV on average, from 3.0 to 8.2 mV, against 15 mV. Its parts, 3 sigma over the draws: the follower and buffer 3.0 to 7.9 mV, the pedestal at release 0.97 to 1.30 mV, and the change of VS over the frame 0.29 to 0.51 mV. Records at slow and fast, 3 draws each (`signoff sim signoff/records/records.toml spread --corner CORNER --samples 3`): 3.2 and 4.9 mV at slow, and 3.2 to 5.9 mV at fast (mean 4.6 mV). The first draw at slow stopped at 14.4 ms on 'timestep too small' in the substrate diode of the pad's diodevdd_2kv, the same stop as in the earlier eight-frame runs; its cause is still not found and it is listed. The seven-frame runs before the MIM repair read 10.4 mV, with 6.1 to 13.5 mV of change over the frame, which was mostly the rounding error on VS.
 
 ## Decay ratio and the time step
 
@@ -141,15 +147,31 @@ Each block's shortest bench was run once at the crossings that the specification
 | buffer_ac, phase margin | 68.4 deg | 66.3 deg | 65.7 deg | 68.9 deg |
 | buffer_ac, unity gain | 48.5 kHz | 47.6 kHz | 58.5 kHz | 39.6 kHz |
 
-The blocks inside core4 were run at the crossings on the extracted core (`signoff sim signoff/records/records.toml BENCH --corner CORNER`, 2026-12-23):
+The blocks inside core4 were run at the crossings on the drawn core as it stands (C = 164 fF, 2.55 um reset switch, MIM top plates on the driven nets), on its extracted netlist (`signoff sim signoff/records/records.toml BENCH --corner CORNER`, 2026-12-23):
 
 | Bench, extracted core4 | fast_low | slow_bcs | fast_wcs |
 |---|---|---|---|
-| pd_charge, VFB charge in 100 ms of power-down (1.6 fC or less) | 0.94 fC | 1.95 fC, missed | 0.57 fC |
-| receptor, overshoot (20% or less) | 20.2 to 21.8%, missed | 57.7 to 61.3%, missed | 12.3 to 13.3% |
-| settle, error 200 us after select (2 mV or less) | 0.34 mV | 0.02 mV | 0.35 mV |
+| pd_charge, VFB charge in 100 ms of power-down (1.6 fC or less) | 0.13 fC | 0.16 fC | 0.26 fC |
+| receptor, overshoot (20% or less) | 0% | 0% | 0% |
+| receptor, time constant with the reset held | 2.1 ms | 2.1 ms | 3.0 ms |
+| settle, error 200 us after select (2 mV or less) | 0.13 mV | 0.07 mV | 0.05 mV |
+| column at 100 pA, first sample (40 mV or more) | 72.9 mV | 56.7 mV | 73.4 mV |
+| column at 100 pA, alpha beta (0.60 to 0.80) | 0.684 | 0.683 | 0.704 |
+| column at 100 pA, tau (20 to 45 ms) | 26.3 ms | 26.3 ms | 28.5 ms |
+| column at 100 pA, false motion (20 mV or less) | 3.9 mV | 3.8 mV | 7.3 mV |
+| column at 100 pA, active power (8 uW or less) | 4.64 uW | 3.63 uW | 4.70 uW |
 
-pd_charge misses at slow_bcs and stays listed; the receptor's figure on the extracted core is open at every corner (see Receptor bench on the extracted core). The column at 100 pA at the crossings, VRST at 1.0 and 1.4 V, the column with the kit diode and the spread at slow and fast are in `make records` and were not run yet.
+Every row is met at the crossings. The first figures of this table (0.94 to 1.95 fC and 12 to 61% overshoot) were taken before the MIM repair and carried its rounding error.
+
+Records outside CI, same core, 2026-12-23:
+
+| Run | First sample | alpha beta | tau | False motion |
+|---|---|---|---|---|
+| column at slow, 100 pA, VRST 1.0 V | 57.7 mV | 0.704 | 28.5 ms | 5.0 mV |
+| column at slow, 100 pA, VRST 1.4 V | 57.7 mV | 0.705 | 28.6 ms | 3.2 mV |
+| column at typical, 100 pA, with the kit's n+ diode as photodiode | 36.2 mV | 0.693 | 27.3 ms | 5.5 mV |
+
+With the kit diode the first sample falls below 40 mV, because the diode's model adds about 70 pA of soft-breakdown current at 27 C, so a 10% step of the 100 pA photocurrent is a 6% step of the current through Qfb. This run is kept as a pessimistic record of a large dark current; the specification's photodiode is the bench current source.
 
 ## Mismatch rows
 
@@ -159,7 +181,7 @@ Two rows of the project's own check matching where it matters, with fixed seeds.
 
 On the schematic the receptor bench read an overshoot of 1.0% at typical, but on the first extracted core 20 to 39% over the corners, with the held pixel's time constant grown from 1.8 to 4.8 ms. VP of the released unstepped twin drifted upward by 0.38 mV/ms while VFB held, so about 15 fA was leaving VFB, and the bench read the drift as overshoot. Removing any of several unrelated groups of wiring capacitors from the extracted netlist brought the overshoot back to 0.5 to 1.9%, and KLU, abstol = 1e-16 or trapezoidal integration each gave a different figure (8.6 to 29.7%, and once a step of -13.5 mV). The figure was numerical noise.
 The kit's cap_cmim puts a 55 mohm resistor in series with its PLUS pin, the top plate. Every MIM in the pixel had its top plate on a floating node (VFB for Cf and Cp, VS for C). The current into such a node is then the difference of node voltages of about 1.5 V across 18 S, which double precision resolves only to a few femtoamps, and the charge on the node walks by that much. In a scratch copy of the extracted receptor run with the resistor raised to 1 ohm or 100 ohm, the overshoot read 0% and the held time constant 1.96 to 2.03 ms with every solver option, and with the pins swapped in the netlist the result was the same.
-Fix: the top plates are on the driven nets (VP for Cf and C, VSS for Cp) and the bottom plates on VFB and VS. A Metal4 sheet on VSS under Cp and Cf keeps the channel's switching lines off VFB's bottom plates (56 fF more from VFB to VSS, which raises At from about 20 to 22 on the drawn core). C covers only the VP, VSS, FS and VS tracks and has no shield. On the extracted core the receptor bench now reads 0% at every corner and crossing, with the held time constant at 1.7 to 2.6 ms (`signoff sim ... receptor`, 2026-12-23). The same fix settled the decay ratio (see Decay ratio and the time step), and the pd_charge figure at slow_bcs fell from 1.95 fC to 0.16 fC.
+Fix: the top plates are on the driven nets (VP for Cf and C, VSS for Cp) and the bottom plates on VFB and VS. A Metal4 sheet on VSS under Cp and Cf keeps the channel's switching lines off VFB's bottom plates (56 fF more from VFB to VSS, which raises At from about 20 to 22 on the drawn core). C covers only the VP, VSS, FS and VS tracks and has no shield. On the extracted core the receptor bench now reads 0% at every corner and crossing (`signoff sim ... receptor`, 2026-12-23, with C = 164 fF). The receptor's time constant with its reset open, the case of the plan's budget of 0.5 to 2 ms, is 0.64 to 0.95 ms over the corners. With the reset held, C loads VP and it is 2.1 to 3.1 ms, which applies only during the 20 us reset and the two wake frames. The same fix settled the decay ratio (see Decay ratio and the time step), and the pd_charge figure at slow_bcs fell from 1.95 fC to 0.16 fC.
 
 ## Reset pedestal on the drawn core
 
