@@ -181,8 +181,8 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
        within 120 minutes, and the steady level and the extracted core add work.
      - can stop every landing
      - The spread deck runs without the sequencer and reads its fourth frame, and
-       the wake bench's clock no longer places breakpoints in power-down. CI took
-       165 CPU-minutes and 36.3 minutes; the wall time is listed in
+       the wake bench's clock no longer places breakpoints in power-down. The last CI
+       run took 158 CPU-minutes and 30.1 minutes; the wall time is listed in
        signoff/pending.
      - CI run times in the design notes
    * - C6

@@ -60,7 +60,7 @@ core4 (four pixels and their mux switches) is drawn and extracted; the column be
 | model against transistors on alpha beta | 0.03 | | | | not built yet |
 | sequencer bench, slack, routing | 0 failures, no negative slack, 0 violations | | | | not built yet (the Icarus testbench passes 13402 checks, 0 failed) |
 
-The run ended SIGNOFF OPEN for the column and SIGNOFF PASS for core4; `.ci/run` took 36.3 minutes and 165 CPU-minutes on 8 cores, with six record runs of the spread deck beside it. Every row that is not met stands in signoff/pending with its reason, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md.
+The run ended SIGNOFF OPEN for the column and SIGNOFF PASS for core4. The last `.ci/run`, on a clean clone of commit baba2a1 with nothing else running, gave the same figures in 30.1 minutes and 158 CPU-minutes on 8 cores. Every row that is not met stands in signoff/pending with its reason, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 

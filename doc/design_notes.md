@@ -47,7 +47,7 @@ Measured wall times, one thread per deck, eight decks side by side on 8 cores (s
 | `make sim CORNER=typ` on a clean clone, beside the CI run | 14.7 min |
 | `.ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN, exit 0) | 35 min |
 
-The column deck still misses the 8 minutes asked for at slow, and the item stays open.
+The column deck still misses the 8 minutes asked for at slow, and the item stays open. In the last CI run each column run took 9 minutes at every corner, with eight decks side by side.
 
 With the extracted core, the spread deck at the steady level and the wake bench, CI has grown past its budget. Runs of `.ci/run` on clean clones with an empty HOME, on 8 cores with nothing else running, user plus system time of the whole run:
 
@@ -57,7 +57,8 @@ With the extracted core, the spread deck at the steady level and the wake bench,
 | second (commit 1620071) | 10 draws of 8 frames, 2 us step, 1 nF on VDDA | stopped by hand at 28.4 min | | one spread draw stopped again |
 | third (commit 889c522) | 10 draws of 7 frames, 2 us step | 38.6 min | 231 CPU-min | SIGNOFF OPEN, exit 0 |
 | fourth (commit db7ba02) | 10 draws of 4 frames, 2 us step; wake with six reference frames and finite clock trains | 36.3 min | 165 CPU-min | SIGNOFF OPEN, exit 0; six record runs of the spread deck ran beside it |
-In the fourth run the CPU time is within the budget of 180 CPU-minutes, so 2 cores would need about 83 minutes. The wall time is not: signoff starts the benches in the order of the locked rows, so the three wake runs (about 25 minutes each with other decks beside them, for 90 ms of scanning) start after the column and spread runs and end the run. That item stays open.
+| fifth (commit baba2a1), the last | the same | 30.1 min | 158 CPU-min | SIGNOFF OPEN, exit 0; nothing else running |
+The fourth run had record runs and a stray scratch simulation beside it. In the last run, on an idle machine, the CPU time is 158 CPU-minutes (user plus system), within the budget of 180, so 2 cores would need about 80 minutes. The wall time of 30.1 minutes is 5 seconds over 30: signoff starts the benches in the order of the locked rows, so the three wake runs (16 minutes each, for 90 ms of scanning) start after the column runs (9 minutes each) and the spread draws and end the run. That item stays open.
 
 ## Wake at the fast corner
 
@@ -107,6 +108,10 @@ On the first extracted core the settling error at slow was 1.83 mV against 0.03 
 ## Wiring loads of the drawn core
 
 Extraction gives 14.6 fF of wiring on VP, 61.9 fF on VFB (55.8 fF of it to VSS, mostly the shield under the bottom plates) and 9.1 fF on VS of pixel 0 (`signoff run signoff/core4.toml`, 2026-12-23), against the 3, 1 and 2 fF that the schematic first estimated. The extra load on VP lowers beta, so with C = 125 fF alpha beta read 0.632 to 0.648 at typical on the extracted core against 0.736 on the schematic, and tau 21.7 ms, close to its lower limit of 20 ms. C was raised to 164 fF (10.4 by 10.4 um), which brings alpha beta to 0.69 and tau to 27 ms at typical on the extracted core (column deck, 2026-12-23). The alpha row of signoff/core4.toml reads 0.954 to 0.962, so the VS side costs under 5% of the step.
+
+## Settling figure read as a wrong unit
+
+With the repaired core the settling bench read 0.016 mV at slow, and signoff refused the figure as "seems not to be printed in mV", because it judges that small a value as a likely unit slip. The bench prints 1000 times the error in volts. Fix: the bench's entry in signoff/megamotioncolumn.toml declares error_mv as printed (as_printed), as signoff asks.
 
 ## Operating points that failed at the fast corner
 
