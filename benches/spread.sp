@@ -9,9 +9,8 @@ megamotioncolumn spread: steady light, the whole column scanned by the bench
 .include scan_rig.inc
 .param tstop={tscan + scanned*256*tick}
 
-* A 2 us step. Three mismatch draws stopped on 'timestep too small' in the ESD diodes at
-* select edges of the eighth frame, past 70 ms, with a 5 or a 2 us step; seven frames end
-* there.
+* A 2 us step. Mismatch draws have stopped on 'timestep too small' in the ESD diodes at
+* select edges, past 70 ms in eight-frame runs and once at 14 ms at slow; cause not found.
 .param tmax=2u
 .tran 1u {tstop} 0 {tmax}
 .control
