@@ -48,6 +48,8 @@ module sequencer_tb;
 
   int passed = 0;
   int failed = 0;
+  int unknown = 0;
+  bit scenario_done = 1'b0;
 
   task automatic check(input bit condition, input string message);
     if (condition) begin
@@ -199,9 +201,13 @@ module sequencer_tb;
 
   string phase_name = "reset";
 
+  // Comparisons in each model state, to show that the scenario reached every state
+  int compared[6];
+
   task automatic compare(input string when);
     logic [40:0] want;
     want = expected(model_mode, model_tick, CLK);
+    compared[model_mode]++;
     check(outputs === want,
           $sformatf("%s, %s, %s tick %0d:%s (got/expected)", phase_name, when,
                     model_mode.name(), model_tick, differences(outputs, want)));
@@ -233,8 +239,10 @@ module sequencer_tb;
 
   always @(outputs or unknown_watch) begin
     #0.001;
-    if (unknown_watch && $isunknown(outputs))
-      check(1'b0, $sformatf("%s: unknown output %b", phase_name, outputs));
+    if (unknown_watch && $isunknown(outputs)) begin
+      unknown++;
+      $display("UNKNOWN at %0.3f us: %s: outputs %b", $realtime / 1000.0, phase_name, outputs);
+    end
   end
 
   // Slot order: SEL low, SEL[k], VALID, RST[k]
@@ -365,6 +373,8 @@ module sequencer_tb;
   endtask
 
   initial begin
+    model_mode_t state;
+
     // Reset from power-up, flops unknown
     EN = 1'b1;
     RST_N = 1'b0;
@@ -501,10 +511,83 @@ module sequencer_tb;
     RST_N = 1'b1;
     ticks(300);
 
+    // Reset, then power-down, released in that order
+    phase_name = "power-down under reset";
+    wait (model_mode == SCAN && model_tick == 16 * 9 + 3);
+    #(0.2 * PERIOD);
+    RST_N = 1'b0;
+    #1;
+    compare("RST_N low before EN");
+    ticks(2);
+    #(0.3 * PERIOD);
+    EN = 1'b0;
+    #1;
+    check_power_down("EN low under reset");
+    ticks(3);
+    #(0.2 * PERIOD);
+    RST_N = 1'b1;
+    #1;
+    check_power_down("RST_N released while powered down");
+    ticks(3);
+    #(0.2 * PERIOD);
+    phase_name = "wake after a reset released in power-down";
+    EN = 1'b1;
+    check_wake(phase_name);
+
+    // Power-down from an unknown state with RST_N high, as at power-up, then wake
+    phase_name = "EN low from an unknown state";
+    after_rise(0.6);
+    scramble_state();
+    EN = 1'b0;
+    #1;
+    check_power_down("unknown state, EN low");
+    ticks(10);
+    #(0.3 * PERIOD);
+    EN = 1'b1;
+    check_wake(phase_name);
+
+    // EN low in each wake frame, W2 after ADAPT has risen
+    phase_name = "EN low in W1";
+    after_rise(0.3);
+    EN = 1'b0;
+    #(1.5 * PERIOD);
+    EN = 1'b1;
+    wait (model_mode == WAKE1 && model_tick == 100);
+    #(0.3 * PERIOD);
+    EN = 1'b0;
+    #1;
+    check_power_down(phase_name);
+    #(2.0 * PERIOD);
+    EN = 1'b1;
+    check_wake(phase_name);
+
+    phase_name = "EN low in W2";
+    after_rise(0.3);
+    EN = 1'b0;
+    #(1.5 * PERIOD);
+    EN = 1'b1;
+    wait (model_mode == WAKE2 && model_tick == 200);
+    #(0.3 * PERIOD);
+    check(ADAPT === 1'b1, "ADAPT not yet high at W2 tick 200");
+    EN = 1'b0;
+    #1;
+    check_power_down(phase_name);
+    #(2.0 * PERIOD);
+    EN = 1'b1;
+    check_wake(phase_name);
+    ticks(20);
+
     compare_on = 1'b0;
     unknown_watch = 1'b0;
     #1;
-    if (failed > 0)
+    state = state.first();
+    repeat (state.num()) begin
+      check(compared[state] > 0, $sformatf("no comparison in state %s", state.name()));
+      state = state.next();
+    end
+    $display("scenario ended at %0.1f ticks", $realtime / PERIOD);
+    scenario_done = 1'b1;
+    if (failed > 0 || unknown > 0)
       $fatal(0);
     $finish(0);
   end
@@ -515,7 +598,14 @@ module sequencer_tb;
     $fatal(0);
   end
 
-  // Last line of the log, also after $fatal
-  final $display("%0d passed, %0d failed", passed, failed);
+  // Last line of the log, also after $fatal or an early $finish
+  final begin
+    if (!scenario_done) begin
+      failed++;
+      $display("FAIL at %0.3f us: simulation ended before the scenario did",
+               $realtime / 1000.0);
+    end
+    $display("%0d passed, %0d failed, %0d unknown outputs", passed, failed, unknown);
+  end
 
 endmodule

@@ -1,0 +1,149 @@
+megamotioncolumn model: node capacitances of VP and VS, noise densities, follower level
+* Block simulation of the model bench. megamotioncolumn/model_bench.py fills the @...@ nets,
+* which are named differently in the schematic and in the extracted core.
+.option method=gear reltol=1e-4 gshunt=1e-16 itl1=1000
+
+.param iph=100p
+.param reset_on=0
+.param rfloat=1G
+
+* supplies and references
+Vdda vdda_source 0 {vdd}
+Rdda vdda_source VDDA 1
+Vrst vrst_source 0 1.2
+Rrst vrst_source VRST 1k
+Crst VRST 0 10p
+
+* control lines through 1 kohm, pixel 0 selected
+Vhigh high_source 0 {vdd}
+Vlow low_source 0 0
+Vreset reset_source 0 {reset_on*vdd}
+Vresetb resetb_source 0 {(1-reset_on)*vdd}
+Ren high_source BIAS_EN 1k
+Renb low_source BIAS_ENB 1k
+Radapt low_source ADAPTB 1k
+Rrst0 reset_source RST0 1k
+Rrstb0 resetb_source RSTB0 1k
+Rhold high_source RST 1k
+Rholdb low_source RSTB 1k
+Rsel0 high_source SEL0 1k
+Rselb0 low_source SELB0 1k
+Rsel low_source SEL 1k
+Rselb high_source SELB 1k
+Rblank low_source BLANK 1k
+Rblankb high_source BLANKB 1k
+
+* photodiodes
+* The shot noise of the photocurrent, 2 q iph, comes from a resistor held at 27 C whose
+* short-circuit noise current is copied into PD0.
+Cj0 PD0 0 74f
+Iph0 PD0 0 {iph} ac 1
+Rshot shot_node 0 {2*1.380649e-23*300.15/(1.602177e-19*iph)} temp=27
+Vshot shot_node 0 0
+Fshot 0 PD0 Vshot 1
+Cj1 PD1 0 74f
+Iph1 PD1 0 {iph}
+Cj2 PD2 0 74f
+Iph2 PD2 0 {iph}
+Cj3 PD3 0 74f
+Iph3 PD3 0 {iph}
+
+* core, bias, buffer and pad
+Xcore PD0 PD1 PD2 PD3 COL VRST RST0 RST RST RST RSTB0 RSTB RSTB RSTB SEL0 SEL SEL SEL
++ SELB0 SELB SELB SELB ADAPTB VAMP VBP VDDA 0 core4
+Xbias VDDA 0 BIAS_EN BIAS_ENB VAMP VBP VBN bias
+Xblank COL VRST BLANK BLANKB VBP VDDA 0 buffer_blank
+Xota COL AOUT AOUT VBN VDDA 0 buffer_ota
+Cpad AOUT 0 5p
+Xesd1 VDDA AOUT 0 diodevdd_2kv
+Xesd2 VDDA AOUT 0 diodevss_2kv
+
+* DC paths for the operating point
+* VFB and the released VS have no DC path above femtoamps. 10 Tohm across each diode pair and
+* 1 Gohm from VS0 to VRST gives it one, which is real and leaves Im(Y) alone. For the noise
+* analysis it becomes 100 Tohm, which acts below 1 Hz.
+Rpair0 @va0@ @vfb0@ 10T
+Rpair1 @va1@ @vfb1@ 10T
+Rpair2 @va2@ @vfb2@ 10T
+Rpair3 @va3@ @vfb3@ 10T
+Rfloat @vs0@ VRST {rfloat}
+
+* capacitance probes: a test current into VP or VS, and shorts to ground that the control
+* block switches in
+Ivp 0 @vp0@ dc 0 ac 0
+Ivs 0 @vs0@ dc 0 ac 0
+Cshort_vp @vp0@ 0 1f
+Cshort_vs @vs0@ 0 1f
+
+.control
+set num_threads=1
+op
+let failed = 0
+if v(PD0) < 0.3 or v(@vp0@) < 0.5 or v(@vp0@) > v(VDDA) - 0.2 or abs(v(@vfb0@) - v(@vp0@)) > 0.3
+  echo "pixel 0 is not adapted or not probed"
+  let failed = 1
+end
+if abs(v(@vs0@) - v(VRST)) > 0.05 or v(COL) < 0.5
+  echo "VS0 or the column is not at its level"
+  let failed = 1
+end
+if failed > 0
+  quit 1
+end
+let follower_vsg = v(COL) - v(@vs0@)
+echo "follower_vsg = $&follower_vsg"
+echo "vp_level = $&v(@vp0@)"
+
+* Node capacitances, Im(Y)/omega at the probe frequency
+* Y(VS, VP shorted) = C + C2, Y(VP, VS shorted) = C + C1, Y(VS, VP free) = C2 + C C1/(C + C1)
+alter @Ivs[acmag] = 1
+alter @Cshort_vp[capacitance] = 1
+ac lin 1 @probe_f@ @probe_f@
+let c_vs_vp_short = imag(1/v(@vs0@))/(2*pi*frequency)
+echo "c_vs_vp_short = $&c_vs_vp_short"
+alter @Cshort_vp[capacitance] = 1f
+ac lin 1 @probe_f@ @probe_f@
+let c_vs_free = imag(1/v(@vs0@))/(2*pi*frequency)
+echo "c_vs_free = $&c_vs_free"
+alter @Ivs[acmag] = 0
+alter @Ivp[acmag] = 1
+alter @Cshort_vs[capacitance] = 1
+ac lin 1 @probe_f@ @probe_f@
+let c_vp_vs_short = imag(1/v(@vp0@))/(2*pi*frequency)
+echo "c_vp_vs_short = $&c_vp_vs_short"
+alter @Cshort_vs[capacitance] = 1f
+alter @Ivp[acmag] = 0
+
+* Receptor noise at the pad, released; the model weights it for its frame rate
+alterparam rfloat = 100T
+reset
+op
+ac dec 20 0.1 1meg
+let vp_gain = mag(v(AOUT)[60]/v(@vp0@)[60])
+let vs_gain = mag(v(AOUT)[60]/v(@vs0@)[60])
+echo "vp_to_pad_gain = $&vp_gain"
+echo "vs_to_pad_gain = $&vs_gain"
+let to_pad = mag(v(AOUT)/v(@vp0@))
+wrdata vp_to_pad.dat to_pad
+noise v(@vp0@) Iph0 dec 20 0.1 1meg
+* the spectrum is the plot before the integrated one
+setplot previous
+wrdata vp_noise.dat onoise_spectrum
+
+* Reset held: kT/C on VS and the readout noise at the pad
+alterparam reset_on = 1
+reset
+op
+if abs(v(@vs0@) - v(VRST)) > 0.01 or v(PD0) < 0.3
+  echo "operating point with the reset closed failed"
+  quit 1
+end
+noise v(@vs0@) Iph0 dec 10 1 10g
+let reset_var = onoise_total^2
+echo "vs_reset_var = $&reset_var"
+noise v(AOUT) Iph0 dec 10 1 100meg
+let readout_var = onoise_total^2
+echo "readout_var = $&readout_var"
+quit 0
+.endc
+.end
