@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps rtl rtl-test synth-check unit sim wake test signoff pending layout core records model sweep-rate datasheet clean
+.PHONY: all deps rtl rtl-test synth-check unit sim wake test signoff pending layout core records model sweep-rate sweep-rate-transistors datasheet figures flow clean
 
 all: rtl
 
@@ -18,7 +18,7 @@ deps:
 	@for tool in ngspice iverilog vvp yosys signoff stdbuf; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "missing ngspice's Icarus bridge ivlng.so"; exit 1; }
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 # sequencer, compiled for ngspice's d_cosim
 rtl: build/rtl/sequencer.vvp
@@ -89,8 +89,40 @@ pending:
 
 test: deps rtl unit rtl-test synth-check signoff pending
 
-model sweep-rate datasheet:
-	@echo "make $@: not built yet; it is listed in signoff/pending"; exit 1
+# the model at one corner and frame rate, with one pixel's decay on transistors beside it
+FRAME ?= 100
+model: deps layout
+	rm -rf build/model
+	signoff sim $(CONFIG) model --corner $(CORNER) --at frame=$(FRAME) --out build/model
+	@cat build/model/spec/model/*/command.log
+
+# the model's time constant from 10 to 300 Hz at three corners (doc/sweep_rate.csv and .png)
+# With decay=0 the bench skips the transistor decay, so signoff reports its row unmeasured and
+# exits 1; the sweep script then fails by itself if a corner left no block figures.
+sweep-rate: deps layout
+	rm -rf build/sweep-rate
+	for corner in typ slow fast; do \
+	  signoff sim $(CONFIG) model --corner $$corner --at decay=0 --out build/sweep-rate/$$corner; done; true
+	$(PYTHON) -m megamotioncolumn.sweep_rate model build/sweep-rate
+
+# one pixel on transistors at 30, 100 and 300 Hz, typ, run outside CI (doc/sweep_rate_transistors.csv)
+sweep-rate-transistors: deps layout
+	rm -rf build/sweep-rate-transistors
+	signoff sim $(CONFIG) model --corner typ --at frame=30,100,300 --out build/sweep-rate-transistors
+	$(PYTHON) -m megamotioncolumn.sweep_rate transistors build/sweep-rate-transistors
+
+# datasheet and its plots from the record in doc/figures, no simulation
+datasheet:
+	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m megamotioncolumn.datasheet
+
+# the last sign-off run's figures into doc/figures, with its commit, date and command
+figures:
+	$(PYTHON) -m megamotioncolumn.datasheet record $(RECORD_ARGS)
+
+# the sequencer through the stock OpenROAD flow, as its bench runs it
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build spec

@@ -21,14 +21,13 @@ Rhold high_source RST 1k
 Rholdb low_source RSTB 1k
 Rblank low_source BLANK 1k
 Rblankb high_source BLANKB 1k
-Vr0 r0_source 0 PWL(@rst0@)
-Rr0 r0_source RST0 1k
-Vr0b r0b_source 0 PWL(@rstb0@)
-Rr0b r0b_source RSTB0 1k
-Vr2 r2_source 0 PWL(@rst2@)
-Rr2 r2_source RST2 1k
-Vr2b r2b_source 0 PWL(@rstb2@)
-Rr2b r2b_source RSTB2 1k
+* The reset lines come through the column's level shifters from 1.2 V logic edges, whose
+* timing sets the reset pedestal.
+Vddd VDDD 0 {vddd}
+Vr0 r0_logic 0 PWL(@rst0@)
+Xls0 r0_logic RST0 RSTB0 VDDD VDDA 0 level_shifter
+Vr2 r2_logic 0 PWL(@rst2@)
+Xls2 r2_logic RST2 RSTB2 VDDD VDDA 0 level_shifter
 Vs0 s0_source 0 PWL(@sel0@)
 Rs0 s0_source SEL0 1k
 Vs0b s0b_source 0 PWL(@selb0@)
@@ -71,16 +70,10 @@ Bva2 @vp2@ @va2@ I = (time < 1u ? 1n : 0) * (v(@vp2@) - v(@va2@))
 Bfb3 @vp3@ @vfb3@ I = (time < 1u ? 1n : 0) * (v(@vp3@) - v(@vfb3@))
 Bva3 @vp3@ @va3@ I = (time < 1u ? 1n : 0) * (v(@vp3@) - v(@va3@))
 
-* The operating point can fall into a collapsed receptor at slow, so it starts from the
-* adapted level that the node deck found.
-.nodeset v(@vp0@)=@vp_level@ v(@vfb0@)=@vp_level@ v(@va0@)=@vp_level@
-.nodeset v(@vp1@)=@vp_level@ v(@vfb1@)=@vp_level@ v(@va1@)=@vp_level@
-.nodeset v(@vp2@)=@vp_level@ v(@vfb2@)=@vp_level@ v(@va2@)=@vp_level@
-.nodeset v(@vp3@)=@vp_level@ v(@vfb3@)=@vp_level@ v(@va3@)=@vp_level@
 
 .control
 set num_threads=1
-save v(@vp0@) v(@vs0@) v(@vfb0@) v(@vp2@) v(@vs2@) v(@vfb2@) v(AOUT) v(VRST) v(PD0)
+save v(@vp0@) v(@vs0@) v(@vfb0@) v(@vp2@) v(@vs2@) v(@vfb2@) v(AOUT) v(VRST) v(PD0) v(VDDA)
 tran 1u @tstop@ 0 5u
 
 * Adapted start: VFB on VP once the bench conductances let go

@@ -1,11 +1,12 @@
 megamotioncolumn model: node capacitances of VP and VS, noise densities, follower level
 * Block simulation of the model bench. megamotioncolumn/model_bench.py fills the @...@ nets,
 * which are named differently in the schematic and in the extracted core.
-.option method=gear reltol=1e-4 gshunt=1e-16 itl1=1000
+.option method=gear reltol=1e-4 abstol=1e-15 gshunt=1e-16 itl1=1000
 
 .param iph=100p
 .param reset_on=0
 .param rfloat=1G
+.param rpair=1G
 
 * supplies and references
 Vdda vdda_source 0 {vdd}
@@ -59,13 +60,14 @@ Xesd1 VDDA AOUT 0 diodevdd_2kv
 Xesd2 VDDA AOUT 0 diodevss_2kv
 
 * DC paths for the operating point
-* VFB and the released VS have no DC path above femtoamps. 10 Tohm across each diode pair and
-* 1 Gohm from VS0 to VRST gives it one, which is real and leaves Im(Y) alone. For the noise
-* analysis it becomes 100 Tohm, which acts below 1 Hz.
-Rpair0 @va0@ @vfb0@ 10T
-Rpair1 @va1@ @vfb1@ 10T
-Rpair2 @va2@ @vfb2@ 10T
-Rpair3 @va3@ @vfb3@ 10T
+* VFB and the released VS have no DC path above femtoamps, and an operating point that hangs
+* on femtoamps is not unique: repeated AC runs gave capacitances 8% apart. 1 Gohm across each
+* diode pair and from VS0 to VRST pins it; a conductance leaves Im(Y) alone. For the noise
+* analysis they become 10 and 100 Tohm, which act below 1 Hz.
+Rpair0 @va0@ @vfb0@ {rpair}
+Rpair1 @va1@ @vfb1@ {rpair}
+Rpair2 @va2@ @vfb2@ {rpair}
+Rpair3 @va3@ @vfb3@ {rpair}
 Rfloat @vs0@ VRST {rfloat}
 
 * capacitance probes: a test current into VP or VS, and shorts to ground that the control
@@ -101,6 +103,19 @@ alter @Cshort_vp[capacitance] = 1
 ac lin 1 @probe_f@ @probe_f@
 let c_vs_vp_short = imag(1/v(@vs0@))/(2*pi*frequency)
 echo "c_vs_vp_short = $&c_vs_vp_short"
+set first = $&c_vs_vp_short
+ac lin 1 @probe_f@ @probe_f@
+let again = imag(1/v(@vs0@))/(2*pi*frequency)
+if abs(again/$first - 1) > 1e-4
+  echo "the operating point moved between two identical AC runs"
+  quit 1
+end
+
+* VS moves with the slow recovery of VP, when the follower bootstraps its gate, so C2 is
+* also taken well below the follower's source pole; VP is held, so the receptor loop is out.
+ac lin 1 1k 1k
+let c_vs_vp_short_low = imag(1/v(@vs0@))/(2*pi*frequency)
+echo "c_vs_vp_short_low = $&c_vs_vp_short_low"
 alter @Cshort_vp[capacitance] = 1f
 ac lin 1 @probe_f@ @probe_f@
 let c_vs_free = imag(1/v(@vs0@))/(2*pi*frequency)
@@ -116,6 +131,7 @@ alter @Ivp[acmag] = 0
 
 * Receptor noise at the pad, released; the model weights it for its frame rate
 alterparam rfloat = 100T
+alterparam rpair = 10T
 reset
 op
 ac dec 20 0.1 1meg

@@ -248,3 +248,49 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
      - C raised from 125 to 164 fF: alpha beta 0.69 and tau 27 ms at typical on
        the extracted core.
      - column bench at every corner
+   * - M1
+     - In the model's node deck the operating point hung on femtoamps through
+       10 Tohm stand-ins for the diode pairs, and two identical AC runs gave
+       node capacitances 8% apart.
+     - voids the model's capacitances
+     - 1 Gohm stand-ins for the capacitances, 10 Tohm only for the noise; the
+       deck repeats one AC run and stops if the two differ.
+     - model bench at every corner
+   * - M2
+     - With every pixel deselected at the start, the decay deck's operating point
+       fell into a collapsed receptor at slow and the deck carried on, because an
+       unsaved vector turned its start check into a warning.
+     - voids the transistor decay
+     - Pixel 0 selected while the resets are held; the start check reads VFB
+       against VP; the bench fails on any error or checkvalid line in a log.
+     - model bench at every corner
+   * - M3
+     - A twin pixel read half a frame after the stepped one carried its first
+       release into its baseline, and the transistors' alpha beta read 0.730
+       against 0.698.
+     - voids model_alpha_beta
+     - The twin is reset and read at the same instants and never selected.
+     - model bench; design notes, Model of the pixel
+   * - M4
+     - With the reset lines driven by bench sources, the pedestal read -13 to
+       -15 mV and the model's error 0.013 to 0.022, against 0.005 to 0.007 with
+       the column's level shifters.
+     - costs model margin
+     - The model's decks drive the reset lines through the level shifters.
+     - model bench at every corner
+   * - M5
+     - The sequencer's testbench did not release RST_N during power-down, start
+       asleep from unknown flops, drop EN inside a wake frame, or count unknown
+       outputs apart; a stray $finish read as a pass.
+     - hides logic faults
+     - Scenarios added, unknown outputs counted, every state must be reached,
+       an early end fails.
+     - sequencer bench (logic_bench) and its planted fault
+   * - M6
+     - The ready latch's gate is RST_N, so the timer leaves the paths from the
+       latch to the mode registers, ADAPT and BIAS_EN unclocked.
+     - untimed paths
+     - None needed for the registers: the latch changes only while EN or RST_N
+       holds every register cleared. The paths to ADAPT and BIAS_EN are
+       asynchronous by design and stay without a bound.
+     - flow bench (logic_slack_slow, logic_slack_fast); the constraints' comment

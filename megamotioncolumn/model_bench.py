@@ -85,7 +85,7 @@ def run_deck(deck, folder):
     text = log.read_text()
     if result.returncode != 0:
         raise BenchError(f"{deck.name} failed (exit {result.returncode}); see {log}")
-    errors = [line.strip() for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    errors = [line.strip() for line in text.splitlines() if re.search(r"\berror\b|checkvalid", line, re.IGNORECASE)]
     if errors:
         raise BenchError(f"{deck.name}: {errors[0]}; see {log}")
     figures = {}
@@ -101,15 +101,18 @@ def run_deck(deck, folder):
 EDGE = 50e-9
 
 
-def pwl(high_windows, level, stop, start_high=False):
+LOGIC_EDGE = 0.2e-9
+
+
+def pwl(high_windows, level, stop, start_high=False, edge=EDGE):
     """PWL pairs for a line that is high in the given (start, end) windows."""
     points = [(0.0, level if start_high else 0.0)]
     for begin, end in high_windows:
         if begin > 0:
-            points += [(begin, 0.0), (begin + EDGE, level)]
+            points += [(begin, 0.0), (begin + edge, level)]
         if end >= stop:
             break
-        points += [(end, level), (end + EDGE, 0.0)]
+        points += [(end, level), (end + edge, 0.0)]
     points.append((stop, points[-1][1]))
     return " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
 
@@ -119,12 +122,17 @@ def complement(high_windows, level, stop, start_high=False):
     return " ".join(word if index % 2 == 0 else f"{level - float(word):.6g}" for index, word in enumerate(text))
 
 
-def control_lines(resets0, resets2, selects0, selects2, level, stop):
+def control_lines(resets0, resets2, selects0, selects2, level, logic_level, stop):
+    """Select lines at VDDA with their complements; reset lines at the logic level, for the
+    level shifters in the decks."""
     lines = {}
-    for name, windows in (("rst0", resets0), ("rst2", resets2), ("sel0", selects0), ("sel2", selects2)):
+    for name, windows in (("sel0", selects0), ("sel2", selects2)):
         high_at_zero = bool(windows) and windows[0][0] <= 0
         lines[name] = pwl(windows, level, stop, high_at_zero)
-        lines[name.replace("rst", "rstb").replace("sel", "selb")] = complement(windows, level, stop, high_at_zero)
+        lines[name.replace("sel", "selb")] = complement(windows, level, stop, high_at_zero)
+    for name, windows in (("rst0", resets0), ("rst2", resets2)):
+        high_at_zero = bool(windows) and windows[0][0] <= 0
+        lines[name] = pwl(windows, logic_level, stop, high_at_zero, LOGIC_EDGE)
     return lines
 
 
@@ -166,7 +174,7 @@ def step_figures(waves, reset_width):
 
     # the kick: VS forced back to VRST, VP follows through C, then recovers with VS released
     settled = rel("vp", KICK_TIME - 1e-6)
-    release = KICK_TIME + reset_width + 2 * EDGE
+    release = KICK_TIME + reset_width + 2e-6  # after the level shifter has flipped
     kick_vs = rel("vs", release) - rel("vs", KICK_TIME - 1e-6)
     kicked = rel("vp", release) - settled
     if kick_vs >= 0 or kicked >= 0:
@@ -188,8 +196,10 @@ def step_figures(waves, reset_width):
 # five frames on transistors
 
 def decay_windows(schedule, slot):
+    """Pixel 0 is selected while every reset is held before frame 0, so that a follower
+    drives the column in the operating point."""
     tick = schedule.tick
-    selects, resets = [], [(0.0, schedule.start)]
+    selects, resets = [(0.0, schedule.start)], [(0.0, schedule.start)]
     for frame in range(schedule.frames + 1):
         begin = schedule.start + frame * schedule.period + model.TICKS_PER_SLOT * slot * tick
         selects.append((begin + tick, begin + model.TICKS_PER_SLOT * tick))
@@ -230,8 +240,9 @@ def run(frame_rate, decay=True):
     folder, header, netlist = environment()
     nets = net_names(netlist)
     vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
-    if vdd <= 0:
-        raise BenchError("SIGNOFF_VDD unset")
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "0"))
+    if vdd <= 0 or vddd <= 0:
+        raise BenchError("SIGNOFF_VDD or SIGNOFF_VDDD unset")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     tick = 1.0 / (frame_rate * model.TICKS_PER_FRAME)
 
@@ -244,9 +255,9 @@ def run(frame_rate, decay=True):
     # step, kick and recovery
     lines = control_lines([(0.0, STEP_RELEASE), (KICK_TIME, KICK_TIME + tick / 2)],
                           [(0.0, STEP_RELEASE), (KICK_TIME, KICK_TIME + tick / 2)],
-                          [(0.0, STEP_STOP)], [], vdd, STEP_STOP)
+                          [(0.0, STEP_STOP)], [], vdd, vddd, STEP_STOP)
     deck = write_deck("model_step.sp", folder, header, netlist,
-                      dict(nets, vp_level=nodes["vp_level"], tstep=STEP_TIME, tstop=STEP_STOP, **lines))
+                      dict(nets, tstep=STEP_TIME, tstop=STEP_STOP, **lines))
     run_deck(deck, folder)
     step = step_figures(measure.read_wrdata(folder / "step.dat", STEP_NAMES), tick / 2)
 
@@ -266,9 +277,9 @@ def run(frame_rate, decay=True):
         schedule = model.decay_schedule(frame_rate)
         selects, resets = decay_windows(schedule, 0)
         stop = schedule.sample_time(schedule.frames) + 2 * tick
-        lines = control_lines(resets, resets, selects, [], vdd, stop)
+        lines = control_lines(resets, resets, selects, [], vdd, vddd, stop)
         deck = write_deck("model_decay.sp", folder, header, netlist,
-                          dict(nets, vp_level=nodes["vp_level"], tstep=schedule.step_time, tstop=stop, **lines))
+                          dict(nets, tstep=schedule.step_time, tstop=stop, **lines))
         run_deck(deck, folder)
         differences = decay_differences(measure.read_wrdata(folder / "decay.dat", STEP_NAMES), schedule)
         transistors = measure.alpha_beta(differences)
@@ -276,6 +287,11 @@ def run(frame_rate, decay=True):
         results["transistor_alpha_beta"] = transistors
         results["alpha_beta_error"] = abs(results["alpha_beta"] - transistors)
     return results
+
+
+BLOCK_FIGURES = ["c_ff", "c1_ff", "c2_ff", "at", "log_response_mv", "chain_gain", "recovery_ms", "rise_ms",
+                 "pedestal_mv", "follower_vsg_mv", "kick_ratio", "step_alpha"]
+TRANSISTOR_FIGURES = ["transistor_first_mv", "transistor_alpha_beta", "alpha_beta_error"]
 
 
 def main(argv):
@@ -286,9 +302,19 @@ def main(argv):
     except (BenchError, model.ModelError, measure.MeasureError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    print(f"# model figures at {frame_rate:g} Hz frames; noise is an estimate from .noise and kT/C")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    groups = [
+        ("block figures, transistor simulations at this corner", BLOCK_FIGURES),
+        (f"model figures at {frame_rate:g} Hz frames; the noise is an estimate from .noise and kT/C",
+         [name for name in results if name not in BLOCK_FIGURES and name not in TRANSISTOR_FIGURES]),
+        (f"transistors: one pixel of core4, five frames at {frame_rate:g} Hz, against the model",
+         TRANSISTOR_FIGURES),
+    ]
+    for title, names in groups:
+        present = [name for name in names if name in results]
+        if present:
+            print(f"# {title}")
+        for name in present:
+            print(f"{name} = {results[name]:.6g}")
     return 0
 
 

@@ -1,0 +1,100 @@
+import os
+import shutil
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from megamotioncolumn import datasheet  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+FIRST_SAMPLE = [
+    "first_sample,typ iph=100p,63.3,mV,schematic",
+    "first_sample,typ iph=1n,63.2,mV,schematic",
+    "first_sample,slow iph=100p,57.7,mV,schematic",
+    "first_sample,fast iph=100p,72.3,mV,schematic",
+    "first_sample,fast iph=1n,72.2,mV,schematic",
+]
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def table_line(text, name, condition):
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if cells[0] == f"`{name}`" and cells[2] == condition:
+            return dict(zip(["row", "figure", "condition", "limit", *datasheet.CORNERS, "source"], cells))
+    raise AssertionError(f"no line for {name} at {condition}")
+
+
+# missing rows
+
+def test_missing_figure_is_printed_not_dropped(tmp_path):
+    values = datasheet.read_values(write(tmp_path / "values.csv", HEADER + "\n".join(FIRST_SAMPLE) + "\n"))
+    core4 = datasheet.read_values(write(tmp_path / "core4.csv", HEADER + "alpha,typ,0.958,,layout\n"))
+    text = datasheet.specification_table(datasheet.specification_rows(),
+                                         {"megamotioncolumn": values, "core4": core4})
+
+    stepped = table_line(text, "first_sample", "1 nA")
+    assert stepped["typ"] == "63.2 mV"
+    assert stepped["slow"] == datasheet.MISSING
+    assert stepped["fast"] == "72.2 mV"
+
+    power = table_line(text, "power", "100 pA")
+    assert power["typ"] == datasheet.MISSING
+    assert power["slow"] == "" and power["fast"] == ""
+
+    alpha = table_line(text, "alpha", "")
+    assert alpha["typ"] == "0.958"
+    assert alpha["slow"] == datasheet.MISSING
+
+
+# garbled records
+
+@pytest.mark.parametrize("text, message", [
+    ("row;where;value\nfirst_sample;typ;63\n", "header"),
+    (HEADER + "first_sample,typ iph=100p,sixty,mV,schematic\n", ":2: figure 'sixty'"),
+    (HEADER + "first_sample,typ iph=100p,63.3,mV\n", ":2: expected 5 fields"),
+    (HEADER + "first_sample,typ at 100 pA,63.3,mV,schematic\n", ":2: unreadable condition"),
+    (HEADER + "first_sample,typ iph=100p,nan,mV,schematic\n", "not finite"),
+    (HEADER, "holds no figures"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_values(write(tmp_path / "values.csv", text))
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="values.csv: missing"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_missing_model_record_fails(tmp_path):
+    for corner in ("typ", "fast"):
+        shutil.copyfile(datasheet.FIGURES / f"model_{corner}.json", tmp_path / f"model_{corner}.json")
+    with pytest.raises(datasheet.DatasheetError, match="model_slow.json: missing"):
+        datasheet.read_models(tmp_path)
+
+
+def test_garbled_model_record_fails(tmp_path):
+    for corner in datasheet.CORNERS:
+        shutil.copyfile(datasheet.FIGURES / f"model_{corner}.json", tmp_path / f"model_{corner}.json")
+    write(tmp_path / "model_slow.json", '{"c_vs_vp_short": 1.7e-13}')
+    with pytest.raises(datasheet.DatasheetError, match="model_slow.json: no block figure"):
+        datasheet.read_models(tmp_path)
+
+
+def test_record_with_a_file_missing_copies_nothing(tmp_path, capsys):
+    spec = tmp_path / "run/megamotioncolumn/spec"
+    spec.mkdir(parents=True)
+    write(spec / "values.csv", HEADER + "\n".join(FIRST_SAMPLE) + "\n")
+    target = tmp_path / "figures"
+    status = datasheet.main(["record", "--from", str(tmp_path / "run"), "--figures", str(target),
+                             "--commit", "0000000", "--date", "today"])
+    assert status == 1
+    assert "core4/spec/values.csv" in capsys.readouterr().err
+    assert not target.exists()

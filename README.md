@@ -57,8 +57,11 @@ core4 (four pixels and their mux switches) is drawn and extracted; the column be
 | bias start-up under mismatch, 10 samples at each corner (own row) | 10 ms or less | 0.32 to 0.35 ms | 0.44 to 0.50 ms | 0.20 to 0.22 ms | met |
 | first sample from 20 pA to 20 nA (stretch) | within 6 dB | 0.21 dB | 0.29 dB | 0.20 dB | met |
 | temporal noise, estimate (stretch) | under 1 mV rms | 3.8 mV | 3.5 mV | 4.2 mV | missed |
-| model against transistors on alpha beta | 0.03 | | | | not built yet |
-| sequencer bench, slack, routing | 0 failures, no negative slack, 0 violations | | | | not built yet (the Icarus testbench passes 13402 checks, 0 failed) |
+| model against transistors on alpha beta | 0.03 or less | 0.0057 | 0.0067 | 0.0053 | met; model from block figures of the extracted core, transistors one pixel of it |
+| alpha beta of the model of one pixel (own row) | 0.60 to 0.80 | 0.688 | 0.698 | 0.677 | met, model |
+| sequencer bench and reset test | no failure | 0 (21519 checks) | | | met, RTL simulation in Icarus |
+| sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.449 / 0.159 ns | | | met, routed netlist of the stock OpenROAD flow |
+| sequencer routing violations | none | 0 | | | met |
 
 The run ended SIGNOFF OPEN for the column and SIGNOFF PASS for core4. The last `.ci/run`, on a clean clone of commit baba2a1 with nothing else running, gave the same figures in 30.1 minutes and 158 CPU-minutes on 8 cores. Every row that is not met stands in signoff/pending with its reason, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md.
 
@@ -80,9 +83,14 @@ core4 layout, drawn by layout/core4.tcl and rendered by layout/plot_core4.py.
 | `make layout` | draws core4 with Magic into build/layout/core4.gds (about 3 s) |
 | `make core CORNER=typ` | draws core4, runs `signoff run signoff/core4.toml` (DRC, LVS, extraction, its own row and its planted fault), then the whole column on the extracted core at the corner given |
 | `make records` | the runs kept outside CI: the corner crossings, VRST at 1.0 and 1.4 V at slow, and the column with the kit's n+ diode |
-| `make model`, `make sweep-rate`, `make datasheet` | not built yet; each fails with that message and is listed in signoff/pending |
+| `make model FRAME=30 CORNER=typ` | the model's block simulations at the corner, the model's figures at the frame rate given, and one pixel's decay on transistors beside them (about a minute) |
+| `make sweep-rate` | the model's decay and tau from 10 to 300 Hz frames at typ, slow and fast, into doc/sweep_rate.csv and doc/sweep_rate.png (about a minute) |
+| `make sweep-rate-transistors` | one pixel of the extracted core on transistors at 30, 100 and 300 Hz frames at typ, into doc/sweep_rate_transistors.csv, run outside CI |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell, then its worst slack at the slow and fast Liberty corners and its routing violations (about a minute on 2 cores) |
+| `make figures RECORD_ARGS=...` | copies the last sign-off run's figures and the model's block figures from build/signoff into doc/figures, with the run named in doc/figures/run.md |
+| `make datasheet` | writes doc/datasheet.md, doc/step_response.png and doc/flicker.png from the record in doc/figures, with no simulation |
 
-The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim bridge to Icarus (ivlng), Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy and pytest (`requirements.txt`), and `signoff`, the sign-off command installed on the machine. `signoff run` judges every figure against the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which `make test` prints.
+The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim bridge to Icarus (ivlng), Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy, pytest and matplotlib (`requirements.txt`), OpenROAD-flow-scripts under $FLOW_HOME for the sequencer's flow, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every figure against the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which `make test` prints.
 
 ## Files
 
@@ -93,6 +101,10 @@ The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | plain ngspice testbenches, one for each row of the specification |
 | megamotioncolumn/measure.py | the sample, alpha-beta and settling extractors that the benches call |
-| tests/ | the extractors' tests (inputs written into tests/cases/ by tests/make_cases.py) and the sequencer's testbench |
+| megamotioncolumn/model.py | the model of one pixel from its block figures |
+| megamotioncolumn/model_bench.py | the model's bench: block simulations (benches/model_*.sp), the model, and one pixel's decay on transistors |
+| megamotioncolumn/sweep_rate.py, datasheet.py | the frame-rate sweep and the datasheet generator |
+| flow/ | the sequencer's stock OpenROAD flow: configuration, constraints, hooks, and run.sh, which prints its slack and routing figures |
+| tests/ | the tests of the extractors, the model and the datasheet generator (inputs written into tests/cases/ by tests/make_cases.py), the sequencer's testbench and its bench script, and the planted faults |
 | signoff/ | the sign-off configurations (the column, and core4 of kind analog), the locked limits, the open items, and records/records.toml with the extra corners of `make records` |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet (generated), the design review table, the design notes, the plots and their tables, and figures/, the record of the last sign-off run that the datasheet is made from |

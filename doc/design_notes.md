@@ -208,3 +208,43 @@ Even so the column's level still settles over several frames after a held reset:
 | slow | -1.88 | -0.42 | 0.33 | 0.87 | 1.23 | 1.50 | 1.69 mV |
 | fast | -4.48 | -2.90 | -2.16 | -1.64 | -1.29 | -1.04 | -0.87 mV |
 
+
+## Model of the pixel
+
+megamotioncolumn/model.py follows one pixel between the events of its slot: VP relaxes to its target with the receptor's recovery time constant, VS follows VP by alpha while it floats, and each reset forces VS back to VRST, which kicks VP by beta times the sample. While the reset holds VS, C loads VP too, so the time constant grows by (C1 + C)/(C1 + C C2/(C + C2)), about 3.3 times, and what the receptor recovers in that half tick never reaches VS. That loss is why the model's decay ratio falls below alpha beta at low frame rates, where the half tick is long (0.642 at 10 Hz against 0.693 for alpha beta at typical, make sweep-rate), and the recovery left at the next sample is why it rises at high ones (0.702 at 300 Hz).
+
+The bench `model` (megamotioncolumn/model_bench.py) takes the block figures at the corner from three decks on the extracted core4, the bias, the buffer and two level shifters:
+
+- benches/model_nodes.sp: C, C1 and C2 from three AC node capacitances at 100 kHz (VS with VP held, VP with VS held, VS with VP free), the follower's level and the noise densities. 100 kHz lies above the receptor loop and below the follower's source pole; from 30 to 300 kHz alpha beta moves from 0.700 to 0.689 at typical.
+- benches/model_step.sp: the transient gain and logarithmic response for a 10% step, the gain from VS to the pad, the recovery time constant after a reset kick, and the reset pedestal.
+- benches/model_decay.sp: one pixel of core4 reset every frame for five frames after a 10% step, against a twin that is reset at the same instants and never stepped.
+
+The bench prints the model's figures and alpha_beta_error, the difference between the model's decay ratio and the transistors'. Both are taken with the column's estimator, the geometric mean of the ratios of successive samples. `signoff sim signoff/megamotioncolumn.toml model --corner CORNER`, 2026-12-23, extracted core4:
+
+| Corner | Model alpha beta | Transistors | Error | C, C1, C2 | Recovery |
+|---|---|---|---|---|---|
+| typ | 0.6879 | 0.6936 | 0.0057 | 164.7, 61.1, 8.6 fF | 0.77 ms |
+| slow | 0.6977 | 0.7045 | 0.0067 | 181.0, 65.1, 8.6 fF | 0.92 ms |
+| fast | 0.6774 | 0.6827 | 0.0053 | 148.5, 56.7, 8.6 fF | 0.63 ms |
+
+The transistors' decay is converged in the step and the tolerances (copies of the bench's generated deck with only those two settings changed):
+
+| Decay deck | 5 us, reltol 1e-4 (the column decks') | 1 us, 1e-5 | 0.5 us, 1e-6 |
+|---|---|---|---|
+| typical | 0.6936 | 0.6948 | 0.6942 |
+| slow | 0.70446 | 0.70498 | 0.70576 |
+
+It moves by 0.0013 at most, so the error is known to about 0.002 against its limit of 0.03.
+
+The transistor points at 30, 100 and 300 Hz frames at typical (`make sweep-rate-transistors`, doc/sweep_rate_transistors.csv) agree with the model within 0.011 in alpha beta (0.0102, 0.0057 and 0.0057); none is beyond 0.03.
+
+The model carries no adaptation of the element, which acts over a third of a second and more, and no mismatch. Its pedestal comes from one release through the level shifters with logic edges of 0.2 ns and no wire loads, and reads -5.5, -3.8 and -8.7 mV at typical, slow and fast, against 1.4, 1.8 and -1.0 mV for the column's mean at release in the spread deck (Reset pedestal on the drawn core), where the kit buffers and the estimated wire loads shape the edges. Its offset figure is therefore an estimate of the build-up, not of the column's level. Its noise figure is an estimate from .noise and kT/C like the noise row's.
+
+Four faults were found while building the bench:
+
+- The operating point of the node deck hung on femtoamps through the 10 Tohm stand-ins for the diode pairs, and two identical AC runs in a row gave capacitances 8% apart. The stand-ins are 1 Gohm for the capacitances (a conductance leaves Im(Y) alone) and 10 Tohm only for the noise, and the deck now repeats one AC run and stops if the two differ by more than 1e-4.
+- With every pixel deselected at the start, no follower drove COL and the decay deck's operating point fell into a collapsed receptor at slow (VFB at 0.05 V) while the deck carried on. Pixel 0 is now selected while the resets are held before frame 0, and the deck stops unless VFB sits on VP once the bench conductances let go.
+- A twin sampled half a frame later carried its first release into its baseline, and alpha beta read 0.730 against 0.698. The twin is now reset and read at the same instants as the stepped pixel.
+- An unsaved vector turned that start check into a warning, which ngspice does not treat as an error. The bench now fails on any 'error' or 'checkvalid' line in a deck's log.
+
+With the reset lines first driven by bench sources with 50 ns edges, the pedestal read -13 to -15 mV and the error 0.013 to 0.022; through the level shifters, as in the column, it is 0.005 to 0.007.
