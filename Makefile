@@ -8,6 +8,7 @@ LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all deps rtl rtl-test synth-check unit sim wake test signoff pending layout core records model sweep-rate sweep-rate-transistors datasheet figures flow clean
 
