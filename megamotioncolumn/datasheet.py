@@ -562,7 +562,7 @@ The plot shows the five samples after a 10% step at 100 Hz frames. The first sam
 
 ## Frame rate
 
-Alpha beta is set by capacitor ratios, so the decay per frame holds at any frame rate while the recovery of the receptor fits well within a frame. The time constant then scales as 1/f, about {number(typ["tau_ms"])} ms at 100 Hz frames at typ (model).
+Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, {number(typ["tau_ms"])} ms at 100 Hz frames at typ (model). Two effects of the receptor's recovery move the decay per frame. The reset holds VS for half a tick, and what the receptor recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates the recovery is not complete by the next sample, and the decay per frame rises.
 
 {sweep_part}## Application note: flicker from mains lighting
 

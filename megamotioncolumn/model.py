@@ -167,52 +167,74 @@ def decay_schedule(frame_rate, frames=5):
     return Schedule(frame_rate, start, start + 0.3 / frame_rate, frames)
 
 
-def pixel_samples(blocks, schedule):
-    """Samples at the pad after the step, less the baseline sample of frame 0.
+class Pixel:
+    """VP and VS of one pixel, from their levels before the first event.
 
-    VP relaxes to its target with the recovery time constant while VS floats; while the
-    reset holds VS, C loads VP too and the time constant grows in proportion."""
-    coupling, c1, c2 = capacitances(blocks)
-    a = alpha(coupling, c2)
-    b = beta(coupling, c1)
-    released_load = c1 + coupling * c2 / (coupling + c2)
-    held_load = c1 + coupling
-    tau_released = blocks.recovery_s
-    tau_held = blocks.recovery_s * held_load / released_load
+    VP relaxes to its target with the recovery time constant while VS floats, and VS
+    follows it by alpha. While the reset holds VS, C loads VP too, so the time constant
+    grows in proportion to the load, and what VP recovers then never reaches VS."""
 
+    def __init__(self, blocks, vp=0.0):
+        coupling, c1, c2 = capacitances(blocks)
+        self.alpha = alpha(coupling, c2)
+        self.beta = beta(coupling, c1)
+        released_load = c1 + coupling * c2 / (coupling + c2)
+        held_load = c1 + coupling
+        self.tau_released = blocks.recovery_s
+        self.tau_held = blocks.recovery_s * held_load / released_load
+        self.chain_gain = blocks.chain_gain
+        self.vp = vp
+        self.vs = 0.0  # from the released level
+        self.held = False
+
+    def relax(self, duration, target):
+        tau = self.tau_held if self.held else self.tau_released
+        moved = (target - self.vp) * (1.0 - math.exp(-duration / tau))
+        self.vp += moved
+        if not self.held:
+            self.vs += self.alpha * moved
+
+    def act(self, kind):
+        """Apply a slot event; a sample returns the output at the pad."""
+        if kind == "sample":
+            return self.chain_gain * self.vs
+        if kind == "hold":
+            self.vp -= self.beta * self.vs
+            self.vs = 0.0
+            self.held = True
+        elif kind == "release":
+            self.held = False
+        return None
+
+
+def slot_events(schedule):
     events = []
     for frame in range(schedule.frames + 1):
         events.append((schedule.sample_time(frame), "sample"))
         events.append((schedule.reset_time(frame), "hold"))
         events.append((schedule.reset_time(frame) + schedule.reset_width, "release"))
-    events.append((schedule.step_time, "step"))
-    events.sort()
+    return events
 
-    vp = 0.0  # VP from its level before the step
+
+def pixel_samples(blocks, schedule):
+    """Samples at the pad after a 10% step, less the baseline sample of frame 0, followed
+    exactly from event to event."""
+    pixel = Pixel(blocks)
+    events = sorted(slot_events(schedule) + [(schedule.step_time, "step")])
     target = 0.0
-    vs = 0.0  # VS from its released level
-    held = False
     now = schedule.start
     samples = []
     for instant, kind in events:
         if instant < now:
             raise ModelError("schedule events out of order")
-        tau = tau_held if held else tau_released
-        moved = (target - vp) * (1.0 - math.exp(-(instant - now) / tau))
-        vp += moved
-        if not held:
-            vs += a * moved
+        pixel.relax(instant - now, target)
         now = instant
-        if kind == "sample":
-            samples.append(blocks.chain_gain * vs)
-        elif kind == "hold":
-            vp -= b * vs
-            vs = 0.0
-            held = True
-        elif kind == "release":
-            held = False
-        elif kind == "step":
+        if kind == "step":
             target = blocks.step_vp
+        elif kind == "sample":
+            samples.append(pixel.act(kind))
+        else:
+            pixel.act(kind)
     samples = np.array(samples)
     return samples[1:] - samples[0]
 
@@ -220,49 +242,22 @@ def pixel_samples(blocks, schedule):
 def pixel_response(blocks, schedule, target, step_s=None):
     """Samples at the pad for any receptor target, target(t) in volts at VP.
 
-    The target is followed in short steps (a fiftieth of the recovery time constant by
-    default), with the same held and released loads as pixel_samples. Returns the sample
-    times and the samples less the first."""
-    coupling, c1, c2 = capacitances(blocks)
-    a = alpha(coupling, c2)
-    b = beta(coupling, c1)
-    released_load = c1 + coupling * c2 / (coupling + c2)
-    held_load = c1 + coupling
-    tau_released = blocks.recovery_s
-    tau_held = blocks.recovery_s * held_load / released_load
+    The target is followed in short steps, a fiftieth of the recovery time constant by
+    default. Returns the sample times and the samples less the first."""
+    pixel = Pixel(blocks, vp=target(schedule.start))
     step_s = step_s or blocks.recovery_s / 50.0
-
-    events = []
-    for frame in range(schedule.frames + 1):
-        events.append((schedule.sample_time(frame), "sample"))
-        events.append((schedule.reset_time(frame), "hold"))
-        events.append((schedule.reset_time(frame) + schedule.reset_width, "release"))
-    events.sort()
-
-    vp = target(schedule.start)
-    vs = 0.0
-    held = False
     now = schedule.start
     times, samples = [], []
-    for instant, kind in events:
+    for instant, kind in sorted(slot_events(schedule)):
         while now < instant:
             step = min(step_s, instant - now)
-            tau = tau_held if held else tau_released
-            goal = target(now + step / 2.0)
-            moved = (goal - vp) * (1.0 - math.exp(-step / tau))
-            vp += moved
-            if not held:
-                vs += a * moved
+            pixel.relax(step, target(now + step / 2.0))
             now += step
         if kind == "sample":
             times.append(instant)
-            samples.append(blocks.chain_gain * vs)
-        elif kind == "hold":
-            vp -= b * vs
-            vs = 0.0
-            held = True
+            samples.append(pixel.act(kind))
         else:
-            held = False
+            pixel.act(kind)
     samples = np.array(samples)
     return np.array(times), samples - samples[0]
 

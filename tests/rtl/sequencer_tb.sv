@@ -347,6 +347,25 @@ module sequencer_tb;
                     label, valid_edge - bias_edge));
   endtask
 
+  // A wake interrupted by EN low at the given tick of a wake frame must restart
+  task automatic en_low_in_wake(input model_mode_t mode, input int tick, input string label);
+    phase_name = label;
+    after_rise(0.3);
+    EN = 1'b0;
+    #(1.5 * PERIOD);
+    EN = 1'b1;
+    wait (model_mode == mode && model_tick == tick);
+    #(0.3 * PERIOD);
+    if (mode == WAKE2)
+      check(ADAPT === 1'b1, $sformatf("ADAPT not yet high at W2 tick %0d", tick));
+    EN = 1'b0;
+    #1;
+    check_power_down(label);
+    #(2.0 * PERIOD);
+    EN = 1'b1;
+    check_wake(label);
+  endtask
+
   task automatic check_power_down(input string label);
     check(outputs === {16'd0, 16'hffff, 1'b0, 1'b0, 1'b1, 1'b0, 4'd0, 1'b0},
           $sformatf("%s: power-down outputs %b", label, outputs));
@@ -547,34 +566,8 @@ module sequencer_tb;
     check_wake(phase_name);
 
     // EN low in each wake frame, W2 after ADAPT has risen
-    phase_name = "EN low in W1";
-    after_rise(0.3);
-    EN = 1'b0;
-    #(1.5 * PERIOD);
-    EN = 1'b1;
-    wait (model_mode == WAKE1 && model_tick == 100);
-    #(0.3 * PERIOD);
-    EN = 1'b0;
-    #1;
-    check_power_down(phase_name);
-    #(2.0 * PERIOD);
-    EN = 1'b1;
-    check_wake(phase_name);
-
-    phase_name = "EN low in W2";
-    after_rise(0.3);
-    EN = 1'b0;
-    #(1.5 * PERIOD);
-    EN = 1'b1;
-    wait (model_mode == WAKE2 && model_tick == 200);
-    #(0.3 * PERIOD);
-    check(ADAPT === 1'b1, "ADAPT not yet high at W2 tick 200");
-    EN = 1'b0;
-    #1;
-    check_power_down(phase_name);
-    #(2.0 * PERIOD);
-    EN = 1'b1;
-    check_wake(phase_name);
+    en_low_in_wake(WAKE1, 100, "EN low in W1");
+    en_low_in_wake(WAKE2, 200, "EN low in W2");
     ticks(20);
 
     compare_on = 1'b0;

@@ -118,9 +118,20 @@ The plot shows the five samples after a 10% step at 100 Hz frames. The first sam
 
 ## Frame rate
 
-Alpha beta is set by capacitor ratios, so the decay per frame holds at any frame rate while the recovery of the receptor fits well within a frame. The time constant then scales as 1/f, about 26.8 ms at 100 Hz frames at typ (model).
+Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 26.8 ms at 100 Hz frames at typ (model). Two effects of the receptor's recovery move the decay per frame. The reset holds VS for half a tick, and what the receptor recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates the recovery is not complete by the next sample, and the decay per frame rises.
 
-The sweep from 10 to 300 Hz (`make sweep-rate`) is plotted in sweep_rate.png, which is not in this checkout.
+![time constant against frame rate](sweep_rate.png)
+
+The sweep gives these time constants.
+
+| Frame rate | tau, typ (model, ms) | tau, slow (model, ms) | tau, fast (model, ms) |
+|---|---|---|---|
+| 10 Hz | 225 | 240 | 209 |
+| 30 Hz | 85 | 88.9 | 80.8 |
+| 50 Hz | 52.4 | 54.6 | 50.1 |
+| 100 Hz | 26.7 | 27.8 | 25.7 |
+| 200 Hz | 13.6 | 14.3 | 13 |
+| 300 Hz | 9.42 | 10.1 | 8.87 |
 
 ## Application note: flicker from mains lighting
 
