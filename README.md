@@ -35,7 +35,7 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 
 ## Results
 
-core4 (four pixels and their mux switches) is drawn and extracted; the column benches simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters, kit buffers) from its schematic. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit db7ba02 (2026-12-23), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C. `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.954 to 0.962 against 0.80 or more) and its planted fault.
+core4 (four pixels and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters, kit buffers) from its schematic. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 479885e (2026-12-23), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C. `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.954 to 0.962 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the frame-rate sweep and an application note on flickering light.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ core4 (four pixels and their mux switches) is drawn and extracted; the column be
 | sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.449 / 0.159 ns | | | met, routed netlist of the stock OpenROAD flow |
 | sequencer routing violations | none | 0 | | | met |
 
-The run ended SIGNOFF OPEN for the column and SIGNOFF PASS for core4. The last `.ci/run`, on a clean clone of commit baba2a1 with nothing else running, gave the same figures in 30.1 minutes and 158 CPU-minutes on 8 cores. Every row that is not met stands in signoff/pending with its reason, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md.
+The run ended SIGNOFF PASS for the column and for core4. Each of the four planted faults was caught: the buffer's Miller capacitor, C drawn at half its area and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. That `.ci/run`, with nothing else running, took 33.5 minutes and 176 CPU-minutes on 8 cores, over the 30 minutes that CI aims at. That item, the column deck's run time, a stopped record draw and the stretch noise row stand in signoff/pending with their reasons, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 

@@ -47,8 +47,8 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 
 | Files | Commit | Date | Command | Cores |
 |---|---|---|---|---|
-| megamotioncolumn_values.csv, core4_values.csv | baba2a1 | 2026-12-23 | `.ci/run` on a clean clone | 8 |
-| model_typ.json, model_slow.json, model_fast.json | 7e85cfd with uncommitted changes to the model bench and its decks | 2026-12-23 15:32 UTC | `signoff sim signoff/megamotioncolumn.toml model --corner CORNER`, one run a corner | 8 |
+| megamotioncolumn_values.csv, core4_values.csv | 479885e | 2026-12-23 16:31 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| model_typ.json, model_slow.json, model_fast.json | 479885e | 2026-12-23 16:31 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
 
 An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.
 
@@ -72,15 +72,15 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 | `pd_current` | Power-down current from the analog supply and the level shifters, 1 nA on every pixel |  | at most 50 nA |  |  | 20.6 nA | extracted core4 |
 | `startup` | Bias start-up: time to within 5% of the final reference current, worse of supply ramp and enable |  | at most 10 ms | 0.334 ms | 0.472 ms | 0.208 ms | schematic |
 | `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 7.7 mV | 4.69 mV | 7.83 mV | extracted core4 |
-| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | no figure in this run | no figure in this run | no figure in this run | model |
-| `logic_bench` | Self-checking sequencer bench and reset test: failed checks and unknown outputs |  | 0 | no figure in this run |  |  | RTL simulation |
-| `logic_slack_slow` | Worst setup and hold slack of the routed sequencer at the slow corner |  | at least 0 ns | no figure in this run |  |  | OpenROAD flow, routed netlist |
-| `logic_slack_fast` | Worst setup and hold slack of the routed sequencer at the fast corner |  | at least 0 ns | no figure in this run |  |  | OpenROAD flow, routed netlist |
-| `logic_route` | Routing violations of the sequencer |  | 0 | no figure in this run |  |  | OpenROAD flow, routed netlist |
+| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 0.00567 | 0.00671 | 0.00531 | model |
+| `logic_bench` | Self-checking sequencer bench and reset test: failed checks and unknown outputs |  | 0 | 0 |  |  | RTL simulation |
+| `logic_slack_slow` | Worst setup and hold slack of the routed sequencer at the slow corner |  | at least 0 ns | 0.449 ns |  |  | OpenROAD flow, routed netlist |
+| `logic_slack_fast` | Worst setup and hold slack of the routed sequencer at the fast corner |  | at least 0 ns | 0.159 ns |  |  | OpenROAD flow, routed netlist |
+| `logic_route` | Routing violations of the sequencer |  | 0 | 0 |  |  | OpenROAD flow, routed netlist |
 | `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | 0.211 dB | 0.287 dB | 0.198 dB | extracted core4 |
 | `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 3.76 mV | 3.46 mV | 4.25 mV | extracted core4 |
 | `pd_charge` | Charge gained by VFB in 100 ms of power-down, worst pixel from 20 pA to 20 nA (1.6 fC on Cf = 40 fF is one n UT at wake) |  | at most 1.6 fC | 0.161 fC | 0.154 fC | 0.246 fC | extracted core4 |
-| `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | model |
+| `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.688 | 0.698 | 0.677 | model |
 | `level_shifter_flip` | Level shifters of 35 that fail to flip within 2 us of the logic edge (mismatch, transistors) |  | 0 |  | 0 (10 samples) |  | schematic |
 | `startup_mismatch` | Bias start-up to 5% under mismatch, worse of supply ramp and enable (mismatch, transistors) |  | at most 10 ms | 0.316 to 0.354 ms (10 samples) | 0.444 to 0.502 ms (10 samples) | 0.198 to 0.22 ms (10 samples) | schematic |
 | `alpha` | Share of a VP step that reaches VS, alpha = C/(C+C2), pixel 0 after a 10% step at 100 pA; at least 0.80, so that alpha beta reaches 0.60 with beta near 0.75 |  | at least 0.8 | 0.958 | 0.962 | 0.954 | extracted core4 |
@@ -91,24 +91,24 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 
 | Figure | Unit | typ (model) | slow (model) | fast (model) |
 |---|---|---|---|---|
-| first sample after a 10% step | mV | 63.5 | 57.4 | 72.3 |
+| first sample after a 10% step | mV | 63.3 | 57.7 | 72.3 |
 | decay per frame, alpha beta |  | 0.688 | 0.698 | 0.677 |
-| time constant | ms | 26.8 | 27.9 | 25.7 |
-| alpha = C/(C+C2) |  | 0.95 | 0.942 | 0.945 |
-| beta = C/(C+C1) |  | 0.73 | 0.746 | 0.723 |
-| C | fF | 165 | 179 | 149 |
-| C1 | fF | 61 | 60.8 | 56.8 |
-| C2 | fF | 8.62 | 11.1 | 8.6 |
+| time constant | ms | 26.7 | 27.8 | 25.7 |
+| alpha = C/(C+C2) |  | 0.95 | 0.955 | 0.945 |
+| beta = C/(C+C1) |  | 0.73 | 0.736 | 0.724 |
+| C | fF | 165 | 181 | 149 |
+| C1 | fF | 61.1 | 65.1 | 56.7 |
+| C2 | fF | 8.61 | 8.63 | 8.59 |
 | transient gain At |  | 22.3 | 22.4 | 22.2 |
-| gain from VS to the pad |  | 1.01 | 1.01 | 1 |
-| receptor recovery time constant | ms | 0.791 | 0.943 | 0.646 |
-| reset pedestal on VS | mV | -13.3 | -13.9 | -15.1 |
-| offset at the pad, pedestal built up over frames | mV | -42.8 | -46.8 | -46.8 |
+| gain from VS to the pad |  | 1 | 1 | 1 |
+| receptor recovery time constant | ms | 0.772 | 0.919 | 0.627 |
+| reset pedestal on VS | mV | -5.46 | -3.76 | -8.72 |
+| offset at the pad, pedestal built up over frames | mV | -17.5 | -12.5 | -27.1 |
 | follower level shift, source above gate | mV | 605 | 685 | 505 |
-| charge injected onto VS at reset release | fC | -0.706 | -0.787 | -0.748 |
+| charge injected onto VS at reset release | fC | -0.29 | -0.212 | -0.433 |
 | kT/C on VS | mV rms | 0.155 | 0.141 | 0.174 |
 | receptor noise in one sample, estimate | mV rms | 3.68 | 3.39 | 4.15 |
-| reset noise at the pad, estimate | mV rms | 0.26 | 0.251 | 0.281 |
+| reset noise at the pad, estimate | mV rms | 0.259 | 0.248 | 0.28 |
 | readout noise at the pad, estimate | mV rms | 0.226 | 0.215 | 0.244 |
 | total noise of one sample, estimate | mV rms | 3.7 | 3.41 | 4.17 |
 
@@ -118,7 +118,7 @@ The plot shows the five samples after a 10% step at 100 Hz frames. The first sam
 
 ## Frame rate
 
-Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 26.8 ms at 100 Hz frames at typ (model). Two effects of the receptor's recovery move the decay per frame. The reset holds VS for half a tick, and what the receptor recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates the recovery is not complete by the next sample, and the decay per frame rises.
+Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 26.7 ms at 100 Hz frames at typ (model). Two effects of the receptor's recovery move the decay per frame. The reset holds VS for half a tick, and what the receptor recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates the recovery is not complete by the next sample, and the decay per frame rises.
 
 ![time constant against frame rate](sweep_rate.png)
 
@@ -135,7 +135,7 @@ The sweep gives these time constants.
 
 ## Application note: flicker from mains lighting
 
-Lamps on the mains flicker at twice its frequency, 100 Hz on 50 Hz mains and 120 Hz on 60 Hz mains. LED and fluorescent lamps often modulate their light by 10 to 20% or more. The receptor responds to the logarithm of light, so light of L0 (1 + m sin(2 pi f t)) drives VP towards step_vp/ln(1.1) times ln(1 + m sin(2 pi f t)), where step_vp is the receptor's response to a 10% step. For m = 10% that target swings from -73.5 to 66.5 mV at typ, as far as a 10% step of light moves it, before the receptor's own recovery filter. Because every sample is a difference over one frame, what reaches the output depends on how the flicker relates to the frame rate.
+Lamps on the mains flicker at twice its frequency, 100 Hz on 50 Hz mains and 120 Hz on 60 Hz mains. LED and fluorescent lamps often modulate their light by 10 to 20% or more. The receptor responds to the logarithm of light, so light of L0 (1 + m sin(2 pi f t)) drives VP towards step_vp/ln(1.1) times ln(1 + m sin(2 pi f t)), where step_vp is the receptor's response to a 10% step. For m = 10% that target swings from -73.5 to 66.4 mV at typ, as far as a 10% step of light moves it, before the receptor's own recovery filter. Because every sample is a difference over one frame, what reaches the output depends on how the flicker relates to the frame rate.
 
 When the frame rate is a sub-multiple of the flicker frequency, every pixel sees the flicker at the same phase in every frame, so the flicker aliases to DC and the reset removes it. What is left comes from the part of the frame that the sampling node does not follow. It floats only from the release of its reset (middle of tick 15 of its slot) to its next sample (end of tick 13), 1.5 ticks short of a frame, and during the reset C loads the receptor. The residue follows the slope of the flicker at the pixel's own sample instant. Pixel k is sampled 16k + 14 ticks into the frame, so the residue forms a fixed pattern along the column, with one period for each flicker period in a frame. A tick lasts longer at a lower frame rate, and the pattern grows as the frame rate falls.
 
@@ -147,26 +147,26 @@ The table gives the model's output at typ for sinusoidal flicker of 10% depth, u
 
 | Frame rate | Flicker | Alias | Largest output (mV) | Largest change between frames (mV) | Range across pixels (mV) | Largest output, flicker up to 0.4 Hz off (mV) | Largest output at 20% depth (mV) |
 |---|---|---|---|---|---|---|---|
-| 20 Hz | 100 Hz | DC | 10.9 | 0.00127 | 21.6 | 32 | 22.3 |
-| 20 Hz | 120 Hz | DC | 12.6 | 0.00121 | 24.9 | 32.7 | 25.6 |
-| 25 Hz | 100 Hz | DC | 7.56 | 0.00132 | 14.5 | 26.3 | 15.8 |
-| 25 Hz | 120 Hz | 5 Hz | 69.7 | 80.5 | 137 | as at nominal | 143 |
-| 30 Hz | 100 Hz | 10 Hz | 71.5 | 122 | 140 | as at nominal | 147 |
-| 30 Hz | 120 Hz | DC | 6.89 | 0.00135 | 13.2 | 22.8 | 14.4 |
-| 50 Hz | 100 Hz | DC | 4.34 | 0.00201 | 8.46 | 13.8 | 8.94 |
-| 50 Hz | 120 Hz | 20 Hz | 68.9 | 129 | 135 | as at nominal | 142 |
-| 60 Hz | 100 Hz | 20 Hz | 72.2 | 124 | 142 | as at nominal | 148 |
-| 60 Hz | 120 Hz | DC | 4.22 | 0.00208 | 8.26 | 11.9 | 8.65 |
-| 100 Hz | 100 Hz | DC | 2.19 | 0.00248 | 4.37 | 7.05 | 4.46 |
-| 100 Hz | 120 Hz | 20 Hz | 66.5 | 77.3 | 130 | as at nominal | 137 |
-| 120 Hz | 100 Hz | 20 Hz | 69.2 | 69.6 | 136 | as at nominal | 142 |
-| 120 Hz | 120 Hz | DC | 2.1 | 0.00242 | 4.19 | 6.01 | 4.33 |
+| 20 Hz | 100 Hz | DC | 10.9 | 0.00124 | 21.6 | 32 | 22.3 |
+| 20 Hz | 120 Hz | DC | 12.6 | 0.00118 | 24.9 | 32.7 | 25.7 |
+| 25 Hz | 100 Hz | DC | 7.61 | 0.0013 | 14.6 | 26.3 | 15.9 |
+| 25 Hz | 120 Hz | 5 Hz | 69.9 | 80.6 | 138 | as at nominal | 143 |
+| 30 Hz | 100 Hz | 10 Hz | 71.6 | 122 | 140 | as at nominal | 147 |
+| 30 Hz | 120 Hz | DC | 6.96 | 0.00134 | 13.4 | 22.9 | 14.6 |
+| 50 Hz | 100 Hz | DC | 4.33 | 0.00198 | 8.44 | 13.8 | 8.93 |
+| 50 Hz | 120 Hz | 20 Hz | 69.1 | 129 | 136 | as at nominal | 142 |
+| 60 Hz | 100 Hz | 20 Hz | 72.3 | 124 | 142 | as at nominal | 148 |
+| 60 Hz | 120 Hz | DC | 4.22 | 0.00206 | 8.26 | 11.9 | 8.66 |
+| 100 Hz | 100 Hz | DC | 2.19 | 0.00247 | 4.37 | 7.05 | 4.46 |
+| 100 Hz | 120 Hz | 20 Hz | 66.7 | 77.5 | 130 | as at nominal | 137 |
+| 120 Hz | 100 Hz | 20 Hz | 69.3 | 69.7 | 136 | as at nominal | 142 |
+| 120 Hz | 120 Hz | DC | 2.11 | 0.00242 | 4.2 | 6.03 | 4.33 |
 
 ![output under flickering light](flicker.png)
 
 The plot shows pixel 0 over 20 frames under 100 Hz flicker (left), where 30 and 60 Hz frames beat and 25 and 100 Hz frames hold a small steady residue, and the residue along the column in one frame at three sub-multiple rates (right).
 
-At a sub-multiple rate and nominal mains, the largest output is 2.19 mV at 100 Hz frames, 4.34 mV at 50 Hz and 7.56 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 7.05, 13.8 and 26.3 mV, and changes by at most 2.83 mV between frames. At any other rate it reaches 66.5 to 72.2 mV and changes by up to 129 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
+At a sub-multiple rate and nominal mains, the largest output is 2.19 mV at 100 Hz frames, 4.33 mV at 50 Hz and 7.61 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 7.05, 13.8 and 26.3 mV, and changes by at most 2.83 mV between frames. At any other rate it reaches 66.7 to 72.3 mV and changes by up to 129 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
 
 We choose the frame rate by these rules:
 

@@ -47,7 +47,7 @@ Measured wall times, one thread per deck, eight decks side by side on 8 cores (s
 | `make sim CORNER=typ` on a clean clone, beside the CI run | 14.7 min |
 | `.ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN, exit 0) | 35 min |
 
-The column deck still misses the 8 minutes asked for at slow, and the item stays open. In the last CI run each column run took 9 minutes at every corner, with eight decks side by side.
+The column deck still misses the 8 minutes asked for at slow, and the item stays open. In the last CI run each column run took 11 minutes at every corner, with eight decks side by side.
 
 With the extracted core, the spread deck at the steady level and the wake bench, CI has grown past its budget. Runs of `.ci/run` on clean clones with an empty HOME, on 8 cores with nothing else running, user plus system time of the whole run:
 
@@ -57,8 +57,12 @@ With the extracted core, the spread deck at the steady level and the wake bench,
 | second (commit 1620071) | 10 draws of 8 frames, 2 us step, 1 nF on VDDA | stopped by hand at 28.4 min | | one spread draw stopped again |
 | third (commit 889c522) | 10 draws of 7 frames, 2 us step | 38.6 min | 231 CPU-min | SIGNOFF OPEN, exit 0 |
 | fourth (commit db7ba02) | 10 draws of 4 frames, 2 us step; wake with six reference frames and finite clock trains | 36.3 min | 165 CPU-min | SIGNOFF OPEN, exit 0; six record runs of the spread deck ran beside it |
-| fifth (commit baba2a1), the last | the same | 30.1 min | 158 CPU-min | SIGNOFF OPEN, exit 0; nothing else running |
-The fourth run had record runs and a stray scratch simulation beside it. In the last run, on an idle machine, the CPU time is 158 CPU-minutes (user plus system), within the budget of 180, so 2 cores would need about 80 minutes. The wall time of 30.1 minutes is 5 seconds over 30: signoff starts the benches in the order of the locked rows, so the three wake runs (16 minutes each, for 90 ms of scanning) start after the column runs (9 minutes each) and the spread draws and end the run. That item stays open.
+| fifth (commit baba2a1) | the same | 30.1 min | 158 CPU-min | SIGNOFF OPEN, exit 0; nothing else running |
+| sixth (commit 479885e), with the model, the sequencer's bench and flow, and four faults | the same | 33.5 min | 176 CPU-min | SIGNOFF PASS for both configurations, exit 0; nothing else running |
+
+The fourth run had record runs and a stray scratch simulation beside it. In the sixth run, on an idle machine, the CPU time is 176 CPU-minutes (user plus system), within the budget of 180, so 2 cores would need about 88 minutes. The model, the sequencer's bench, the flow and the faults add about 6 CPU-minutes. The rest of the growth against the fifth run is in the column decks, which took 11 minutes each instead of 9 with the same netlist, and the wake decks, 17.4 minutes instead of 16. The wall time misses 30 minutes because signoff starts the benches in the order of the locked rows: the six column runs and the ten spread draws come first, so the last wake run starts at 15 minutes and ends the spec check at 32.4. The item stays open.
+
+The wake deck spends 63% of its time points in its six frames of scanning before power-down (84,000 of 134,000 at typical), which its reference in the sixth frame needs (see Wake at the steady level). A reference in an earlier frame would sit closer to the partly built-up level after wake and make the row less strict, so it is kept. A list schedule of the measured run times gives 32.4 minutes for 8 workers and 30.6 for 9 on 8 cores, a gain that the slower runs of a loaded machine would take back.
 
 ## Wake at the fast corner
 
