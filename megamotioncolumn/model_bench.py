@@ -56,7 +56,8 @@ def net_names(netlist):
     return names
 
 
-def write_deck(template, folder, header, netlist, values):
+def write_deck(template, folder, header, netlist, values, name=None):
+    """The template with its @...@ fields filled, as FOLDER/NAME (the template's name by default)."""
     lines = (BENCHES / template).read_text().splitlines()
     body = "\n".join(lines[1:])
     for key, value in values.items():
@@ -64,7 +65,7 @@ def write_deck(template, folder, header, netlist, values):
     left = re.findall(r"@[a-z0-9_]+@", body)
     if left:
         raise BenchError(f"{template}: unfilled {', '.join(sorted(set(left)))}")
-    deck = folder / template
+    deck = folder / (name or template)
     deck.write_text(f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n")
     return deck
 
@@ -256,8 +257,8 @@ def run(frame_rate, decay=True):
     lines = control_lines([(0.0, STEP_RELEASE), (KICK_TIME, KICK_TIME + tick / 2)],
                           [(0.0, STEP_RELEASE), (KICK_TIME, KICK_TIME + tick / 2)],
                           [(0.0, STEP_STOP)], [], vdd, vddd, STEP_STOP)
-    deck = write_deck("model_step.sp", folder, header, netlist,
-                      dict(nets, tstep=STEP_TIME, tstop=STEP_STOP, **lines))
+    deck = write_deck("model_pixel.sp", folder, header, netlist,
+                      dict(nets, tstep=STEP_TIME, tstop=STEP_STOP, waves="step.dat", **lines), "model_step.sp")
     run_deck(deck, folder)
     step = step_figures(measure.read_wrdata(folder / "step.dat", STEP_NAMES), tick / 2)
 
@@ -278,8 +279,9 @@ def run(frame_rate, decay=True):
         selects, resets = decay_windows(schedule, 0)
         stop = schedule.sample_time(schedule.frames) + 2 * tick
         lines = control_lines(resets, resets, selects, [], vdd, vddd, stop)
-        deck = write_deck("model_decay.sp", folder, header, netlist,
-                          dict(nets, tstep=schedule.step_time, tstop=stop, **lines))
+        deck = write_deck("model_pixel.sp", folder, header, netlist,
+                          dict(nets, tstep=schedule.step_time, tstop=stop, waves="decay.dat", **lines),
+                          "model_decay.sp")
         run_deck(deck, folder)
         differences = decay_differences(measure.read_wrdata(folder / "decay.dat", STEP_NAMES), schedule)
         transistors = measure.alpha_beta(differences)

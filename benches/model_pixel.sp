@@ -1,4 +1,4 @@
-megamotioncolumn model: five frames of decay of one pixel, reset every frame
+megamotioncolumn model: one pixel of core4 against its twin, 10% step, resets on a schedule
 * The column decks' settings, whose step was shown converged on the decay.
 .option method=gear reltol=1e-4 gshunt=1e-16 xtrtol=7 klu itl1=1000
 .param iph=100p
@@ -99,7 +99,7 @@ end
 if failed > 0
   quit 1
 end
-wrdata decay.dat v(@vp0@) v(@vs0@) v(@vfb0@) v(@vp2@) v(@vs2@) v(@vfb2@) v(AOUT) v(VRST)
+wrdata @waves@ v(@vp0@) v(@vs0@) v(@vfb0@) v(@vp2@) v(@vs2@) v(@vfb2@) v(AOUT) v(VRST)
 quit 0
 .endc
 .end

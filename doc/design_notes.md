@@ -220,11 +220,11 @@ Even so the column's level still settles over several frames after a held reset:
 
 megamotioncolumn/model.py follows one pixel between the events of its slot: VP relaxes to its target with the receptor's recovery time constant, VS follows VP by alpha while it floats, and each reset forces VS back to VRST, which kicks VP by beta times the sample. While the reset holds VS, C loads VP too, so the time constant grows by (C1 + C)/(C1 + C C2/(C + C2)), about 3.3 times, and what the receptor recovers in that half tick never reaches VS. That loss is why the model's decay ratio falls below alpha beta at low frame rates, where the half tick is long (0.642 at 10 Hz against 0.693 for alpha beta at typical, make sweep-rate), and the recovery left at the next sample is why it rises at high ones (0.702 at 300 Hz).
 
-The bench `model` (megamotioncolumn/model_bench.py) takes the block figures at the corner from three decks on the extracted core4, the bias, the buffer and two level shifters:
+The bench `model` (megamotioncolumn/model_bench.py) takes the block figures at the corner from three runs on the extracted core4, the bias, the buffer and two level shifters. benches/model_pixel.sp serves the last two with different schedules of its control lines:
 
-- benches/model_nodes.sp: C, C1 and C2 from three AC node capacitances at 100 kHz (VS with VP held, VP with VS held, VS with VP free), the follower's level and the noise densities. 100 kHz lies above the receptor loop and below the follower's source pole; from 30 to 300 kHz alpha beta moves from 0.700 to 0.689 at typical.
-- benches/model_step.sp: the transient gain and logarithmic response for a 10% step, the gain from VS to the pad, the recovery time constant after a reset kick, and the reset pedestal.
-- benches/model_decay.sp: one pixel of core4 reset every frame for five frames after a 10% step, against a twin that is reset at the same instants and never stepped.
+- benches/model_nodes.sp: C, C1 and C2 from three AC node capacitances at 100 kHz (VS with VP held, VP with VS held, VS with VP free), the follower's level and the noise densities. 100 kHz lies above the receptor loop and below the follower's source pole; from 30 to 300 kHz the capacitances give alpha beta of 0.699 to 0.689 at typical (the node deck alone at typ, 30, 100 and 300 kHz, 2026-12-23, extracted core4).
+- the step run (model_step.sp in the run folder): the transient gain and logarithmic response for a 10% step, the gain from VS to the pad, the recovery time constant after a reset kick, and the reset pedestal.
+- the decay run (model_decay.sp in the run folder): one pixel of core4 reset every frame for five frames after a 10% step, against a twin that is reset at the same instants and never stepped.
 
 The bench prints the model's figures and alpha_beta_error, the difference between the model's decay ratio and the transistors'. Both are taken with the column's estimator, the geometric mean of the ratios of successive samples. `signoff sim signoff/megamotioncolumn.toml model --corner CORNER`, 2026-12-23, extracted core4:
 
@@ -245,7 +245,7 @@ It moves by 0.0013 at most, so the error is known to about 0.002 against its lim
 
 The transistor points at 30, 100 and 300 Hz frames at typical (`make sweep-rate-transistors`, doc/sweep_rate_transistors.csv) agree with the model within 0.011 in alpha beta (0.0102, 0.0057 and 0.0057); none is beyond 0.03.
 
-The model carries no adaptation of the element, which acts over a third of a second and more, and no mismatch. Its pedestal comes from one release through the level shifters with logic edges of 0.2 ns and no wire loads, and reads -5.5, -3.8 and -8.7 mV at typical, slow and fast, against 1.4, 1.8 and -1.0 mV for the column's mean at release in the spread deck (Reset pedestal on the drawn core), where the kit buffers and the estimated wire loads shape the edges. Its offset figure is therefore an estimate of the build-up, not of the column's level. Its noise figure is an estimate from .noise and kT/C like the noise row's.
+The model carries no adaptation of the element, which acts over a third of a second and more, and no mismatch. Its pedestal comes from one release through the level shifters with logic edges of 0.2 ns and no wire loads, and reads -5.5, -3.8 and -8.7 mV at typical, slow and fast in the runs of the table above, against 1.4, 1.8 and -1.0 mV for the column's mean at release in the spread deck (Reset pedestal on the drawn core), where the kit buffers and the estimated wire loads shape the edges. Its offset figure is therefore an estimate of the build-up, not of the column's level. Its noise figure is an estimate from .noise and kT/C like the noise row's.
 
 Four faults were found while building the bench:
 
@@ -254,4 +254,10 @@ Four faults were found while building the bench:
 - A twin sampled half a frame later carried its first release into its baseline, and alpha beta read 0.730 against 0.698. The twin is now reset and read at the same instants as the stepped pixel.
 - An unsaved vector turned that start check into a warning, which ngspice does not treat as an error. The bench now fails on any 'error' or 'checkvalid' line in a deck's log.
 
-With the reset lines first driven by bench sources with 50 ns edges, the pedestal read -13 to -15 mV and the error 0.013 to 0.022; through the level shifters, as in the column, it is 0.005 to 0.007.
+With the reset lines first driven by bench sources with 50 ns edges, the pedestal read -13 to -15 mV and the error 0.013 to 0.022 (the same `signoff sim` runs at the three corners before the change); through the level shifters, as in the column, it is 0.005 to 0.007.
+
+## Sequencer bench and flow
+
+The sequencer's testbench (tests/rtl/sequencer_tb.sv) compares every output with its reference model at every half tick. As first written it never released RST_N during a power-down, never powered down from unknown flops with RST_N high, never dropped EN inside a wake frame, counted unknown outputs with the failed checks, and read a stray $finish as a pass. Those scenarios are in now, unknown outputs have their own count, every model state must be reached, and an early end fails. tests/rtl/run_bench.sh runs it as the bench `sequencer` (21519 checks, no failure, in the CI runs below).
+
+The flow (flow/) runs the stock OpenROAD flow with the slow and fast Liberty, a 10 us clock and a 5% derate. Timing-driven global placement stopped with RSZ-2008 on the first run, so GPL_TIMING_DRIVEN is 0. The ready latch's gate is RST_N, so the timer leaves the paths from the latch unclocked. The latch changes only while EN or RST_N holds every register cleared, which the constraints file explains, and the paths to ADAPT and BIAS_EN are asynchronous by design. The bench `flow` read 0.449 ns of slack at slow, 0.159 ns at fast and no routing violation in the CI runs below, in 1.1 minutes.
