@@ -63,7 +63,7 @@ core4 (four pixels and their mux switches) is drawn and extracted; the column be
 | sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.449 / 0.159 ns | | | met, routed netlist of the stock OpenROAD flow |
 | sequencer routing violations | none | 0 | | | met |
 
-The run ended SIGNOFF PASS for the column and for core4. Each of the four planted faults was caught: the buffer's Miller capacitor, C drawn at half its area and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. That `.ci/run`, with nothing else running, took 33.5 minutes and 176 CPU-minutes on 8 cores, over the 30 minutes that CI aims at, and a second run of the same decks on commit 56798b1 took 40.1 minutes and 215 CPU-minutes, over the 180 CPU-minutes allowed as well. That item, the column deck's run time, a stopped record draw and the stretch noise row stand in signoff/pending with their reasons, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md.
+The run ended SIGNOFF PASS for the column and for core4. Each of the four planted faults was caught: the buffer's Miller capacitor, C drawn at half its area and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. That `.ci/run`, with nothing else running, took 33.5 minutes and 176 CPU-minutes on 8 cores, over the 30 minutes that CI aims at, and later runs of the same decks took 40.1 minutes and 215 CPU-minutes (commit 56798b1) and 44.6 minutes and 223 CPU-minutes (commit d71c34d, the last), over the 180 CPU-minutes allowed as well. That item, the column deck's run time, a stopped record draw and the stretch noise row stand in signoff/pending with their reasons, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 

@@ -47,7 +47,7 @@ Measured wall times, one thread per deck, eight decks side by side on 8 cores (s
 | `make sim CORNER=typ` on a clean clone, beside the CI run | 14.7 min |
 | `.ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN, exit 0) | 35 min |
 
-The column deck still misses the 8 minutes asked for at slow, and the item stays open. In the last CI run each column run took 11 minutes at every corner, with eight decks side by side.
+The column deck still misses the 8 minutes asked for at slow, and the item stays open. In the last three CI runs each column run took 11 to 13.9 minutes, with eight decks side by side.
 
 With the extracted core, the spread deck at the steady level and the wake bench, CI has grown past its budget. Runs of `.ci/run` on clean clones with an empty HOME, on 8 cores with nothing else running, user plus system time of the whole run:
 
@@ -60,10 +60,11 @@ With the extracted core, the spread deck at the steady level and the wake bench,
 | fifth (commit baba2a1) | the same | 30.1 min | 158 CPU-min | SIGNOFF OPEN, exit 0; nothing else running |
 | sixth (commit 479885e), with the model, the sequencer's bench and flow, and four faults | the same | 33.5 min | 176 CPU-min | SIGNOFF PASS for both configurations, exit 0; nothing else running |
 | seventh (commit 56798b1), the sixth with only documents changed | the same | 40.1 min | 215 CPU-min | SIGNOFF PASS for both configurations, exit 0; nothing else running |
+| eighth (commit d71c34d), the last, one template for the model's two pixel runs | the same | 44.6 min | 223 CPU-min | SIGNOFF PASS for both configurations, exit 0; clone in /tmp, so the lock check read N/A; nothing else running |
 
 The fourth run had record runs and a stray scratch simulation beside it. In the sixth run, on an idle machine, the CPU time is 176 CPU-minutes (user plus system), within the budget of 180, so 2 cores would need about 88 minutes. The model, the sequencer's bench, the flow and the faults add about 6 CPU-minutes. The rest of the growth against the fifth run is in the column decks, which took 11 minutes each instead of 9 with the same netlist, and the wake decks, 17.4 minutes instead of 16. The wall time misses 30 minutes because signoff starts the benches in the order of the locked rows: the six column runs and the ten spread draws come first, so the last wake run starts at 15 minutes and ends the spec check at 32.4. The item stays open.
 
-The seventh run simulated the same netlists as the sixth, yet every run took longer: the column decks 12.1 to 13.4 minutes, the spread draws 5.4 to 6.5 and the wake decks 21.5 to 23.5, so the run took 40.1 minutes and 215 CPU-minutes, over the budget of 180 as well. The machine had nothing else running in either, so the CPU time of these decks varies by about a fifth from run to run on this machine, and the budget holds only on the faster of the two runs. On 2 cores the slower run would need about 108 minutes. Both items stay open with both figures.
+The seventh run simulated the same netlists as the sixth, yet every run took longer: the column decks 12.1 to 13.4 minutes, the spread draws 5.4 to 6.5 and the wake decks 21.5 to 23.5, so the run took 40.1 minutes and 215 CPU-minutes, over the budget of 180 as well. The machine had nothing else running in either, so the CPU time of these decks varies by about a fifth from run to run on this machine, and the budget holds only on the fastest of the runs. The last run, eighth in the table, took 44.6 minutes and 223 CPU-minutes (user plus system), over both the 30 minutes and the 180 CPU-minutes; on 2 cores it would need about 112 minutes. Both items stay open with these figures.
 
 The wake deck spends 63% of its time points in its six frames of scanning before power-down (84,000 of 134,000 at typical), which its reference in the sixth frame needs (see Wake at the steady level). A reference in an earlier frame would sit closer to the partly built-up level after wake and make the row less strict, so it is kept. A list schedule of the measured run times gives 32.4 minutes for 8 workers and 30.6 for 9 on 8 cores, a gain that the slower runs of a loaded machine would take back.
 
