@@ -47,7 +47,7 @@ Measured wall times, one thread per deck, eight decks side by side on 8 cores (s
 | `make sim CORNER=typ` on a clean clone, beside the CI run | 14.7 min |
 | `.ci/run` on a clean clone with an empty HOME (SIGNOFF OPEN, exit 0) | 35 min |
 
-The column deck still misses the 8 minutes asked for at slow, and the item stays open. In the last three CI runs each column run took 11 to 13.9 minutes, with eight decks side by side.
+The column deck still misses the 8 minutes asked for at slow, and the item stays open. In the last three CI runs each column run took 11 to 13.4 minutes, with eight decks side by side.
 
 With the extracted core, the spread deck at the steady level and the wake bench, CI has grown past its budget. Runs of `.ci/run` on clean clones with an empty HOME, on 8 cores with nothing else running, user plus system time of the whole run:
 
