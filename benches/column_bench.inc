@@ -43,38 +43,26 @@ Xesd2 VDDA AOUT 0 diodevss_2kv
 * Every pixel starts adapted. For the operating point and the first microsecond a
 * bench conductance of 1 nS joins each pixel's VP to VFB and to VA; it stands in for
 * the seconds of steady light before the run, which the element needs to adapt.
-Bfb0 xcore0.xpix0.vp xcore0.xpix0.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore0.xpix0.vp) - v(xcore0.xpix0.xrec.vfb))
-Bva0 xcore0.xpix0.vp xcore0.xpix0.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore0.xpix0.vp) - v(xcore0.xpix0.xrec.va))
-Bfb1 xcore0.xpix1.vp xcore0.xpix1.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore0.xpix1.vp) - v(xcore0.xpix1.xrec.vfb))
-Bva1 xcore0.xpix1.vp xcore0.xpix1.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore0.xpix1.vp) - v(xcore0.xpix1.xrec.va))
-Bfb2 xcore0.xpix2.vp xcore0.xpix2.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore0.xpix2.vp) - v(xcore0.xpix2.xrec.vfb))
-Bva2 xcore0.xpix2.vp xcore0.xpix2.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore0.xpix2.vp) - v(xcore0.xpix2.xrec.va))
-Bfb3 xcore0.xpix3.vp xcore0.xpix3.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore0.xpix3.vp) - v(xcore0.xpix3.xrec.vfb))
-Bva3 xcore0.xpix3.vp xcore0.xpix3.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore0.xpix3.vp) - v(xcore0.xpix3.xrec.va))
-Bfb4 xcore1.xpix0.vp xcore1.xpix0.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore1.xpix0.vp) - v(xcore1.xpix0.xrec.vfb))
-Bva4 xcore1.xpix0.vp xcore1.xpix0.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore1.xpix0.vp) - v(xcore1.xpix0.xrec.va))
-Bfb5 xcore1.xpix1.vp xcore1.xpix1.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore1.xpix1.vp) - v(xcore1.xpix1.xrec.vfb))
-Bva5 xcore1.xpix1.vp xcore1.xpix1.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore1.xpix1.vp) - v(xcore1.xpix1.xrec.va))
-Bfb6 xcore1.xpix2.vp xcore1.xpix2.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore1.xpix2.vp) - v(xcore1.xpix2.xrec.vfb))
-Bva6 xcore1.xpix2.vp xcore1.xpix2.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore1.xpix2.vp) - v(xcore1.xpix2.xrec.va))
-Bfb7 xcore1.xpix3.vp xcore1.xpix3.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore1.xpix3.vp) - v(xcore1.xpix3.xrec.vfb))
-Bva7 xcore1.xpix3.vp xcore1.xpix3.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore1.xpix3.vp) - v(xcore1.xpix3.xrec.va))
-Bfb8 xcore2.xpix0.vp xcore2.xpix0.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore2.xpix0.vp) - v(xcore2.xpix0.xrec.vfb))
-Bva8 xcore2.xpix0.vp xcore2.xpix0.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore2.xpix0.vp) - v(xcore2.xpix0.xrec.va))
-Bfb9 xcore2.xpix1.vp xcore2.xpix1.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore2.xpix1.vp) - v(xcore2.xpix1.xrec.vfb))
-Bva9 xcore2.xpix1.vp xcore2.xpix1.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore2.xpix1.vp) - v(xcore2.xpix1.xrec.va))
-Bfb10 xcore2.xpix2.vp xcore2.xpix2.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore2.xpix2.vp) - v(xcore2.xpix2.xrec.vfb))
-Bva10 xcore2.xpix2.vp xcore2.xpix2.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore2.xpix2.vp) - v(xcore2.xpix2.xrec.va))
-Bfb11 xcore2.xpix3.vp xcore2.xpix3.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore2.xpix3.vp) - v(xcore2.xpix3.xrec.vfb))
-Bva11 xcore2.xpix3.vp xcore2.xpix3.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore2.xpix3.vp) - v(xcore2.xpix3.xrec.va))
-Bfb12 xcore3.xpix0.vp xcore3.xpix0.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore3.xpix0.vp) - v(xcore3.xpix0.xrec.vfb))
-Bva12 xcore3.xpix0.vp xcore3.xpix0.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore3.xpix0.vp) - v(xcore3.xpix0.xrec.va))
-Bfb13 xcore3.xpix1.vp xcore3.xpix1.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore3.xpix1.vp) - v(xcore3.xpix1.xrec.vfb))
-Bva13 xcore3.xpix1.vp xcore3.xpix1.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore3.xpix1.vp) - v(xcore3.xpix1.xrec.va))
-Bfb14 xcore3.xpix2.vp xcore3.xpix2.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore3.xpix2.vp) - v(xcore3.xpix2.xrec.vfb))
-Bva14 xcore3.xpix2.vp xcore3.xpix2.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore3.xpix2.vp) - v(xcore3.xpix2.xrec.va))
-Bfb15 xcore3.xpix3.vp xcore3.xpix3.xrec.vfb I = (time < 1u ? 1n : 0) * (v(xcore3.xpix3.vp) - v(xcore3.xpix3.xrec.vfb))
-Bva15 xcore3.xpix3.vp xcore3.xpix3.xrec.va I = (time < 1u ? 1n : 0) * (v(xcore3.xpix3.vp) - v(xcore3.xpix3.xrec.va))
+.subckt adapted_start VP VFB VA
+Bfb VP VFB I = (time < 1u ? 1n : 0) * (v(VP) - v(VFB))
+Bva VP VA I = (time < 1u ? 1n : 0) * (v(VP) - v(VA))
+.ends adapted_start
+Xstart0 xcore0.xpix0.vp xcore0.xpix0.xrec.vfb xcore0.xpix0.xrec.va adapted_start
+Xstart1 xcore0.xpix1.vp xcore0.xpix1.xrec.vfb xcore0.xpix1.xrec.va adapted_start
+Xstart2 xcore0.xpix2.vp xcore0.xpix2.xrec.vfb xcore0.xpix2.xrec.va adapted_start
+Xstart3 xcore0.xpix3.vp xcore0.xpix3.xrec.vfb xcore0.xpix3.xrec.va adapted_start
+Xstart4 xcore1.xpix0.vp xcore1.xpix0.xrec.vfb xcore1.xpix0.xrec.va adapted_start
+Xstart5 xcore1.xpix1.vp xcore1.xpix1.xrec.vfb xcore1.xpix1.xrec.va adapted_start
+Xstart6 xcore1.xpix2.vp xcore1.xpix2.xrec.vfb xcore1.xpix2.xrec.va adapted_start
+Xstart7 xcore1.xpix3.vp xcore1.xpix3.xrec.vfb xcore1.xpix3.xrec.va adapted_start
+Xstart8 xcore2.xpix0.vp xcore2.xpix0.xrec.vfb xcore2.xpix0.xrec.va adapted_start
+Xstart9 xcore2.xpix1.vp xcore2.xpix1.xrec.vfb xcore2.xpix1.xrec.va adapted_start
+Xstart10 xcore2.xpix2.vp xcore2.xpix2.xrec.vfb xcore2.xpix2.xrec.va adapted_start
+Xstart11 xcore2.xpix3.vp xcore2.xpix3.xrec.vfb xcore2.xpix3.xrec.va adapted_start
+Xstart12 xcore3.xpix0.vp xcore3.xpix0.xrec.vfb xcore3.xpix0.xrec.va adapted_start
+Xstart13 xcore3.xpix1.vp xcore3.xpix1.xrec.vfb xcore3.xpix1.xrec.va adapted_start
+Xstart14 xcore3.xpix2.vp xcore3.xpix2.xrec.vfb xcore3.xpix2.xrec.va adapted_start
+Xstart15 xcore3.xpix3.vp xcore3.xpix3.xrec.vfb xcore3.xpix3.xrec.va adapted_start
 
 * ngspice cuts trtol to 1 wherever XSPICE devices are present; ours are digital
 * bridges only, so the default of 7 is restored. KLU factors this matrix twelve

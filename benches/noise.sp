@@ -60,7 +60,7 @@ Xesd2 VDDA AOUT 0 diodevss_2kv
 * DC levels for the small-signal analysis
 * The feedback node VFB and the released sampling node VS have no DC path above femtoamps, so
 * the operating point cannot settle them. 10 Tohm across each diode pair and 100 Tohm from VS0
-* to VRST give them one. They act below 1 Hz, where the frame difference below removes their
+* to VRST give them one. They act below 1 Hz, where the frame weight below removes most of their
 * noise, and stand in for the pair's own noise, which the operating point cannot represent.
 Rpair0 xcore.xpix0.xrec.va xcore.xpix0.xrec.vfb 10T
 Rpair1 xcore.xpix1.xrec.va xcore.xpix1.xrec.vfb 10T
@@ -68,21 +68,31 @@ Rpair2 xcore.xpix2.xrec.va xcore.xpix2.xrec.vfb 10T
 Rpair3 xcore.xpix3.xrec.va xcore.xpix3.xrec.vfb 10T
 Rfloat xcore.xpix0.vs VRST 100T
 
+* current probe into VS0 for beta
+* ngspice ignores a later change of acmag on a current source declared with ac 0, so the probe
+* is declared with ac 1 and switched off before the first AC analysis.
+Iprobe 0 xcore.xpix0.vs dc 0 ac 1
 
 .control
 set num_threads=1
 
 * Noise figures
 * A sample is the change of VS over one frame (T = 10 ms) after its reset, read once through the
-* follower and the buffer. Its noise is made of three parts added in power:
-*   receptor: VP noise with the reset released, weighted by |1 - exp(-j 2 pi f T)|^2 and referred
-*             to the pad by the small-signal gain from VP to AOUT
-*   reset:    VS noise with the reset closed (kT/C), which the opening switch freezes, referred
-*             to the pad by the gain from VS
+* follower and the buffer. Each reset kicks VP by beta times the step it makes on VS, and the
+* receptor pulls VP back within the frame. With r(n) the kT/C left on VS at a release and
+* ab = alpha beta, a sample is
+*   s(n) = ab s(n-1) + alpha (VP(n) - VP(n-1)) + (1 - ab) r(n-1)
+* Its noise is made of three parts added in power:
+*   receptor: VP noise with the reset released, weighted by |1 - z^-1|^2 / |1 - ab z^-1|^2 with
+*             z = exp(j 2 pi f T), and referred to the pad by the small-signal gain from VP to AOUT
+*   reset:    VS noise with the reset closed (kT/C), which the opening switch freezes, times
+*             (1 - ab)/(1 + ab), and referred to the pad by the gain from VS
 *   readout:  the pad noise with the reset closed, from follower, switch, buffer and bias
-* The weight 4 sin^2(pi f T) is replaced by its mean of 2 above 1/(4T), where the log-spaced
-* points cannot follow it.
+* The weight ripples at 1/T, faster than the log-spaced points follow, so it is integrated in
+* closed form between points with the density held at the mean of its two ends. Toward zero
+* frequency it rises to 1/(1 - ab)^2 times the plain frame difference, so flicker noise counts.
 echo "noise figures are estimates from small-signal .noise and kT/C (no periodic noise analysis)"
+set points = 50
 
 * Released: receptor noise and the gains to the pad, taken at 100 Hz
 op
@@ -90,78 +100,80 @@ op
 * Adapted receptors
 * Every probed net must exist and sit in its pixel's adapted state. A net that is missing
 * from the netlist is created by its bench resistor, which leaves it near VA at DC; the
-* divider check below tells VFB from such a node.
+* divider check below tells VFB from such a node. The nets are written out whole, because
+* signoff renames them for the extracted core only where they appear in the deck.
+set vp_nets = ( xcore.xpix0.vp xcore.xpix1.vp xcore.xpix2.vp xcore.xpix3.vp )
+set vfb_nets = ( xcore.xpix0.xrec.vfb xcore.xpix1.xrec.vfb xcore.xpix2.xrec.vfb xcore.xpix3.xrec.vfb )
 let failed = 0
-let vp_level = -1
-let vfb_level = -1
-let pd_level = -1
-let vp_level = v(xcore.xpix0.vp)
-let vfb_level = v(xcore.xpix0.xrec.vfb)
-let pd_level = v(PD0)
-if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA) - 0.2 or abs(vfb_level - vp_level) > 0.3
-  echo "pixel 0 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-let pd_level = -1
-let vp_level = v(xcore.xpix1.vp)
-let vfb_level = v(xcore.xpix1.xrec.vfb)
-let pd_level = v(PD1)
-if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA) - 0.2 or abs(vfb_level - vp_level) > 0.3
-  echo "pixel 1 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-let pd_level = -1
-let vp_level = v(xcore.xpix2.vp)
-let vfb_level = v(xcore.xpix2.xrec.vfb)
-let pd_level = v(PD2)
-if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA) - 0.2 or abs(vfb_level - vp_level) > 0.3
-  echo "pixel 2 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-let pd_level = -1
-let vp_level = v(xcore.xpix3.vp)
-let vfb_level = v(xcore.xpix3.xrec.vfb)
-let pd_level = v(PD3)
-if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA) - 0.2 or abs(vfb_level - vp_level) > 0.3
-  echo "pixel 3 is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
+foreach pixel 0 1 2 3
+  let position = $pixel + 1
+  set position = "$&position"
+  let vp_level = -1
+  let vfb_level = -1
+  let pd_level = -1
+  let vp_level = v($vp_nets[$position])
+  let vfb_level = v($vfb_nets[$position])
+  let pd_level = v(PD{$pixel})
+  if pd_level < 0.3 or vp_level < 0.5 or vp_level > v(VDDA) - 0.2 or abs(vfb_level - vp_level) > 0.3
+    echo "pixel $pixel is not adapted or not probed: PD $&pd_level V, VP $&vp_level V, VFB $&vfb_level V"
+    let failed = 1
+  end
 end
 if failed > 0
   quit 1
 end
-ac dec 20 0.1 1meg
+alter @iprobe[acmag] = 0
+ac dec $points 0.1 1meg
+let at_100hz = 3*$points
 
-* At 100 Hz VFB follows VP through Cf and Cp alone (1/42), and VS follows VP through C.
+* At 100 Hz VFB follows VP through Cf and Cp alone (about 1/22), and VS follows VP through C.
 let divider = -1
 let coupling = -1
-let divider = mag(v(xcore.xpix0.xrec.vfb)[60]/v(xcore.xpix0.vp)[60])
-let coupling = mag(v(xcore.xpix0.vs)[60]/v(xcore.xpix0.vp)[60])
+let divider = mag(v(xcore.xpix0.xrec.vfb)[$&at_100hz]/v(xcore.xpix0.vp)[$&at_100hz])
+let coupling = mag(v(xcore.xpix0.vs)[$&at_100hz]/v(xcore.xpix0.vp)[$&at_100hz])
 if divider < 0.005 or divider > 0.1 or coupling < 0.3 or coupling > 1
   echo "VFB or VS of pixel 0 is not probed: VFB/VP $&divider, VS/VP $&coupling at 100 Hz"
   quit 1
 end
-noise v(xcore.xpix0.vp) Iph0 dec 20 0.1 1meg
-setplot noise1
-let f = frequency
-let n = length(f)
-let to_pad = mag(ac1.v(AOUT)/ac1.v(xcore.xpix0.vp))
-let weight = 4*sin(pi*f*10m)^2
-let weight = weight*(f lt 25) + 2*(f ge 25)
-let density = (onoise_spectrum*to_pad)^2*weight
-let receptor_var = mean((density[1,n-1] + density[0,n-2])/2*(f[1,n-1] - f[0,n-2]))*(n-1)
-let alpha = mag(ac1.v(xcore.xpix0.vs)[60]/ac1.v(xcore.xpix0.vp)[60])
-let vp_gain = to_pad[60]
-let vs_gain = mag(ac1.v(AOUT)[60]/ac1.v(xcore.xpix0.vs)[60])
-set receptor_var = $&receptor_var
+let alpha = coupling
+let vp_gain = mag(v(AOUT)[$&at_100hz]/v(xcore.xpix0.vp)[$&at_100hz])
+let vs_gain = mag(v(AOUT)[$&at_100hz]/v(xcore.xpix0.vs)[$&at_100hz])
 set alpha = $&alpha
 set vp_gain = $&vp_gain
 set vs_gain = $&vs_gain
+
+* Beta from a current into the released VS at 100 kHz, far above the receptor loop
+alter @iph0[acmag] = 0
+alter @iprobe[acmag] = 1
+ac lin 1 100k 100k
+let beta = mag(v(xcore.xpix0.vp)/v(xcore.xpix0.vs))
+set beta = $&beta
+let ab = $alpha*$beta
+set ab = $&ab
+alter @iph0[acmag] = 1
+alter @iprobe[acmag] = 0
+
+* Frame weight and its integral over each interval
+* ngspice numbers the noise plots on from the AC runs before them, so the spectra are taken
+* from the plot before the integrated one rather than by name.
+noise v(xcore.xpix0.vp) Iph0 dec $points 0.1 1meg 1
+setplot previous
+let f = frequency
+let n = length(f)
+let ab = $ab
+let theta = 2*pi*f*10m
+let turns = floor(theta/(2*pi) + 0.5)
+let weight_integral = theta/ab - 2*(1 - ab)/(ab*(1 + ab))*(atan((1 + ab)/(1 - ab)*tan(theta/2 - pi*turns)) + pi*turns)
+let interval = (weight_integral[1,n-1] - weight_integral[0,n-2])/(2*pi*10m)
+let to_pad = mag(ac1.v(AOUT)/ac1.v(xcore.xpix0.vp))
+
+* Receptor, and the photon shot noise within it
+let density = (onoise_spectrum*to_pad)^2
+let receptor_var = mean((density[1,n-1] + density[0,n-2])/2*interval)*(n-1)
+let density = (onoise_rshot*to_pad)^2
+let shot_var = mean((density[1,n-1] + density[0,n-2])/2*interval)*(n-1)
+set receptor_var = $&receptor_var
+set shot_var = $&shot_var
 
 * Reset held: kT/C on VS and the readout noise at the pad
 alterparam reset_on = 1
@@ -174,27 +186,32 @@ if abs(vs_level - v(VRST)) > 0.01 or v(PD0) < 0.3
   quit 1
 end
 noise v(xcore.xpix0.vs) Iph0 dec 10 1 10g
-let reset_var = onoise_total^2*$vs_gain^2
+let reset_var = onoise_total^2*$vs_gain^2*(1 - $ab)/(1 + $ab)
 set reset_var = $&reset_var
 noise v(AOUT) Iph0 dec 10 1 100meg
 let readout_var = onoise_total^2
 set readout_var = $&readout_var
 
 let receptor_var = $receptor_var
+let shot_var = $shot_var
 let reset_var = $reset_var
 let readout_var = $readout_var
-if receptor_var <= 0 or reset_var <= 0 or readout_var <= 0 or $vp_gain < 0.5 or $vp_gain > 1.2
+if receptor_var <= 0 or shot_var <= 0 or reset_var <= 0 or readout_var <= 0 or $vp_gain < 0.5 or $vp_gain > 1.2 or $ab < 0.3 or $ab > 0.95
   echo "noise analysis failed"
   quit 1
 end
 
 let receptor_mv_rms = sqrt(receptor_var)*1e3
+let shot_mv_rms = sqrt(shot_var)*1e3
 let reset_mv_rms = sqrt(reset_var)*1e3
 let readout_mv_rms = sqrt(readout_var)*1e3
 let output_mv_rms = sqrt(receptor_var + reset_var + readout_var)*1e3
 echo "alpha = $alpha"
+echo "beta = $beta"
+echo "alpha_beta = $ab"
 echo "vp_to_pad_gain = $vp_gain"
 echo "receptor_mv_rms = $&receptor_mv_rms"
+echo "photon_shot_mv_rms = $&shot_mv_rms"
 echo "reset_mv_rms = $&reset_mv_rms"
 echo "readout_mv_rms = $&readout_mv_rms"
 echo "output_mv_rms = $&output_mv_rms"

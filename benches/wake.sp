@@ -7,165 +7,22 @@ megamotioncolumn wake: six frames of scanning, 100 ms powered down with CLK stop
 .param tpd=60.1m
 .param twake=160.1m
 .param tstop=190.4m
-* maximum time step
-.param tmax=5u
+* Maximum time step. The decay ratio moves by under 0.001 from 1 to 20 us, and the
+* logic edges, not this step, set most of the time points (design notes).
+.param tmax=20u
 .include column_rig.inc
 
 .tran 1u {tstop} 0 {tmax}
 .control
 set num_threads=1
 save AOUT VALID PIX0 PIX1 PIX2 PIX3 vdda#branch VDDA
-save xcore0.xpix0.vp xcore0.xpix0.xrec.vfb
-save xcore0.xpix1.vp xcore0.xpix1.xrec.vfb
-save xcore0.xpix2.vp xcore0.xpix2.xrec.vfb
-save xcore0.xpix3.vp xcore0.xpix3.xrec.vfb
-save xcore1.xpix0.vp xcore1.xpix0.xrec.vfb
-save xcore1.xpix1.vp xcore1.xpix1.xrec.vfb
-save xcore1.xpix2.vp xcore1.xpix2.xrec.vfb
-save xcore1.xpix3.vp xcore1.xpix3.xrec.vfb
-save xcore2.xpix0.vp xcore2.xpix0.xrec.vfb
-save xcore2.xpix1.vp xcore2.xpix1.xrec.vfb
-save xcore2.xpix2.vp xcore2.xpix2.xrec.vfb
-save xcore2.xpix3.vp xcore2.xpix3.xrec.vfb
-save xcore3.xpix0.vp xcore3.xpix0.xrec.vfb
-save xcore3.xpix1.vp xcore3.xpix1.xrec.vfb
-save xcore3.xpix2.vp xcore3.xpix2.xrec.vfb
-save xcore3.xpix3.vp xcore3.xpix3.xrec.vfb
+.include pixel_nets.inc
+save $vp_nets $vfb_nets
 run
+let time_points = length(time)
+echo "time_points = $&time_points"
 
-* Adapted start
-* Every probed net must exist and every pixel must hold its adapted level once the bench
-* conductances let go at 1 us. A net that is missing from the netlist is either absent or
-* created by a bench source, and then falls to 0 V.
-let failed = 0
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore0.xpix0.vp) at=5u
-meas tran vfb_level find v(xcore0.xpix0.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore0.xpix0 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore0.xpix1.vp) at=5u
-meas tran vfb_level find v(xcore0.xpix1.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore0.xpix1 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore0.xpix2.vp) at=5u
-meas tran vfb_level find v(xcore0.xpix2.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore0.xpix2 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore0.xpix3.vp) at=5u
-meas tran vfb_level find v(xcore0.xpix3.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore0.xpix3 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore1.xpix0.vp) at=5u
-meas tran vfb_level find v(xcore1.xpix0.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore1.xpix0 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore1.xpix1.vp) at=5u
-meas tran vfb_level find v(xcore1.xpix1.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore1.xpix1 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore1.xpix2.vp) at=5u
-meas tran vfb_level find v(xcore1.xpix2.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore1.xpix2 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore1.xpix3.vp) at=5u
-meas tran vfb_level find v(xcore1.xpix3.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore1.xpix3 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore2.xpix0.vp) at=5u
-meas tran vfb_level find v(xcore2.xpix0.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore2.xpix0 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore2.xpix1.vp) at=5u
-meas tran vfb_level find v(xcore2.xpix1.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore2.xpix1 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore2.xpix2.vp) at=5u
-meas tran vfb_level find v(xcore2.xpix2.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore2.xpix2 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore2.xpix3.vp) at=5u
-meas tran vfb_level find v(xcore2.xpix3.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore2.xpix3 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore3.xpix0.vp) at=5u
-meas tran vfb_level find v(xcore3.xpix0.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore3.xpix0 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore3.xpix1.vp) at=5u
-meas tran vfb_level find v(xcore3.xpix1.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore3.xpix1 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore3.xpix2.vp) at=5u
-meas tran vfb_level find v(xcore3.xpix2.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore3.xpix2 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
-let vp_level = -1
-let vfb_level = -1
-meas tran vp_level find v(xcore3.xpix3.vp) at=5u
-meas tran vfb_level find v(xcore3.xpix3.xrec.vfb) at=5u
-if vp_level < 0.5 or vp_level > v(VDDA)[0] - 0.2 or abs(vfb_level - vp_level) > 10m
-  echo "xcore3.xpix3 is not adapted or not probed: VP $&vp_level V, VFB $&vfb_level V"
-  let failed = 1
-end
+.include adapted_start.inc
 if failed > 0
   quit 1
 end

@@ -282,18 +282,30 @@ def injected_charge(blocks):
     return blocks.pedestal_v * blocks.c_vs_free
 
 
-def noise_variance(blocks, frame_rate):
+def frame_weight_integral(frequency, period, ratio):
+    """Integral from 0 to each frequency of |1 - z^-1|^2 / |1 - ratio z^-1|^2, z = exp(j 2 pi f T).
+
+    Each reset kicks VP back by beta times the sample, so a sample is
+    s(n) = ratio s(n-1) + alpha (VP(n) - VP(n-1)), and VP's noise reaches it through that
+    weight. It ripples at 1/T, faster than log-spaced points follow, hence the closed form."""
+    theta = 2.0 * math.pi * np.asarray(frequency) * period
+    turns = np.floor(theta / (2.0 * math.pi) + 0.5)
+    wrapped = np.arctan((1.0 + ratio) / (1.0 - ratio) * np.tan(theta / 2.0 - math.pi * turns)) + math.pi * turns
+    return (theta / ratio - 2.0 * (1.0 - ratio) / (ratio * (1.0 + ratio)) * wrapped) / (2.0 * math.pi * period)
+
+
+def noise_variance(blocks, frame_rate, ratio):
     """Estimated variance of one sample at the pad (no periodic noise analysis).
 
-    A sample is the change of VS over one frame, so the receptor's noise is weighted by
-    |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T); above 1/(4T) the log-spaced points cannot
-    follow it and its mean of 2 is used. kT/C frozen at the release and the readout add."""
+    The receptor's noise at the pad is weighted by the frame difference and the reset's
+    feedback (frame_weight_integral), with the density held at the mean of the ends of each
+    interval. kT/C frozen at a release reaches the sample as (1 - ratio) of itself, decaying
+    by ratio a frame, so its variance is scaled by (1 - ratio)/(1 + ratio). The readout adds."""
     frequency = blocks.noise_frequency
-    period = 1.0 / frame_rate
-    weight = np.where(frequency < 0.25 / period, 4.0 * np.sin(math.pi * frequency * period) ** 2, 2.0)
-    density = blocks.receptor_noise * weight
-    receptor = float(np.sum((density[1:] + density[:-1]) / 2.0 * np.diff(frequency)))
-    reset = blocks.reset_variance * blocks.chain_gain ** 2
+    weight = np.diff(frame_weight_integral(frequency, 1.0 / frame_rate, ratio))
+    density = blocks.receptor_noise
+    receptor = float(np.sum((density[1:] + density[:-1]) / 2.0 * weight))
+    reset = blocks.reset_variance * blocks.chain_gain ** 2 * (1.0 - ratio) / (1.0 + ratio)
     return {"receptor": receptor, "reset": reset, "readout": blocks.readout_variance}
 
 
@@ -310,7 +322,7 @@ def figures(blocks, frame_rate):
     b = beta(coupling, c1)
     samples = pixel_samples(blocks, decay_schedule(frame_rate))
     ratio = decay_ratio(samples)
-    noise = noise_variance(blocks, frame_rate)
+    noise = noise_variance(blocks, frame_rate, ratio)
     return {
         "c_ff": coupling * 1e15,
         "c1_ff": c1 * 1e15,

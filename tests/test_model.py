@@ -90,13 +90,29 @@ def test_noise_weight_removes_what_the_frame_difference_cancels():
     pixel = blocks()
     low = np.where(pixel.noise_frequency < 1.0, 1e-6, 0.0)
     pixel.receptor_noise = low
-    quiet = model.noise_variance(pixel, 100.0)["receptor"]
+    quiet = model.noise_variance(pixel, 100.0, 0.7)["receptor"]
     pixel.receptor_noise = np.where(pixel.noise_frequency > 1e3, 1e-12, 0.0)
-    loud = model.noise_variance(pixel, 100.0)["receptor"]
+    loud = model.noise_variance(pixel, 100.0, 0.7)["receptor"]
     below_one_hz = 1e-6 * 0.9
     above_one_khz = 1e-12 * (1e6 - 1e3)
-    assert quiet < 0.01 * below_one_hz
-    assert loud == pytest.approx(2 * above_one_khz, rel=0.02)
+    # near zero the weight is (2 pi f T)^2 / (1 - ab)^2, 1.5% of the band below 1 Hz
+    assert quiet < 0.02 * below_one_hz
+    assert loud == pytest.approx(2 / 1.7 * above_one_khz, rel=0.02)
+
+
+def test_white_noise_at_vp_reaches_a_sample_by_two_over_one_plus_alpha_beta():
+    # s(n) = ab s(n-1) + (v(n) - v(n-1)) for white v of unit variance, by recursion
+    ratio = 0.7
+    generator = np.random.default_rng(1)
+    white = generator.standard_normal(400000)
+    sample = np.zeros_like(white)
+    for n in range(1, len(white)):
+        sample[n] = ratio * sample[n - 1] + white[n] - white[n - 1]
+    assert np.var(sample[100:]) == pytest.approx(2 / (1 + ratio), rel=0.02)
+    period = 0.01
+    edges = np.array([0.0, 1.0 / (2 * period)])
+    mean_weight = np.diff(model.frame_weight_integral(edges, period, ratio))[0] * 2 * period
+    assert mean_weight == pytest.approx(2 / (1 + ratio), rel=1e-9)
 
 
 # missing or garbled block figures
