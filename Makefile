@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all deps rtl rtl-test synth-check unit sim wake test signoff pending layout core records model sweep-rate sweep-rate-transistors datasheet figures flow clean
+.PHONY: all deps rtl rtl-test synth-check unit sim wake test signoff pending layout core records model sweep-rate sweep-rate-transistors datasheet figures flow noise-shares supply clean
 
 all: rtl
 
@@ -111,6 +111,19 @@ sweep-rate-transistors: deps layout
 	rm -rf build/sweep-rate-transistors
 	signoff sim $(CONFIG) model --corner typ --at frame=30,100,300 --out build/sweep-rate-transistors
 	$(PYTHON) -m megamotioncolumn.sweep_rate transistors build/sweep-rate-transistors
+
+# each device's share of the sample noise at three corners, from the noise bench's runs
+noise-shares: deps layout
+	rm -rf build/noise-shares
+	signoff sim $(CONFIG) noise --corner typ,slow,fast --out build/noise-shares/runs
+	$(PYTHON) -m megamotioncolumn.noise_shares 50 build/noise-shares \
+	  $(foreach corner,typ slow fast,build/noise-shares/runs/spec/noise/$(corner))
+
+# VDDA ripple in a steady pixel's sample at three corners, into doc/figures/supply.csv
+supply: deps layout
+	rm -rf build/supply
+	signoff sim $(RECORDS) supply --corner typ,slow,fast --out build/supply
+	$(PYTHON) -m megamotioncolumn.datasheet supply build/supply
 
 # datasheet and its plots from the record in doc/figures, no simulation
 datasheet:

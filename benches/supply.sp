@@ -442,7 +442,7 @@ let ripple_index = floor((fripple - 100)/10 + 0.5)
 alterparam ripple = $&amplitude
 alterparam rfloat = 100T
 reset
-save v(AOUT) v(AOUT_TWIN) v(xcore.xpix0.vp) v(xcore.xpix0.xrec.vfb) v(xcore.xpix0.vs) v(xtwin.xpix0.vs) v(VDDA)
+save v(AOUT) v(AOUT_TWIN) v(xcore.xpix0.vp) v(xtwin.xpix0.vp) v(xcore.xpix0.xrec.vfb)
 let tstop = tfirst + 6*frame + tick
 tran 1u $&tstop 0 5u
 let vp_start = -1
@@ -453,12 +453,22 @@ if vp_start < 0.5 or abs(vfb_start - vp_start) > 0.3
   echo "pixel 0 is not adapted at its first release: VP $&vp_start V, VFB $&vfb_start V"
   quit 1
 end
+* With VS0 held, VP carries another ripple than with it released, and it takes the
+* receptor loop some milliseconds to change over. So the first release starts from the
+* VP that the transient shows, not from the released phasor.
+let vp_twin = -1
+meas tran vp_twin find v(xtwin.xpix0.vp) at=$&tfirst
+if vp_twin < 0.5
+  echo "VP of the twin at the first release not found"
+  quit 1
+end
 let ripple_omega = 2*pi*fripple
 let phasor = -j(amplitude)
 let wf = w[ripple_index]*phasor
 let af = a[ripple_index]*phasor
 let sample = 0
 let release_time = tfirst
+let vs_open = alpha*(vp_start - vp_twin)
 let worst_error = 0
 let largest = 0
 let n = 1
@@ -474,7 +484,9 @@ while n <= 6
     quit 1
   end
   let simulated = (out_main - out_twin)*1e3
-  let vs_open = real(wf*(cos(ripple_omega*release_time) + j(sin(ripple_omega*release_time))))
+  if n > 1
+    let vs_open = real(wf*(cos(ripple_omega*release_time) + j(sin(ripple_omega*release_time))))
+  end
   let vs_close = real(wf*(cos(ripple_omega*reset_close) + j(sin(ripple_omega*reset_close))))
   let pad_read = real(af*(cos(ripple_omega*read) + j(sin(ripple_omega*read))))
   let predicted = (pad_read + gain_low*(ab*sample - vs_open))*1e3

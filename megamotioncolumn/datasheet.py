@@ -37,6 +37,11 @@ SHOWN_FRAMES = 20
 STEPS_PER_TAU = 20
 MAINS_WANDER_HZ = (-0.4, -0.2, 0.2, 0.4)
 
+SUPPLY_FILE = "supply.csv"
+SUPPLY_HEADER = ["corner", "frequency", "figure", "sampled_path", "readout_path"]
+SUPPLY_FREQUENCIES = ("100", "300", "1k", "3k", "10k", "30k", "100k")
+SUPPLY_COMMAND = "`make supply` (signoff sim signoff/records/records.toml supply --corner typ,slow,fast)"
+
 
 class DatasheetError(RuntimeError):
     pass
@@ -476,16 +481,17 @@ def write_datasheet(figures_folder, doc_folder, root=ROOT):
     plot_step_response(blocks, doc_folder / "step_response.png")
     plot_flicker(flicker, doc_folder / "flicker.png")
     sweep = sweep_rate_table(doc_folder / "sweep_rate.csv")
+    supply = supply_section(*read_supply(figures_folder))
 
     swing = [1000.0 * blocks["typ"].step_vp / math.log(1.0 + model.STEP) * math.log(1.0 + sign * FLICKER_DEPTH)
              for sign in (-1, 1)]
     text = document(runs, values, rows, ports, model_figures, flicker, swing, sweep,
-                    (doc_folder / "sweep_rate.png").is_file())
+                    (doc_folder / "sweep_rate.png").is_file(), supply)
     (doc_folder / "datasheet.md").write_text(text)
     return text
 
 
-def document(runs, values, rows, ports, model_figures, flicker, swing, sweep, sweep_plot):
+def document(runs, values, rows, ports, model_figures, flicker, swing, sweep, sweep_plot, supply):
     typ = model_figures["typ"]
     fast_frames = model_figures["typ_120"]
     run_lines = "\n".join(f"| {files} | {commit} | {date} | {command} | {cores} |"
@@ -564,7 +570,10 @@ The plot shows the five samples after a 10% step at 100 Hz frames. The first sam
 
 Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, {number(typ["tau_ms"])} ms at 100 Hz frames at typ (model). Two effects of the receptor's recovery move the decay per frame. The reset holds VS for half a tick, and what the receptor recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates the recovery is not complete by the next sample, and the decay per frame rises.
 
-{sweep_part}## Application note: flicker from mains lighting
+{sweep_part}## Supply rejection
+
+{supply}
+## Application note: flicker from mains lighting
 
 Lamps on the mains flicker at twice its frequency, 100 Hz on 50 Hz mains and 120 Hz on 60 Hz mains. LED and fluorescent lamps often modulate their light by 10 to 20% or more. The receptor responds to the logarithm of light, so light of L0 (1 + m sin(2 pi f t)) drives VP towards step_vp/ln(1.1) times ln(1 + m sin(2 pi f t)), where step_vp is the receptor's response to a 10% step. For m = 10% that target swings from {number(swing[0])} to {number(swing[1])} mV at typ, as far as a 10% step of light moves it, before the receptor's own recovery filter. Because every sample is a difference over one frame, what reaches the output depends on how the flicker relates to the frame rate.
 
@@ -592,6 +601,95 @@ We choose the frame rate by these rules:
 - Leave the residual pattern to the motion threshold rather than subtract it, because it slides with the mains phase.
 
 Note that the rows of the specification are signed off at 100 Hz frames. At 120 Hz frames the model gives alpha beta of {number(fast_frames["alpha_beta"])} and a time constant of {number(fast_frames["tau_ms"])} ms at typ.
+"""
+
+
+# supply rejection
+
+def printed_figures(log):
+    figures = {}
+    for line in Path(log).read_text().splitlines():
+        match = re.fullmatch(r"([A-Za-z_][\w]*) = (\S+)", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def record_supply(source, figures_folder, commit=None):
+    """Copy the supply bench's figures at the three corners into supply.csv, with its run."""
+    source = Path(source)
+    rows = []
+    for corner in CORNERS:
+        log = source / "spec/supply" / corner / "run.log"
+        if not log.is_file():
+            raise DatasheetError(f"{log}: missing; `make supply` runs the bench at every corner")
+        figures = printed_figures(log)
+        for frequency in SUPPLY_FREQUENCIES + ("max",):
+            names = ([f"psr_{frequency}", f"sampled_path_{frequency}", f"readout_path_{frequency}"]
+                     if frequency != "max" else ["psr_max", "psr_max_at_hz"])
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise DatasheetError(f"{log}: no {', '.join(missing)}")
+            if frequency == "max":
+                rows.append([corner, f"{figures['psr_max_at_hz']:.0f}", figures["psr_max"], "", ""])
+            else:
+                rows.append([corner, frequency] + [figures[name] for name in names])
+        error = figures.get("check_relative_error")
+        if error is None:
+            raise DatasheetError(f"{log}: no transient check")
+        rows.append([corner, "check", error, "", ""])
+    target = Path(figures_folder)
+    target.mkdir(parents=True, exist_ok=True)
+    commit = commit or git_commit(source)
+    with open(target / SUPPLY_FILE, "w", newline="") as output:
+        output.write(f"# {SUPPLY_COMMAND}, commit {commit}, {file_date(source / 'spec/supply/typ/run.log')}\n")
+        writer = csv.writer(output)
+        writer.writerow(SUPPLY_HEADER)
+        writer.writerows(rows)
+    print(f"recorded {target / SUPPLY_FILE}")
+
+
+def read_supply(folder):
+    path = Path(folder) / SUPPLY_FILE
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing; `make supply` writes it")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# "):
+        raise DatasheetError(f"{path}: its first line must name the run")
+    table = list(csv.DictReader(lines[1:]))
+    if not table or list(table[0].keys()) != SUPPLY_HEADER:
+        raise DatasheetError(f"{path}: unexpected columns")
+    figures = {(row["corner"], row["frequency"]): row for row in table}
+    for corner in CORNERS:
+        for frequency in SUPPLY_FREQUENCIES + ("check",):
+            if (corner, frequency) not in figures:
+                raise DatasheetError(f"{path}: no figure at {corner}, {frequency}")
+    return lines[0][2:], figures
+
+
+def supply_section(run, figures):
+    lines = ["| Ripple frequency | " + " | ".join(CORNERS) + " | sampled path at typ | readout path at typ |",
+             "|---|" + "---|" * (len(CORNERS) + 2)]
+    for frequency in SUPPLY_FREQUENCIES:
+        cells = [number(figures[corner, frequency]["figure"]) for corner in CORNERS]
+        typ = figures["typ", frequency]
+        lines.append(f"| {frequency}Hz | " + " | ".join(cells) +
+                     f" | {number(typ['sampled_path'])} | {number(typ['readout_path'])} |")
+    peaks = [(corner, frequency, row["figure"]) for (corner, frequency), row in figures.items()
+             if frequency not in SUPPLY_FREQUENCIES + ("check",)]
+    worst = max(peaks, key=lambda peak: float(peak[2]))
+    checks = [100 * float(figures[corner, "check"]["figure"]) for corner in CORNERS]
+    worst_low = max(CORNERS, key=lambda corner: float(figures[corner, "100"]["figure"]))
+    return f"""A steady pixel's sample moves with ripple on VDDA. The table gives the largest change of the sample at the pad, in mV for each mV of sinusoidal ripple on VDDA, over the phase of the ripple against the frame. It comes from {run}, on the extracted core4, at 100 pA. Ripple locked to the frame rate reads lower.
+
+{chr(10).join(lines)}
+
+The sampled path is ripple that reaches VP and is carried into the sample by the frame difference and the reset's feedback. The readout path is ripple at the pad with the sample held, through the follower and the buffer. The figure is their worst sum over the phase. The worst corner is {worst_low} at the low end ({number(figures[worst_low, '100']['figure'])} at 100 Hz), and the largest figure in the band is {number(worst[2])} at {worst[1]} Hz ({worst[0]}). A transient run with 10 mV of ripple at 1.37 kHz agrees with these small-signal figures within {max(checks):.0f}% at every corner.
+
+Up to about 10 kHz the ripple enters at Qfb's drain, which sits on VDDA, and through VAMP, the gate bias of the receptor amplifiers' pMOS loads, whose sources sit on VDDA. VAMP does not follow VDDA exactly, and less so at kHz. The receptor's transient gain then carries it to VP. Above 10 kHz the buffer's pMOS driver passes VDDA to the pad through its Miller capacitor, so ripple near 80 kHz reaches the pad at more than 1:1. VDDA should therefore come from a quiet regulator. A cascode under Qfb's drain, a capacitor from VAMP to VDDA and an nMOS or cascode-compensated output stage in the buffer would each remove one of these paths.
 """
 
 
@@ -663,7 +761,8 @@ def record(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m megamotioncolumn.datasheet")
-    parser.add_argument("mode", nargs="?", choices=["write", "record"], default="write")
+    parser.add_argument("mode", nargs="?", choices=["write", "record", "supply"], default="write")
+    parser.add_argument("folder", nargs="?", help="with supply: the output folder of `make supply`")
     parser.add_argument("--figures", default=str(FIGURES), help="folder of the record")
     parser.add_argument("--doc", default=str(DOC), help="folder of the datasheet and its plots")
     parser.add_argument("--from", dest="source", default=str(ROOT / "build/signoff"),
@@ -681,6 +780,8 @@ def main(argv=None):
     try:
         if arguments.mode == "record":
             record(arguments)
+        elif arguments.mode == "supply":
+            record_supply(arguments.folder or ROOT / "build/supply", arguments.figures, arguments.commit)
         else:
             write_datasheet(arguments.figures, arguments.doc)
             print(f"wrote {Path(arguments.doc) / 'datasheet.md'}")
