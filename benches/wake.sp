@@ -1,12 +1,13 @@
-megamotioncolumn wake: six frames of scanning, 100 ms powered down with CLK stopped, enable, three frames
+megamotioncolumn wake: four frames of scanning, 100 ms powered down with CLK stopped, enable, three frames
 .param vrst=1.2
 .param iph=1n
 .param step=1
 .param tstep=5m
-* The reference is the sixth frame of scanning, within 1 mV of the steady level.
-.param tpd=60.1m
-.param twake=160.1m
-.param tstop=190.4m
+* The reference is each pixel's steady level, bounded from the third and fourth frames of
+* scanning by the extractor.
+.param tpd=40.1m
+.param twake=140.1m
+.param tstop=170.4m
 * Maximum time step. The decay ratio moves by under 0.001 from 1 to 20 us, and the
 * logic edges, not this step, set most of the time points (design notes).
 .param tmax=20u
@@ -29,9 +30,10 @@ end
 
 wrdata wake.dat v(AOUT) v(VALID) v(PIX0) v(PIX1) v(PIX2) v(PIX3)
 
-* power-down current from VDDA once the receptors have collapsed
+* Power-down current from VDDA over the first 50 ms of power-down. The window opens 0.1 ms
+* before EN falls, so it carries about 2 nA of active current as a margin.
 let ipd = 1
-meas tran ipd avg vdda#branch from=60m to=110m
+meas tran ipd avg vdda#branch from=40m to=90m
 if ipd > 0
   echo "measure failed: power-down current"
   quit 1

@@ -676,7 +676,8 @@ def supply_section(run, figures):
     for frequency in SUPPLY_FREQUENCIES:
         cells = [number(figures[corner, frequency]["figure"]) for corner in CORNERS]
         typ = figures["typ", frequency]
-        lines.append(f"| {frequency}Hz | " + " | ".join(cells) +
+        label = frequency[:-1] + " kHz" if frequency.endswith("k") else frequency + " Hz"
+        lines.append(f"| {label} | " + " | ".join(cells) +
                      f" | {number(typ['sampled_path'])} | {number(typ['readout_path'])} |")
     peaks = [(corner, frequency, row["figure"]) for (corner, frequency), row in figures.items()
              if frequency not in SUPPLY_FREQUENCIES + ("check",)]

@@ -248,19 +248,30 @@ def spread_figures(path, start=SCAN_START, tick=TICK, release_delay=5e-6):
     }
 
 
-def wake_figures(path, power_down, enable):
-    """Largest change of any pixel's sample from the last frame before power-down
-    to the first whole frame after enable."""
+def wake_figures(path, power_down, enable, ratio=BUILDUP_RATIO):
+    """Largest change of any pixel's sample from its steady level before power-down to the
+    first whole frame after enable.
+
+    The steady level is bounded from the last two frames before power-down: the build-up
+    after a held reset shrinks by at most ratio a frame, so each pixel's steady level lies
+    between its last sample and that sample plus ratio/(1 - ratio) times its last change.
+    The figure takes the farther of the two ends, which no reference in between can exceed."""
     waves = read_wrdata(path, SAMPLE_NAMES)
     frame_list = frames(samples(waves, logic_level(waves)))
     before = [f for f in frame_list if f[-1, 0] < power_down]
     after = [f for f in frame_list if f[0, 0] > enable]
-    if not before:
-        raise MeasureError("no whole frame before power-down")
+    if len(before) < 2:
+        raise MeasureError(f"{len(before)} whole frames before power-down; the steady level needs 2")
     if not after:
         raise MeasureError("no whole frame after enable")
-    change = after[0][:, 1] - before[-1][:, 1]
-    return {"max_error_mv": 1000.0 * float(np.max(np.abs(change))),
+    last, previous = before[-1][:, 1], before[-2][:, 1]
+    steady = last + (last - previous) * ratio / (1 - ratio)
+    woken = after[0][:, 1]
+    to_last = np.abs(woken - last)
+    to_steady = np.abs(woken - steady)
+    return {"max_error_mv": 1000.0 * float(np.max(np.maximum(to_last, to_steady))),
+            "last_frame_error_mv": 1000.0 * float(np.max(to_last)),
+            "buildup_left_mv": 1000.0 * float(np.max(np.abs(steady - last))),
             "wake_frame_ms": 1000.0 * float(after[0][0, 0] - enable)}
 
 

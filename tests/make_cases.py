@@ -139,10 +139,15 @@ def write_all():
     quiet[3, 2] += 0.004
     quiet[4, 9] -= 0.011
     write_wrdata("quiet_two_pixels.dat", *scan(quiet))
-    wake = np.full((2, 16), 2.0)
-    wake[1] += np.linspace(-0.003, 0.002, 16)
-    wake[1, 7] += 0.015
-    write_wrdata("wake_one_pixel.dat", *scan(wake, frames=2))
+    wake = np.full((3, 16), 2.0)
+    wake[2] += np.linspace(-0.003, 0.002, 16)
+    wake[2, 7] += 0.015
+    write_wrdata("wake_one_pixel.dat", *scan(wake, frames=3))
+    building = np.full((3, 16), 2.0)
+    building[0] -= 0.004
+    building[1] -= 0.002
+    building[2] -= 0.005
+    write_wrdata("wake_buildup.dat", *scan(building, frames=3))
     with open(os.path.join(CASES, "garbled.dat"), "w") as handle:
         handle.write(HEADER + "1.0e-3 2.0 1.0e-3 0.0\nthis is not a number\n")
     with open(os.path.join(CASES, "short_columns.dat"), "w") as handle:

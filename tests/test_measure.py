@@ -79,9 +79,22 @@ def test_quiet_picks_the_largest_excursion_of_any_pixel():
 
 
 def test_wake_picks_the_pixel_that_moved_most():
-    figures = measure.wake_figures(case("wake_one_pixel.dat"), power_down=10.03e-3, enable=10.05e-3)
+    figures = measure.wake_figures(case("wake_one_pixel.dat"), power_down=20.03e-3, enable=20.05e-3)
     change = np.linspace(-0.003, 0.002, 16)[7] + 0.015
     assert figures["max_error_mv"] == pytest.approx(1000 * change, rel=0.01)
+
+
+def test_wake_reference_is_the_far_end_of_the_buildup():
+    # last change 2 mV, so the steady level may lie up to 8 mV above the last frame
+    figures = measure.wake_figures(case("wake_buildup.dat"), power_down=20.03e-3, enable=20.05e-3)
+    assert figures["last_frame_error_mv"] == pytest.approx(3.0, rel=0.01)
+    assert figures["buildup_left_mv"] == pytest.approx(8.0, rel=0.01)
+    assert figures["max_error_mv"] == pytest.approx(11.0, rel=0.01)
+
+
+def test_wake_needs_two_frames_before_power_down():
+    with pytest.raises(measure.MeasureError, match="needs 2"):
+        measure.wake_figures(case("wake_one_pixel.dat"), power_down=10.03e-3, enable=20.05e-3)
 
 
 def test_worst_of_unequal_windows_in_both_orders():

@@ -54,6 +54,8 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 
 | Row | Figure | Condition | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
+| `pd_current` | Power-down current from the analog supply and the level shifters, 1 nA on every pixel |  | at most 50 nA |  |  | 20.6 nA | extracted core4 |
+| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 7.7 mV | 4.69 mV | 7.83 mV | extracted core4 |
 | `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 63.3 mV | 57.7 mV | 72.3 mV | extracted core4 |
 | `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 63.2 mV | 57.6 mV | 72.2 mV | extracted core4 |
 | `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.695 | 0.704 | 0.684 | extracted core4 |
@@ -69,9 +71,7 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 | `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | 0 % | 0 % | 0 % | extracted core4 |
 | `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 1 nA | at most 20 % | 0 % | 0 % | 0 % | extracted core4 |
 | `power` | Active power from every supply at 100 Hz frames | 100 pA | at most 8 uW | 3.93 uW |  |  | extracted core4 |
-| `pd_current` | Power-down current from the analog supply and the level shifters, 1 nA on every pixel |  | at most 50 nA |  |  | 20.6 nA | extracted core4 |
 | `startup` | Bias start-up: time to within 5% of the final reference current, worse of supply ramp and enable |  | at most 10 ms | 0.334 ms | 0.472 ms | 0.208 ms | schematic |
-| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 7.7 mV | 4.69 mV | 7.83 mV | extracted core4 |
 | `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 0.00567 | 0.00671 | 0.00531 | model |
 | `logic_bench` | Self-checking sequencer bench and reset test: failed checks and unknown outputs |  | 0 | 0 |  |  | RTL simulation |
 | `logic_slack_slow` | Worst setup and hold slack of the routed sequencer at the slow corner |  | at least 0 ns | 0.449 ns |  |  | OpenROAD flow, routed netlist |
@@ -107,10 +107,10 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 | follower level shift, source above gate | mV | 605 | 685 | 505 |
 | charge injected onto VS at reset release | fC | -0.29 | -0.212 | -0.433 |
 | kT/C on VS | mV rms | 0.155 | 0.141 | 0.174 |
-| receptor noise in one sample, estimate | mV rms | 3.68 | 3.39 | 4.15 |
-| reset noise at the pad, estimate | mV rms | 0.259 | 0.248 | 0.28 |
+| receptor noise in one sample, estimate | mV rms | 3.1 | 2.89 | 3.46 |
+| reset noise at the pad, estimate | mV rms | 0.111 | 0.105 | 0.123 |
 | readout noise at the pad, estimate | mV rms | 0.226 | 0.215 | 0.244 |
-| total noise of one sample, estimate | mV rms | 3.7 | 3.41 | 4.17 |
+| total noise of one sample, estimate | mV rms | 3.11 | 2.9 | 3.47 |
 
 ![column output after a 10% step](step_response.png)
 
@@ -132,6 +132,24 @@ The sweep gives these time constants.
 | 100 Hz | 26.7 | 27.8 | 25.7 |
 | 200 Hz | 13.6 | 14.3 | 13 |
 | 300 Hz | 9.42 | 10.1 | 8.87 |
+
+## Supply rejection
+
+A steady pixel's sample moves with ripple on VDDA. The table gives the largest change of the sample at the pad, in mV for each mV of sinusoidal ripple on VDDA, over the phase of the ripple against the frame. It comes from `make supply` (signoff sim signoff/records/records.toml supply --corner typ,slow,fast), commit 4b8f570 with uncommitted changes, 2026-12-23 23:00 UTC, on the extracted core4, at 100 pA. Ripple locked to the frame rate reads lower.
+
+| Ripple frequency | typ | slow | fast | sampled path at typ | readout path at typ |
+|---|---|---|---|---|---|
+| 100 Hz | 0.132 | 0.172 | 0.0855 | 0.131 | 0.00241 |
+| 300 Hz | 0.189 | 0.205 | 0.165 | 0.183 | 0.00598 |
+| 1 kHz | 0.227 | 0.229 | 0.222 | 0.229 | 0.0194 |
+| 3 kHz | 0.293 | 0.285 | 0.297 | 0.325 | 0.0581 |
+| 10 kHz | 0.483 | 0.517 | 0.455 | 0.357 | 0.198 |
+| 30 kHz | 0.916 | 1.03 | 0.795 | 0.294 | 0.631 |
+| 100 kHz | 1.34 | 1.29 | 1.35 | 0.0769 | 1.3 |
+
+The sampled path is ripple that reaches VP and is carried into the sample by the frame difference and the reset's feedback. The readout path is ripple at the pad with the sample held, through the follower and the buffer. The figure is their worst sum over the phase. The worst corner is slow at the low end (0.172 at 100 Hz), and the largest figure in the band is 1.66 at 75910 Hz (slow). A transient run with 10 mV of ripple at 1.37 kHz agrees with these small-signal figures within 12% at every corner.
+
+Up to about 10 kHz the ripple enters at Qfb's drain, which sits on VDDA, and through VAMP, the gate bias of the receptor amplifiers' pMOS loads, whose sources sit on VDDA. VAMP does not follow VDDA exactly, and less so at kHz. The receptor's transient gain then carries it to VP. Above 10 kHz the buffer's pMOS driver passes VDDA to the pad through its Miller capacitor, so ripple near 80 kHz reaches the pad at more than 1:1. VDDA should therefore come from a quiet regulator. A cascode under Qfb's drain, a capacitor from VAMP to VDDA and an nMOS or cascode-compensated output stage in the buffer would each remove one of these paths.
 
 ## Application note: flicker from mains lighting
 

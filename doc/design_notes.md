@@ -262,3 +262,58 @@ With the reset lines first driven by bench sources with 50 ns edges, the pedesta
 The sequencer's testbench (tests/rtl/sequencer_tb.sv) compares every output with its reference model at every half tick. As first written it never released RST_N during a power-down, never powered down from unknown flops with RST_N high, never dropped EN inside a wake frame, counted unknown outputs with the failed checks, and read a stray $finish as a pass. Those scenarios are in now, unknown outputs have their own count, every model state must be reached, and an early end fails. tests/rtl/run_bench.sh runs it as the bench `sequencer` (21519 checks, no failure, in the CI runs below).
 
 The flow (flow/) runs the stock OpenROAD flow with the slow and fast Liberty, a 10 us clock and a 5% derate. Timing-driven global placement stopped with RSZ-2008 on the first run, so GPL_TIMING_DRIVEN is 0. The ready latch's gate is RST_N, so the timer leaves the paths from the latch unclocked. The latch changes only while EN or RST_N holds every register cleared, which the constraints file explains, and the paths to ADAPT and BIAS_EN are asynchronous by design. The bench `flow` read 0.449 ns of slack at slow, 0.159 ns at fast and no routing violation in the CI runs below, in 1.1 minutes.
+
+## Noise of a sample
+
+The noise bench (benches/noise.sp) estimates a sample's temporal noise at the pad from .noise and kT/C, because ngspice has no periodic noise analysis. Its frame weight was wrong. Each reset kicks VP back by beta times the sample, so a sample is s(n) = ab s(n-1) + alpha (VP(n) - VP(n-1)) + (1 - ab) r(n-1), with ab = alpha beta and r the kT/C left on VS at a release. VP's noise therefore reaches a sample through |1 - z^-1|^2 / |1 - ab z^-1|^2 with z = exp(j 2 pi f T), not through the plain frame difference |1 - z^-1|^2, and the frozen kT/C through (1 - ab)/(1 + ab) of its variance. The bench now takes alpha from VS/VP at 100 Hz and beta from a current driven into the released VS at 100 kHz (0.699, 0.708 and 0.690 for alpha beta at typical, slow and fast, against the column's 0.695, 0.704 and 0.684), and integrates the weight in closed form between its frequency points, because the weight ripples at 1/T, faster than log-spaced points can follow. The old bench replaced the weight by its mean of 2 above 25 Hz, which also under-integrated it (3.74 mV against 3.91 mV at typical for the old weight integrated exactly). The model (megamotioncolumn/model.py) carries the same weight, with its own decay ratio.
+
+| Corner | Old: receptor, reset, readout, sample | New: receptor, reset, readout, sample | Photon shot noise within the receptor part |
+|---|---|---|---|
+| typical | 3.747, 0.261, 0.226, 3.763 mV | 3.144, 0.110, 0.226, 3.154 mV | 0.766 mV |
+| slow | 3.445, 0.250, 0.215, 3.461 mV | 2.925, 0.104, 0.215, 2.934 mV | 0.638 mV |
+| fast | 4.231, 0.283, 0.244, 4.248 mV | 3.510, 0.121, 0.244, 3.520 mV | 0.970 mV |
+
+The new figures come from `signoff sim signoff/megamotioncolumn.toml noise --corner CORNER` on the extracted core4 (2026-12-23, commit c217f65), the old typical and slow ones from the same command on ff3e2d4, and the old fast one from the old control section run in scratch on the fast circuit. The sample falls to 0.84 times the old figure, not the 0.77 of the plan, because 0.77 holds only for white noise at VP. A quarter of the receptor's variance at typical lies below 30 Hz, where the new weight rises toward 1/(1 - ab)^2 times the plain frame difference.
+
+The figure is converged in the analysis's frequency points. At typical it reads 3.2209, 3.1685, 3.1573, 3.1539, 3.1534, 3.1533 and 3.1532 mV with 5, 10, 20, 50, 100, 200 and 400 points a decade (scratch copies of the bench), so the bench uses 50. Widening the receptor's band to 0.01 Hz to 10 MHz changes nothing at 100 points a decade, and widening the reset and readout bands to 100 GHz and 1 GHz adds 0.001 mV.
+
+`make noise-shares` runs the bench at the three corners and reruns each circuit with the noise spectrum of every generator written out (megamotioncolumn/noise_shares.py), each weighted as the bench weights the sums. The devices of the extracted core4 are told apart by their terminals. The shares add up to the bench's figures within 0.1 uV. Each cell is the device's part of the sample in mV rms and its share of the sample's variance (2026-12-23, the noise bench of commit c217f65, extracted core4):
+
+| Source | typical | slow | fast |
+|---|---|---|---|
+| photocurrent shot noise | 0.766 mV, 5.9% | 0.638 mV, 4.7% | 0.970 mV, 7.6% |
+| Qfb, channel | 0.749 mV, 5.6% | 0.624 mV, 4.5% | 0.948 mV, 7.3% |
+| Qfb, flicker | 0.973 mV, 9.5% | 0.950 mV, 10.5% | 1.008 mV, 8.2% |
+| Qn | 0.847 mV, 7.2% | 0.792 mV, 7.3% | 0.930 mV, 7.0% |
+| Qs | 1.831 mV, 33.7% | 1.744 mV, 35.3% | 1.991 mV, 32.0% |
+| Qp | 1.698 mV, 29.0% | 1.568 mV, 28.5% | 1.899 mV, 29.1% |
+| bias (VAMP) | 0.932 mV, 8.7% | 0.871 mV, 8.8% | 1.029 mV, 8.5% |
+| reset switch Rn | 0.100 mV, 0.1% | 0.095 mV, 0.1% | 0.111 mV, 0.1% |
+| buffer | 0.094 mV, 0.1% | 0.088 mV, 0.1% | 0.103 mV, 0.1% |
+| bench's DC stand-ins for the diode pairs | 0.083 mV, 0.1% | 0.074 mV, 0.1% | 0.095 mV, 0.1% |
+| follower Qf and its source Qb | 0.065 mV, 0.0% | 0.060 mV, 0.0% | 0.073 mV, 0.0% |
+| diode pair, adapt switch, compensator, mux switch, MIM resistance, other pixels | under 0.06 mV each | | |
+| sample at the pad | 3.154 mV | 2.934 mV | 3.520 mV |
+
+Qs is mostly flicker noise (1.56 of its 1.83 mV at typical), Qp mostly channel noise (1.68 mV), and Qn 0.73 mV of channel and 0.44 mV of flicker noise. PSP's induced gate noise enters the drain through its noise node, so it is counted with the channel noise. Qfb's channel noise matches 2q Iph only with it. A typical-corner run on the schematic gives the same order, with 3.798 mV in all, because the schematic's lighter VP gives alpha beta of 0.784.
+
+The plan's analysis (architecture, "Beyond the specification", step 1) is wrong in these places:
+
+- The photon shot noise at VP peaks at 41 uV/sqrt(Hz) at typical (37 at slow, 47 at fast), against the plan's 46. Qfb's channel noise is indeed the same again, within 2%. But Qfb's flicker noise is larger than either (0.97 mV at typical), and the plan leaves it out.
+- The three sources named do not dominate. Photon and Qfb channel noise together are 1.07, 0.89 and 1.36 mV, about 11% of the variance at typical.
+- The amplifier is 2.64 mV at typical with the new weight (2.06 mV channel, 1.64 mV flicker), not 3.3 mV. Its largest part is the flicker noise of Qs, which depends on Qs's small gate area (0.3 by 4 um) and not on the load on VP. The plan's 3.3 mV agrees only with the old weight (3.28 mV for Qn, Qs and Qp), 1.89 mV of which is flicker noise that a kT/C-type estimate does not describe.
+- The bias is missing. VAMP's noise gives 0.93 mV (8.7%), and it is common to every pixel of the column.
+
+A scratch what-if put an ideal single-pole low-pass on VP's noise, with the same weight and alpha beta and without the stage's own noise or its effect on the loop. With 2.5 ms the photon and Qfb part falls to 0.52 mV at typical and 0.61 mV at fast, as the plan expects, but the receptor's part stays near 2.0 mV at typical (1.8 mV with 4 ms), because the flicker noise of Qs, Qfb, Qn and the bias lies below the cut-off. A sample of 1 mV or less therefore also needs less flicker noise in the receptor and the bias, which a low-pass stage alone does not give.
+
+## Supply rejection
+
+The supply bench (benches/supply.sp, `make supply`, run outside CI) finds how much of a steady pixel's sample is ripple on VDDA. It holds core4, the bias, the buffer, the pad and the level shifters twice, once on a VDDA that carries the ripple and once on a clean one. Small-signal runs from VDDA give the ripple on VP with pixel 0's reset released and at the pad with it held. They are combined over the frame with the sample's own timing, which reads one tick before the reset and holds it for half a tick, and the figure is the worst over the phase of the ripple against the frame. One transient with 10 mV at 1.37 kHz checks them, with pixel 0 reset once a frame, and agrees within 8 to 12% over the three corners. The figures are in the datasheet, from doc/figures/supply.csv.
+
+The figure is above a tenth everywhere from 100 Hz to 100 kHz: 0.13 at 100 Hz, 0.23 at 1 kHz, 0.48 at 10 kHz and 1.34 at 100 kHz at typical, with a peak of 1.66 near 76 kHz at slow. Where it enters was found by scratch small-signal runs of the schematic pixel at typical with VDDA split by device group:
+
+- Qfb's drain sits on VDDA, and its drain-induced barrier lowering alone moves VP by 0.166 V/V at 100 Hz and 0.05 V/V at 1 kHz.
+- VAMP follows VDDA to 0.9986 at DC, 0.988 at 3 kHz and 0.965 at 10 kHz, because of MN5's output conductance under the diode MP5 and of VAMP's own pole, so Qp's gate-source voltage carries the rest. The two paths partly cancel at 100 Hz (0.108 V/V together). With Qfb on a clean drain and VAMP and VBP ideal, VP carries 0.010 to 0.031 V/V.
+- Above about 10 kHz the buffer's pMOS driver passes VDDA to the pad through its Miller capacitor, 0.2 at 10 kHz, 0.63 at 30 kHz and 1.3 at 100 kHz, peaking near 77 kHz. The follower, its bias and the switches carry under 0.01.
+
+The fixes are a cascode between VDDA and Qfb's drain, a cascode on MN5 and a capacitor from VAMP to VDDA (10 pF brought VP's ripple at 1 kHz from 0.17 to 0.09 V/V in a scratch run, 2 pF barely helped), and a buffer whose compensation does not tie its output to a VDDA-referred node (cascode compensation or an nMOS output stage). None is made here. Until then VDDA must come from a quiet regulator: 1 mV of ripple at 1 kHz costs about 0.23 mV in a sample, against 3.2 mV rms of noise.
