@@ -6,10 +6,7 @@
 + PIX2 PIX3 FRAME
 
 * Input bridges
-* CLK is a digital node: it reaches only the sequencer's flops, so it has no analog
-* load, and a bench drives it from a digital source (an adc_bridge of its own where
-* the clock is analog). An analog clock here made every edge an analog breakpoint.
-Ainputs [RST_N EN] [d_rst_n d_en] sequencer_in
+Ainputs [CLK RST_N EN] [d_clk d_rst_n d_en] sequencer_in
 .model sequencer_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * d_cosim holds its outputs at 0 until the first time step, so the outputs
@@ -19,7 +16,7 @@ Ainputs [RST_N EN] [d_rst_n d_en] sequencer_in
 * d_cosim never reports an output that is X from the start.
 * The Verilog runs only once per ngspice process, so a deck holds a single
 * analysis (an op before the tran leaves the tran without the RTL).
-Acore [CLK d_rst_n d_en]
+Acore [d_clk d_rst_n d_en]
 + [d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9
 + d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 d_sel15 ~d_rst0 ~d_rst1 ~d_rst2
 + ~d_rst3 ~d_rst4 ~d_rst5 ~d_rst6 ~d_rst7 ~d_rst8 ~d_rst9 ~d_rst10 ~d_rst11
