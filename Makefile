@@ -46,7 +46,7 @@ unit: deps
 sim: deps rtl
 	signoff sim $(CONFIG) column --corner $(CORNER)
 
-# six frames of scanning, 100 ms of power-down, enable, three frames
+# four frames of scanning, 100 ms of power-down, enable, three frames
 wake: deps rtl
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 

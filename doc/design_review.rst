@@ -294,3 +294,63 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
        holds every register cleared. The paths to ADAPT and BIAS_EN are
        asynchronous by design and stay without a bound.
      - flow bench (logic_slack_slow, logic_slack_fast); the constraints' comment
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's steps beyond the specification were read against the landed design by
+hand. Each finding is covered by the run named here or waits for the step that
+builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - The noise budget left out Qfb's channel noise, set the amplifier's noise
+       by its bias rather than by the load on VP, and weighted the frame
+       difference by 2 where the reset's feedback makes it 2/(1 + alpha beta).
+       A transient check over 30 frames scatters by about 13%.
+     - the noise row cannot be met as planned
+     - The noise bench and the model weight VP's noise by
+       \|1 - z^-1\|^2 / \|1 - ab z^-1\|^2, integrated in closed form, and the
+       frozen kT/C by (1 - ab)/(1 + ab): 3.15, 2.93 and 3.52 mV against 3.76,
+       3.46 and 4.25 mV. The share table by device (design notes) shows Qs's
+       flicker noise, not the photon limit, as the largest part, and the bias
+       as a part the plan missed. The transient check over 200 frames belongs
+       to the quieter receptor and is not run yet.
+     - noise bench at every corner; `make noise-shares`; model test of the
+       weight
+   * - B2
+     - A window comparator against the blank reference fires on static offsets
+       of about 6% of the pixels.
+     - blocks wake on motion
+     - Correlated double sampling of each pixel's own reset level, in the plan.
+     - not run yet (wake on motion)
+   * - B3
+     - A slower receptor loop fails the wake row at slow, because C loads VP
+       while the resets are held.
+     - blocks wake at slow
+     - A low-pass stage between VP and C, in the plan.
+     - not run yet (quieter receptor)
+   * - B4
+     - 150 CPU-minutes does not close by the scan clock alone, and a flat
+       extraction may make every deck slower.
+     - the CI budget stays open
+     - Four attempts, recorded in the design notes: the clock on the digital
+       side (30% less CPU, but the co-simulation fell behind SPICE time at slow,
+       so it was taken back), a longer maximum step, a larger Newton limit (no
+       gain), and a wake reference bounded from two frames, which removes two
+       scanned frames. A flat netlist of the column costs the same as today's.
+     - the deck table and the flat run in the design notes; signoff/pending
+   * - B5
+     - Four core4 at 1.5 times and the stock flow's sequencer die already fill
+       the macro's area budget.
+     - blocks the macro area
+     - A budget of 0.10 mm2 by block, in the plan.
+     - not run yet (macro drawn)

@@ -35,13 +35,13 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 
 ## Results
 
-core4 (four pixels and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters, kit buffers) from its schematic. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 479885e (2026-12-23), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C. `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.954 to 0.962 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the frame-rate sweep and an application note on flickering light.
+core4 (four pixels and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters, kit buffers) from its schematic. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 8966301 (2026-12-24), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback. `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.954 to 0.962 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 63.3 / 63.2 mV | 57.7 / 57.6 mV | 72.3 / 72.2 mV | met, extracted core |
-| alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.695 / 0.692 | 0.704 / 0.702 | 0.684 / 0.680 | met, extracted core; converged in the time step (design notes) |
-| tau, 100 pA / 1 nA | 20 to 45 ms | 27.4 / 27.2 ms | 28.5 / 28.3 ms | 26.3 / 25.9 ms | met, extracted core |
+| first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 63.3 / 63.2 mV | 57.7 / 57.6 mV | 72.3 / 72.1 mV | met, extracted core |
+| alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.694 / 0.692 | 0.704 / 0.701 | 0.684 / 0.680 | met, extracted core; converged in the time step (design notes) |
+| tau, 100 pA / 1 nA | 20 to 45 ms | 27.4 / 27.2 ms | 28.5 / 28.2 ms | 26.3 / 25.9 ms | met, extracted core |
 | function at typical (whole column) | 40 mV or more | 63.3 mV | | | met |
 | false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 5.5 / 5.5 mV | 4.3 / 4.3 mV | 5.9 / 6.0 mV | met |
 | spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 5.6 mV | | | met, extracted core |
@@ -51,19 +51,19 @@ core4 (four pixels and their mux switches) is drawn and extracted; the column be
 | active power, 100 Hz frames | 8 uW or less | 3.93 uW | | | met |
 | bias start-up to 5% | 10 ms or less | 0.33 ms | 0.47 ms | 0.21 ms | met |
 | power-down current, 1 nA on every pixel | 50 nA or less | | | 20.6 nA | met |
-| wake: largest change in frame 3 after enable | 20 mV or less | 7.7 mV | 4.7 mV | 7.8 mV | met, reference in the sixth frame of scanning |
+| wake: largest change in frame 3 after enable | 20 mV or less | 9.0 mV | 6.0 mV | 8.7 mV | met, against each pixel's steady level bounded from frames 3 and 4 of scanning |
 | VFB charge in 100 ms of power-down (own row) | 1.6 fC or less | 0.16 fC | 0.15 fC | 0.25 fC | met |
 | level shifters that fail to flip, 10 mismatch samples (own row) | none | | 0 | | met |
 | bias start-up under mismatch, 10 samples at each corner (own row) | 10 ms or less | 0.32 to 0.35 ms | 0.44 to 0.50 ms | 0.20 to 0.22 ms | met |
 | first sample from 20 pA to 20 nA (stretch) | within 6 dB | 0.21 dB | 0.29 dB | 0.20 dB | met |
-| temporal noise, estimate (stretch) | under 1 mV rms | 3.8 mV | 3.5 mV | 4.2 mV | missed |
+| temporal noise, estimate (stretch) | under 1 mV rms | 3.15 mV | 2.93 mV | 3.52 mV | missed; shares by device in the design notes |
 | model against transistors on alpha beta | 0.03 or less | 0.0057 | 0.0067 | 0.0053 | met; model from block figures of the extracted core, transistors one pixel of it |
 | alpha beta of the model of one pixel (own row) | 0.60 to 0.80 | 0.688 | 0.698 | 0.677 | met, model |
 | sequencer bench and reset test | no failure | 0 (21519 checks) | | | met, RTL simulation in Icarus |
 | sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.449 / 0.159 ns | | | met, routed netlist of the stock OpenROAD flow |
 | sequencer routing violations | none | 0 | | | met |
 
-The run ended SIGNOFF PASS for the column and for core4. Each of the four planted faults was caught: the buffer's Miller capacitor, C drawn at half its area and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. That `.ci/run`, with nothing else running, took 33.5 minutes and 176 CPU-minutes on 8 cores, over the 30 minutes that CI aims at, and later runs of the same decks took 40.1 minutes and 215 CPU-minutes (commit 56798b1) and 44.6 minutes and 223 CPU-minutes (commit d71c34d, the last), over the 180 CPU-minutes allowed as well. That item, the column deck's run time, a stopped record draw and the stretch noise row stand in signoff/pending with their reasons, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md.
+The run ended SIGNOFF PASS for the column and for core4. Each of the four planted faults was caught: the buffer's Miller capacitor, C drawn at half its area and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. That `.ci/run`, with nothing else running, took 49.4 minutes and 354 CPU-minutes on 8 cores, against the 30 minutes and 150 CPU-minutes that CI aims at. This machine ran the decks about 1.8 times slower than for the earlier runs (33.5 to 44.6 minutes and 176 to 237 CPU-minutes), and side-by-side runs put the saving of this revision's decks at about 13% (design notes, Cost of the sign-off run). That item, the column deck's run time, a stopped record draw and the stretch noise row stand in signoff/pending with their reasons, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 
@@ -78,7 +78,7 @@ core4 layout, drawn by layout/core4.tcl and rendered by layout/plot_core4.py.
 | Command | What it does |
 |---|---|
 | `make sim CORNER=typ` | the whole column at transistor level, 100 Hz frames, a 10% step on pixel 5; prints the figures |
-| `make wake CORNER=slow` | six frames of scanning, 100 ms of power-down with CLK stopped, enable, three frames |
+| `make wake CORNER=slow` | four frames of scanning, 100 ms of power-down with CLK stopped, enable, three frames |
 | `make test` | extractor tests, the sequencer's testbench and synthesis check, then `signoff run` on every configuration in signoff/, then the open items |
 | `make layout` | draws core4 with Magic into build/layout/core4.gds (about 3 s) |
 | `make core CORNER=typ` | draws core4, runs `signoff run signoff/core4.toml` (DRC, LVS, extraction, its own row and its planted fault), then the whole column on the extracted core at the corner given |
@@ -88,6 +88,8 @@ core4 layout, drawn by layout/core4.tcl and rendered by layout/plot_core4.py.
 | `make sweep-rate-transistors` | one pixel of the extracted core on transistors at 30, 100 and 300 Hz frames at typ, into doc/sweep_rate_transistors.csv, run outside CI |
 | `make flow` | the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell, then its worst slack at the slow and fast Liberty corners and its routing violations (about a minute on 2 cores) |
 | `make figures RECORD_ARGS=...` | copies the last sign-off run's figures and the model's block figures from build/signoff into doc/figures, with the run named in doc/figures/run.md |
+| `make noise-shares` | the noise bench at typ, slow and fast, then each device's share of the sample noise (about a minute) |
+| `make supply` | the supply bench at typ, slow and fast, run outside CI: a steady pixel's sample per mV of VDDA ripple, into doc/figures/supply.csv |
 | `make datasheet` | writes doc/datasheet.md, doc/step_response.png and doc/flicker.png from the record in doc/figures, with no simulation |
 
 The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim bridge to Icarus (ivlng), Icarus Verilog, Yosys with read_slang, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with NumPy, pytest and matplotlib (`requirements.txt`), OpenROAD-flow-scripts under $FLOW_HOME for the sequencer's flow, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every figure against the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open-items list, signoff/pending, which `make test` prints.
@@ -99,11 +101,12 @@ The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim
 | cells/ | one block a file: photoreceptor, sampler, pixel, mux_switch, core4, buffer, bias, level_shifter, adapt_driver, sequencer (d_cosim wrapper), column (top level, whose logic and analog parts are in column_logic.inc and column_analog.inc so that the column decks can place them at their own top level) |
 | layout/ | core4.tcl, the Magic script that draws core4; core4_alpha.sp, the short deck of its own row; plot_core4.py, which renders doc/core4.png |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | plain ngspice testbenches, one for each row of the specification |
+| benches/ | plain ngspice testbenches, one for each row of the specification, the supply bench, and the rigs and control-section includes that the column decks share |
 | megamotioncolumn/measure.py | the sample, alpha-beta and settling extractors that the benches call |
 | megamotioncolumn/model.py | the model of one pixel from its block figures |
 | megamotioncolumn/model_bench.py | the model's bench: block simulations (benches/model_*.sp), the model, and one pixel's decay on transistors |
-| megamotioncolumn/sweep_rate.py, datasheet.py | the frame-rate sweep and the datasheet generator |
+| megamotioncolumn/sweep_rate.py, datasheet.py | the frame-rate sweep and the datasheet generator, which also records the supply bench's figures |
+| megamotioncolumn/noise_shares.py | each device's share of the sample noise, from runs of the noise bench |
 | flow/ | the sequencer's stock OpenROAD flow: configuration, constraints, hooks, and run.sh, which prints its slack and routing figures |
 | tests/ | the tests of the extractors, the model and the datasheet generator (inputs written into tests/cases/ by tests/make_cases.py), the sequencer's testbench and its bench script, and the planted faults |
 | signoff/ | the sign-off configurations (the column, and core4 of kind analog), the locked limits, the open items, and records/records.toml with the extra corners of `make records` |

@@ -47,25 +47,25 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 
 | Files | Commit | Date | Command | Cores |
 |---|---|---|---|---|
-| megamotioncolumn_values.csv, core4_values.csv | 479885e | 2026-12-23 16:31 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
-| model_typ.json, model_slow.json, model_fast.json | 479885e | 2026-12-23 16:31 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| megamotioncolumn_values.csv, core4_values.csv | 8966301 | 2026-12-24 00:20 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| model_typ.json, model_slow.json, model_fast.json | 8966301 | 2026-12-24 00:20 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
 
 An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.
 
 | Row | Figure | Condition | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
 | `pd_current` | Power-down current from the analog supply and the level shifters, 1 nA on every pixel |  | at most 50 nA |  |  | 20.6 nA | extracted core4 |
-| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 7.7 mV | 4.69 mV | 7.83 mV | extracted core4 |
+| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 9.03 mV | 5.96 mV | 8.66 mV | extracted core4 |
 | `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 63.3 mV | 57.7 mV | 72.3 mV | extracted core4 |
-| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 63.2 mV | 57.6 mV | 72.2 mV | extracted core4 |
-| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.695 | 0.704 | 0.684 | extracted core4 |
-| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.692 | 0.702 | 0.68 | extracted core4 |
+| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 63.2 mV | 57.6 mV | 72.1 mV | extracted core4 |
+| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.694 | 0.704 | 0.684 | extracted core4 |
+| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.692 | 0.701 | 0.68 | extracted core4 |
 | `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 27.4 ms | 28.5 ms | 26.3 ms | extracted core4 |
-| `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 27.2 ms | 28.3 ms | 25.9 ms | extracted core4 |
+| `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 27.2 ms | 28.2 ms | 25.9 ms | extracted core4 |
 | `function_typ` | Whole column at typical: step on pixel 5 seen at the pad | 100 pA | at least 40 mV | 63.3 mV |  |  | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 5.49 mV | 4.27 mV | 5.93 mV | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 5.5 mV | 4.3 mV | 6.03 mV | extracted core4 |
-| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.6 mV (mean of 10 samples) |  |  | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 5.45 mV | 4.25 mV | 5.93 mV | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 5.51 mV | 4.28 mV | 6.03 mV | extracted core4 |
+| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.62 mV (mean of 10 samples) |  |  | extracted core4 |
 | `settle` | Buffer output error 200 us after select, full-range step, worse of both directions (transistors) |  | at most 2 mV |  | 0.0191 mV |  | extracted core4 |
 | `buffer_phase_margin` | Buffer phase margin as a follower into 5 pF and the pad's ESD diodes |  | at least 60 deg | 67.4 deg | 68.4 deg | 66.2 deg | schematic |
 | `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | 0 % | 0 % | 0 % | extracted core4 |
@@ -78,7 +78,7 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 | `logic_slack_fast` | Worst setup and hold slack of the routed sequencer at the fast corner |  | at least 0 ns | 0.159 ns |  |  | OpenROAD flow, routed netlist |
 | `logic_route` | Routing violations of the sequencer |  | 0 | 0 |  |  | OpenROAD flow, routed netlist |
 | `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | 0.211 dB | 0.287 dB | 0.198 dB | extracted core4 |
-| `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 3.76 mV | 3.46 mV | 4.25 mV | extracted core4 |
+| `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 3.15 mV | 2.93 mV | 3.52 mV | extracted core4 |
 | `pd_charge` | Charge gained by VFB in 100 ms of power-down, worst pixel from 20 pA to 20 nA (1.6 fC on Cf = 40 fF is one n UT at wake) |  | at most 1.6 fC | 0.161 fC | 0.154 fC | 0.246 fC | extracted core4 |
 | `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.688 | 0.698 | 0.677 | model |
 | `level_shifter_flip` | Level shifters of 35 that fail to flip within 2 us of the logic edge (mismatch, transistors) |  | 0 |  | 0 (10 samples) |  | schematic |

@@ -81,6 +81,8 @@ Wake bench on the schematic before the core was drawn: 0.29 to 0.52 mV at fast w
 The wake bench first took its reference in the first frame after a held reset, the same stage of the build-up as the frame it reads after enable, so the row never saw the difference between that stage and the steady level. It now scans six frames before power-down and takes the sixth as the reference, which is within 0.8 mV of the end at every corner (see Reset pedestal on the drawn core). After 100 ms of power-down, enable and the sequencer's two wake frames with every reset closed, the third frame after enable starts the build-up again from a held reset, and that difference is now part of the figure. On the drawn core it reads 7.7 mV at typical, 4.7 mV at slow and 7.8 mV at fast against 20 mV, with a power-down current of 18.5, 18.1 and 20.6 nA (`signoff sim signoff/megamotioncolumn.toml wake --corner CORNER`, 2026-12-23).
 The bench's scan clock was one free-running source gated by a behavioural source, so its edges kept placing breakpoints through the 100 ms of power-down, about 860 time points a millisecond there against 1400 while scanning (scratch runs of the wake deck to 10 ms and to 30 ms). It is now two finite pulse trains, one that stops a tick after EN falls and one that starts on the first tick after EN rises. The maximum step does not matter there (a 20 us step ran the old deck in 894 s against 912 s with 5 us), because the clock's edges set the time points.
 
+The wake deck now scans four frames before power-down, and the extractor bounds each pixel's steady level from the last two (megamotioncolumn/measure.py, wake_figures). The build-up after a held reset shrinks by alpha beta a frame, at most 0.8, so a pixel's steady level lies between its fourth sample and that sample plus 0.8/0.2 times its change from the third. The figure takes the farther of the two ends from the sample after wake, and no reference between them, the sixth frame's or the true steady level, can read larger. In three six-frame runs every pixel's sixth sample lies inside that bound. The bound gives 9.04 mV against 7.70 mV with the sixth frame on the deck of ff3e2d4 at typical, and 8.70 against 7.68 mV at typical and 8.65 against 7.84 mV at fast on six-frame runs with a 20 us step and the clock on the digital side (`signoff sim ... wake --corner CORNER`, 2026-12-23, see Cost of the sign-off run). The figure is therefore stricter than before, and the deck needs two frames less, 20 ms of its 190 ms. The power-down current is still averaged from 0.1 ms before EN falls over 50 ms, which carries about 2 nA of the active current into the figure as a margin.
+
 ## Transient gain
 
 At was 42 in the first cut (see Photodiode's own reverse current). It is now 23.2: Cf is 5.1 by 5.1 um (39.8 fF) and Cp 24.2 by 24.2 um (882 fF). With Cf at 40 fF and C at 90 fF alpha beta fell to about 0.63, so C was raised to 125 fF (9.08 by 9.08 um). A scratch copy of the column deck with C at 140 fF read alpha beta 0.736 against 0.712, about 0.0016 for each fF of C. On the drawn core C is now 164 fF (see Wiring loads of the drawn core), and the table below is of the schematic before the MIM repair.
@@ -317,3 +319,49 @@ The figure is above a tenth everywhere from 100 Hz to 100 kHz: 0.13 at 100 Hz, 0
 - Above about 10 kHz the buffer's pMOS driver passes VDDA to the pad through its Miller capacitor, 0.2 at 10 kHz, 0.63 at 30 kHz and 1.3 at 100 kHz, peaking near 77 kHz. The follower, its bias and the switches carry under 0.01.
 
 The fixes are a cascode between VDDA and Qfb's drain, a cascode on MN5 and a capacitor from VAMP to VDDA (10 pF brought VP's ripple at 1 kHz from 0.17 to 0.09 V/V in a scratch run, 2 pF barely helped), and a buffer whose compensation does not tie its output to a VDDA-referred node (cascode compensation or an nMOS output stage). None is made here. Until then VDDA must come from a quiet regulator: 1 mV of ripple at 1 kHz costs about 0.23 mV in a sample, against 3.2 mV rms of noise.
+
+## Cost of the sign-off run
+
+Almost all of the sign-off run's CPU goes to the column, wake and spread decks, and in them to the evaluation of about 560 PSP transistors at every Newton iteration. ngspice's own accounting of the column deck at typical, cut to 10.2 ms, gave 227 s of device evaluation in 271 s of transient analysis, with 46,286 iterations for 14,190 accepted and 1,941 rejected time points (`rusage all` in a copy of the generated deck of ff3e2d4). The time points gather at the logic edges. Each edge of SEL, RST, VALID or PIX costs 50 to 77 accepted points, most of them under 1 ns apart while the kit buffers and level shifters switch, and a slot has six such edges. The scan clock's own edges cost about 13 points each, and the maximum step sets the rest.
+
+This machine ran the decks about 1.8 times slower in this work than in the earlier CI runs (the 10.2 ms column deck above took 284 CPU-s against 153 CPU-s recorded before). Every comparison below is therefore made between runs started side by side, with the same load.
+
+| Attempt | Change | Measured side by side | Outcome |
+|---|---|---|---|
+| 1 | Scan clock made on the digital side: a gated d_osc straight into the sequencer's clock input, with no analog clock edges | column deck, 10.2 ms at typical: 284 CPU-s to 198 CPU-s (with attempt 2), 14,190 to 7,036 accepted points; wake deck at typical: 2,343 to 1,361 CPU-s | taken back, see below |
+| 2 | Maximum step 20 us in the column and wake decks (was 5 us), 10 us in the spread deck (was 2 us) | column deck with the analog clock: no change (240 against 166 CPU-s with attempt 1, the same ratio as without it), because the clock's edges set the points; spread draw: 678 to 586 CPU-s, 36,055 to 20,519 points; wake deck: fewer points in power-down | kept |
+| 3 | Newton limit per time point (itl4) 30 in place of 10 | column deck, 10.2 ms: the same 31,844 iterations and 1,993 rejected points, so the rejections come from the truncation error, not from failed Newton loops | not kept |
+| 4 | Wake reference bounded from the third and fourth frames of scanning (see Wake at the steady level), so the deck scans four frames before power-down, not six | wake deck at typical: 133,528 accepted points on ff3e2d4 against 85,555 in the CI run below | kept |
+
+The digital-side clock ran the column and wake decks at typical with the same figures (first sample 63.31 and 63.12 mV, alpha beta 0.6939 and 0.6928, power 3.929 uW, wake 7.68 mV), but at slow the wake deck failed with 'time reversal' in the Icarus bridge at 0.66 ms. The clock's edges fell inside long analog steps. When the sequencer answered an edge with new outputs, d_cosim cut the step back to that edge, the shorter step failed at the reset's falling edge, and ngspice cut it again to before the time that the co-simulation had already reached, which Icarus cannot undo. The analog clock puts a breakpoint at each edge, so the co-simulation never runs ahead of an accepted time point. A source with breakpoints alone at the clock's edges kept the two in step too, but cost 22 more points an edge (2 ms of the wake deck at slow, scratch copies: 3,726 points against 1,455), which is more than the analog clock. The clock is back on the analog side.
+
+Figures at typical before and after the kept changes, from the recorded sign-off runs of 479885e (before, the decks of ff3e2d4) and 8966301 (after):
+
+| Row, typical | Before | After |
+|---|---|---|
+| first sample, 100 pA / 1 nA | 63.26 / 63.19 mV | 63.29 / 63.21 mV |
+| alpha beta, 100 pA / 1 nA | 0.6946 / 0.6923 | 0.6942 / 0.6925 |
+| tau, 100 pA / 1 nA | 27.44 / 27.19 ms | 27.40 / 27.21 ms |
+| false motion, 100 pA / 1 nA | 5.49 / 5.50 mV | 5.45 / 5.51 mV |
+| active power | 3.929 uW | 3.929 uW |
+| spread, mean of 10 draws | 5.60 mV | 5.62 mV |
+| wake | 7.70 mV | 9.03 mV, with the stricter reference |
+| temporal noise, estimate | 3.76 mV | 3.15 mV, with the corrected weight (see Noise of a sample) |
+
+Every other row's deck is unchanged and reads the same. The shifts of the column and spread rows are within the time-step study of Decay ratio and the time step. The wake row grows because its reference now lies at the far end of the build-up, and on the same six-frame data of ff3e2d4 the new reference reads 9.04 mV against 7.70 mV.
+
+The sign-off run of 8966301 (`.ci/run` on a clean clone in /work/ci12 with ../shared beside it, an empty HOME and nothing else running) passed both configurations and took 49.4 minutes and 354 CPU-minutes (user plus system) on 8 cores, about 177 minutes on 2. Its decks, each on one thread with eight side by side (the time from a run's deck to the end of its log):
+
+| Deck | Runs | Each | All | On 2 cores |
+|---|---|---|---|---|
+| column | 6 | 23.3 to 25.7 min (65,548 to 67,742 points) | 147.8 min | 73.9 min |
+| spread | 10 | 8.6 to 11.0 min (20,502 to 20,579 points) | 98.3 min | 49.2 min |
+| wake | 3 | 29.1 to 29.9 min (84,380 to 86,591 points) | 88.3 min | 44.2 min |
+| level_shift | 10 | 0.4 to 0.6 min | 5.6 min | 2.8 min |
+| startup_mc | 30 | 0.1 min | 3.6 min | 1.8 min |
+| settle, startup, noise, pd_charge, range, receptor, buffer_ac, core4's alpha | 25 | under 1 min | 2.6 min | 1.3 min |
+| model, flow, sequencer, faults, tests and the rest | | | about 7 min | about 4 min |
+
+From the side-by-side ratios, the decks of ff3e2d4 would have taken about 405 CPU-minutes on this machine as it ran here, so the kept changes save about 13%. The run misses the 150 CPU-minutes and the 30 minutes after four recorded attempts, and both stay in signoff/pending with these figures. The digital-side clock would save about another 30% of the column and wake decks once the co-simulation can be kept in step with SPICE at every edge without a breakpoint.
+
+The whole column will be extracted later, so one column deck was run on a flat netlist as a scratch run: the extracted core4 and every schematic block (bias, buffer, level shifters, adapt driver, the 41 kit buffers) flattened into 1,938 top-level cards, with core4's 1,332 extracted capacitors and inner nets named as a flat extraction names them (xcore0_xpix0_vp), and the sequencer in d_cosim as before. At slow, 100 pA, 50.2 ms, it made the same 3,690 equations, 224,961 iterations and 77,727 time points as the hierarchical deck, and byte-identical waveforms and figures, in 21.8 CPU-minutes against 20.5 to 25.4 for three hierarchical runs under the same load. ngspice flattens the hierarchy itself, so what a whole extraction adds is capacitance on nets that exist already. A rough stand-in, 0.3 fF between the terminals of every schematic transistor and 1 fF to VSS on 221 nets, raised the matrix's non-zeros by 2.4% and changed the CPU by under 1% (scratch runs of 2026-12-23 on the column deck of ff3e2d4, with its 5 us step). A column deck on a flat capacitance extraction should therefore cost about what it costs now. RC extraction, which adds nodes, was not tried.
