@@ -362,6 +362,8 @@ The sign-off run of 8966301 (`.ci/run` on a clean clone in /work/ci12 with ../sh
 | settle, startup, noise, pd_charge, range, receptor, buffer_ac, core4's alpha | 25 | under 1 min | 2.6 min | 1.3 min |
 | model, flow, sequencer, faults, tests and the rest | | | about 7 min | about 4 min |
 
+A second `.ci/run`, on a clean clone of 3215ce9 (the record above with its documents, laid out the same way), passed with the same figures and took 49.6 minutes and 355 CPU-minutes (user plus system) on 8 cores, the last full CI run.
+
 From the side-by-side ratios, the decks of ff3e2d4 would have taken about 405 CPU-minutes on this machine as it ran here, so the kept changes save about 13%. The run misses the 150 CPU-minutes and the 30 minutes after four recorded attempts, and both stay in signoff/pending with these figures. The digital-side clock would save about another 30% of the column and wake decks once the co-simulation can be kept in step with SPICE at every edge without a breakpoint.
 
 The whole column will be extracted later, so one column deck was run on a flat netlist as a scratch run: the extracted core4 and every schematic block (bias, buffer, level shifters, adapt driver, the 41 kit buffers) flattened into 1,938 top-level cards, with core4's 1,332 extracted capacitors and inner nets named as a flat extraction names them (xcore0_xpix0_vp), and the sequencer in d_cosim as before. At slow, 100 pA, 50.2 ms, it made the same 3,690 equations, 224,961 iterations and 77,727 time points as the hierarchical deck, and byte-identical waveforms and figures, in 21.8 CPU-minutes against 20.5 to 25.4 for three hierarchical runs under the same load. ngspice flattens the hierarchy itself, so what a whole extraction adds is capacitance on nets that exist already. A rough stand-in, 0.3 fF between the terminals of every schematic transistor and 1 fF to VSS on 221 nets, raised the matrix's non-zeros by 2.4% and changed the CPU by under 1% (scratch runs of 2026-12-23 on the column deck of ff3e2d4, with its 5 us step). A column deck on a flat capacitance extraction should therefore cost about what it costs now. RC extraction, which adds nodes, was not tried.
