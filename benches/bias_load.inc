@@ -1,21 +1,22 @@
 * Column load on the bias outputs
-* Together with the monitor branches below this makes 16 VAMP gates, 25 VBP gates and 10 VBN gates.
+* Together with the monitor branches below this makes 16 VAMP gates (15 receptor sources
+* and the monitor), 25 VBP gates and 10 VBN gates.
 .subckt column_load VDDA VSS VAMP VBP VBN DAMP DBP DBN
-XA1 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA2 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA3 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA4 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA5 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA6 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA7 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA8 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA9 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA10 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA11 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA12 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA13 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA14 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
-XA15 DAMP VAMP VDDA VDDA sg13_hv_pmos w=1u l=20u
+XA1 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA2 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA3 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA4 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA5 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA6 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA7 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA8 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA9 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA10 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA11 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA12 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA13 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA14 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XA15 DAMP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
 XWA VAMP VSS cparasitic c=200f
 
 XP1 DBP VBP VDDA VDDA sg13_hv_pmos w=2u l=4u

@@ -1,4 +1,4 @@
-megamotioncolumn model: node capacitances of VP and VS, noise densities, follower level
+megamotioncolumn model: node capacitances of VPF and VS, low-pass stage, noise densities, follower level
 * Block simulation of the model bench. megamotioncolumn/model_bench.py fills the @...@ nets,
 * which are named differently in the schematic and in the extracted core.
 .option method=gear reltol=1e-4 abstol=1e-15 gshunt=1e-16 itl1=1000
@@ -70,11 +70,11 @@ Rpair2 @va2@ @vfb2@ {rpair}
 Rpair3 @va3@ @vfb3@ {rpair}
 Rfloat @vs0@ VRST {rfloat}
 
-* capacitance probes: a test current into VP or VS, and shorts to ground that the control
+* capacitance probes: a test current into VPF or VS, and shorts to ground that the control
 * block switches in
-Ivp 0 @vp0@ dc 0 ac 0
+Ivpf 0 @vpf0@ dc 0 ac 0
 Ivs 0 @vs0@ dc 0 ac 0
-Cshort_vp @vp0@ 0 1f
+Cshort_vpf @vpf0@ 0 1f
 Cshort_vs @vs0@ 0 1f
 
 .control
@@ -89,21 +89,27 @@ if abs(v(@vs0@) - v(VRST)) > 0.05 or v(COL) < 0.5
   echo "VS0 or the column is not at its level"
   let failed = 1
 end
+if v(@vpf0@) < 0.1 or v(@vpf0@) > v(@vp0@) - 0.1
+  echo "the low-pass stage of pixel 0 is not biased or not probed"
+  let failed = 1
+end
 if failed > 0
   quit 1
 end
 let follower_vsg = v(COL) - v(@vs0@)
 echo "follower_vsg = $&follower_vsg"
 echo "vp_level = $&v(@vp0@)"
+echo "vpf_level = $&v(@vpf0@)"
 
 * Node capacitances, Im(Y)/omega at the probe frequency
-* Y(VS, VP shorted) = C + C2, Y(VP, VS shorted) = C + C1, Y(VS, VP free) = C2 + C C1/(C + C1)
+* Y(VS, VPF shorted) = C + C2, Y(VPF, VS shorted) = C + C1, Y(VS, VPF free) = C2 + C C1/(C + C1)
+* The follower's source conductance, near 0.2 nS, is far below Clp's admittance there.
 alter @Ivs[acmag] = 1
-alter @Cshort_vp[capacitance] = 1
+alter @Cshort_vpf[capacitance] = 1
 ac lin 1 @probe_f@ @probe_f@
-let c_vs_vp_short = imag(1/v(@vs0@))/(2*pi*frequency)
-echo "c_vs_vp_short = $&c_vs_vp_short"
-set first = $&c_vs_vp_short
+let c_vs_vpf_short = imag(1/v(@vs0@))/(2*pi*frequency)
+echo "c_vs_vpf_short = $&c_vs_vpf_short"
+set first = $&c_vs_vpf_short
 ac lin 1 @probe_f@ @probe_f@
 let again = imag(1/v(@vs0@))/(2*pi*frequency)
 if abs(again/$first - 1) > 1e-4
@@ -111,40 +117,48 @@ if abs(again/$first - 1) > 1e-4
   quit 1
 end
 
-* VS moves with the slow recovery of VP, when the follower bootstraps its gate, so C2 is
-* also taken well below the follower's source pole; VP is held, so the receptor loop is out.
+* VS moves with VPF when the follower bootstraps its gate, so C2 is also taken well below
+* the follower's source pole
 ac lin 1 1k 1k
-let c_vs_vp_short_low = imag(1/v(@vs0@))/(2*pi*frequency)
-echo "c_vs_vp_short_low = $&c_vs_vp_short_low"
-alter @Cshort_vp[capacitance] = 1f
+let c_vs_vpf_short_low = imag(1/v(@vs0@))/(2*pi*frequency)
+echo "c_vs_vpf_short_low = $&c_vs_vpf_short_low"
+alter @Cshort_vpf[capacitance] = 1f
 ac lin 1 @probe_f@ @probe_f@
 let c_vs_free = imag(1/v(@vs0@))/(2*pi*frequency)
 echo "c_vs_free = $&c_vs_free"
 alter @Ivs[acmag] = 0
-alter @Ivp[acmag] = 1
+alter @Ivpf[acmag] = 1
 alter @Cshort_vs[capacitance] = 1
 ac lin 1 @probe_f@ @probe_f@
-let c_vp_vs_short = imag(1/v(@vp0@))/(2*pi*frequency)
-echo "c_vp_vs_short = $&c_vp_vs_short"
+let c_vpf_vs_short = imag(1/v(@vpf0@))/(2*pi*frequency)
+echo "c_vpf_vs_short = $&c_vpf_vs_short"
 alter @Cshort_vs[capacitance] = 1f
-alter @Ivp[acmag] = 0
+alter @Ivpf[acmag] = 0
 
-* Receptor noise at the pad, released; the model weights it for its frame rate
+* VS released from here on. 1 Gohm from VS to VRST would hold VS near the low-pass corner,
+* so the low-pass stage is taken with the noise's 100 Tohm.
 alterparam rfloat = 100T
 alterparam rpair = 10T
 reset
 op
+
+* Low-pass stage, VPF over VP; the bench finds the corner
 ac dec 20 0.1 1meg
-let vp_gain = mag(v(AOUT)[60]/v(@vp0@)[60])
+let lowpass_re = real(v(@vpf0@)/v(@vp0@))
+let lowpass_im = imag(v(@vpf0@)/v(@vp0@))
+wrdata lowpass.dat lowpass_re lowpass_im
+
+* VPF noise at the pad; the model weights it for its frame rate
+let vpf_gain = mag(v(AOUT)[60]/v(@vpf0@)[60])
 let vs_gain = mag(v(AOUT)[60]/v(@vs0@)[60])
-echo "vp_to_pad_gain = $&vp_gain"
+echo "vpf_to_pad_gain = $&vpf_gain"
 echo "vs_to_pad_gain = $&vs_gain"
-let to_pad = mag(v(AOUT)/v(@vp0@))
-wrdata vp_to_pad.dat to_pad
-noise v(@vp0@) Iph0 dec 20 0.1 1meg
+let to_pad = mag(v(AOUT)/v(@vpf0@))
+wrdata vpf_to_pad.dat to_pad
+noise v(@vpf0@) Iph0 dec 20 0.1 1meg
 * the spectrum is the plot before the integrated one
 setplot previous
-wrdata vp_noise.dat onoise_spectrum
+wrdata vpf_noise.dat onoise_spectrum
 
 * Reset held: kT/C on VS and the readout noise at the pad
 alterparam reset_on = 1

@@ -73,7 +73,7 @@ Bva3 @vp3@ @va3@ I = (time < 1u ? 1n : 0) * (v(@vp3@) - v(@va3@))
 
 .control
 set num_threads=1
-save v(@vp0@) v(@vs0@) v(@vfb0@) v(@vp2@) v(@vs2@) v(@vfb2@) v(AOUT) v(VRST) v(PD0) v(VDDA)
+save v(@vp0@) v(@vpf0@) v(@vs0@) v(@vfb0@) v(@vp2@) v(@vpf2@) v(@vs2@) v(@vfb2@) v(AOUT) v(VRST) v(PD0) v(VDDA)
 tran 1u @tstop@ 0 5u
 
 * Adapted start: VFB on VP once the bench conductances let go
@@ -81,11 +81,17 @@ let failed = 0
 let vp_start = -1
 let vfb_start = -1
 let pd_start = -1
+let vpf_start = -1
 meas tran vp_start find v(@vp0@) at=5u
 meas tran vfb_start find v(@vfb0@) at=5u
 meas tran pd_start find v(PD0) at=5u
+meas tran vpf_start find v(@vpf0@) at=5u
 if pd_start < 0.3 or vp_start < 0.5 or vp_start > v(VDDA)[0] - 0.2 or abs(vfb_start - vp_start) > 10m
   echo "pixel 0 did not start adapted: PD $&pd_start V, VP $&vp_start V, VFB $&vfb_start V"
+  let failed = 1
+end
+if vpf_start < 0.1 or vpf_start > vp_start - 0.1
+  echo "the low-pass stage of pixel 0 is not biased: VP $&vp_start V, VPF $&vpf_start V"
   let failed = 1
 end
 let vp_start = -1
@@ -99,7 +105,7 @@ end
 if failed > 0
   quit 1
 end
-wrdata @waves@ v(@vp0@) v(@vs0@) v(@vfb0@) v(@vp2@) v(@vs2@) v(@vfb2@) v(AOUT) v(VRST)
+wrdata @waves@ v(@vp0@) v(@vpf0@) v(@vs0@) v(@vfb0@) v(@vp2@) v(@vpf2@) v(@vs2@) v(@vfb2@) v(AOUT) v(VRST)
 quit 0
 .endc
 .end

@@ -98,7 +98,7 @@ end
 
 * A bias that never started also sits still, so the final currents must be near their targets
 * and the same for both stimuli.
-if fin_amp_e < 30p or fin_amp_e > 300p or fin_bp_e < 12n or fin_bp_e > 120n or fin_bn_e < 15n or fin_bn_e > 150n
+if fin_amp_e < 120p or fin_amp_e > 1.2n or fin_bp_e < 12n or fin_bp_e > 120n or fin_bn_e < 15n or fin_bn_e > 150n
   echo "final currents out of range: the bias has not started"
   quit 1
 end

@@ -18,7 +18,7 @@ megamotioncolumn wake: four frames of scanning, 100 ms powered down with CLK sto
 set num_threads=1
 save AOUT VALID PIX0 PIX1 PIX2 PIX3 vdda#branch VDDA
 .include pixel_nets.inc
-save $vp_nets $vfb_nets
+save $vp_nets $vpf_nets $vfb_nets
 run
 let time_points = length(time)
 echo "time_points = $&time_points"
@@ -40,5 +40,33 @@ if ipd > 0
 end
 let pd_current_na = -ipd*1e9
 echo "pd_current_na = $&pd_current_na"
+
+* Return of VP and VPF
+* Each pixel's VP and VPF at the start of the first scanned frame, 20.5 ms after enable
+* (160.6 ms with twake at 140.1 ms), against their levels just before power-down.
+let vp_return_mv = 0
+let vpf_return_mv = 0
+foreach position 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let before = -1
+  let after = -1
+  meas tran before find v($vp_nets[$position]) at=40m
+  meas tran after find v($vp_nets[$position]) at=160.6m
+  if abs(after - before)*1e3 > vp_return_mv
+    let vp_return_mv = abs(after - before)*1e3
+  end
+  let before = -1
+  let after = -1
+  meas tran before find v($vpf_nets[$position]) at=40m
+  meas tran after find v($vpf_nets[$position]) at=160.6m
+  if before < 0.3 or after < 0.3
+    echo "measure failed: VPF of pixel position $position"
+    quit 1
+  end
+  if abs(after - before)*1e3 > vpf_return_mv
+    let vpf_return_mv = abs(after - before)*1e3
+  end
+end
+echo "vp_return_mv = $&vp_return_mv"
+echo "vpf_return_mv = $&vpf_return_mv"
 .endc
 .end

@@ -4,7 +4,7 @@
 
 * Core, 25 nA per side
 * I = n UT ln(4) / R. MP2 sits in its own n-well tied to SR, so n is that of the pMOS.
-* The nMOS units are 2 um by 16 um because MN5 copies a single one of them into the
+* The nMOS units are 2 um by 16 um because MN5 copies four of them into the
 * VAMP branch, and its mismatch reaches every receptor amplifier at once.
 XMP1 VPG VPG VDDA VDDA sg13_hv_pmos w=8u l=4u
 XMP2 VNG VPG SR SR sg13_hv_pmos w=32u l=4u ng=4
@@ -23,10 +23,11 @@ XMN3 VBN VBN VSS VSS sg13_hv_nmos w=2u l=4u
 XMN4 VBP VNG VSS VSS sg13_hv_nmos w=32u l=16u ng=16
 XMP4 VBP VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
 
-* VAMP branch, 2.5 nA
-* The diode is 25 copies of the 100 pA receptor source. It carries 25 times their
-* current, so VAMP pulls back from VDDA in well under a millisecond after enable.
-XMN5 VAMP VNG VSS VSS sg13_hv_nmos w=2u l=16u
+* VAMP branch, 10 nA
+* MN5 is four core units, so that its own noise, which reaches every receptor amplifier
+* at once, is a quarter in power. The diode carries 2.5 times the 4 nA of each receptor
+* source, so VAMP pulls back from VDDA in well under a millisecond after enable.
+XMN5 VAMP VNG VSS VSS sg13_hv_nmos w=8u l=16u ng=4
 XMP5 VAMP VAMP VDDA VDDA sg13_hv_pmos w=25u l=20u ng=25
 
 * Start-up

@@ -1,15 +1,21 @@
 * adaptive logarithmic photoreceptor
 .subckt photoreceptor PD VP VDDA VSS VAMP ADAPTB
 
-* feedback follower: subthreshold at every photocurrent from 20 pA to 20 nA
-XQfb VDDA VFB PD VSS sg13_hv_nmos w=1u l=1u
+* feedback follower: subthreshold at every photocurrent from 20 pA to 20 nA.
+* 36 um2 of gate keeps its flicker noise, which reaches VP times At, near 0.1 mV a sample.
+XQfb VDDA VFB PD VSS sg13_hv_nmos w=6u l=6u
 
 * inverting amplifier. The diode Qs under Qn lifts PD, and with it VP, by one
 * gate-source voltage, so that the pMOS adapt switch conducts at every corner.
 * It halves Qn's transconductance, so Qn is long (A0 of 600 or more).
-XQn VP PD QS VSS sg13_hv_nmos w=1u l=8u
-XQs QS QS VSS VSS sg13_hv_nmos w=0.3u l=4u
-XQp VP VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
+* The low-pass stage after VP sets the noise bandwidth, so the amplifier's noise falls
+* with its current: 4 nA from Qp, and large gates on Qn and Qs against flicker noise.
+XQn VP PD QS VSS sg13_hv_nmos w=2u l=16u
+XQs QS QS VSS VSS sg13_hv_nmos w=3u l=30u
+XQp VP VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+* Cvp, 0.3 pF, damps the loop: with the faster amplifier alone a 1% step at 20 pA
+* overshot by 20% at fast.
+XCvp VP VSS cap_cmim w=14u l=14u
 
 * capacitive divider, At = (Cp+Cf)/Cf = 23. Cf = 40 fF also keeps the charge that
 * leaks onto VFB in power-down small against n UT.

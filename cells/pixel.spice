@@ -1,8 +1,10 @@
-* one pixel: receptor and sampler
+* one pixel: receptor, low-pass stage and sampler
 .include photoreceptor.spice
+.include lowpass.spice
 .include sampler.spice
 
-.subckt pixel PD FS VRST RST RSTB ADAPTB VAMP VBP VDDA VSS
+.subckt pixel PD FS VRST RST RSTB ADAPTB VAMP VBP VBL VDDA VSS
 Xrec PD VP VDDA VSS VAMP ADAPTB photoreceptor
-Xsmp VP VS FS VRST RST RSTB VBP VDDA VSS sampler
+Xlp VP VPF VBL VDDA VSS lowpass
+Xsmp VPF VS FS VRST RST RSTB VBP VDDA VSS sampler
 .ends pixel

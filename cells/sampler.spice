@@ -1,11 +1,11 @@
 * capacitive sampler with reset and pMOS follower
-.subckt sampler VP VS FS VRST RST RSTB VBP VDDA VSS
+.subckt sampler VPF VS FS VRST RST RSTB VBP VDDA VSS
 
-* coupling capacitor C = 164 fF for alpha beta near 0.7 on the drawn core, whose
-* wiring adds about 20 fF to VP and 8 fF to VS. Top plate (PLUS) on VP
-* and bottom plate on VS: the model's 55 mohm in series with PLUS would leave the
-* floating VS's charge resolved only to a few fA.
-XC VP VS cap_cmim w=10.4u l=10.4u
+* Coupling capacitor C = 1 pF, so that Clp of the low-pass stage can be 0.42 pF for beta
+* near 0.70 and its noise stays near kT/Clp. Top plate (PLUS) on VPF and bottom plate on
+* VS: the model's 55 mohm in series with PLUS would leave the floating VS's charge
+* resolved only to a few fA.
+XC VPF VS cap_cmim w=20u l=33u
 
 * reset switch, nMOS alone. A pMOS half with its gate at VDDA leaks 0.23 pA of
 * gate-induced drain current into VS at ff, 70 C (3 V/s). With VRST at 1.0 to

@@ -275,13 +275,16 @@ MODEL_FIGURES = [
     ("c2_ff", "C2", "fF"),
     ("at", "transient gain At", ""),
     ("chain_gain", "gain from VS to the pad", ""),
-    ("recovery_ms", "receptor recovery time constant", "ms"),
+    ("rise_ms", "receptor time constant", "ms"),
+    ("lowpass_ms", "low-pass stage time constant", "ms"),
+    ("lowpass_gain", "low-pass stage gain, VPF over VP", ""),
+    ("r", "share of a reset kick left on VPF after a frame", ""),
     ("pedestal_mv", "reset pedestal on VS", "mV"),
     ("pedestal_offset_mv", "offset at the pad, pedestal built up over frames", "mV"),
     ("follower_vsg_mv", "follower level shift, source above gate", "mV"),
     ("injected_charge_fc", "charge injected onto VS at reset release", "fC"),
     ("ktc_mv_rms", "kT/C on VS", "mV rms"),
-    ("noise_receptor_mv_rms", "receptor noise in one sample, estimate", "mV rms"),
+    ("noise_receptor_mv_rms", "receptor and low-pass noise in one sample, estimate", "mV rms"),
     ("noise_reset_mv_rms", "reset noise at the pad, estimate", "mV rms"),
     ("noise_readout_mv_rms", "readout noise at the pad, estimate", "mV rms"),
     ("noise_mv_rms", "total noise of one sample, estimate", "mV rms"),
@@ -320,7 +323,7 @@ def flicker_run(blocks, frame_rate, flicker_hz, slot, frames, depth=FLICKER_DEPT
     schedule = model.Schedule(frame_rate, 0.2e-3, 0.0, SETTLE_FRAMES + frames, slot)
     start = schedule.start + schedule.period
     target = flicker_target(blocks, flicker_hz, depth, start)
-    _, samples = model.pixel_response(blocks, schedule, target, step_s=blocks.recovery_s / STEPS_PER_TAU)
+    _, samples = model.pixel_response(blocks, schedule, target, step_s=blocks.rise_s / STEPS_PER_TAU)
     return samples[-frames:]
 
 
@@ -444,6 +447,35 @@ def plot_flicker(cases, path):
 
 # sweep of the frame rate
 
+def first_value(values, row, corner, conditions=()):
+    found = values.get((row, corner, tuple(sorted(conditions))))
+    if not found:
+        raise DatasheetError(f"no figure of row {row} at {corner} {dict(conditions)} in the record")
+    return found[0][0]
+
+
+def least_contrast(sigma_mv, first_mv):
+    """Contrast step whose first sample reaches six sigma, with the sample growing as ln(1 + c)."""
+    if sigma_mv <= 0 or first_mv <= 0:
+        raise DatasheetError("noise and first sample must be positive")
+    return math.exp(6.0 * sigma_mv * math.log(1.0 + model.STEP) / first_mv) - 1.0
+
+
+def contrast_table(values):
+    lines = []
+    for corner in CORNERS:
+        sigma = first_value(values, "noise", corner)
+        lowpass = first_value(values, "lowpass_tau", corner)
+        cells = [corner, number(sigma), number(6.0 * sigma), number(lowpass)]
+        for iph in ("100p", "1n"):
+            first = first_value(values, "first_sample", corner, (("iph", iph),))
+            cells += [number(first), f"{100.0 * least_contrast(sigma, first):.2f}%"]
+        lines.append(cells)
+    return table(["Corner", "Sample noise (mV rms)", "Six sigma (mV)", "Low-pass tau (ms)",
+                  "First sample, 100 pA (mV)", "Least contrast, 100 pA",
+                  "First sample, 1 nA (mV)", "Least contrast, 1 nA"], lines)
+
+
 def sweep_rate_table(path):
     if not path.is_file():
         return None
@@ -518,7 +550,7 @@ def document(runs, values, rows, ports, model_figures, flicker, swing, sweep, sw
 
 # megamotioncolumn datasheet
 
-megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 16 time-derivative adaptive photoreceptors. Each receptor drives a MIM capacitor C onto a sampling node, which is read through a pMOS follower and then reset to VRST. Every sample is therefore the change of the receptor output since the pixel's previous sample, and a still scene reads as the no-motion level. The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the analog pad, and a sequencer on sg13g2_stdcell runs the scan, power-down and wake. After a step of light the samples decay by alpha beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1).
+megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 16 time-derivative adaptive photoreceptors. Each receptor drives a low-pass stage (a source follower into a capacitor, time constant near 3.5 ms), which sets the noise bandwidth and drives a MIM capacitor C onto a sampling node. That node is read through a pMOS follower and then reset to VRST. Every sample is therefore the change of the receptor output since the pixel's previous sample, and a still scene reads as the no-motion level. The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the analog pad, and a sequencer on sg13g2_stdcell runs the scan, power-down and wake. After a step of light the samples decay by alpha beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 is the load of the low-pass stage's output (Clp) and C2 that of the sampling node.
 
 ## Ports
 
@@ -568,22 +600,28 @@ The plot shows the five samples after a 10% step at 100 Hz frames. The first sam
 
 ## Frame rate
 
-Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, {number(typ["tau_ms"])} ms at 100 Hz frames at typ (model). Two effects of the receptor's recovery move the decay per frame. The reset holds VS for half a tick, and what the receptor recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates the recovery is not complete by the next sample, and the decay per frame rises.
+Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, {number(typ["tau_ms"])} ms at 100 Hz frames at typ (model). Two effects of the low-pass stage between VP and C move the decay per frame. The reset holds VS for half a tick, and what VPF recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates VPF has not recovered the reset's kick by the next sample. A share r = exp(-T/tau) of it is left, and the decay per frame rises to r + alpha beta (1 - r).
 
-{sweep_part}## Supply rejection
+{sweep_part}## Noise and least contrast
+
+Each sample carries the receptor's noise, filtered by the low-pass stage between VP and C and by the frame difference, plus the kT/C frozen at each reset and the noise of the readout. The figures are estimates from .noise and kT/C in the noise bench, because ngspice has no periodic noise analysis. A motion threshold at six times the sample noise gives a false event about once in 500 million samples of a still scene. The least contrast is the step of light whose first sample reaches that threshold. The first sample grows as ln(1 + c) with the contrast c, and the table takes it from the first_sample row of the record above.
+
+{contrast_table(values["megamotioncolumn"])}
+
+## Supply rejection
 
 {supply}
 ## Application note: flicker from mains lighting
 
-Lamps on the mains flicker at twice its frequency, 100 Hz on 50 Hz mains and 120 Hz on 60 Hz mains. LED and fluorescent lamps often modulate their light by 10 to 20% or more. The receptor responds to the logarithm of light, so light of L0 (1 + m sin(2 pi f t)) drives VP towards step_vp/ln(1.1) times ln(1 + m sin(2 pi f t)), where step_vp is the receptor's response to a 10% step. For m = 10% that target swings from {number(swing[0])} to {number(swing[1])} mV at typ, as far as a 10% step of light moves it, before the receptor's own recovery filter. Because every sample is a difference over one frame, what reaches the output depends on how the flicker relates to the frame rate.
+Lamps on the mains flicker at twice its frequency, 100 Hz on 50 Hz mains and 120 Hz on 60 Hz mains. LED and fluorescent lamps often modulate their light by 10 to 20% or more. The receptor responds to the logarithm of light, so light of L0 (1 + m sin(2 pi f t)) drives VP towards step_vp/ln(1.1) times ln(1 + m sin(2 pi f t)), where step_vp is the receptor's response to a 10% step. For m = 10% that target swings from {number(swing[0])} to {number(swing[1])} mV at typ, as far as a 10% step of light moves it, before the low-pass stage. Because every sample is a difference over one frame, what reaches the output depends on how the flicker relates to the frame rate.
 
-When the frame rate is a sub-multiple of the flicker frequency, every pixel sees the flicker at the same phase in every frame, so the flicker aliases to DC and the reset removes it. What is left comes from the part of the frame that the sampling node does not follow. It floats only from the release of its reset (middle of tick 15 of its slot) to its next sample (end of tick 13), 1.5 ticks short of a frame, and during the reset C loads the receptor. The residue follows the slope of the flicker at the pixel's own sample instant. Pixel k is sampled 16k + 14 ticks into the frame, so the residue forms a fixed pattern along the column, with one period for each flicker period in a frame. A tick lasts longer at a lower frame rate, and the pattern grows as the frame rate falls.
+When the frame rate is a sub-multiple of the flicker frequency, every pixel sees the flicker at the same phase in every frame, so the flicker aliases to DC and the reset removes it. What is left comes from the part of the frame that the sampling node does not follow. It floats only from the release of its reset (middle of tick 15 of its slot) to its next sample (end of tick 13), 1.5 ticks short of a frame, and during the reset C loads the low-pass stage. The residue follows the slope of the flicker at the pixel's own sample instant. Pixel k is sampled 16k + 14 ticks into the frame, so the residue forms a fixed pattern along the column, with one period for each flicker period in a frame. A tick lasts longer at a lower frame rate, and the pattern grows as the frame rate falls.
 
 The mains frequency is never exact. With the flicker off its sub-multiple by d, the phase at each sample instant slides through a whole cycle every 1/d seconds, and the output turns into a slow beat at d that grows with d and with the frame period. We allow the mains 0.2 Hz either side of nominal, so the flicker moves by up to 0.4 Hz.
 
 When the frame rate is not a sub-multiple, the flicker aliases to a beat at |n f_frame - f_flicker| for the nearest n, and every pixel reads a large false motion at that beat. At 30 Hz frames under 100 Hz flicker, for example, the beat is 10 Hz and repeats every three frames.
 
-The table gives the model's output at typ for sinusoidal flicker of {100 * FLICKER_DEPTH:.0f}% depth, unless noted. Each pixel is simulated by model.pixel_response in steps of 1/{STEPS_PER_TAU} of the receptor's recovery time constant, with the light switched on at the start of the second frame. The figures are taken for all 16 pixels over {SHOWN_FRAMES} frames after {SETTLE_FRAMES} frames of settling, against the no-motion level. The column for flicker off its nominal frequency follows pixel 0 over one whole beat at 0.2 and 0.4 Hz either side, which sweeps the flicker phase at its sample through that of every slot.
+The table gives the model's output at typ for sinusoidal flicker of {100 * FLICKER_DEPTH:.0f}% depth, unless noted. Each pixel is simulated by model.pixel_response in steps of 1/{STEPS_PER_TAU} of the receptor's time constant, with the light switched on at the start of the second frame. The figures are taken for all 16 pixels over {SHOWN_FRAMES} frames after {SETTLE_FRAMES} frames of settling, against the no-motion level. The column for flicker off its nominal frequency follows pixel 0 over one whole beat at 0.2 and 0.4 Hz either side, which sweeps the flicker phase at its sample through that of every slot.
 
 {flicker_table(flicker)}
 

@@ -44,12 +44,14 @@ def net_names(netlist):
         if extracted:
             base = f"xcore.xpix{pixel}_"
             names[f"vp{pixel}"] = base + "vp"
+            names[f"vpf{pixel}"] = base + "vpf"
             names[f"vs{pixel}"] = base + "vs"
             names[f"vfb{pixel}"] = base + "xrec_vfb"
             names[f"va{pixel}"] = base + "xrec_va"
         else:
             base = f"xcore.xpix{pixel}."
             names[f"vp{pixel}"] = base + "vp"
+            names[f"vpf{pixel}"] = base + "vpf"
             names[f"vs{pixel}"] = base + "vs"
             names[f"vfb{pixel}"] = base + "xrec.vfb"
             names[f"va{pixel}"] = base + "xrec.va"
@@ -139,11 +141,12 @@ def control_lines(resets0, resets2, selects0, selects2, level, logic_level, stop
 
 # step and kick
 
+# The kick waits 25 ms for VPF to settle after the step, over six of the slowest tau_lp.
 STEP_RELEASE = 0.5e-3
 STEP_TIME = 3e-3
-KICK_TIME = 11e-3
-STEP_STOP = 21e-3
-STEP_NAMES = ["vp0", "vs0", "vfb0", "vp2", "vs2", "vfb2", "aout", "vrst"]
+KICK_TIME = 28e-3
+STEP_STOP = 48e-3
+STEP_NAMES = ["vp0", "vpf0", "vs0", "vfb0", "vp2", "vpf2", "vs2", "vfb2", "aout", "vrst"]
 
 
 def crossing_time(time, signal, level, after):
@@ -161,37 +164,57 @@ def crossing_time(time, signal, level, after):
 def step_figures(waves, reset_width):
     time = waves["time"]
     at = lambda name, instant: measure.value_at(time, waves[name], instant)
-    relative = {name: waves[f"{name}0"] - waves[f"{name}2"] for name in ("vp", "vs", "vfb")}
+    relative = {name: waves[f"{name}0"] - waves[f"{name}2"] for name in ("vp", "vpf", "vs", "vfb")}
     rel = lambda name, instant: measure.value_at(time, relative[name], instant)
 
     before, after = STEP_TIME - 10e-6, KICK_TIME - 10e-6
-    step_vp = rel("vp", after) - rel("vp", before)
-    step_vfb = rel("vfb", after) - rel("vfb", before)
-    step_vs = rel("vs", after) - rel("vs", before)
+    step = {name: rel(name, after) - rel(name, before) for name in relative}
     step_aout = at("aout", after) - at("aout", before)
-    if step_vp <= 0.005 or step_vfb <= 0 or step_vs <= 0:
-        raise BenchError(f"no step response: VP {step_vp:.4g}, VFB {step_vfb:.4g}, VS {step_vs:.4g} V")
-    rise = crossing_time(time, relative["vp"], rel("vp", before) + (1 - math.exp(-1)) * step_vp, STEP_TIME) - STEP_TIME
+    if step["vp"] <= 0.005 or step["vpf"] <= 0 or step["vfb"] <= 0 or step["vs"] <= 0:
+        moves = ", ".join(f"{name.upper()} {value:.4g}" for name, value in step.items())
+        raise BenchError(f"no step response: {moves} V")
+    risen = rel("vp", before) + (1 - math.exp(-1)) * step["vp"]
+    rise = crossing_time(time, relative["vp"], risen, STEP_TIME) - STEP_TIME
 
-    # the kick: VS forced back to VRST, VP follows through C, then recovers with VS released
-    settled = rel("vp", KICK_TIME - 1e-6)
+    # the kick: VS forced back to VRST, VPF follows through C, then recovers with VS released
+    settled = rel("vpf", KICK_TIME - 1e-6)
     release = KICK_TIME + reset_width + 2e-6  # after the level shifter has flipped
     kick_vs = rel("vs", release) - rel("vs", KICK_TIME - 1e-6)
-    kicked = rel("vp", release) - settled
+    kicked = rel("vpf", release) - settled
     if kick_vs >= 0 or kicked >= 0:
-        raise BenchError(f"no reset kick: VS {kick_vs:.4g}, VP {kicked:.4g} V")
-    recovery = crossing_time(time, relative["vp"], settled + kicked * math.exp(-1), release) - release
+        raise BenchError(f"no reset kick: VS {kick_vs:.4g}, VPF {kicked:.4g} V")
+    recovery = crossing_time(time, relative["vpf"], settled + kicked * math.exp(-1), release) - release
     pedestal = at("vs2", release + 5e-6) - at("vrst", release + 5e-6)
     return {
-        "step_vp": step_vp,
-        "step_vfb": step_vfb,
+        "step_vp": step["vp"],
+        "step_vpf": step["vpf"],
+        "step_vfb": step["vfb"],
         "rise_s": rise,
-        "recovery_s": recovery,
-        "chain_gain": step_aout / step_vs,
+        "kick_recovery_s": recovery,
+        "chain_gain": step_aout / step["vs"],
         "pedestal_v": pedestal,
         "kick_ratio": kicked / kick_vs,
-        "step_alpha": step_vs / step_vp,
+        "step_alpha": step["vs"] / step["vpf"],
     }
+
+
+def lowpass_figures(folder):
+    """Gain and time constant of VPF over VP, from its -3 dB point against the gain at the
+    lowest frequency."""
+    data = np.loadtxt(folder / "lowpass.dat", ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
+        raise BenchError("lowpass.dat: expected four columns of numbers")
+    frequency = data[:, 0]
+    response = np.abs(data[:, 1] + 1j * data[:, 3])
+    gain = response[0]
+    below = np.nonzero(response < gain / math.sqrt(2.0))[0]
+    if not 0 < gain < 1 or not len(below) or below[0] == 0:
+        raise BenchError(f"VPF over VP has no low-pass corner (gain {gain:.4g} at {frequency[0]:g} Hz)")
+    upper = below[0]
+    lower = upper - 1
+    share = (response[lower] - gain / math.sqrt(2.0)) / (response[lower] - response[upper])
+    corner = math.exp(math.log(frequency[lower]) + share * math.log(frequency[upper] / frequency[lower]))
+    return gain, 1.0 / (2.0 * math.pi * corner)
 
 
 # five frames on transistors
@@ -224,8 +247,8 @@ def decay_differences(waves, schedule):
 # the bench
 
 def noise_arrays(folder):
-    gain = np.loadtxt(folder / "vp_to_pad.dat", ndmin=2)
-    density = np.loadtxt(folder / "vp_noise.dat", ndmin=2)
+    gain = np.loadtxt(folder / "vpf_to_pad.dat", ndmin=2)
+    density = np.loadtxt(folder / "vpf_noise.dat", ndmin=2)
     if gain.shape != density.shape or gain.shape[0] < 10 or not np.allclose(gain[:, 0], density[:, 0], rtol=1e-6):
         raise BenchError("noise spectrum and gain to the pad do not share their frequencies")
     return density[:, 0], (density[:, 1] * gain[:, 1]) ** 2
@@ -250,8 +273,10 @@ def run(frame_rate, decay=True):
     # node capacitances and noise
     deck = write_deck("model_nodes.sp", folder, header, netlist, dict(nets, probe_f="100k"))
     nodes, _ = run_deck(deck, folder)
-    need(nodes, ["vp_level", "c_vs_vp_short", "c_vs_free", "c_vp_vs_short", "follower_vsg", "vs_reset_var", "readout_var"], deck.name)
-    frequency, receptor_noise = noise_arrays(folder)
+    need(nodes, ["vp_level", "vpf_level", "c_vs_vpf_short", "c_vs_free", "c_vpf_vs_short", "follower_vsg",
+                 "vs_reset_var", "readout_var"], deck.name)
+    frequency, vpf_noise = noise_arrays(folder)
+    lowpass_gain_ac, lowpass_s = lowpass_figures(folder)
 
     # step, kick and recovery
     lines = control_lines([(0.0, STEP_RELEASE), (KICK_TIME, KICK_TIME + tick / 2)],
@@ -263,14 +288,16 @@ def run(frame_rate, decay=True):
     step = step_figures(measure.read_wrdata(folder / "step.dat", STEP_NAMES), tick / 2)
 
     blocks = model.Blocks(
-        c_vs_vp_short=nodes["c_vs_vp_short"], c_vp_vs_short=nodes["c_vp_vs_short"], c_vs_free=nodes["c_vs_free"],
-        step_vfb=step["step_vfb"], step_vp=step["step_vp"], rise_s=step["rise_s"], recovery_s=step["recovery_s"],
-        chain_gain=step["chain_gain"], pedestal_v=step["pedestal_v"], follower_vsg=nodes["follower_vsg"],
-        noise_frequency=frequency, receptor_noise=receptor_noise, reset_variance=nodes["vs_reset_var"],
-        readout_variance=nodes["readout_var"], temperature_c=temperature)
+        c_vs_vpf_short=nodes["c_vs_vpf_short"], c_vpf_vs_short=nodes["c_vpf_vs_short"],
+        c_vs_free=nodes["c_vs_free"], step_vfb=step["step_vfb"], step_vp=step["step_vp"],
+        step_vpf=step["step_vpf"], rise_s=step["rise_s"], lowpass_s=lowpass_s, chain_gain=step["chain_gain"],
+        pedestal_v=step["pedestal_v"], follower_vsg=nodes["follower_vsg"], noise_frequency=frequency,
+        vpf_noise=vpf_noise, reset_variance=nodes["vs_reset_var"], readout_variance=nodes["readout_var"],
+        temperature_c=temperature)
     blocks.to_json(folder / "blocks.json")
     results = model.figures(blocks, frame_rate)
-    results["rise_ms"] = 1000.0 * step["rise_s"]
+    results["lowpass_gain_ac"] = lowpass_gain_ac
+    results["kick_recovery_ms"] = 1000.0 * step["kick_recovery_s"]
     results["kick_ratio"] = step["kick_ratio"]
     results["step_alpha"] = step["step_alpha"]
 
@@ -291,8 +318,9 @@ def run(frame_rate, decay=True):
     return results
 
 
-BLOCK_FIGURES = ["c_ff", "c1_ff", "c2_ff", "at", "log_response_mv", "chain_gain", "recovery_ms", "rise_ms",
-                 "pedestal_mv", "follower_vsg_mv", "kick_ratio", "step_alpha"]
+BLOCK_FIGURES = ["c_ff", "c1_ff", "c2_ff", "at", "log_response_mv", "rise_ms", "lowpass_gain", "lowpass_gain_ac",
+                 "lowpass_ms", "kick_recovery_ms", "kick_ratio", "step_alpha", "chain_gain", "pedestal_mv",
+                 "follower_vsg_mv"]
 TRANSISTOR_FIGURES = ["transistor_first_mv", "transistor_alpha_beta", "alpha_beta_error"]
 
 

@@ -3,7 +3,7 @@
 The circuit of a run folder of benches/noise.sp (run.sp above .control, cells.spice, the
 kit's .spiceinit) is run again with a control section that writes the noise spectrum of
 every generator. Each is weighted exactly as the bench weights the sums: the receptor part
-by the frame weight and the gain to the pad, the reset part by (1 - ab)/(1 + ab), and the
+by the frame weight and the gain to the pad, the reset part by (1 - p)/(1 + p), and the
 readout part as it is. Devices of the extracted core4 are told apart by their terminals.
 """
 import contextlib
@@ -61,9 +61,9 @@ def read_raw(path):
     return data
 
 
-def weighted(f, density, ab):
-    """Integral of density times |1-z^-1|^2/|1-ab z^-1|^2, density held at its interval mean."""
-    interval = np.diff(model.frame_weight_integral(f, FRAME, ab))
+def weighted(f, density, decay, lag):
+    """Integral of density times the frame weight, density held at its interval mean."""
+    interval = np.diff(model.frame_weight_integral(f, FRAME, decay, lag))
     return float(np.sum((density[1:] + density[:-1]) / 2 * interval))
 
 
@@ -96,9 +96,11 @@ def roles(run_folder, flat):
             name = "xcore." + parts[0].lower()
             if "cap_cmim" in parts:
                 plate = {parts[1], parts[2]}
-                role = {frozenset({"xpix0_vp", "xpix0_vs"}): "C",
+                role = {frozenset({"xpix0_vpf", "xpix0_vs"}): "C",
                         frozenset({"xpix0_vp", "xpix0_xrec_vfb"}): "Cf",
-                        frozenset({"VSS", "xpix0_xrec_vfb"}): "Cp"}.get(frozenset(plate))
+                        frozenset({"VSS", "xpix0_xrec_vfb"}): "Cp",
+                        frozenset({"VSS", "xpix0_vp"}): "Cvp",
+                        frozenset({"VSS", "xpix0_vpf"}): "Clp"}.get(frozenset(plate))
                 table[name] = role or "other pixels"
                 continue
             d, g, s, b, model = parts[1:6]
@@ -113,6 +115,14 @@ def roles(run_folder, flat):
                 role = "Qs"
             elif kind == "p" and g == "VAMP" and ds == {"xpix0_vp", "VDDA"}:
                 role = "Qp"
+            elif kind == "n" and g == "xpix0_vp" and ds == {"VDDA", "xpix0_vpf"}:
+                role = "Ql (low-pass follower)"
+            elif kind == "n" and ds == {"xpix0_vpf", "VSS"}:
+                role = "Qt (low-pass tail)"
+            elif kind == "p" and g == "VAMP" and "VDDA" in ds and not any("xpix" in n for n in ds):
+                role = "Qg, Qd (low-pass tail bias)"
+            elif kind == "n" and d == g and s == "VSS" and not d.startswith("xpix"):
+                role = "Qg, Qd (low-pass tail bias)"
             elif kind == "n" and ds == {"xpix0_xrec_va", "xpix0_xrec_vfb"}:
                 role = "Qe1, Qe2 (diode pair)"
             elif kind == "p" and g == "ADAPTB" and ds == {"xpix0_vp", "xpix0_xrec_va"}:
@@ -132,11 +142,14 @@ def roles(run_folder, flat):
         names = {"xrec.xqfb": "Qfb", "xrec.xqn": "Qn", "xrec.xqs": "Qs", "xrec.xqp": "Qp",
                  "xrec.xqe1": "Qe1, Qe2 (diode pair)", "xrec.xqe2": "Qe1, Qe2 (diode pair)",
                  "xrec.xqa": "Qa (adapt switch)", "xrec.xcf": "Cf", "xrec.xcp": "Cp", "xsmp.xc": "C",
+                 "xrec.xcvp": "Cvp", "xlp.xclp": "Clp", "xlp.xql": "Ql (low-pass follower)",
+                 "xlp.xqt": "Qt (low-pass tail)",
                  "xsmp.xrn": "Rn (reset switch)", "xsmp.xrc": "Rc (compensator)",
                  "xsmp.xqf": "Qf (follower)", "xsmp.xqb": "Qb (follower source)"}
         for inner, role in names.items():
             table["xcore.xpix0." + inner] = role
         table["xcore.xsw0.xmn"] = table["xcore.xsw0.xmp"] = "mux switch 0"
+        table["xcore.xqg"] = table["xcore.xqd"] = "Qg, Qd (low-pass tail bias)"
     return table
 
 
@@ -197,7 +210,8 @@ def shares_of_run(run_folder, out, points):
     out.mkdir(parents=True, exist_ok=True)
     deck = (run_folder / "run.sp").read_text()
     flat = "xcore.xpix0_vp" in deck
-    vp, vs = ("xcore.xpix0_vp", "xcore.xpix0_vs") if flat else ("xcore.xpix0.vp", "xcore.xpix0.vs")
+    vp, vpf, vs = (("xcore.xpix0_vp", "xcore.xpix0_vpf", "xcore.xpix0_vs") if flat
+                   else ("xcore.xpix0.vp", "xcore.xpix0.vpf", "xcore.xpix0.vs"))
     circuit = deck[:deck.index(".control")]
     tail = deck[deck.index(".endc") + len(".endc"):]
     control = f"""
@@ -207,14 +221,14 @@ set filetype=ascii
 op
 alter @iprobe[acmag] = 0
 ac dec {points} 0.1 1meg
-write {out}/ac.raw v(AOUT) v({vp}) v({vs})
+write {out}/ac.raw v(AOUT) v({vp}) v({vpf}) v({vs})
 alter @iph0[acmag] = 0
 alter @iprobe[acmag] = 1
 ac lin 1 100k 100k
-write {out}/beta.raw v({vp}) v({vs})
+write {out}/beta.raw v({vpf}) v({vs})
 alter @iph0[acmag] = 1
 alter @iprobe[acmag] = 0
-noise v({vp}) Iph0 dec {points} 0.1 1meg 1
+noise v({vpf}) Iph0 dec {points} 0.1 1meg 1
 setplot previous
 write {out}/receptor.raw
 alterparam reset_on = 1
@@ -242,11 +256,20 @@ quit 0
     beta_run = read_raw(out / "beta.raw")
     f_ac = np.real(ac["frequency"])
     at_100hz = int(np.argmin(abs(f_ac - 100)))
-    alpha = abs(ac[f"v({vs})"][at_100hz] / ac[f"v({vp})"][at_100hz])
-    beta = abs(beta_run[f"v({vp})"][0] / beta_run[f"v({vs})"][0])
+    alpha = abs(ac[f"v({vs})"][at_100hz] / ac[f"v({vpf})"][at_100hz])
+    beta = abs(beta_run[f"v({vpf})"][0] / beta_run[f"v({vs})"][0])
     ab = alpha * beta
+    lowpass = np.abs(ac[f"v({vpf})"] / ac[f"v({vp})"])
+    lowpass = lowpass / lowpass[0]
+    below = np.nonzero(lowpass < 1 / math.sqrt(2))[0]
+    if len(below) == 0 or below[0] == 0:
+        raise RuntimeError("no corner of the low-pass stage in the AC run")
+    k = below[0]
+    corner = math.exp(np.interp(1 / math.sqrt(2), [lowpass[k], lowpass[k - 1]], [math.log(f_ac[k]), math.log(f_ac[k - 1])]))
+    lag = math.exp(-FRAME * 2 * math.pi * corner)
+    decay = lag + ab * (1 - lag)
     vs_gain = abs(ac["v(aout)"][at_100hz] / ac[f"v({vs})"][at_100hz])
-    to_pad = np.abs(ac["v(aout)"] / ac[f"v({vp})"])
+    to_pad = np.abs(ac["v(aout)"] / ac[f"v({vpf})"])
 
     role_table = roles(run_folder, flat)
     shares = defaultdict(lambda: defaultdict(float))
@@ -257,9 +280,9 @@ quit 0
         data = read_raw(path)
         f = np.real(data["frequency"])
         if part == "receptor":
-            factor = lambda density: weighted(f, density * to_pad ** 2, ab)
+            factor = lambda density: weighted(f, density * to_pad ** 2, decay, lag)
         elif part == "reset":
-            factor = lambda density: plain(f, density) * vs_gain ** 2 * (1 - ab) / (1 + ab)
+            factor = lambda density: plain(f, density) * vs_gain ** 2 * (1 - decay) / (1 + decay)
         else:
             factor = lambda density: plain(f, density)
         totals[part] = factor(data["onoise_spectrum"] ** 2)
@@ -276,18 +299,20 @@ quit 0
             label = group(path_name, role_table, element)
             if label == "Qfb":
                 label = "Qfb channel" if channel(source) == "channel" else "Qfb flicker"
-            if label in ("C", "Cf", "Cp"):
-                label = "MIM series resistance (C, Cf, Cp)"
+            if label in ("C", "Cf", "Cp", "Cvp", "Clp"):
+                label = "MIM series resistance"
             shares[label][part] += value
             kinds[label][channel(source) if not element else "element"] += value
             device_sum += value
         totals[part + "_devices"] = device_sum
-    print(f"flat={flat} points={points} alpha={alpha:.5f} beta={beta:.5f} ab={ab:.5f} vs_gain={vs_gain:.5f}")
+    print(f"flat={flat} points={points} alpha={alpha:.5f} beta={beta:.5f} ab={ab:.5f} lag={lag:.5f} "
+          f"decay={decay:.5f} vs_gain={vs_gain:.5f}")
     for part in parts:
         print(f"{part}: total {math.sqrt(totals[part]) * 1e3:.4f} mV, sum of devices {math.sqrt(totals[part + '_devices']) * 1e3:.4f} mV")
     grand = sum(totals[p] for p in parts)
     print(f"output {math.sqrt(grand) * 1e3:.4f} mV")
-    (out / "shares.json").write_text(json.dumps({"alpha": alpha, "beta": beta, "ab": ab, "points": points,
+    (out / "shares.json").write_text(json.dumps({"alpha": alpha, "beta": beta, "ab": ab, "lag": lag,
+        "decay": decay, "points": points,
         "totals": totals, "shares": shares, "kinds": kinds}, indent=1))
     rows = sorted(shares.items(), key=lambda item: -sum(item[1].values()))
     with open(out / "shares.csv", "w") as table:
@@ -302,8 +327,9 @@ quit 0
 
 
 ORDER = ["photocurrent shot noise (Rshot)", "Qfb channel", "Qfb flicker", "Qn", "Qs", "Qp",
-         "Qe1, Qe2 (diode pair)", "Qa (adapt switch)", "DC stand-ins (Rpair, Rfloat)", "bias",
-         "Rn (reset switch)", "Rc (compensator)", "MIM series resistance (C, Cf, Cp)", "Qf (follower)",
+         "Qe1, Qe2 (diode pair)", "Qa (adapt switch)", "Ql (low-pass follower)", "Qt (low-pass tail)",
+         "Qg, Qd (low-pass tail bias)", "DC stand-ins (Rpair, Rfloat)", "bias",
+         "Rn (reset switch)", "Rc (compensator)", "MIM series resistance", "Qf (follower)",
          "Qb (follower source)", "mux switch 0", "other pixels", "blank reference", "buffer OTA",
          "pad ESD diodes", "bench sources and control lines"]
 
@@ -320,7 +346,7 @@ def share_table(runs):
             cells.append(f"{math.sqrt(value) * 1e3:.3f} mV, {100 * value / grand[name]:.1f}%")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     lines.append("| sample at the pad | " + " | ".join(
-        f"{math.sqrt(grand[name]) * 1e3:.3f} mV (ab {data[name]['ab']:.3f})" for name, _ in runs) + " |")
+        f"{math.sqrt(grand[name]) * 1e3:.3f} mV (decay {data[name]['decay']:.3f})" for name, _ in runs) + " |")
     return "\n".join(lines)
 
 

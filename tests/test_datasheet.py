@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 import sys
@@ -98,3 +99,15 @@ def test_record_with_a_file_missing_copies_nothing(tmp_path, capsys):
     assert status == 1
     assert "core4/spec/values.csv" in capsys.readouterr().err
     assert not target.exists()
+
+
+def test_least_contrast_known_answers():
+    # a first sample of six sigma for a 10% step is seen at 10% exactly
+    assert datasheet.least_contrast(1.0, 6.0) == pytest.approx(0.1, rel=1e-12)
+    # half the noise: ln(1 + c) halves
+    assert datasheet.least_contrast(0.5, 6.0) == pytest.approx(math.sqrt(1.1) - 1.0, rel=1e-12)
+    assert datasheet.least_contrast(0.8, 50.0) == pytest.approx(math.exp(4.8 * math.log(1.1) / 50.0) - 1.0)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.least_contrast(0.0, 50.0)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.least_contrast(0.8, -50.0)
