@@ -2,8 +2,8 @@
 .subckt lowpass VP VPF VBL VDDA VSS
 
 * Source follower into Clp. Its source conductance Itail/UT with Clp sets the noise
-* bandwidth, tau = (Clp + wiring) UT / Itail, 2.9 to 3.9 ms over the corners. The bias
-* current tracks UT/R, so tau follows R C and not the process.
+* bandwidth, tau = (Clp + wiring) UT / Itail, 3.0 to 3.9 ms over the corners on the
+* drawn core. The bias current tracks UT/R, so tau follows R C and not the process.
 XQl VDDA VP VPF VSS sg13_hv_nmos w=2u l=2u
 
 * tail, 3 pA, one of the 48 fingers of the diode in core4

@@ -18,7 +18,7 @@ set mn_w 0.6;    set mn_l 0.5
 set mp_w 0.6;    set mp_l 0.5
 
 # tail bias, once per core; the diode's fingers are shared out among the pixels
-set qg_w 0.5;    set qg_l 34.0
+set qg_w 0.5;    set qg_l 29.0
 set qd_w 14.4;   set qd_l 20.0;   set qd_ng 48
 
 # MIM capacitors in um: square sides, and C's w and l as in the schematic
