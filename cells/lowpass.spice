@@ -6,7 +6,7 @@
 * drawn core. The bias current tracks UT/R, so tau follows R C and not the process.
 XQl VDDA VP VPF VSS sg13_hv_nmos w=2u l=2u
 
-* tail, 3 pA, one of the 48 fingers of the diode in core4
+* tail, 3.5 pA, one of the 16 fingers of the diode in core4
 XQt VPF VBL VSS VSS sg13_hv_nmos w=0.3u l=20u
 
 * Clp is C1 of the sampler's divider, beta = C/(C + C1) near 0.70.

@@ -18,8 +18,8 @@ set mn_w 0.6;    set mn_l 0.5
 set mp_w 0.6;    set mp_l 0.5
 
 # tail bias, once per core; the diode's fingers are shared out among the pixels
-set qg_w 0.5;    set qg_l 29.0
-set qd_w 14.4;   set qd_l 20.0;   set qd_ng 48
+set qg_w 0.5;    set qg_l 87.0
+set qd_w 4.8;    set qd_l 20.0;   set qd_ng 16
 
 # MIM capacitors in um: square sides, and C's w and l as in the schematic
 set cf_side 5.1
@@ -501,7 +501,10 @@ proc bias_strip {} {
     set dev_x [expr {$x + 3.6}]
     set dev [device sg13_hv_pmos $qg_w $qg_l [expr {$dev_x + $ox}] [expr {1.0 + $oy}]]
     wire $dev VBL VAMP VDDA
-    set well_top [expr {1.0 + $height + 0.7}]
+    # Qg is longer than LU.a allows between end ties, so a tie runs along its top too.
+    set long_tie [expr {1.0 + $height + 0.5}]
+    tie n $dev_x [expr {$dev_x + $width}] $long_tie [list [expr {$dev_x + 1.0}] [expr {$dev_x + 3.0}] [expr {$dev_x + $width / 2.0}]] VDDA
+    set well_top [expr {$long_tie + 1.0 + 0.7}]
     set right_tie [expr {$dev_x + $width + 0.9}]
     rect nwell $x 0.3 [expr {$right_tie + 2.7}] $well_top
     tie n [expr {$x + 0.7}] [expr {$x + 2.7}] 1.2 [list [expr {$x + 1.7}]] VDDA
