@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all deps rtl rtl-test synth-check unit sim wake test signoff pending layout core records model sweep-rate sweep-rate-transistors datasheet figures flow noise-shares supply clean
+.PHONY: all deps rtl rtl-test synth-check unit sim wake test signoff pending layout core records model sweep-rate sweep-rate-transistors datasheet figures flow noise-shares noise-transient supply clean
 
 all: rtl
 
@@ -118,6 +118,15 @@ noise-shares: deps layout
 	signoff sim $(CONFIG) noise --corner typ,slow,fast --out build/noise-shares/runs
 	$(PYTHON) -m megamotioncolumn.noise_shares 50 build/noise-shares \
 	  $(foreach corner,typ slow fast,build/noise-shares/runs/spec/noise/$(corner))
+
+# the noise bench's sample noise at typ against a transient of pixel 0 with seeded sources, run
+# outside CI, on the extracted core4 (NETLIST=schematic takes the schematic)
+NETLIST ?= extracted
+noise-transient: deps layout
+	rm -rf build/noise-transient
+	@case $(NETLIST) in schematic|extracted) ;; *) echo "NETLIST is schematic or extracted, not $(NETLIST)"; exit 1;; esac
+	signoff sim $(CONFIG) noise --corner typ $(if $(filter schematic,$(NETLIST)),--schematic) --out build/noise-transient/estimate
+	$(PYTHON) -m megamotioncolumn.noise_transient build/noise-transient/estimate/spec/noise/typ build/noise-transient
 
 # VDDA ripple in a steady pixel's sample at three corners, into doc/figures/supply.csv
 supply: deps layout

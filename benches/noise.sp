@@ -196,6 +196,8 @@ let wb = (a*wa + 2*(1 + r)^2)/b
 let wr = 2*(1 + r^2) - a*wb
 let theta = 2*pi*f*10m
 let turns = floor(theta/(2*pi) + 0.5)
+* A point a hair below an odd multiple of pi can round into the next turn.
+let turns = turns - (theta/2 - pi*turns < -pi/2)
 let weight_integral = wa*sin(theta) + wb*theta + wr*2/(1 - p^2)*(atan((1 + p)/(1 - p)*tan(theta/2 - pi*turns)) + pi*turns)
 let interval = (weight_integral[1,n-1] - weight_integral[0,n-2])/(2*pi*10m)
 let to_pad = mag(ac1.v(AOUT)/ac1.v(xcore.xpix0.vpf))

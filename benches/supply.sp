@@ -32,8 +32,9 @@ Rrst vrst_source VRST 1k
 Crst VRST 0 10p
 Rrst_twin vrst_source VRST_TWIN 1k
 Crst_twin VRST_TWIN 0 10p
-Vvp_idle VP_IDLE 0 1.2
+Vvp_idle VP_IDLE 0 1.8
 Vfs_idle FS_IDLE 0 1.9
+Vvbl_idle VBL_IDLE 0 0.36
 
 * reset of pixel 0 in logic levels
 * Held from the start until tfirst when hold is 1, then a reset half a tick long ends
@@ -76,20 +77,24 @@ Xesd1 VDDA AOUT 0 diodevdd_2kv
 Xesd2 VDDA AOUT 0 diodevss_2kv
 
 * the other twelve pixels of the column on VAMP, VBP and COL, and the wires between blocks
-* Their amplifier and follower sources and their deselected switches are drawn, with the
-* far ends held at the levels of VP and of a follower's output.
-XQp4 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
-XQp5 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
-XQp6 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
-XQp7 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
-XQp8 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
-XQp9 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
-XQp10 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
-XQp11 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
-XQp12 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
-XQp13 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
-XQp14 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
-XQp15 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=2u l=20u
+* Their amplifier and follower sources, the tail bias sources of the other three core4s and
+* their deselected switches are drawn, with the far ends held at the levels of VP, VBL and
+* of a follower's output.
+XQp4 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQp5 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQp6 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQp7 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQp8 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQp9 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQp10 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQp11 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQp12 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQp13 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQp14 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQp15 VP_IDLE VAMP VDDA VDDA sg13_hv_pmos w=10u l=20u
+XQg1 VBL_IDLE VAMP VDDA VDDA sg13_hv_pmos w=0.5u l=87u
+XQg2 VBL_IDLE VAMP VDDA VDDA sg13_hv_pmos w=0.5u l=87u
+XQg3 VBL_IDLE VAMP VDDA VDDA sg13_hv_pmos w=0.5u l=87u
 XQb4 FS_IDLE VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
 XQb5 FS_IDLE VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
 XQb6 FS_IDLE VBP VDDA VDDA sg13_hv_pmos w=2u l=4u
@@ -155,18 +160,21 @@ Xbuf_twin COL_TWIN AOUT_TWIN VRST_TWIN BLANK_TWIN BLANKB_TWIN VBP_TWIN VBN_TWIN 
 Cpad_twin AOUT_TWIN 0 5p
 Xesd1_twin VDDA_TWIN AOUT_TWIN 0 diodevdd_2kv
 Xesd2_twin VDDA_TWIN AOUT_TWIN 0 diodevss_2kv
-XQp4_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
-XQp5_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
-XQp6_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
-XQp7_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
-XQp8_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
-XQp9_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
-XQp10_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
-XQp11_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
-XQp12_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
-XQp13_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
-XQp14_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
-XQp15_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=20u
+XQp4_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQp5_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQp6_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQp7_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQp8_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQp9_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQp10_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQp11_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQp12_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQp13_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQp14_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQp15_twin VP_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=10u l=20u
+XQg1_twin VBL_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=0.5u l=87u
+XQg2_twin VBL_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=0.5u l=87u
+XQg3_twin VBL_IDLE VAMP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=0.5u l=87u
 XQb4_twin FS_IDLE VBP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=4u
 XQb5_twin FS_IDLE VBP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=4u
 XQb6_twin FS_IDLE VBP_TWIN VDDA_TWIN VDDA_TWIN sg13_hv_pmos w=2u l=4u
@@ -224,7 +232,7 @@ Rpair2_twin xtwin.xpix2.xrec.va xtwin.xpix2.xrec.vfb 10T
 Rpair3_twin xtwin.xpix3.xrec.va xtwin.xpix3.xrec.vfb 10T
 Rfloat_twin xtwin.xpix0.vs VRST_TWIN {rfloat}
 
-* test current into VS0 for the kick back onto VP
+* test current into VS0 for the kick back onto VPF
 Ivs 0 xcore.xpix0.vs dc 0 ac 0
 
 
@@ -234,13 +242,15 @@ set num_threads=1
 * Frame combination
 * A sample is the change of VS0 over one frame, read at the pad one tick before its reset
 * closes, and the reset lasts half a tick. With the reset released, the ripple moves VS0 by
-* W and AOUT by A. The reset freezes VS0, and the kick back onto VP returns alpha beta of
-* each sample in the next frame, so the samples carry the aliased phasor
-*   P = A + G0 W exp(j w d) (ab - exp(j w h)) exp(-j theta) / (1 - ab exp(-j theta))
+* W and AOUT by A. The reset freezes VS0 and kicks VPF by beta times its step. The low-pass
+* stage leaves r = exp(-T/tau) of the kick after a frame, and VS0 follows the recovery with
+* alpha, so successive samples decay by p = r + ab (1 - r). With z = exp(j theta), the
+* samples carry the aliased phasor
+*   P = A + G0 W exp(j w d) (ab (1 - r) - exp(j w h) (1 - r/z)) / (z - p)
 * with d one tick, h half a tick, theta = w T modulo 2 pi and G0 the gain from VS0 to the
 * pad at 100 Hz. We report the largest |P| over theta, because the ripple is not locked to
-* the frame (theta = 0 is the locked case). The readout path is the pad ripple with the
-* reset held (R), and the sampled path is P with R taken out of A.
+* the frame (theta = 0 is the locked case, where r drops out). The readout path is the pad
+* ripple with the reset held (R), and the sampled path is P with R taken out of A.
 echo "supply figures are small-signal AC estimates combined over the frame; one transient checks them"
 
 * Adapted receptors, reset of pixel 0 released
@@ -248,26 +258,36 @@ op
 * every pixel of both copies; a level that cannot be read stays at -1
 let failed = 0
 let vp_levels = vector(8)*0 - 1
+let vpf_levels = vector(8)*0 - 1
 let vfb_levels = vector(8)*0 - 1
 let vp_levels[0] = v(xcore.xpix0.vp)
+let vpf_levels[0] = v(xcore.xpix0.vpf)
 let vfb_levels[0] = v(xcore.xpix0.xrec.vfb)
 let vp_levels[1] = v(xcore.xpix1.vp)
+let vpf_levels[1] = v(xcore.xpix1.vpf)
 let vfb_levels[1] = v(xcore.xpix1.xrec.vfb)
 let vp_levels[2] = v(xcore.xpix2.vp)
+let vpf_levels[2] = v(xcore.xpix2.vpf)
 let vfb_levels[2] = v(xcore.xpix2.xrec.vfb)
 let vp_levels[3] = v(xcore.xpix3.vp)
+let vpf_levels[3] = v(xcore.xpix3.vpf)
 let vfb_levels[3] = v(xcore.xpix3.xrec.vfb)
 let vp_levels[4] = v(xtwin.xpix0.vp)
+let vpf_levels[4] = v(xtwin.xpix0.vpf)
 let vfb_levels[4] = v(xtwin.xpix0.xrec.vfb)
 let vp_levels[5] = v(xtwin.xpix1.vp)
+let vpf_levels[5] = v(xtwin.xpix1.vpf)
 let vfb_levels[5] = v(xtwin.xpix1.xrec.vfb)
 let vp_levels[6] = v(xtwin.xpix2.vp)
+let vpf_levels[6] = v(xtwin.xpix2.vpf)
 let vfb_levels[6] = v(xtwin.xpix2.xrec.vfb)
 let vp_levels[7] = v(xtwin.xpix3.vp)
+let vpf_levels[7] = v(xtwin.xpix3.vpf)
 let vfb_levels[7] = v(xtwin.xpix3.xrec.vfb)
-if vecmin(vp_levels) < 0.5 or vecmax(vp_levels) > v(VDDA) - 0.2 or vecmax(abs(vfb_levels - vp_levels)) > 0.3
+let follower_drop = vp_levels - vpf_levels
+if vecmin(vp_levels) < 0.5 or vecmax(vp_levels) > v(VDDA) - 0.2 or vecmax(abs(vfb_levels - vp_levels)) > 0.3 or vecmin(follower_drop) < 0.2 or vecmax(follower_drop) > 1
   echo "a pixel is not adapted or not probed"
-  print vp_levels vfb_levels
+  print vp_levels vpf_levels vfb_levels
   let failed = 1
 end
 let vs_level = -1
@@ -285,28 +305,36 @@ if failed > 0
 end
 let col_level = v(COL)
 let vp_level = v(xcore.xpix0.vp)
+let vpf_level = v(xcore.xpix0.vpf)
 let vamp_level = v(VAMP)
 let vbp_level = v(VBP)
 echo "col_level = $&col_level"
 echo "vp_level = $&vp_level"
+echo "vpf_level = $&vpf_level"
 echo "vamp_level = $&vamp_level"
 echo "vbp_level = $&vbp_level"
 
-* Alpha and beta
-* alpha from a photocurrent signal at 100 Hz, beta from a current into VS0 at 100 kHz,
-* above the receptor loop, where VP holds no more than its capacitances.
+* Alpha, beta and the low-pass stage
+* alpha and the gain to the pad from a photocurrent signal at 100 Hz. The stage's time
+* constant comes from the corner of VPF/VP against its value at 0.1 Hz. beta comes from
+* a current into VS0 at 100 kHz, far above the stage, where VPF holds only its capacitances.
 alter @Vdda[acmag] = 0
 alter @Iph0[acmag] = 1
-ac lin 1 100 100
-let alpha = mag(v(xcore.xpix0.vs)/v(xcore.xpix0.vp))
-let gain_low = mag(v(AOUT)/v(xcore.xpix0.vs))
+ac dec 50 0.1 1k
+let alpha = mag(v(xcore.xpix0.vs)[150]/v(xcore.xpix0.vpf)[150])
+let gain_low = mag(v(AOUT)[150]/v(xcore.xpix0.vs)[150])
+let lowpass = mag(v(xcore.xpix0.vpf)/v(xcore.xpix0.vp))
+let lowpass = lowpass/lowpass[0]
+let corner_hz = -1
+meas ac corner_hz when lowpass=0.70711 fall=1
 set alpha = $&alpha
 set gain_low = $&gain_low
+set corner_hz = $&corner_hz
 destroy
 alter @Iph0[acmag] = 0
 alter @Ivs[acmag] = 1
 ac lin 1 100k 100k
-let beta = mag(v(xcore.xpix0.vp)/v(xcore.xpix0.vs))
+let beta = mag(v(xcore.xpix0.vpf)/v(xcore.xpix0.vs))
 set beta = $&beta
 destroy
 alter @Ivs[acmag] = 0
@@ -315,24 +343,32 @@ let alpha = $alpha
 let beta = $beta
 let ab = alpha*beta
 let gain_low = $gain_low
-if alpha < 0.5 or alpha > 1 or beta < 0.5 or beta > 1 or gain_low < 0.5 or gain_low > 1.2
-  echo "alpha, beta or the gain to the pad is out of range: $&alpha, $&beta, $&gain_low"
+let corner_hz = $corner_hz
+if alpha < 0.5 or alpha > 1 or beta < 0.5 or beta > 1 or gain_low < 0.5 or gain_low > 1.2 or corner_hz < 10 or corner_hz > 500
+  echo "alpha, beta, the gain to the pad or the low-pass corner is out of range: $&alpha, $&beta, $&gain_low, $&corner_hz Hz"
   quit 1
 end
+let lowpass_ms = 1e3/(2*pi*corner_hz)
+let lag = exp(-frame*1e3/lowpass_ms)
+let decay = lag + ab*(1 - lag)
 echo "alpha = $&alpha"
 echo "beta = $&beta"
 echo "alpha_beta_ac = $&ab"
+echo "lowpass_ms = $&lowpass_ms"
+echo "lowpass_lag = $&lag"
+echo "decay_ratio = $&decay"
 echo "vs_to_pad_gain = $&gain_low"
 
-* Released: ripple on VP, VS0, COL, the bias lines and the pad
+* Released: ripple on VP, VPF, VS0, COL, the bias lines and the pad
 * A linear sweep in 10 Hz steps holds every reported frequency, 1.37 kHz among them, and
 * needs one operating point, where single-frequency runs need one each.
-save v(xcore.xpix0.vp) v(xcore.xpix0.vs) v(AOUT) v(COL) v(VAMP) v(VBP)
+save v(xcore.xpix0.vp) v(xcore.xpix0.vpf) v(xcore.xpix0.vs) v(AOUT) v(COL) v(VAMP) v(VBP)
 alter @Vdda[acmag] = 1
 ac lin 9991 100 100k
 let w = v(xcore.xpix0.vs)
 let a = v(AOUT)
 let vp = v(xcore.xpix0.vp)
+let vpf = v(xcore.xpix0.vpf)
 let vamp = v(VAMP)
 let vbp = v(VBP)
 set released = $curplot
@@ -370,7 +406,7 @@ let r = {$held}.r
 let omega = 2*pi*real(freqs)
 let delay = cos(omega*tick) + j(sin(omega*tick))
 let width = cos(omega*tick/2) + j(sin(omega*tick/2))
-let kick = gain_low*w*delay*(ab - width)
+let kick = gain_low*w*delay
 let worst = vector(points)*0
 let sampled = vector(points)*0
 let steps = 360
@@ -378,14 +414,14 @@ let n = 0
 while n < steps
   let theta = 2*pi*n/steps
   let rotate = cos(theta) - j(sin(theta))
-  let frame_term = kick*rotate/(1 - ab*rotate)
+  let frame_term = kick*(ab*(1 - lag) - width*(1 - lag*rotate))*rotate/(1 - decay*rotate)
   let total = mag(a + frame_term)
   let part = mag(a - r + frame_term)
   let worst = worst + (total - worst)*(total gt worst)
   let sampled = sampled + (part - sampled)*(part gt sampled)
   let n = n + 1
 end
-let locked = mag(a + kick/(1 - ab))
+let locked = mag(a + kick*(ab - width)/(1 - ab))
 let readout = mag(r)
 let bound = sampled + readout
 
@@ -406,6 +442,7 @@ foreach name 100 300 1k 3k 10k 30k 100k 1370
   let sum = bound[k]
   let tied = locked[k]
   let vp_ripple = mag({$released}.vp[k])
+  let vpf_ripple = mag({$released}.vpf[k])
   let vs_ripple = mag(w[k])
   let col_ripple = mag({$held}.col[k])
   let vamp_ripple = mag({$released}.vamp[k])
@@ -418,6 +455,7 @@ foreach name 100 300 1k 3k 10k 30k 100k 1370
   echo "bound_$name = $&sum"
   echo "locked_$name = $&tied"
   echo "vp_ripple_$name = $&vp_ripple"
+  echo "vpf_ripple_$name = $&vpf_ripple"
   echo "vs_ripple_$name = $&vs_ripple"
   echo "col_ripple_held_$name = $&col_ripple"
   echo "vamp_ripple_$name = $&vamp_ripple"
@@ -442,7 +480,7 @@ let ripple_index = floor((fripple - 100)/10 + 0.5)
 alterparam ripple = $&amplitude
 alterparam rfloat = 100T
 reset
-save v(AOUT) v(AOUT_TWIN) v(xcore.xpix0.vp) v(xtwin.xpix0.vp) v(xcore.xpix0.xrec.vfb)
+save v(AOUT) v(AOUT_TWIN) v(xcore.xpix0.vp) v(xcore.xpix0.vpf) v(xtwin.xpix0.vpf) v(xcore.xpix0.xrec.vfb)
 let tstop = tfirst + 6*frame + tick
 tran 1u $&tstop 0 5u
 let vp_start = -1
@@ -453,22 +491,26 @@ if vp_start < 0.5 or abs(vfb_start - vp_start) > 0.3
   echo "pixel 0 is not adapted at its first release: VP $&vp_start V, VFB $&vfb_start V"
   quit 1
 end
-* With VS0 held, VP carries another ripple than with it released, and it takes the
-* receptor loop some milliseconds to change over. So the first release starts from the
-* VP that the transient shows, not from the released phasor.
-let vp_twin = -1
-meas tran vp_twin find v(xtwin.xpix0.vp) at=$&tfirst
-if vp_twin < 0.5
-  echo "VP of the twin at the first release not found"
+
+* With VS0 held, C loads VPF and VPF carries less ripple than with VS0 released. The
+* difference at the first release dies away with the low-pass stage, like a kick, so it
+* enters the frames below as the first kick.
+let vpf_start = -1
+let vpf_twin = -1
+meas tran vpf_start find v(xcore.xpix0.vpf) at=$&tfirst
+meas tran vpf_twin find v(xtwin.xpix0.vpf) at=$&tfirst
+if vpf_start < 0.2 or vpf_twin < 0.2
+  echo "VPF at the first release not found"
   quit 1
 end
 let ripple_omega = 2*pi*fripple
 let phasor = -j(amplitude)
 let wf = w[ripple_index]*phasor
 let af = a[ripple_index]*phasor
-let sample = 0
+let vpff = {$released}.vpf[ripple_index]*phasor
+let turn = cos(ripple_omega*tfirst) + j(sin(ripple_omega*tfirst))
 let release_time = tfirst
-let vs_open = alpha*(vp_start - vp_twin)
+let carry = -alpha*(vpf_start - vpf_twin - real(vpff*turn))
 let worst_error = 0
 let largest = 0
 let n = 1
@@ -484,13 +526,12 @@ while n <= 6
     quit 1
   end
   let simulated = (out_main - out_twin)*1e3
-  if n > 1
-    let vs_open = real(wf*(cos(ripple_omega*release_time) + j(sin(ripple_omega*release_time))))
-  end
+  let vs_open = real(wf*(cos(ripple_omega*release_time) + j(sin(ripple_omega*release_time))))
   let vs_close = real(wf*(cos(ripple_omega*reset_close) + j(sin(ripple_omega*reset_close))))
   let pad_read = real(af*(cos(ripple_omega*read) + j(sin(ripple_omega*read))))
-  let predicted = (pad_read + gain_low*(ab*sample - vs_open))*1e3
-  let sample = vs_close - vs_open + ab*sample
+  let predicted = (pad_read + gain_low*((1 - lag)*carry - vs_open))*1e3
+  let sample = vs_close - vs_open + (1 - lag)*carry
+  let carry = lag*carry + ab*sample
   let release_time = reset_close + tick/2
   let error = abs(simulated - predicted)
   let worst_error = worst_error + (error - worst_error)*(error gt worst_error)

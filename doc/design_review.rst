@@ -298,9 +298,8 @@ benches, waveforms and sign-off results, with further hand checks of the repairs
 Review of the plan beyond the specification
 -------------------------------------------
 
-The plan's steps beyond the specification were read against the landed design by
-hand. Each finding is covered by the run named here or waits for the step that
-builds it.
+Each finding of the review of the plan's steps beyond the specification is
+covered by the run named here, or waits for the step that builds it.
 
 .. list-table::
    :header-rows: 1
@@ -317,15 +316,16 @@ builds it.
        difference by 2 where the reset's feedback makes it 2/(1 + alpha beta).
        A transient check over 30 frames scatters by about 13%.
      - the noise row cannot be met as planned
-     - The noise bench and the model weight VP's noise by
-       \|1 - z^-1\|^2 / \|1 - ab z^-1\|^2, integrated in closed form, and the
-       frozen kT/C by (1 - ab)/(1 + ab): 3.15, 2.93 and 3.52 mV against 3.76,
-       3.46 and 4.25 mV. The share table by device (design notes) shows Qs's
-       flicker noise, not the photon limit, as the largest part, and the bias
-       as a part the plan missed. The transient check over 200 frames belongs
-       to the quieter receptor and is not run yet.
-     - noise bench at every corner; `make noise-shares`; model test of the
-       weight
+     - The noise bench and the model weight VPF's noise by the frame weight of
+       the reset's feedback, with the share r of the kick that the low-pass
+       stage leaves after a frame, integrated in closed form. The low-pass
+       stage sets the bandwidth after the gain, the amplifier runs at 4 nA,
+       and Qn, Qs and Qfb have larger gates against flicker noise. The sample
+       noise is 0.74, 0.67 and 0.84 mV at typical, slow and fast on the
+       extracted core. The transient check over 200 frames is in the design
+       notes.
+     - noise bench at every corner; `make noise-shares`; model tests of the
+       weight; `make noise-transient`
    * - B2
      - A window comparator against the blank reference fires on static offsets
        of about 6% of the pixels.
@@ -336,8 +336,13 @@ builds it.
      - A slower receptor loop fails the wake row at slow, because C loads VP
        while the resets are held.
      - blocks wake at slow
-     - A low-pass stage between VP and C, in the plan.
-     - not run yet (quieter receptor)
+     - A low-pass stage between VP and C (a source follower into Clp). The
+       receptor's own loop stays fast (0.2 to 0.4 ms) and C no longer loads
+       it. In power-down the follower and its tail are off and Clp with C
+       holds VPF, and the follower conducts again only once VP is back.
+     - the wake deck at every corner, which prints VP's and VPF's return at
+       the start of the first scanned frame; the lowpass_tau row and its
+       planted fault
    * - B4
      - 150 CPU-minutes does not close by the scan clock alone, and a flat
        extraction may make every deck slower.
@@ -352,5 +357,7 @@ builds it.
      - Four core4 at 1.5 times and the stock flow's sequencer die already fill
        the macro's area budget.
      - blocks the macro area
-     - A budget of 0.10 mm2 by block, in the plan.
-     - not run yet (macro drawn)
+     - A budget of 0.10 mm2 by block, in the plan. core4 with the low-pass
+       stage measures 129 by 120 um, 1.20 times before, so four take
+       0.062 mm2 of the 0.067 mm2 budgeted.
+     - core4's sign-off (DRC, LVS); the rest not run yet (macro drawn)

@@ -596,7 +596,7 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 
 ![column output after a 10% step](step_response.png)
 
-The plot shows the five samples after a 10% step at 100 Hz frames. The first sample is alpha times the receptor's step at VP (At times its logarithmic response) times the gain to the pad, and each later one is about alpha beta times the one before.
+The plot shows the five samples after a 10% step at 100 Hz frames. The first sample is alpha times the low-pass stage's step at VPF (At times the receptor's logarithmic response, times the follower's gain) times the gain to the pad, less what VPF has not yet reached by the sample, and each later one is about alpha beta times the one before. A fall of light settles more slowly than a rise. The follower then turns off and the tail alone pulls VPF down, at about 7 mV/ms, so a large falling step spreads over more frames.
 
 ## Frame rate
 
@@ -726,9 +726,11 @@ def supply_section(run, figures):
 
 {chr(10).join(lines)}
 
-The sampled path is ripple that reaches VP and is carried into the sample by the frame difference and the reset's feedback. The readout path is ripple at the pad with the sample held, through the follower and the buffer. The figure is their worst sum over the phase. The worst corner is {worst_low} at the low end ({number(figures[worst_low, '100']['figure'])} at 100 Hz), and the largest figure in the band is {number(worst[2])} at {worst[1]} Hz ({worst[0]}). A transient run with 10 mV of ripple at 1.37 kHz agrees with these small-signal figures within {max(checks):.0f}% at every corner.
+The sampled path is ripple that reaches VPF and is carried into the sample by the frame difference, by the reset's kick onto VPF and by the low-pass stage's recovery from that kick. The readout path is ripple at the pad with the sample held, through the follower and the buffer. The figure is their worst sum over the phase. The worst corner is {worst_low} at the low end ({number(figures[worst_low, '100']['figure'])} at 100 Hz), and the largest figure in the band is {number(worst[2])} at {worst[1]} Hz ({worst[0]}). A transient run with 10 mV of ripple at 1.37 kHz agrees with these small-signal figures within {max(checks):.0f}% at every corner.
 
-Up to about 10 kHz the ripple enters at Qfb's drain, which sits on VDDA, and through VAMP, the gate bias of the receptor amplifiers' pMOS loads, whose sources sit on VDDA. VAMP does not follow VDDA exactly, and less so at kHz. The receptor's transient gain then carries it to VP. Above 10 kHz the buffer's pMOS driver passes VDDA to the pad through its Miller capacitor, so ripple near 80 kHz reaches the pad at more than 1:1. VDDA should therefore come from a quiet regulator. A cascode under Qfb's drain, a capacitor from VAMP to VDDA and an nMOS or cascode-compensated output stage in the buffer would each remove one of these paths.
+The sampled path starts in the receptor. The ripple enters at Qfb's drain, which sits on VDDA, and through the gate-source voltage of the amplifier's load Qp, because VAMP does not follow VDDA exactly. The two partly cancel, and the receptor's transient gain carries the rest to VP. The low-pass stage passes VP's ripple to VPF only below its corner near 50 Hz, so at typ VPF carries about 40% of VP's ripple at 100 Hz and 5% at 1 kHz. Ql's drain on VDDA and the tail bias VBL add about a tenth of that. Above a few kHz the extracted core keeps about 0.005 of VDDA's ripple on VPF, several times what the schematic gives, most likely through wiring capacitance onto VPF, and this sets the sampled path there. It stays near 0.02, well below the readout path.
+
+From about 1 kHz up the readout path dominates. The buffer's pMOS driver passes VDDA to the pad through its Miller capacitor, and this path rises by 20 dB per decade until the ripple reaches the pad at more than 1:1 near 100 kHz. VDDA should therefore come from a quiet regulator. An nMOS or cascode-compensated output stage in the buffer would remove this path, and a cascode under Qfb's drain with a capacitor from VAMP to VDDA would reduce the sampled one.
 """
 
 

@@ -381,6 +381,10 @@ def frame_weight_integral(frequency, period, ratio, lag=0.0):
     constant = (a * linear + 2.0 * (1.0 + lag) ** 2) / b
     residue = 2.0 * (1.0 + lag * lag) - a * constant
     turns = np.floor(theta / (2.0 * math.pi) + 0.5)
+    # Rounding can put theta/2 - pi turns a hair below -pi/2 next to an odd multiple of pi,
+    # where tan flips sign; such points belong to the turn before.
+    below = theta / 2.0 - math.pi * turns < -math.pi / 2.0
+    turns = turns - below
     wrapped = np.arctan((1.0 + ratio) / (1.0 - ratio) * np.tan(theta / 2.0 - math.pi * turns)) + math.pi * turns
     integral = (linear * np.sin(theta) + constant * theta
                 + residue * 2.0 / (1.0 - ratio * ratio) * wrapped)

@@ -111,3 +111,57 @@ def test_least_contrast_known_answers():
         datasheet.least_contrast(0.0, 50.0)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.least_contrast(0.8, -50.0)
+
+
+# supply rejection
+
+def supply_log(scale, check=0.05):
+    lines = []
+    for index, frequency in enumerate(datasheet.SUPPLY_FREQUENCIES):
+        sampled = scale * 0.01 / (index + 1)
+        readout = scale * 0.002 * 3 ** index
+        lines += [f"psr_{frequency} = {sampled + readout:.6g}",
+                  f"sampled_path_{frequency} = {sampled:.6g}",
+                  f"readout_path_{frequency} = {readout:.6g}"]
+    lines += [f"psr_max = {scale * 1.3:.6g}", "psr_max_at_hz = 90530"]
+    if check is not None:
+        lines.append(f"check_relative_error = {check}")
+    return "\n".join(["supply figures are small-signal AC estimates", *lines, ""])
+
+
+def write_supply_run(folder, check=0.05):
+    for scale, corner in zip((1.0, 1.2, 0.9), datasheet.CORNERS):
+        log = folder / "spec/supply" / corner / "run.log"
+        log.parent.mkdir(parents=True)
+        write(log, supply_log(scale, check))
+
+
+def test_supply_record_reads_back_into_its_section(tmp_path):
+    write_supply_run(tmp_path / "run")
+    datasheet.record_supply(tmp_path / "run", tmp_path / "figures", commit="0000000")
+    run, figures = datasheet.read_supply(tmp_path / "figures")
+    assert run.startswith("`make supply`") and "commit 0000000" in run
+
+    text = datasheet.supply_section(run, figures)
+    assert "| 100 Hz | 0.012 | 0.0144 | 0.0108 | 0.01 | 0.002 |" in text
+    assert "| 100 kHz |" in text
+    assert "1.56 at 90530 Hz (slow)" in text
+    assert "within 5% at every corner" in text
+    assert "VPF" in text
+
+
+def test_supply_run_without_its_transient_check_fails(tmp_path):
+    write_supply_run(tmp_path / "run", check=None)
+    with pytest.raises(datasheet.DatasheetError, match="no transient check"):
+        datasheet.record_supply(tmp_path / "run", tmp_path / "figures", commit="0000000")
+    assert not (tmp_path / "figures" / datasheet.SUPPLY_FILE).exists()
+
+
+def test_supply_record_missing_a_corner_fails(tmp_path):
+    write_supply_run(tmp_path / "run")
+    datasheet.record_supply(tmp_path / "run", tmp_path / "figures", commit="0000000")
+    path = tmp_path / "figures" / datasheet.SUPPLY_FILE
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith("fast,")))
+    with pytest.raises(datasheet.DatasheetError, match="no figure at fast, 100"):
+        datasheet.read_supply(tmp_path / "figures")

@@ -1,0 +1,117 @@
+megamotioncolumn noise transient: pixel 0 of core4 with seeded noise sources, reset once a frame
+* megamotioncolumn/noise_transient.py fills the @...@ fields and writes sources.inc.
+.option method=gear reltol=1e-4 gshunt=1e-16 klu itl1=1000
+.param iph=100p
+.param frame=@frame@
+.param reset_width=@reset_width@
+.param first_release=@first_release@
+.param edge=@edge@
+
+* supplies and references
+Vdda vdda_source 0 {vdd}
+Rdda vdda_source VDDA 1
+Vrst vrst_source 0 1.2
+Rrst vrst_source VRST 1k
+Crst VRST 0 10p
+
+* control lines through 1 kohm, pixel 0 selected, pixels 1 and 3 held in reset
+Vhigh high_source 0 {vdd}
+Vlow low_source 0 0
+Ren high_source BIAS_EN 1k
+Renb low_source BIAS_ENB 1k
+Radapt low_source ADAPTB 1k
+Rhold high_source RST 1k
+Rholdb low_source RSTB 1k
+Rsel0 high_source SEL0 1k
+Rselb0 low_source SELB0 1k
+Rsel low_source SEL 1k
+Rselb high_source SELB 1k
+Rblank low_source BLANK 1k
+Rblankb high_source BLANKB 1k
+
+* Resets of pixels 0 and 2, held until the first release and then closed for reset_width at
+* the end of every frame. Pixel 2 carries no noise sources, and its samples are taken from pixel
+* 0's: that removes the start-up, the drift and the numerical scatter of the pedestal (2 mV
+* between edges with different time steps), which are common to both.
+Vreset reset_source 0 PULSE({vdd} 0 {first_release} {edge} {edge} {frame - reset_width - 2*edge} {frame})
+Vresetb resetb_source 0 PULSE(0 {vdd} {first_release} {edge} {edge} {frame - reset_width - 2*edge} {frame})
+Rrst0 reset_source RST0 1k
+Rrstb0 resetb_source RSTB0 1k
+Rrst2 reset_source RST2 1k
+Rrstb2 resetb_source RSTB2 1k
+
+* photodiodes
+Cj0 PD0 0 74f
+Iph0 PD0 0 {iph}
+Cj1 PD1 0 74f
+Iph1 PD1 0 {iph}
+Cj2 PD2 0 74f
+Iph2 PD2 0 {iph}
+Cj3 PD3 0 74f
+Iph3 PD3 0 {iph}
+
+* noise sources of pixel 0, at PD0 and VPF0
+.include sources.inc
+
+* core, bias, buffer and pad
+Xcore PD0 PD1 PD2 PD3 COL VRST RST0 RST RST2 RST RSTB0 RSTB RSTB2 RSTB SEL0 SEL SEL SEL
++ SELB0 SELB SELB SELB ADAPTB VAMP VBP VDDA 0 core4
+Xbias VDDA 0 BIAS_EN BIAS_ENB VAMP VBP VBN bias
+Xblank COL VRST BLANK BLANKB VBP VDDA 0 buffer_blank
+Xota COL AOUT AOUT VBN VDDA 0 buffer_ota
+Cpad AOUT 0 5p
+Xesd1 VDDA AOUT 0 diodevdd_2kv
+Xesd2 VDDA AOUT 0 diodevss_2kv
+
+* Every pixel starts adapted: for the operating point and the first microsecond a bench
+* conductance of 1 nS joins VP to VFB and to VA, standing in for seconds of steady light.
+Bfb0 @vp0@ @vfb0@ I = (time < 1u ? 1n : 0) * (v(@vp0@) - v(@vfb0@))
+Bva0 @vp0@ @va0@ I = (time < 1u ? 1n : 0) * (v(@vp0@) - v(@va0@))
+Bfb1 @vp1@ @vfb1@ I = (time < 1u ? 1n : 0) * (v(@vp1@) - v(@vfb1@))
+Bva1 @vp1@ @va1@ I = (time < 1u ? 1n : 0) * (v(@vp1@) - v(@va1@))
+Bfb2 @vp2@ @vfb2@ I = (time < 1u ? 1n : 0) * (v(@vp2@) - v(@vfb2@))
+Bva2 @vp2@ @va2@ I = (time < 1u ? 1n : 0) * (v(@vp2@) - v(@va2@))
+Bfb3 @vp3@ @vfb3@ I = (time < 1u ? 1n : 0) * (v(@vp3@) - v(@vfb3@))
+Bva3 @vp3@ @va3@ I = (time < 1u ? 1n : 0) * (v(@vp3@) - v(@va3@))
+
+.control
+set num_threads=1
+save v(@vp0@) v(@vpf0@) v(@vs0@) v(@vfb0@) v(@vp2@) v(@vfb2@) v(@vs2@) v(AOUT) v(PD0) v(VDDA)
+
+* trrandom draws from the generator that setseed restarts, the same values at any step
+setseed @seed@
+tran @max_step@ @stop@ 0 @max_step@
+
+* Adapted start: VFB on VP once the bench conductances let go
+let failed = 0
+let vp_start = -1
+let vfb_start = -1
+let pd_start = -1
+let vpf_start = -1
+meas tran vp_start find v(@vp0@) at=5u
+meas tran vfb_start find v(@vfb0@) at=5u
+meas tran pd_start find v(PD0) at=5u
+meas tran vpf_start find v(@vpf0@) at=5u
+if pd_start < 0.3 or vp_start < 0.5 or vp_start > v(VDDA)[0] - 0.2 or abs(vfb_start - vp_start) > 10m
+  echo "pixel 0 did not start adapted: PD $&pd_start V, VP $&vp_start V, VFB $&vfb_start V"
+  let failed = 1
+end
+if vpf_start < 0.1 or vpf_start > vp_start - 0.1
+  echo "the low-pass stage of pixel 0 is not biased: VP $&vp_start V, VPF $&vpf_start V"
+  let failed = 1
+end
+let vp_start = -1
+let vfb_start = -1
+meas tran vp_start find v(@vp2@) at=5u
+meas tran vfb_start find v(@vfb2@) at=5u
+if vp_start < 0.5 or vp_start > v(VDDA)[0] - 0.2 or abs(vfb_start - vp_start) > 10m
+  echo "pixel 2 did not start adapted: VP $&vp_start V, VFB $&vfb_start V"
+  let failed = 1
+end
+if failed > 0
+  quit 1
+end
+wrdata waves.dat v(@vs0@) v(@vs2@) v(AOUT) v(@vpf0@)
+quit 0
+.endc
+.end

@@ -1,14 +1,14 @@
 # megamotioncolumn
 
-megamotioncolumn is a hard macro on IHP SG13G2 for an edge-vision accelerator that sleeps until something moves. It holds one column of 16 time-derivative adaptive photoreceptors. Each receptor's output is coupled through a MIM capacitor C onto a sampling node, which is read by a pMOS follower and then reset to VRST, so every sample is the change of the receptor output since the previous frame (sampled high-pass filtering by reset). The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the die's analog pad. A SystemVerilog sequencer on sg13g2_stdcell runs the scan through kit buffers and level shifters, and powers the column down and wakes it without false motion. In power-down a driver holds the gates of the adapt switches at 4/7 of VDDA, above VA so that Cp stays isolated and far enough below VDDA that the switches pass no gate-induced drain leakage into the adaptation state.
+megamotioncolumn is a hard macro on IHP SG13G2 for an edge-vision accelerator that sleeps until something moves. It holds one column of 16 time-derivative adaptive photoreceptors. Each receptor's output passes a low-pass stage (a source follower into Clp, time constant 3.0 to 3.9 ms), which sets the noise bandwidth, and is coupled through a MIM capacitor C onto a sampling node. That node is read by a pMOS follower and then reset to VRST, so every sample is the change of the receptor output since the previous frame (sampled high-pass filtering by reset). The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the die's analog pad. A SystemVerilog sequencer on sg13g2_stdcell runs the scan through kit buffers and level shifters, and powers the column down and wakes it without false motion. In power-down a driver holds the gates of the adapt switches at 4/7 of VDDA, above VA so that Cp stays isolated and far enough below VDDA that the switches pass no gate-induced drain leakage into the adaptation state.
 
-After a step of light the samples decay by alpha times beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 and C2 load the receptor and sampler sides of C. The time constant is tau = 1/(f ln(1/(alpha beta))).
+After a step of light the samples decay by alpha times beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 and C2 load the receptor and sampler sides of C. C1 is the low-pass stage's Clp, and the small share of each reset's kick that VPF has not recovered by the next sample raises the decay a little. The time constant is tau = 1/(f ln(1/(alpha beta))).
 
 ```
  PD0..PD15 (photocurrent + kit n+ diode, in the testbench)       4 x core4 = 4 pixels + 4 mux switches
    |
- [photoreceptor]--VP--||C--VS--[sampler: nMOS reset to VRST, compensator, pMOS follower, own 40 nA]--[mux switch]--+-- COL
-   Qfb, Qn on Qs, Qp, Cf/Cp (At = 22 drawn), diode-pair element, pMOS adapt switch                                       |
+ [photoreceptor]--VP--[low-pass: follower, Clp]--VPF--||C--VS--[sampler: nMOS reset to VRST, compensator, pMOS follower, own 40 nA]--[mux switch]--+-- COL
+   Qfb, Qn on Qs, Qp 4 nA, Cf/Cp (At = 23), Cvp, diode-pair element, pMOS adapt switch                                                           |
                                                         [blank reference follower, gate at VRST]------+
  [bias: beta multiplier, rppd, start-up, power-down] --> VAMP, VBP, VBN                               |
                                                                              [buffer: Miller OTA]--- AOUT (5 pF + ESD)
@@ -67,7 +67,7 @@ The run ended SIGNOFF PASS for the column and for core4. Each of the four plante
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 
-The layout of core4 is drawn by a Magic Tcl script from the kit's devices. Its four pixels are identical and stacked in one orientation, each with its MIM capacitors over its transistors and a 10 by 10 um photodiode area left open beside its PD pin. The MIMs have their top plates on the driven nets and their bottom plates on VFB and VS, with a Metal4 shield on VSS under Cp and Cf. The shared lines run on Metal4 spines at the right edge, except VAMP, which runs at the left so that no switching line crosses it. The core measures 119 by 108 um (12852 um2).
+The layout of core4 is drawn by a Magic Tcl script from the kit's devices. Its four pixels are identical and stacked in one orientation, each with its MIM capacitors over its transistors and a 10 by 10 um photodiode area left open beside its PD pin. The MIMs have their top plates on the driven nets and their bottom plates on VFB, VS and VSS, with a Metal4 shield on VSS under Cp, Cf and C. The shared lines run on Metal4 spines at the right edge, except VAMP and the tail bias VBL, which run at the left so that no switching line crosses them. The core measures 129 by 120 um (15480 um2, 1.20 times the core before the low-pass stage). A strip under pixel 0 holds the 87 um long Qg with a well tie along it, and each pixel carries 4 of the tail diode's 16 fingers beside its own tail.
 
 ![core4 layout](doc/core4.png)
 
@@ -80,7 +80,7 @@ core4 layout, drawn by layout/core4.tcl and rendered by layout/plot_core4.py.
 | `make sim CORNER=typ` | the whole column at transistor level, 100 Hz frames, a 10% step on pixel 5; prints the figures |
 | `make wake CORNER=slow` | four frames of scanning, 100 ms of power-down with CLK stopped, enable, three frames |
 | `make test` | extractor tests, the sequencer's testbench and synthesis check, then `signoff run` on every configuration in signoff/, then the open items |
-| `make layout` | draws core4 with Magic into build/layout/core4.gds (about 3 s) |
+| `make layout` | draws core4 with Magic into build/layout/core4.gds (about 20 s) |
 | `make core CORNER=typ` | draws core4, runs `signoff run signoff/core4.toml` (DRC, LVS, extraction, its own row and its planted fault), then the whole column on the extracted core at the corner given |
 | `make records` | the runs kept outside CI: the corner crossings, VRST at 1.0 and 1.4 V at slow, and the column with the kit's n+ diode |
 | `make model FRAME=30 CORNER=typ` | the model's block simulations at the corner, the model's figures at the frame rate given, and one pixel's decay on transistors beside them (about a minute) |
@@ -89,6 +89,7 @@ core4 layout, drawn by layout/core4.tcl and rendered by layout/plot_core4.py.
 | `make flow` | the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell, then its worst slack at the slow and fast Liberty corners and its routing violations (about a minute on 2 cores) |
 | `make figures RECORD_ARGS=...` | copies the last sign-off run's figures and the model's block figures from build/signoff into doc/figures, with the run named in doc/figures/run.md |
 | `make noise-shares` | the noise bench at typ, slow and fast, then each device's share of the sample noise (about a minute) |
+| `make noise-transient` | the noise bench at typ against a transient of one pixel over 210 frames with seeded noise sources sized from .noise (about 15 minutes on 3 cores; NETLIST=schematic for the schematic core4) |
 | `make supply` | the supply bench at typ, slow and fast, run outside CI: a steady pixel's sample per mV of VDDA ripple, into doc/figures/supply.csv |
 | `make datasheet` | writes doc/datasheet.md, doc/step_response.png and doc/flicker.png from the record in doc/figures, with no simulation |
 
@@ -98,7 +99,7 @@ The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file: photoreceptor, sampler, pixel, mux_switch, core4, buffer, bias, level_shifter, adapt_driver, sequencer (d_cosim wrapper), column (top level, whose logic and analog parts are in column_logic.inc and column_analog.inc so that the column decks can place them at their own top level) |
+| cells/ | one block a file: photoreceptor, lowpass, sampler, pixel, mux_switch, core4, buffer, bias, level_shifter, adapt_driver, sequencer (d_cosim wrapper), column (top level, whose logic and analog parts are in column_logic.inc and column_analog.inc so that the column decks can place them at their own top level) |
 | layout/ | core4.tcl, the Magic script that draws core4; core4_alpha.sp, the short deck of its own row; plot_core4.py, which renders doc/core4.png |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | plain ngspice testbenches, one for each row of the specification, the supply bench, and the rigs and control-section includes that the column decks share |
@@ -107,6 +108,7 @@ The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim
 | megamotioncolumn/model_bench.py | the model's bench: block simulations (benches/model_*.sp), the model, and one pixel's decay on transistors |
 | megamotioncolumn/sweep_rate.py, datasheet.py | the frame-rate sweep and the datasheet generator, which also records the supply bench's figures |
 | megamotioncolumn/noise_shares.py | each device's share of the sample noise, from runs of the noise bench |
+| megamotioncolumn/noise_transient.py | the transient check of the noise estimate: seeded sources sized from .noise, the samples and their spread |
 | flow/ | the sequencer's stock OpenROAD flow: configuration, constraints, hooks, and run.sh, which prints its slack and routing figures |
 | tests/ | the tests of the extractors, the model and the datasheet generator (inputs written into tests/cases/ by tests/make_cases.py), the sequencer's testbench and its bench script, and the planted faults |
 | signoff/ | the sign-off configurations (the column, and core4 of kind analog), the locked limits, the open items, and records/records.toml with the extra corners of `make records` |

@@ -308,6 +308,55 @@ The plan's analysis (architecture, "Beyond the specification", step 1) is wrong 
 
 A scratch what-if put an ideal single-pole low-pass on VP's noise, with the same weight and alpha beta and without the stage's own noise or its effect on the loop. With 2.5 ms the photon and Qfb part falls to 0.52 mV at typical and 0.61 mV at fast, as the plan expects, but the receptor's part stays near 2.0 mV at typical (1.8 mV with 4 ms), because the flicker noise of Qs, Qfb, Qn and the bias lies below the cut-off. A sample of 1 mV or less therefore also needs less flicker noise in the receptor and the bias, which a low-pass stage alone does not give.
 
+## Low-pass stage and a quieter receptor
+
+The sample noise is now set after the receptor's gain, by a low-pass stage between VP and C (cells/lowpass.spice). An nMOS source follower Ql (2 by 2 um) drives Clp (16.7 um square, about 0.42 pF) at VPF, and C couples VPF to the sampling node. The follower's tail Qt (0.3 by 20 um) carries about 3.5 pA, mirrored from a 16-finger diode Qd in core4 fed by Qg (0.5 by 87 um) on VAMP, so the time constant is Clp UT / Itail. The bias current goes as UT/R, so the time constant follows R C and hardly the process: 2.96, 3.40 and 3.85 ms at fast, typical and slow on the extracted core (noise bench, commit 44909fc). Clp is the C1 of the decay, so C grew to 1 pF (20 by 33 um) to keep beta near 0.70 while the stage's own noise stays near kT/Clp. The reset's kick now lands on VPF, which recovers it with the stage's time constant, so a share r = exp(-T/tau) of it (0.03 to 0.08) is left at the next sample and the decay becomes p = r + alpha beta (1 - r). The noise bench, the model and the share table use that decay and the weight |1 - z^-1|^2 |1 - r z^-1|^2 / |1 - p z^-1|^2 of VPF's noise.
+
+With the bandwidth set by the stage, the receptor's amplifier no longer sets it, and its noise density at low frequency falls as its current rises. Qp therefore carries 4 nA (10 by 20 um, was 0.18 nA), and the bias's VAMP branch MN5 is four core units (10 nA) to quarter its own noise power. Qn (2 by 16 um), Qs (3 by 30 um) and Qfb (6 by 6 um) have larger gates against flicker noise, at the same W/L, so the levels stay. The faster loop overshot a 1% step at 20 pA by 20% at fast, so Cvp (0.3 pF) loads VP, which brings it to 10% at fast, 20 pA, and under 0.01% at 100 pA and 1 nA. The receptor's own time constant is now 0.2 to 0.4 ms. The extra current costs about 0.2 uW of the column's 4.1 uW.
+
+In power-down VP falls to Qn's source and VAMP rises to VDDA, so the follower and the tail are both off, and Clp with C holds VPF. After enable the follower conducts again only once VP is back within a gate-source voltage of its level, so VPF rejoins VP without a transient, as the plan asked. The wake deck now prints each pixel's return of VP and VPF at the start of the first scanned frame against their levels before power-down.
+
+The noise at the pad, estimated by the noise bench on the extracted core (`make noise-shares`, commit 44909fc, 2026-12-24):
+
+| Source | typical | slow | fast |
+|---|---|---|---|
+| photocurrent shot noise | 0.323 mV, 19.2% | 0.273 mV, 16.6% | 0.400 mV, 22.5% |
+| Qfb, channel | 0.316 mV, 18.3% | 0.267 mV, 15.8% | 0.391 mV, 21.5% |
+| Qfb, flicker | 0.113 mV, 2.3% | 0.108 mV, 2.6% | 0.119 mV, 2.0% |
+| Qn | 0.165 mV, 5.0% | 0.157 mV, 5.5% | 0.177 mV, 4.4% |
+| Qs | 0.151 mV, 4.2% | 0.143 mV, 4.5% | 0.163 mV, 3.7% |
+| Qp | 0.203 mV, 7.6% | 0.192 mV, 8.2% | 0.219 mV, 6.7% |
+| bias (VAMP) | 0.456 mV, 38.2% | 0.432 mV, 41.4% | 0.491 mV, 34.0% |
+| low-pass follower Ql and tail Qt | 0.098 mV, 1.8% | 0.090 mV, 1.8% | 0.109 mV, 1.6% |
+| buffer | 0.094 mV, 1.6% | 0.088 mV, 1.7% | 0.102 mV, 1.5% |
+| reset switch, readout follower, diode pairs, bench stand-ins and the rest | under 0.07 mV each | | |
+| sample at the pad | 0.738 mV | 0.671 mV | 0.843 mV |
+
+The noise row (1 mV) is met at every corner, and typical is under the 0.8 mV aimed at. The old circuit gave 3.15, 2.93 and 3.52 mV. The photon and Qfb channel noise, the floor of 4q Iph, are now about 37% of the variance at typical, and the bias about 38%. The bias's part is common to every pixel. The next step down is a quieter VAMP (larger core devices of the beta multiplier, or a filter on MN5's gate that does not slow the wake).
+
+### Transient check of the noise estimate
+
+The sample noise above is an estimate, so it was checked at typical with a transient of one pixel (`make noise-transient`, outside CI, megamotioncolumn/noise_transient.py). Devices are silent in a transient, so two currents sized from .noise of the noise bench's own circuit carry the noise. A white current into VPF0 stands for the low-pass stage's own noise. A current into PD0 carries the rest of VPF0's noise referred to the photocurrent, its floor from trrandom held for 20 us and the flicker above the floor from a seeded PWL up to 1 kHz. Re-running .noise with these sources gives 99.98% of the bench's receptor variance. Pixel 0 is reset for half a tick at the end of every 10 ms frame through 1 kohm with 50 ns edges, and pixel 2 is reset with it as a noiseless twin. A sample is the change of VS0 - VS2 from just after a release to one tick before the next reset, referred to the pad. Three seeds of 80 frames give 210 samples once the first 10 frames of each are dropped, so the spread itself is known to about 5% (one sigma).
+
+| core4 (commit 44909fc) | Estimate, receptor part | Transient | Ratio | With kT/C and readout added |
+|---|---|---|---|---|
+| schematic | 0.756 mV | 0.719 mV | 0.95 | 0.755 mV against 0.790 mV |
+| extracted | 0.701 mV | 0.666 mV | 0.95 | 0.705 mV against 0.738 mV |
+
+The two agree within the 20% asked for. Halving the maximum step to 5 us moved the samples by 6 uV rms. The kT/C at release (0.05 mV) and the readout noise (0.22 mV) are not in the transient and are added from the estimate, and neither are flicker below about 0.05 Hz nor noise on the lines that pixel 2 shares. The three runs took 27 CPU-minutes on the schematic and 42 on the extracted core. The same seeds serve both runs, so the 5% shortfall in each is one draw, not two.
+
+The check found a flaw in the closed form of the weight. Next to an odd multiple of pi, rounding could count a point in the next turn of the arctangent and throw the integral off by a whole branch. The bench's grid never met such a point, and the model and the bench now count it in the turn before. It also found that at reltol 1e-4 two of 19 releases in a noiseless run left VS 1.4 and 2.1 mV low, depending on the time steps at the edge, where reltol 1e-5 kept all 19 within 15 uV. A pedestal read from a single edge at reltol 1e-4 (the model bench's) can carry that error.
+
+These designs failed on the way:
+
+- The follower's gain is 0.81, not 1, because its body sits on VSS. A first cut with At cut to 20 for noise lost the same share of signal, so the ratio of noise to signal was unchanged, and the first sample at slow would have come within 10% of its limit. At is back at 23.
+- The noise bench first read the stage's corner where |VPF/VP| fell to 0.707. With the follower's gain of 0.81 that is well past the corner, and it read 3.5 ms where the stage's time constant was 2.0 ms. The bench now takes the corner against the gain at 0.1 Hz (printed as lowpass_gain). Qg was lengthened from 20 to 34 um to bring the time constant to 3.4 ms on the schematic.
+- The drawn core's wiring adds about 15% to VPF, and the time constant reached 4.5 ms at slow on the extracted core, past the 4 ms that leaves the step 88% complete at the next sample. Qg was shortened to 29 um.
+- The first drawing matched each tail with 48 diode fingers of 0.3 um, one device each in the extraction, so the column gained 192 transistors (34% more), and the column decks ran past their 30 minute time-out in a sign-off run. The diode now has 16 fingers and Qg is 87 um long, with a well tie along it for the latch-up rule, which leaves 17 devices a core for the tail bias. The column decks' time-out is 45 minutes, as for the wake and spread decks.
+- core4's alpha deck seeded its operating point with a 0.1 pS shunt on every node. With the new sizes that left VP a diode drop above VFB, and at slow the seed failed. The deck now starts from the adapted state through bench conductances for the first microsecond, as the receptor deck does.
+- With the larger C on VS the reset switch's channel charge splits differently. The model bench reads a pedestal of -12.7, -9.1 and -17.3 mV on VS 5 us after release on the schematic (-3.8, -3.0 and -4.7 fC), against about -0.3 fC before. VPF recovers the kick that comes with it, so the offset at the pad stays small (false motion row), but the compensator no longer cancels the switch.
+- A fall of light pulls VPF down through the tail alone, at about 7 mV/ms, so large falling steps settle more slowly than the time constant. The model follows the follower's exponential law (tau dVPF/dt = UT (exp(u) - 1)), because its linear form missed the transistors' decay by 0.031 at slow.
+
 ## Supply rejection
 
 The supply bench (benches/supply.sp, `make supply`, run outside CI) finds how much of a steady pixel's sample is ripple on VDDA. It holds core4, the bias, the buffer, the pad and the level shifters twice, once on a VDDA that carries the ripple and once on a clean one. Small-signal runs from VDDA give the ripple on VP with pixel 0's reset released and at the pad with it held. They are combined over the frame with the sample's own timing, which reads one tick before the reset and holds it for half a tick, and the figure is the worst over the phase of the ripple against the frame. One transient with 10 mV at 1.37 kHz checks them, with pixel 0 reset once a frame, and agrees within 8 to 12% over the three corners. The figures are in the datasheet, from doc/figures/supply.csv.
