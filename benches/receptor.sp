@@ -2,7 +2,7 @@ photoreceptor loop stability, 1% photocurrent step on pixel 0 of a core
 .include ../cells/core4.spice
 .include ../cells/bias.spice
 .include ../cells/buffer.spice
-.option method=gear reltol=1e-4 gshunt=1e-16 itl1=1000
+.option method=gear reltol=1e-4 gshunt=1e-16 itl1=1000 klu
 
 .param iph=100p
 .param trelease=0.5m

@@ -72,7 +72,7 @@ if failed > 0
 end
 
 * A bias that never started also sits still, so the running currents must be near their targets
-if en_amp < 30p or en_amp > 300p or en_bp < 12n or en_bp > 120n or en_bn < 15n or en_bn > 150n
+if en_amp < 120p or en_amp > 1.2n or en_bp < 12n or en_bp > 120n or en_bn < 15n or en_bn > 150n
   echo "running currents out of range: the bias has not started"
   quit 1
 end

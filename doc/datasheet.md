@@ -2,7 +2,7 @@
 
 # megamotioncolumn datasheet
 
-megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 16 time-derivative adaptive photoreceptors. Each receptor drives a MIM capacitor C onto a sampling node, which is read through a pMOS follower and then reset to VRST. Every sample is therefore the change of the receptor output since the pixel's previous sample, and a still scene reads as the no-motion level. The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the analog pad, and a sequencer on sg13g2_stdcell runs the scan, power-down and wake. After a step of light the samples decay by alpha beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1).
+megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 16 time-derivative adaptive photoreceptors. Each receptor drives a low-pass stage (a source follower into a capacitor, time constant near 3.5 ms), which sets the noise bandwidth and drives a MIM capacitor C onto a sampling node. That node is read through a pMOS follower and then reset to VRST. Every sample is therefore the change of the receptor output since the pixel's previous sample, and a still scene reads as the no-motion level. The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the analog pad, and a sequencer on sg13g2_stdcell runs the scan, power-down and wake. After a step of light the samples decay by alpha beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 is the load of the low-pass stage's output (Clp) and C2 that of the sampling node.
 
 ## Ports
 
@@ -47,43 +47,44 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 
 | Files | Commit | Date | Command | Cores |
 |---|---|---|---|---|
-| megamotioncolumn_values.csv, core4_values.csv | 8966301 | 2026-12-24 00:20 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
-| model_typ.json, model_slow.json, model_fast.json | 8966301 | 2026-12-24 00:20 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| megamotioncolumn_values.csv, core4_values.csv | 672b3bf | 2026-12-24 05:13 UTC | `make signoff` on a clean clone, empty HOME | 8 |
+| model_typ.json, model_slow.json, model_fast.json | 672b3bf | 2026-12-24 05:13 UTC | `make signoff` on a clean clone, empty HOME | 8 |
 
 An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.
 
 | Row | Figure | Condition | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
-| `pd_current` | Power-down current from the analog supply and the level shifters, 1 nA on every pixel |  | at most 50 nA |  |  | 20.6 nA | extracted core4 |
-| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 9.03 mV | 5.96 mV | 8.66 mV | extracted core4 |
-| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 63.3 mV | 57.7 mV | 72.3 mV | extracted core4 |
-| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 63.2 mV | 57.6 mV | 72.1 mV | extracted core4 |
-| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.694 | 0.704 | 0.684 | extracted core4 |
-| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.692 | 0.701 | 0.68 | extracted core4 |
-| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 27.4 ms | 28.5 ms | 26.3 ms | extracted core4 |
-| `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 27.2 ms | 28.2 ms | 25.9 ms | extracted core4 |
-| `function_typ` | Whole column at typical: step on pixel 5 seen at the pad | 100 pA | at least 40 mV | 63.3 mV |  |  | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 5.45 mV | 4.25 mV | 5.93 mV | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 5.51 mV | 4.28 mV | 6.03 mV | extracted core4 |
-| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.62 mV (mean of 10 samples) |  |  | extracted core4 |
-| `settle` | Buffer output error 200 us after select, full-range step, worse of both directions (transistors) |  | at most 2 mV |  | 0.0191 mV |  | extracted core4 |
+| `pd_current` | Power-down current from the analog supply and the level shifters, 1 nA on every pixel |  | at most 50 nA |  |  | 21 nA | extracted core4 |
+| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 5.95 mV | 3.95 mV | 7.71 mV | extracted core4 |
+| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 55.7 mV | 49.9 mV | 64.5 mV | extracted core4 |
+| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 56 mV | 50.2 mV | 64.7 mV | extracted core4 |
+| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.667 | 0.675 | 0.659 | extracted core4 |
+| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.667 | 0.674 | 0.658 | extracted core4 |
+| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 24.7 ms | 25.4 ms | 23.9 ms | extracted core4 |
+| `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 24.7 ms | 25.4 ms | 23.9 ms | extracted core4 |
+| `function_typ` | Whole column at typical: step on pixel 5 seen at the pad | 100 pA | at least 40 mV | 55.7 mV |  |  | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 6.19 mV | 4.46 mV | 8.34 mV | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 6.22 mV | 4.48 mV | 8.43 mV | extracted core4 |
+| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.44 mV (mean of 10 samples) |  |  | extracted core4 |
+| `settle` | Buffer output error 200 us after select, full-range step, worse of both directions (transistors) |  | at most 2 mV |  | 0.174 mV |  | extracted core4 |
 | `buffer_phase_margin` | Buffer phase margin as a follower into 5 pF and the pad's ESD diodes |  | at least 60 deg | 67.4 deg | 68.4 deg | 66.2 deg | schematic |
-| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | 0 % | 0 % | 0 % | extracted core4 |
-| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 1 nA | at most 20 % | 0 % | 0 % | 0 % | extracted core4 |
-| `power` | Active power from every supply at 100 Hz frames | 100 pA | at most 8 uW | 3.93 uW |  |  | extracted core4 |
-| `startup` | Bias start-up: time to within 5% of the final reference current, worse of supply ramp and enable |  | at most 10 ms | 0.334 ms | 0.472 ms | 0.208 ms | schematic |
-| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 0.00567 | 0.00671 | 0.00531 | model |
+| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | no figure in this run | no figure in this run | no figure in this run | extracted core4 |
+| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 1 nA | at most 20 % | no figure in this run | no figure in this run | no figure in this run | extracted core4 |
+| `power` | Active power from every supply at 100 Hz frames | 100 pA | at most 8 uW | 4.13 uW |  |  | extracted core4 |
+| `startup` | Bias start-up: time to within 5% of the final reference current, worse of supply ramp and enable |  | at most 10 ms | 0.388 ms | 0.507 ms | 0.277 ms | schematic |
+| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 7.30e-04 | 1.33e-04 | 3.72e-04 | model |
 | `logic_bench` | Self-checking sequencer bench and reset test: failed checks and unknown outputs |  | 0 | 0 |  |  | RTL simulation |
 | `logic_slack_slow` | Worst setup and hold slack of the routed sequencer at the slow corner |  | at least 0 ns | 0.449 ns |  |  | OpenROAD flow, routed netlist |
 | `logic_slack_fast` | Worst setup and hold slack of the routed sequencer at the fast corner |  | at least 0 ns | 0.159 ns |  |  | OpenROAD flow, routed netlist |
 | `logic_route` | Routing violations of the sequencer |  | 0 | 0 |  |  | OpenROAD flow, routed netlist |
-| `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | 0.211 dB | 0.287 dB | 0.198 dB | extracted core4 |
-| `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 3.15 mV | 2.93 mV | 3.52 mV | extracted core4 |
-| `pd_charge` | Charge gained by VFB in 100 ms of power-down, worst pixel from 20 pA to 20 nA (1.6 fC on Cf = 40 fF is one n UT at wake) |  | at most 1.6 fC | 0.161 fC | 0.154 fC | 0.246 fC | extracted core4 |
-| `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.688 | 0.698 | 0.677 | model |
+| `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | 0.998 dB | 1.18 dB | 0.814 dB | extracted core4 |
+| `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 0.734 mV | 0.668 mV | 0.839 mV | extracted core4 |
+| `pd_charge` | Charge gained by VFB in 100 ms of power-down, worst pixel from 20 pA to 20 nA (1.6 fC on Cf = 40 fF is one n UT at wake) |  | at most 1.6 fC | 0.671 fC | 0.648 fC | 0.316 fC | extracted core4 |
+| `lowpass_tau` | Time constant of the low-pass stage between VP and C, from the corner of VPF/VP: at least 2.5 ms for the noise row, at most 4 ms for the step to be 88% complete at the next sample |  | 2.5 to 4 ms | 3.41 ms | 3.85 ms | 2.96 ms | extracted core4 |
+| `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.669 | 0.678 | 0.659 | model |
 | `level_shifter_flip` | Level shifters of 35 that fail to flip within 2 us of the logic edge (mismatch, transistors) |  | 0 |  | 0 (10 samples) |  | schematic |
-| `startup_mismatch` | Bias start-up to 5% under mismatch, worse of supply ramp and enable (mismatch, transistors) |  | at most 10 ms | 0.316 to 0.354 ms (10 samples) | 0.444 to 0.502 ms (10 samples) | 0.198 to 0.22 ms (10 samples) | schematic |
-| `alpha` | Share of a VP step that reaches VS, alpha = C/(C+C2), pixel 0 after a 10% step at 100 pA; at least 0.80, so that alpha beta reaches 0.60 with beta near 0.75 |  | at least 0.8 | 0.958 | 0.962 | 0.954 | extracted core4 |
+| `startup_mismatch` | Bias start-up to 5% under mismatch, worse of supply ramp and enable (mismatch, transistors) |  | at most 10 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `alpha` | Share of a VP step that reaches VS, alpha = C/(C+C2), pixel 0 after a 10% step at 100 pA; at least 0.80, so that alpha beta reaches 0.60 with beta near 0.75 |  | at least 0.8 | 0.944 | 0.949 | 0.939 | extracted core4 |
 
 ## Model figures at 100 Hz frames
 
@@ -91,34 +92,37 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 
 | Figure | Unit | typ (model) | slow (model) | fast (model) |
 |---|---|---|---|---|
-| first sample after a 10% step | mV | 63.3 | 57.7 | 72.3 |
-| decay per frame, alpha beta |  | 0.688 | 0.698 | 0.677 |
-| time constant | ms | 26.7 | 27.8 | 25.7 |
-| alpha = C/(C+C2) |  | 0.95 | 0.955 | 0.945 |
-| beta = C/(C+C1) |  | 0.73 | 0.736 | 0.724 |
-| C | fF | 165 | 181 | 149 |
-| C1 | fF | 61.1 | 65.1 | 56.7 |
-| C2 | fF | 8.61 | 8.63 | 8.59 |
-| transient gain At |  | 22.3 | 22.4 | 22.2 |
-| gain from VS to the pad |  | 1 | 1 | 1 |
-| receptor recovery time constant | ms | 0.772 | 0.919 | 0.627 |
-| reset pedestal on VS | mV | -5.46 | -3.76 | -8.72 |
-| offset at the pad, pedestal built up over frames | mV | -17.5 | -12.5 | -27.1 |
+| first sample after a 10% step | mV | 56.2 | 49.8 | 66.2 |
+| decay per frame, alpha beta |  | 0.669 | 0.678 | 0.659 |
+| time constant | ms | 24.9 | 25.7 | 24 |
+| alpha = C/(C+C2) |  | 0.943 | 0.948 | 0.938 |
+| beta = C/(C+C1) |  | 0.696 | 0.697 | 0.695 |
+| C | fF | 997 | 1096 | 898 |
+| C1 | fF | 435 | 477 | 394 |
+| C2 | fF | 59.8 | 59.9 | 59.8 |
+| transient gain At |  | 24.7 | 24.6 | 24.9 |
+| gain from VS to the pad |  | 1.03 | 1.03 | 1.05 |
+| receptor time constant | ms | 0.297 | 0.36 | 0.242 |
+| low-pass stage time constant | ms | 3.43 | 3.84 | 2.98 |
+| low-pass stage gain, VPF over VP |  | 0.817 | 0.82 | 0.809 |
+| share of a reset kick left on VPF after a frame |  | 0.0541 | 0.074 | 0.0348 |
+| reset pedestal on VS | mV | -4.85 | -3.01 | -7.16 |
+| offset at the pad, pedestal built up over frames | mV | -15.1 | -9.56 | -22 |
 | follower level shift, source above gate | mV | 605 | 685 | 505 |
-| charge injected onto VS at reset release | fC | -0.29 | -0.212 | -0.433 |
-| kT/C on VS | mV rms | 0.155 | 0.141 | 0.174 |
-| receptor noise in one sample, estimate | mV rms | 3.1 | 2.89 | 3.46 |
-| reset noise at the pad, estimate | mV rms | 0.111 | 0.105 | 0.123 |
-| readout noise at the pad, estimate | mV rms | 0.226 | 0.215 | 0.244 |
-| total noise of one sample, estimate | mV rms | 3.11 | 2.9 | 3.47 |
+| charge injected onto VS at reset release | fC | -1.76 | -1.18 | -2.39 |
+| kT/C on VS | mV rms | 0.0626 | 0.0571 | 0.0703 |
+| receptor and low-pass noise in one sample, estimate | mV rms | 0.696 | 0.634 | 0.801 |
+| reset noise at the pad, estimate | mV rms | 0.0491 | 0.0441 | 0.0564 |
+| readout noise at the pad, estimate | mV rms | 0.224 | 0.213 | 0.242 |
+| total noise of one sample, estimate | mV rms | 0.733 | 0.67 | 0.838 |
 
 ![column output after a 10% step](step_response.png)
 
-The plot shows the five samples after a 10% step at 100 Hz frames. The first sample is alpha times the receptor's step at VP (At times its logarithmic response) times the gain to the pad, and each later one is about alpha beta times the one before.
+The plot shows the five samples after a 10% step at 100 Hz frames. The first sample is alpha times the low-pass stage's step at VPF (At times the receptor's logarithmic response, times the follower's gain) times the gain to the pad, less what VPF has not yet reached by the sample, and each later one is about alpha beta times the one before. A fall of light settles more slowly than a rise. The follower then turns off and the tail alone pulls VPF down, at about 7 mV/ms, so a large falling step spreads over more frames.
 
 ## Frame rate
 
-Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 26.7 ms at 100 Hz frames at typ (model). Two effects of the receptor's recovery move the decay per frame. The reset holds VS for half a tick, and what the receptor recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates the recovery is not complete by the next sample, and the decay per frame rises.
+Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 24.9 ms at 100 Hz frames at typ (model). Two effects of the low-pass stage between VP and C move the decay per frame. The reset holds VS for half a tick, and what VPF recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates VPF has not recovered the reset's kick by the next sample. A share r = exp(-T/tau) of it is left, and the decay per frame rises to r + alpha beta (1 - r).
 
 ![time constant against frame rate](sweep_rate.png)
 
@@ -126,71 +130,83 @@ The sweep gives these time constants.
 
 | Frame rate | tau, typ (model, ms) | tau, slow (model, ms) | tau, fast (model, ms) |
 |---|---|---|---|
-| 10 Hz | 225 | 240 | 209 |
-| 30 Hz | 85 | 88.9 | 80.8 |
-| 50 Hz | 52.4 | 54.6 | 50.1 |
-| 100 Hz | 26.7 | 27.8 | 25.7 |
-| 200 Hz | 13.6 | 14.3 | 13 |
-| 300 Hz | 9.42 | 10.1 | 8.87 |
+| 10 Hz | 221 | 226 | 215 |
+| 30 Hz | 77.3 | 78.7 | 75.7 |
+| 50 Hz | 47.4 | 48 | 46.2 |
+| 100 Hz | 24.9 | 25.7 | 24 |
+| 200 Hz | 14.5 | 15.3 | 13.6 |
+| 300 Hz | 11.2 | 12.2 | 10.4 |
+
+## Noise and least contrast
+
+Each sample carries the receptor's noise, filtered by the low-pass stage between VP and C and by the frame difference, plus the kT/C frozen at each reset and the noise of the readout. The figures are estimates from .noise and kT/C in the noise bench, because ngspice has no periodic noise analysis. A motion threshold at six times the sample noise gives a false event about once in 500 million samples of a still scene. The least contrast is the step of light whose first sample reaches that threshold. The first sample grows as ln(1 + c) with the contrast c, and the table takes it from the first_sample row of the record above.
+
+| Corner | Sample noise (mV rms) | Six sigma (mV) | Low-pass tau (ms) | First sample, 100 pA (mV) | Least contrast, 100 pA | First sample, 1 nA (mV) | Least contrast, 1 nA |
+|---|---|---|---|---|---|---|---|
+| typ | 0.734 | 4.4 | 3.41 | 55.7 | 0.76% | 56 | 0.75% |
+| slow | 0.668 | 4.01 | 3.85 | 49.9 | 0.77% | 50.2 | 0.76% |
+| fast | 0.839 | 5.03 | 2.96 | 64.5 | 0.75% | 64.7 | 0.74% |
 
 ## Supply rejection
 
-A steady pixel's sample moves with ripple on VDDA. The table gives the largest change of the sample at the pad, in mV for each mV of sinusoidal ripple on VDDA, over the phase of the ripple against the frame. It comes from `make supply` (signoff sim signoff/records/records.toml supply --corner typ,slow,fast), commit 4b8f570 with uncommitted changes, 2026-12-23 23:00 UTC, on the extracted core4, at 100 pA. Ripple locked to the frame rate reads lower.
+A steady pixel's sample moves with ripple on VDDA. The table gives the largest change of the sample at the pad, in mV for each mV of sinusoidal ripple on VDDA, over the phase of the ripple against the frame. It comes from `make supply` (signoff sim signoff/records/records.toml supply --corner typ,slow,fast), commit 672b3bf with uncommitted changes, 2026-12-24 04:23 UTC, on the extracted core4, at 100 pA. Ripple locked to the frame rate reads lower.
 
 | Ripple frequency | typ | slow | fast | sampled path at typ | readout path at typ |
 |---|---|---|---|---|---|
-| 100 Hz | 0.132 | 0.172 | 0.0855 | 0.131 | 0.00241 |
-| 300 Hz | 0.189 | 0.205 | 0.165 | 0.183 | 0.00598 |
-| 1 kHz | 0.227 | 0.229 | 0.222 | 0.229 | 0.0194 |
-| 3 kHz | 0.293 | 0.285 | 0.297 | 0.325 | 0.0581 |
-| 10 kHz | 0.483 | 0.517 | 0.455 | 0.357 | 0.198 |
-| 30 kHz | 0.916 | 1.03 | 0.795 | 0.294 | 0.631 |
-| 100 kHz | 1.34 | 1.29 | 1.35 | 0.0769 | 1.3 |
+| 100 Hz | 0.0147 | 0.0163 | 0.0698 | 0.0139 | 0.00242 |
+| 300 Hz | 0.0123 | 0.0153 | 0.0207 | 0.0106 | 0.00601 |
+| 1 kHz | 0.0218 | 0.026 | 0.0167 | 0.00862 | 0.0195 |
+| 3 kHz | 0.0602 | 0.0738 | 0.0477 | 0.012 | 0.0586 |
+| 10 kHz | 0.216 | 0.261 | 0.173 | 0.0199 | 0.2 |
+| 30 kHz | 0.657 | 0.775 | 0.534 | 0.0213 | 0.636 |
+| 100 kHz | 1.3 | 1.26 | 1.32 | 0.0103 | 1.3 |
 
-The sampled path is ripple that reaches VP and is carried into the sample by the frame difference and the reset's feedback. The readout path is ripple at the pad with the sample held, through the follower and the buffer. The figure is their worst sum over the phase. The worst corner is slow at the low end (0.172 at 100 Hz), and the largest figure in the band is 1.66 at 75910 Hz (slow). A transient run with 10 mV of ripple at 1.37 kHz agrees with these small-signal figures within 12% at every corner.
+The sampled path is ripple that reaches VPF and is carried into the sample by the frame difference, by the reset's kick onto VPF and by the low-pass stage's recovery from that kick. The readout path is ripple at the pad with the sample held, through the follower and the buffer. The figure is their worst sum over the phase. The worst corner is fast at the low end (0.0698 at 100 Hz), and the largest figure in the band is 1.34 at 75720 Hz (slow). A transient run with 10 mV of ripple at 1.37 kHz agrees with these small-signal figures within 13% at every corner.
 
-Up to about 10 kHz the ripple enters at Qfb's drain, which sits on VDDA, and through VAMP, the gate bias of the receptor amplifiers' pMOS loads, whose sources sit on VDDA. VAMP does not follow VDDA exactly, and less so at kHz. The receptor's transient gain then carries it to VP. Above 10 kHz the buffer's pMOS driver passes VDDA to the pad through its Miller capacitor, so ripple near 80 kHz reaches the pad at more than 1:1. VDDA should therefore come from a quiet regulator. A cascode under Qfb's drain, a capacitor from VAMP to VDDA and an nMOS or cascode-compensated output stage in the buffer would each remove one of these paths.
+The sampled path starts in the receptor. The ripple enters at Qfb's drain, which sits on VDDA, and through the gate-source voltage of the amplifier's load Qp, because VAMP does not follow VDDA exactly. The two partly cancel, and the receptor's transient gain carries the rest to VP. The low-pass stage passes VP's ripple to VPF only below its corner near 50 Hz, so at typ VPF carries about 40% of VP's ripple at 100 Hz and 5% at 1 kHz. Ql's drain on VDDA and the tail bias VBL add about a tenth of that. Above a few kHz the extracted core keeps about 0.005 of VDDA's ripple on VPF, several times what the schematic gives, most likely through wiring capacitance onto VPF, and this sets the sampled path there. It stays near 0.02, well below the readout path.
+
+From about 1 kHz up the readout path dominates. The buffer's pMOS driver passes VDDA to the pad through its Miller capacitor, and this path rises by 20 dB per decade until the ripple reaches the pad at more than 1:1 near 100 kHz. VDDA should therefore come from a quiet regulator. An nMOS or cascode-compensated output stage in the buffer would remove this path, and a cascode under Qfb's drain with a capacitor from VAMP to VDDA would reduce the sampled one.
 
 ## Application note: flicker from mains lighting
 
-Lamps on the mains flicker at twice its frequency, 100 Hz on 50 Hz mains and 120 Hz on 60 Hz mains. LED and fluorescent lamps often modulate their light by 10 to 20% or more. The receptor responds to the logarithm of light, so light of L0 (1 + m sin(2 pi f t)) drives VP towards step_vp/ln(1.1) times ln(1 + m sin(2 pi f t)), where step_vp is the receptor's response to a 10% step. For m = 10% that target swings from -73.5 to 66.4 mV at typ, as far as a 10% step of light moves it, before the receptor's own recovery filter. Because every sample is a difference over one frame, what reaches the output depends on how the flicker relates to the frame rate.
+Lamps on the mains flicker at twice its frequency, 100 Hz on 50 Hz mains and 120 Hz on 60 Hz mains. LED and fluorescent lamps often modulate their light by 10 to 20% or more. The receptor responds to the logarithm of light, so light of L0 (1 + m sin(2 pi f t)) drives VP towards step_vp/ln(1.1) times ln(1 + m sin(2 pi f t)), where step_vp is the receptor's response to a 10% step. For m = 10% that target swings from -82.3 to 74.5 mV at typ, as far as a 10% step of light moves it, before the low-pass stage. Because every sample is a difference over one frame, what reaches the output depends on how the flicker relates to the frame rate.
 
-When the frame rate is a sub-multiple of the flicker frequency, every pixel sees the flicker at the same phase in every frame, so the flicker aliases to DC and the reset removes it. What is left comes from the part of the frame that the sampling node does not follow. It floats only from the release of its reset (middle of tick 15 of its slot) to its next sample (end of tick 13), 1.5 ticks short of a frame, and during the reset C loads the receptor. The residue follows the slope of the flicker at the pixel's own sample instant. Pixel k is sampled 16k + 14 ticks into the frame, so the residue forms a fixed pattern along the column, with one period for each flicker period in a frame. A tick lasts longer at a lower frame rate, and the pattern grows as the frame rate falls.
+When the frame rate is a sub-multiple of the flicker frequency, every pixel sees the flicker at the same phase in every frame, so the flicker aliases to DC and the reset removes it. What is left comes from the part of the frame that the sampling node does not follow. It floats only from the release of its reset (middle of tick 15 of its slot) to its next sample (end of tick 13), 1.5 ticks short of a frame, and during the reset C loads the low-pass stage. The residue follows the slope of the flicker at the pixel's own sample instant. Pixel k is sampled 16k + 14 ticks into the frame, so the residue forms a fixed pattern along the column, with one period for each flicker period in a frame. A tick lasts longer at a lower frame rate, and the pattern grows as the frame rate falls.
 
 The mains frequency is never exact. With the flicker off its sub-multiple by d, the phase at each sample instant slides through a whole cycle every 1/d seconds, and the output turns into a slow beat at d that grows with d and with the frame period. We allow the mains 0.2 Hz either side of nominal, so the flicker moves by up to 0.4 Hz.
 
 When the frame rate is not a sub-multiple, the flicker aliases to a beat at |n f_frame - f_flicker| for the nearest n, and every pixel reads a large false motion at that beat. At 30 Hz frames under 100 Hz flicker, for example, the beat is 10 Hz and repeats every three frames.
 
-The table gives the model's output at typ for sinusoidal flicker of 10% depth, unless noted. Each pixel is simulated by model.pixel_response in steps of 1/20 of the receptor's recovery time constant, with the light switched on at the start of the second frame. The figures are taken for all 16 pixels over 20 frames after 24 frames of settling, against the no-motion level. The column for flicker off its nominal frequency follows pixel 0 over one whole beat at 0.2 and 0.4 Hz either side, which sweeps the flicker phase at its sample through that of every slot.
+The table gives the model's output at typ for sinusoidal flicker of 10% depth, unless noted. Each pixel is simulated by model.pixel_response in steps of 1/20 of the receptor's time constant, with the light switched on at the start of the second frame. The figures are taken for all 16 pixels over 20 frames after 24 frames of settling, against the no-motion level. The column for flicker off its nominal frequency follows pixel 0 over one whole beat at 0.2 and 0.4 Hz either side, which sweeps the flicker phase at its sample through that of every slot.
 
 | Frame rate | Flicker | Alias | Largest output (mV) | Largest change between frames (mV) | Range across pixels (mV) | Largest output, flicker up to 0.4 Hz off (mV) | Largest output at 20% depth (mV) |
 |---|---|---|---|---|---|---|---|
-| 20 Hz | 100 Hz | DC | 10.9 | 0.00124 | 21.6 | 32 | 22.3 |
-| 20 Hz | 120 Hz | DC | 12.6 | 0.00118 | 24.9 | 32.7 | 25.7 |
-| 25 Hz | 100 Hz | DC | 7.61 | 0.0013 | 14.6 | 26.3 | 15.9 |
-| 25 Hz | 120 Hz | 5 Hz | 69.9 | 80.6 | 138 | as at nominal | 143 |
-| 30 Hz | 100 Hz | 10 Hz | 71.6 | 122 | 140 | as at nominal | 147 |
-| 30 Hz | 120 Hz | DC | 6.96 | 0.00134 | 13.4 | 22.9 | 14.6 |
-| 50 Hz | 100 Hz | DC | 4.33 | 0.00198 | 8.44 | 13.8 | 8.93 |
-| 50 Hz | 120 Hz | 20 Hz | 69.1 | 129 | 136 | as at nominal | 142 |
-| 60 Hz | 100 Hz | 20 Hz | 72.3 | 124 | 142 | as at nominal | 148 |
-| 60 Hz | 120 Hz | DC | 4.22 | 0.00206 | 8.26 | 11.9 | 8.66 |
-| 100 Hz | 100 Hz | DC | 2.19 | 0.00247 | 4.37 | 7.05 | 4.46 |
-| 100 Hz | 120 Hz | 20 Hz | 66.7 | 77.5 | 130 | as at nominal | 137 |
-| 120 Hz | 100 Hz | 20 Hz | 69.3 | 69.7 | 136 | as at nominal | 142 |
-| 120 Hz | 120 Hz | DC | 2.11 | 0.00242 | 4.2 | 6.03 | 4.33 |
+| 20 Hz | 100 Hz | DC | 4.78 | 5.02e-04 | 6.86 | 13.2 | 7.79 |
+| 20 Hz | 120 Hz | DC | 5.03 | 4.77e-04 | 7.1 | 11.9 | 7.98 |
+| 25 Hz | 100 Hz | DC | 3.78 | 5.14e-04 | 5.44 | 11 | 6.17 |
+| 25 Hz | 120 Hz | 5 Hz | 20.5 | 27.6 | 36.4 | as at nominal | 25 |
+| 30 Hz | 100 Hz | 10 Hz | 22.6 | 42.3 | 43.2 | as at nominal | 29 |
+| 30 Hz | 120 Hz | DC | 3.34 | 5.01e-04 | 4.73 | 8.4 | 5.39 |
+| 50 Hz | 100 Hz | DC | 1.83 | 5.47e-04 | 2.66 | 5.8 | 2.98 |
+| 50 Hz | 120 Hz | 20 Hz | 18.5 | 35.9 | 35.9 | as at nominal | 22.6 |
+| 60 Hz | 100 Hz | 20 Hz | 23.5 | 42.7 | 43.7 | as at nominal | 29 |
+| 60 Hz | 120 Hz | DC | 1.65 | 5.57e-04 | 2.34 | 4.4 | 2.67 |
+| 100 Hz | 100 Hz | DC | 0.986 | 9.21e-04 | 1.4 | 2.96 | 1.49 |
+| 100 Hz | 120 Hz | 20 Hz | 18.3 | 27.4 | 33.5 | as at nominal | 24.8 |
+| 120 Hz | 100 Hz | 20 Hz | 23.5 | 28.1 | 40.4 | as at nominal | 33.4 |
+| 120 Hz | 120 Hz | DC | 0.815 | 0.0012 | 1.16 | 2.24 | 1.32 |
 
 ![output under flickering light](flicker.png)
 
 The plot shows pixel 0 over 20 frames under 100 Hz flicker (left), where 30 and 60 Hz frames beat and 25 and 100 Hz frames hold a small steady residue, and the residue along the column in one frame at three sub-multiple rates (right).
 
-At a sub-multiple rate and nominal mains, the largest output is 2.19 mV at 100 Hz frames, 4.33 mV at 50 Hz and 7.61 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 7.05, 13.8 and 26.3 mV, and changes by at most 2.83 mV between frames. At any other rate it reaches 66.7 to 72.3 mV and changes by up to 129 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
+At a sub-multiple rate and nominal mains, the largest output is 0.986 mV at 100 Hz frames, 1.83 mV at 50 Hz and 3.78 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 2.96, 5.8 and 11 mV, and changes by at most 1.43 mV between frames. At any other rate it reaches 18.3 to 23.5 mV and changes by up to 42.7 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
 
 We choose the frame rate by these rules:
 
 - Run at a sub-multiple of the local flicker frequency, the highest that the application allows: 100 Hz frames on 50 Hz mains and 120 Hz frames on 60 Hz mains. Lower sub-multiples (50 and 25 Hz, or 60 and 30 Hz) also reject the flicker, but their residue under mains wander grows with the frame period.
-- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 32.7 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
+- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 13.2 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
 - Avoid every other rate. Under 50 Hz mains 30 and 60 Hz frames give a beat as large as a 10% step, and so do 25, 50 and 100 Hz frames under 60 Hz mains.
 - Leave the residual pattern to the motion threshold rather than subtract it, because it slides with the mains phase.
 
-Note that the rows of the specification are signed off at 100 Hz frames. At 120 Hz frames the model gives alpha beta of 0.689 and a time constant of 22.4 ms at typ.
+Note that the rows of the specification are signed off at 100 Hz frames. At 120 Hz frames the model gives alpha beta of 0.677 and a time constant of 21.3 ms at typ.

@@ -334,6 +334,26 @@ The noise at the pad, estimated by the noise bench on the extracted core (`make 
 
 The noise row (1 mV) is met at every corner, and typical is under the 0.8 mV aimed at. The old circuit gave 3.15, 2.93 and 3.52 mV. The photon and Qfb channel noise, the floor of 4q Iph, are now about 37% of the variance at typical, and the bias about 38%. The bias's part is common to every pixel. The next step down is a quieter VAMP (larger core devices of the beta multiplier, or a filter on MN5's gate that does not slow the wake).
 
+### Rows with the low-pass stage
+
+Every row of the specification stays met at every corner on the extracted core. The figures come from `make signoff` on a clean clone of 672b3bf (2026-12-24), against the CI run of 8966301 before the stage:
+
+| Row | Limit | Before (typ / slow / fast) | With the stage (typ / slow / fast) | Least margin |
+|---|---|---|---|---|
+| first sample, 100 pA | 40 mV or more | 63.3 / 57.7 / 72.3 mV | 55.7 / 49.9 / 64.5 mV | 25% at slow |
+| alpha beta, 100 pA | 0.60 to 0.80 | 0.694 / 0.704 / 0.684 | 0.667 / 0.675 / 0.659 | 0.059 at fast |
+| tau, 100 pA | 20 to 45 ms | 27.4 / 28.5 / 26.3 ms | 24.7 / 25.4 / 23.9 ms | 3.9 ms at fast |
+| false motion, 100 pA | 20 mV or less | 5.5 / 4.3 / 5.9 mV | 6.2 / 4.5 / 8.3 mV | 11.7 mV at fast |
+| spread, typical | 15 mV or less | 5.6 mV | 5.4 mV | 9.6 mV |
+| active power, typical | 8 uW or less | 3.93 uW | 4.13 uW | 3.9 uW |
+| power-down current, fast | 50 nA or less | 20.6 nA | 21.0 nA | 29 nA |
+| wake | 20 mV or less | 9.0 / 6.0 / 8.7 mV | 5.9 / 4.0 / 7.7 mV | 12.3 mV at fast |
+| VFB charge in power-down | 1.6 fC or less | 0.16 / 0.15 / 0.25 fC | 0.67 / 0.65 / 0.32 fC | 0.93 fC at typical |
+| low-pass time constant | 2.5 to 4 ms | | 3.41 / 3.85 / 2.96 ms | 0.15 ms at slow |
+| noise, estimate (stretch) | under 1 mV | 3.15 / 2.93 / 3.52 mV | 0.73 / 0.67 / 0.84 mV | 0.16 mV at fast |
+
+The first sample falls by about an eighth. The low-pass follower passes 0.81 of VP's step, the step is 89 to 97% complete at the next sample (3.85 ms at slow, 8.5 ms from the step to pixel 5's next sample), and alpha rose to 0.94 with the larger C. Alpha beta falls by 0.03, because the 65 fF of wiring on VS (56 fF of it the Metal4 shield under C) is a larger share of C2 than the schematic had. The wake deck reads VP 27, 45 and 29 mV and VPF 16, 30 and 14 mV from their levels before power-down at the start of the first scanned frame (typical, slow, fast). VPF still moves by then, but at its slow held time constant, so the sample changes by 4 to 8 mV. VFB gains about four times more charge in power-down than before, still 2.4 times under its row. The least contrast that a threshold at six sigma of the noise sees is 0.75% at every corner, against about 3.5% before (datasheet).
+
 ### Transient check of the noise estimate
 
 The sample noise above is an estimate, so it was checked at typical with a transient of one pixel (`make noise-transient`, outside CI, megamotioncolumn/noise_transient.py). Devices are silent in a transient, so two currents sized from .noise of the noise bench's own circuit carry the noise. A white current into VPF0 stands for the low-pass stage's own noise. A current into PD0 carries the rest of VPF0's noise referred to the photocurrent, its floor from trrandom held for 20 us and the flicker above the floor from a seeded PWL up to 1 kHz. Re-running .noise with these sources gives 99.98% of the bench's receptor variance. Pixel 0 is reset for half a tick at the end of every 10 ms frame through 1 kohm with 50 ns edges, and pixel 2 is reset with it as a noiseless twin. A sample is the change of VS0 - VS2 from just after a release to one tick before the next reset, referred to the pad. Three seeds of 80 frames give 210 samples once the first 10 frames of each are dropped, so the spread itself is known to about 5% (one sigma).
