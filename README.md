@@ -35,7 +35,7 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 
 ## Results
 
-core4 (four pixels with their low-pass stages and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters, kit buffers) from its schematic. The figures below are from the sign-off run `make signoff` (`signoff run` on both configurations) on a clean clone of commit 672b3bf (2026-12-24), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.939 to 0.949 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
+core4 (four pixels with their low-pass stages and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters, kit buffers) from its schematic. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit e2bd7be (2026-12-24), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.939 to 0.949 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ core4 (four pixels with their low-pass stages and their mux switches) is drawn a
 | spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 5.4 mV | | | met, extracted core |
 | settling 200 us after select | 2 mV or less | | 0.17 mV | | met |
 | buffer phase margin | 60 deg or more | 67.4 deg | 68.4 deg | 66.2 deg | met |
-| receptor overshoot, 1% step | 20% or less | see below | | | no figure at slow, 1 nA in this run |
+| receptor overshoot, 1% step | 20% or less | 0% | 0% | 0.02% | met, extracted core |
 | active power, 100 Hz frames | 8 uW or less | 4.13 uW | | | met |
 | bias start-up to 5% | 10 ms or less | 0.39 ms | 0.51 ms | 0.28 ms | met |
 | power-down current, 1 nA on every pixel | 50 nA or less | | | 21.0 nA | met |
@@ -55,7 +55,7 @@ core4 (four pixels with their low-pass stages and their mux switches) is drawn a
 | VFB charge in 100 ms of power-down (own row) | 1.6 fC or less | 0.67 fC | 0.65 fC | 0.32 fC | met |
 | low-pass time constant (own row) | 2.5 to 4 ms | 3.41 ms | 3.85 ms | 2.96 ms | met, extracted core |
 | level shifters that fail to flip, 10 mismatch samples (own row) | none | | 0 | | met |
-| bias start-up under mismatch, 10 samples at each corner (own row) | 10 ms or less | see below | | | no figure in this run |
+| bias start-up under mismatch, 10 samples at each corner (own row) | 10 ms or less | 0.38 to 0.41 ms | 0.49 to 0.53 ms | 0.27 to 0.29 ms | met |
 | first sample from 20 pA to 20 nA (stretch) | within 6 dB | 1.00 dB | 1.18 dB | 0.81 dB | met |
 | temporal noise, estimate (stretch) | under 1 mV rms | 0.73 mV | 0.67 mV | 0.84 mV | met, extracted core; shares by device in the design notes |
 | model against transistors on alpha beta | 0.03 or less | 0.0007 | 0.0001 | 0.0004 | met; model from block figures of the extracted core, transistors one pixel of it |
@@ -64,7 +64,7 @@ core4 (four pixels with their low-pass stages and their mux switches) is drawn a
 | sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.449 / 0.159 ns | | | met, routed netlist of the stock OpenROAD flow |
 | sequencer routing violations | none | 0 | | | met |
 
-That run ended SIGNOFF PASS for core4 and SIGNOFF FAIL for the column, on three items of the benches rather than of the circuit. The receptor deck's operating point at slow, 1 nA landed on a collapsed receptor in pixel 3 (the deck now uses KLU, as the column decks do, and reads 0% overshoot at every corner and photocurrent in `signoff sim`). The start-up deck under mismatch still expected the old VAMP branch's current (fixed, 0.39 ms at typical in `signoff sim`). The planted fault of C at half its area was caught at typical and fast, but at slow the model bench stopped on its own check that the operating point repeats, which was tighter than the floating nodes' repeatability (loosened from 1e-4 to 1e-3, and the fault's row then reads 0.528 at slow). The other three planted faults were caught: the buffer's Miller capacitor and the low-pass tail diode with 4 fingers in place of 16 in the column's configuration, and the follower's well tie left out in core4's. The sign-off run time and the other open items stand in signoff/pending with their reasons, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md, from the circuit before the low-pass stage.
+The run ended SIGNOFF PASS for the column and for core4, and each of the five planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16 and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. That `.ci/run`, with nothing else running, took 64.5 minutes and 454 CPU-minutes on 8 cores, against the 30 minutes and 150 CPU-minutes that CI aims at (355 CPU-minutes before the low-pass stage, design notes, Cost of the sign-off run). Every figure but two rows matches the `make signoff` run of 672b3bf before it. In that run the receptor deck's operating point at slow, 1 nA landed on a collapsed receptor, the start-up deck under mismatch still expected the old VAMP current, and the model bench's own repeat check stopped the planted half-size C at slow. The receptor deck now uses KLU, the start-up deck's window follows the new current and the repeat check allows 1e-3. The run time and the other open items stand in signoff/pending with their reasons, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md, from the circuit before the low-pass stage.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 

@@ -47,8 +47,8 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 
 | Files | Commit | Date | Command | Cores |
 |---|---|---|---|---|
-| megamotioncolumn_values.csv, core4_values.csv | 672b3bf | 2026-12-24 05:13 UTC | `make signoff` on a clean clone, empty HOME | 8 |
-| model_typ.json, model_slow.json, model_fast.json | 672b3bf | 2026-12-24 05:13 UTC | `make signoff` on a clean clone, empty HOME | 8 |
+| megamotioncolumn_values.csv, core4_values.csv | e2bd7be | 2026-12-24 06:32 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| model_typ.json, model_slow.json, model_fast.json | e2bd7be | 2026-12-24 06:32 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
 
 An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.
 
@@ -68,8 +68,8 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 | `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.44 mV (mean of 10 samples) |  |  | extracted core4 |
 | `settle` | Buffer output error 200 us after select, full-range step, worse of both directions (transistors) |  | at most 2 mV |  | 0.174 mV |  | extracted core4 |
 | `buffer_phase_margin` | Buffer phase margin as a follower into 5 pF and the pad's ESD diodes |  | at least 60 deg | 67.4 deg | 68.4 deg | 66.2 deg | schematic |
-| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | no figure in this run | no figure in this run | no figure in this run | extracted core4 |
-| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 1 nA | at most 20 % | no figure in this run | no figure in this run | no figure in this run | extracted core4 |
+| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | 0 % | 0 % | 0.0194 % | extracted core4 |
+| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 1 nA | at most 20 % | 0 % | 0 % | 0 % | extracted core4 |
 | `power` | Active power from every supply at 100 Hz frames | 100 pA | at most 8 uW | 4.13 uW |  |  | extracted core4 |
 | `startup` | Bias start-up: time to within 5% of the final reference current, worse of supply ramp and enable |  | at most 10 ms | 0.388 ms | 0.507 ms | 0.277 ms | schematic |
 | `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 7.30e-04 | 1.33e-04 | 3.72e-04 | model |
@@ -83,7 +83,7 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 | `lowpass_tau` | Time constant of the low-pass stage between VP and C, from the corner of VPF/VP: at least 2.5 ms for the noise row, at most 4 ms for the step to be 88% complete at the next sample |  | 2.5 to 4 ms | 3.41 ms | 3.85 ms | 2.96 ms | extracted core4 |
 | `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.669 | 0.678 | 0.659 | model |
 | `level_shifter_flip` | Level shifters of 35 that fail to flip within 2 us of the logic edge (mismatch, transistors) |  | 0 |  | 0 (10 samples) |  | schematic |
-| `startup_mismatch` | Bias start-up to 5% under mismatch, worse of supply ramp and enable (mismatch, transistors) |  | at most 10 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `startup_mismatch` | Bias start-up to 5% under mismatch, worse of supply ramp and enable (mismatch, transistors) |  | at most 10 ms | 0.38 to 0.406 ms (10 samples) | 0.495 to 0.533 ms (10 samples) | 0.273 to 0.288 ms (10 samples) | schematic |
 | `alpha` | Share of a VP step that reaches VS, alpha = C/(C+C2), pixel 0 after a 10% step at 100 pA; at least 0.80, so that alpha beta reaches 0.60 with beta near 0.75 |  | at least 0.8 | 0.944 | 0.949 | 0.939 | extracted core4 |
 
 ## Model figures at 100 Hz frames

@@ -352,7 +352,9 @@ Every row of the specification stays met at every corner on the extracted core. 
 | low-pass time constant | 2.5 to 4 ms | | 3.41 / 3.85 / 2.96 ms | 0.15 ms at slow |
 | noise, estimate (stretch) | under 1 mV | 3.15 / 2.93 / 3.52 mV | 0.73 / 0.67 / 0.84 mV | 0.16 mV at fast |
 
-The first sample falls by about an eighth. The low-pass follower passes 0.81 of VP's step, the step is 89 to 97% complete at the next sample (3.85 ms at slow, 8.5 ms from the step to pixel 5's next sample), and alpha rose to 0.94 with the larger C. Alpha beta falls by 0.03, because the 65 fF of wiring on VS (56 fF of it the Metal4 shield under C) is a larger share of C2 than the schematic had. The wake deck reads VP 27, 45 and 29 mV and VPF 16, 30 and 14 mV from their levels before power-down at the start of the first scanned frame (typical, slow, fast). VPF still moves by then, but at its slow held time constant, so the sample changes by 4 to 8 mV. VFB gains about four times more charge in power-down than before, still 2.4 times under its row. The least contrast that a threshold at six sigma of the noise sees is 0.75% at every corner, against about 3.5% before (datasheet).
+The first sample falls by about an eighth. The low-pass follower passes 0.81 of VP's step, the step is 89 to 94% complete at the next sample (8.5 ms from the step to pixel 5's next sample, with 3.85 ms at slow), and alpha rose to 0.94 with the larger C. Alpha beta falls by 0.03, because the 65 fF of wiring on VS (56 fF of it the Metal4 shield under C) is a larger share of C2 than the schematic had. The wake deck reads VP 27, 45 and 29 mV and VPF 16, 30 and 14 mV from their levels before power-down at the start of the first scanned frame (typical, slow, fast). VPF still moves by then, but at its slow held time constant, so the sample changes by 4 to 8 mV. VFB gains about four times more charge in power-down than before, still 2.4 times under its row. The least contrast that a threshold at six sigma of the noise sees is 0.75% at every corner, against about 3.5% before (datasheet).
+
+The frame-rate sweep was run again with the stage (`make sweep-rate`, the model from block figures of the extracted core of 672b3bf, doc/sweep_rate.csv). At typical the decay per frame rises from 0.636 at 10 Hz to 0.669 at 100 Hz and 0.743 at 300 Hz, and the time constant goes from 221 to 24.9 and 11.2 ms. Above 100 Hz the rise comes from the kick that VPF has not recovered by the next sample (r = 0.05 at 100 Hz, 0.38 at 300 Hz), which the old receptor, recovering in under 1 ms, hardly showed.
 
 ### Transient check of the noise estimate
 
@@ -436,3 +438,5 @@ A second `.ci/run`, on a clean clone of 3215ce9 (the record above with its docum
 From the side-by-side ratios, the decks of ff3e2d4 would have taken about 405 CPU-minutes on this machine as it ran here, so the kept changes save about 13%. The run misses the 150 CPU-minutes and the 30 minutes after four recorded attempts, and both stay in signoff/pending with these figures. The digital-side clock would save about another 30% of the column and wake decks once the co-simulation can be kept in step with SPICE at every edge without a breakpoint.
 
 The whole column will be extracted later, so one column deck was run on a flat netlist as a scratch run: the extracted core4 and every schematic block (bias, buffer, level shifters, adapt driver, the 41 kit buffers) flattened into 1,938 top-level cards, with core4's 1,332 extracted capacitors and inner nets named as a flat extraction names them (xcore0_xpix0_vp), and the sequencer in d_cosim as before. At slow, 100 pA, 50.2 ms, it made the same 3,690 equations, 224,961 iterations and 77,727 time points as the hierarchical deck, and byte-identical waveforms and figures, in 21.8 CPU-minutes against 20.5 to 25.4 for three hierarchical runs under the same load. ngspice flattens the hierarchy itself, so what a whole extraction adds is capacitance on nets that exist already. A rough stand-in, 0.3 fF between the terminals of every schematic transistor and 1 fF to VSS on 221 nets, raised the matrix's non-zeros by 2.4% and changed the CPU by under 1% (scratch runs of 2026-12-23 on the column deck of ff3e2d4, with its 5 us step). A column deck on a flat capacitance extraction should therefore cost about what it costs now. RC extraction, which adds nodes, was not tried.
+
+The low-pass stage made the run dearer. Its 32 transistors and the tail diode's 16 fingers per column (a first drawing had 48 fingers a core, see Low-pass stage and a quieter receptor) raise the devices that every column, wake and spread deck evaluates. The sign-off run of e2bd7be (`.ci/run` on a clean clone in /work/ci15 with ../shared beside it, an empty HOME and nothing else running) passed both configurations and took 64.5 minutes and 454 CPU-minutes (user plus system) on 8 cores, about 227 minutes on 2. Its column decks took 30 to 33 minutes each, the wake decks 38, and the spread draws 10 to 14. The figures of that run match those of the `make signoff` run of 672b3bf in every row both measured. The 150 CPU-minutes and the 30 minutes stay open in signoff/pending, and the deck time-outs of the column and wake rows are now 60 minutes so that a loaded machine does not stop them.
