@@ -321,9 +321,9 @@ covered by the run named here, or waits for the step that builds it.
        stage leaves after a frame, integrated in closed form. The low-pass
        stage sets the bandwidth after the gain, the amplifier runs at 4 nA,
        and Qn, Qs and Qfb have larger gates against flicker noise. The sample
-       noise is 0.74, 0.67 and 0.84 mV at typical, slow and fast on the
-       extracted core. The transient check over 200 frames is in the design
-       notes.
+       noise is 0.73, 0.67 and 0.84 mV at typical, slow and fast on the
+       extracted core (CI run of e2bd7be). The transient check over 210
+       frames is in the design notes.
      - noise bench at every corner; `make noise-shares`; model tests of the
        weight; `make noise-transient`
    * - B2

@@ -377,6 +377,7 @@ These designs failed on the way:
 - The first drawing matched each tail with 48 diode fingers of 0.3 um, one device each in the extraction, so the column gained 192 transistors (34% more), and the column decks ran past their 30 minute time-out in a sign-off run. The diode now has 16 fingers and Qg is 87 um long, with a well tie along it for the latch-up rule, which leaves 17 devices a core for the tail bias. The column decks' time-out is 45 minutes, as for the wake and spread decks.
 - core4's alpha deck seeded its operating point with a 0.1 pS shunt on every node. With the new sizes that left VP a diode drop above VFB, and at slow the seed failed. The deck now starts from the adapted state through bench conductances for the first microsecond, as the receptor deck does.
 - With the larger C on VS the reset switch's channel charge splits differently. The model bench reads a pedestal of -12.7, -9.1 and -17.3 mV on VS 5 us after release on the schematic (-3.8, -3.0 and -4.7 fC), against about -0.3 fC before. VPF recovers the kick that comes with it, so the offset at the pad stays small (false motion row), but the compensator no longer cancels the switch.
+- Every operating point with the resets held starts with ngspice's warning "singular matrix: check node xpix3.vpf" (or another pixel's VPF). With VS tied to VRST and the follower near cut-off, VPF's only conductance at the first Newton step is the tail's. Gmin stepping resolves it, and every deck's level checks pass after it, so the warning is left as it is.
 - A fall of light pulls VPF down through the tail alone, at about 7 mV/ms, so large falling steps settle more slowly than the time constant. The model follows the follower's exponential law (tau dVPF/dt = UT (exp(u) - 1)), because its linear form missed the transistors' decay by 0.031 at slow.
 
 ## Supply rejection
