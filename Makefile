@@ -46,7 +46,7 @@ unit: deps
 sim: deps rtl
 	signoff sim $(CONFIG) column --corner $(CORNER)
 
-# four frames of scanning, 100 ms of power-down, enable, three frames
+# three frames of scanning, 100 ms of power-down, enable, three frames
 wake: deps rtl
 	signoff sim $(CONFIG) wake --corner $(CORNER)
 
@@ -71,18 +71,23 @@ signoff: deps rtl layout
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; done; exit $$status
 
-# corner crossings, VRST at the ends of its range, the kit diode and the spread at slow and
-# fast, run outside CI; the figures are tabled in doc/design_notes.md
+# corner crossings, VRST at the ends of its range, the kit diode, the spread at slow and fast,
+# and the kit's logic buffers against their stand-in, run outside CI; the figures are tabled in
+# doc/design_notes.md
 RECORDS := signoff/records/records.toml
 records: deps rtl layout
+	rm -rf build/records
 	for corner in fast_low slow_bcs fast_wcs; do \
 	  for bench in startup level_shift buffer_ac receptor settle pd_charge; do \
-	    signoff sim $(RECORDS) $$bench --corner $$corner || exit 1; done; \
-	  signoff sim $(RECORDS) column --corner $$corner --at iph=100p || exit 1; done
-	signoff sim $(RECORDS) column --corner slow --at iph=100p --at vrst=1.0,1.4
-	signoff sim $(RECORDS) column_kit_diode --corner typ
-	signoff sim $(RECORDS) spread --corner slow --samples 3
-	signoff sim $(RECORDS) spread --corner fast --samples 3
+	    signoff sim $(RECORDS) $$bench --corner $$corner --out build/records/$$bench-$$corner || exit 1; done; \
+	  signoff sim $(RECORDS) column --corner $$corner --at iph=100p --out build/records/column-$$corner || exit 1; done
+	signoff sim $(RECORDS) column --corner slow --at iph=100p --at vrst=1.0,1.4 --out build/records/column-vrst
+	signoff sim $(RECORDS) column_kit_diode --corner typ --out build/records/column_kit_diode
+	signoff sim $(RECORDS) spread --corner slow --samples 3 --out build/records/spread-slow
+	signoff sim $(RECORDS) spread --corner fast --samples 3 --out build/records/spread-fast
+	signoff sim $(RECORDS) logic_buffer --corner typ,slow,fast --out build/records/logic_buffer
+	signoff sim $(RECORDS) column_kit_buffers --corner typ,slow,fast --at iph=100p --out build/records/column-kit-buffers
+	signoff sim $(RECORDS) wake_kit_buffers --corner typ,slow,fast --out build/records/wake-kit-buffers
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,11 +1,12 @@
-megamotioncolumn column with the kit's n+ diode on every photodiode node, five 100 Hz frames
+megamotioncolumn column with the kit's n+ diode on every photodiode node, four 100 Hz frames
 .param vrst=1.2
 .param iph=100p
 .param step=1.1
 .param tstep=5m
 .param tpd=1
 .param twake=2
-.param tstop=50.2m
+.param tstop=40.1m
+.include logic_buffer_standin.inc
 .include column_rig.inc
 
 * The kit's 10 x 10 um n+ diode beside each bench photodiode. Its model's soft-breakdown

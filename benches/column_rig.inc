@@ -8,10 +8,10 @@
 .include ../cells/sequencer.spice
 .include ../cells/adapt_driver.spice
 
-.param tick=39.0625u
+.param tick=78.125u
 .param tclk0=60u
 
-* scan clock, 25.6 kHz with 50 ns edges, stopped one tick after EN falls and
+* scan clock, 12.8 kHz with 50 ns edges, stopped one tick after EN falls and
 * restarted on the first tick after EN rises; RST_N is released between clock edges.
 * Two finite pulse trains rather than one gated train, because a free-running source
 * keeps placing a breakpoint at every edge through power-down.

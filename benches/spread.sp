@@ -4,10 +4,10 @@ megamotioncolumn spread: steady light, the whole column scanned by the bench
 .param step=1
 .param tstep=5m
 * frames scanned before the figure is read; buildup_left_mv bounds what more frames would add
-.param frames=4
+.param frames=3
 .param scanned={frames}
 .include scan_rig.inc
-.param tstop={tscan + scanned*256*tick}
+.param tstop={tscan + scanned*128*tick}
 
 * A 10 us step. Mismatch draws have stopped on 'timestep too small' in the ESD diodes at
 * select edges, past 70 ms in eight-frame runs and once at 14 ms at slow, with 2 and 5 us

@@ -10,7 +10,7 @@ megamotioncolumn supply: VDDA ripple in a steady pixel's sample at the pad
 .param ripple=0
 .param fripple=1.37k
 .param frame=10m
-.param tick={frame/256}
+.param tick={frame/128}
 .param tfirst=4m
 .param rfloat=1T
 .csparam frame={frame}

@@ -4,6 +4,7 @@
 .include bias.spice
 .include level_shifter.spice
 .include sequencer.spice
+.include logic_buffer.spice
 .include adapt_driver.spice
 
 .subckt column VDDA VDDD VSS

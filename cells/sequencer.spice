@@ -37,6 +37,6 @@ Aoutputs [d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9
 + RST12 RST13 RST14 RST15 ADAPT BIAS_EN BLANK VALID PIX0 PIX1 PIX2 PIX3 FRAME]
 + sequencer_out
 .model sequencer_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
-+ t_rise=1n t_fall=1n
++ t_rise=0.1n t_fall=0.1n
 
 .ends sequencer

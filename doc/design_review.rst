@@ -68,8 +68,9 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
      - VALID fell on the edge that starts RST, and the quoted instant was VALID's
        rise.
      - minor
-     - VALID on ticks 7 to 13, sample at its fall, RST[k] in the first half of
-       tick 15.
+     - VALID on ticks 7 to 13 of 16, sample at its fall, RST[k] in the first half
+       of tick 15. With 8 ticks a slot VALID is on ticks 3 to 5 and RST[k] in the
+       first half of tick 7 (D4).
      - sequencer testbench; extractor test of the sampling edge
    * - R8
      - A deselected follower's source floats and kicks VS at select; 2.7 mV still
@@ -108,7 +109,7 @@ covers it now. "Not run yet" means that no simulation covers the case so far.
        a frame: samples 0.70 V high in frame 2 and 0.49 V high in frame 3.
      - blocks wake
      - Every RST is held, BLANK on and VALID low through two wake frames; ADAPT
-       closes at tick 192 of the second; the resets open together at its end and
+       closes at tick 96 of 128 of the second; the resets open together at its end and
        scanning starts in frame 3.
      - sequencer testbench (wake sequence); wake bench at every corner (typical
        6.6 mV; fast misses, see R2)
@@ -361,3 +362,52 @@ covered by the run named here, or waits for the step that builds it.
        stage measures 129 by 120 um, 1.20 times before, so four take
        0.062 mm2 of the 0.067 mm2 budgeted.
      - core4's sign-off (DRC, LVS); the rest not run yet (macro drawn)
+   * - D1
+     - A filter on VAMP that cuts its noise needs a time constant of 16 to 30 ms,
+       against under 1 ms for the bias to settle at wake; at frame 3 the
+       amplifier current would still be 1% short.
+     - blocks wake
+     - In the plan: the filter is shorted from enable until the ADAPT tick, or
+       VAMP is made quieter with larger devices and a cascode on MN5.
+     - not run yet (the quieter bias is built with the analog column)
+   * - D2
+     - Cascode compensation at the pair's 25 nA puts its zero on the
+       unity-gain frequency and leaves the inner pole pair barely damped.
+     - blocks buffer_phase_margin, settle
+     - In the plan: the cascode gets its own current, about ten times the
+       pair's.
+     - not run yet (the buffer that rejects the supply is built with the
+       analog column)
+   * - D3
+     - The level shifter's XMn2 pulls the reset line down through the logic
+       buffer, so a stand-in for the buffer could move the reset pedestal, which
+       builds up to about three times its size after a held reset.
+     - could pass wake and model_alpha_beta on a driver the chip does not have
+     - The stand-in (a copy of the logic level behind 1.4 kohm, the kit
+       buffer's output resistance at typical) was compared with the kit buffer
+       on every one of the 41 lines. The pedestal on VS 5 us after release
+       agrees within 0.26 mV for every pixel at every corner, the first sample
+       within 0.01 mV and alpha beta within 0.0001, so the reset lines use it
+       too.
+     - column deck at every corner with the kit buffers and with the stand-in
+       (`--at kit_buffers=1`), the wake deck likewise, and the logic buffer
+       bench (benches/logic_buffer.sp); design notes, Cost of the sign-off run
+   * - D4
+     - With 8 ticks a slot, VALID on ticks 4 to 6 would fall on the edge that
+       raises RST, and a pad-side sampler a fraction of a microsecond late
+       would read the reset.
+     - blocks first_sample as the user reads it
+     - VALID on ticks 3 to 5: the sample comes 391 us after select and a whole
+       tick before the reset.
+     - sequencer testbench, which checks in every slot that RST[k] rises one
+       tick after VALID falls (it fails 316 times with VALID on ticks 4 to 6)
+   * - D5
+     - The two cheaper scans alone leave the run near 0.46 of its cost before,
+       because the short decks, the model, the flow and the tests gain nothing.
+     - the budget stays open
+     - The decks simulate only the frames that their figures read: the column
+       deck four frames, the spread deck three, the wake deck three before
+       power-down. Each cut was checked on the recorded waveforms of the run
+       before it.
+     - the deck table against a1b9df5, side by side on one machine, in the
+       design notes

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Sequencer through the stock flow: prints slack_slow_ns, slack_fast_ns and route_violations.
+# Sequencer through the stock flow: prints slack_slow_ns, slack_fast_ns, route_violations and power_uw.
 set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
@@ -28,7 +28,7 @@ if ! (cd "$orfs" && timeout 480 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$he
   echo "flow: stock flow failed, see $work/flow.log" >&2
   exit 1
 fi
-for file in 6_final.odb 6_final.spef; do
+for file in 6_final.odb 6_final.spef 6_final.v; do
   if [ ! -s "$results/$file" ]; then
     echo "flow: $file missing" >&2
     exit 1
@@ -68,6 +68,32 @@ if ! [[ $violations =~ ^[0-9]+$ ]]; then
   exit 1
 fi
 
+# power at the typical Liberty corner
+# The activity is that of the routed netlist simulated at gate level over two scanning
+# frames at 12.8 kHz (100 Hz frames) with EN and RST_N high, so every net toggles as it
+# does in normal operation. Power-down and the wake frames are left out.
+vcd=$work/power.vcd
+rm -f "$vcd"
+if ! iverilog -g2012 -o "$work/power_tb.vvp" "$here/power_tb.v" "$results/6_final.v" \
+       "$FLOW_HOME/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v" > "$work/power_sim.log" 2>&1 \
+   || ! timeout 60 vvp -n "$work/power_tb.vvp" +vcd="$vcd" >> "$work/power_sim.log" 2>&1 \
+   || ! grep -q "frames scanned" "$work/power_sim.log" || [ ! -s "$vcd" ]; then
+  echo "flow: gate-level simulation for power failed, see $work/power_sim.log" >&2
+  exit 1
+fi
+if ! CORNER_LIB=$libs/sg13g2_stdcell_typ_1p20V_25C.lib RESULTS=$results VCD=$vcd \
+     SEQUENCER_SDC=$here/sequencer.sdc REPORT=$work/power_typ \
+     timeout 60 openroad -no_init -exit "$here/power.tcl" > "$work/power.log" 2>&1; then
+  echo "flow: power at typ failed, see $work/power.log" >&2
+  exit 1
+fi
+power=$(awk '$1 == "total_w" { printf "%.4f", $2 * 1e6 }' "$work/power.log")
+if ! [[ $power =~ $number ]]; then
+  echo "flow: no power read, see $work/power.log" >&2
+  exit 1
+fi
+
 echo "slack_slow_ns = $slow"
 echo "slack_fast_ns = $fast"
 echo "route_violations = $violations"
+echo "power_uw = $power"

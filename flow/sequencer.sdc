@@ -2,7 +2,7 @@
 
 current_design sequencer
 
-# A 10 us period is 23% shorter than the 13.0 us tick of 300 Hz frames (76.8 kHz),
+# A 10 us period is 62% shorter than the 26.0 us tick of 300 Hz frames (38.4 kHz),
 # the fastest frame rate the column offers, to leave margin.
 set clk_period 10000
 create_clock -name CLK -period $clk_period [get_ports CLK]

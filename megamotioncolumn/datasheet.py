@@ -23,6 +23,8 @@ FIGURES = DOC / "figures"
 CORNERS = ("typ", "slow", "fast")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 VALUE_FILES = {"megamotioncolumn": "megamotioncolumn_values.csv", "core4": "core4_values.csv"}
+FLOW_FILE = "sequencer_flow.txt"
+FLOW_FIGURES = ("slack_slow_ns", "slack_fast_ns", "route_violations", "power_uw")
 MISSING = "no figure in this run"
 FRAME_RATE = 100.0
 
@@ -174,6 +176,18 @@ def read_models(folder):
         except model.ModelError as error:
             raise DatasheetError(str(error)) from None
     return blocks
+
+
+def read_flow(folder):
+    """The sequencer's figures from the stock flow of the recorded run."""
+    path = Path(folder) / FLOW_FILE
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing; `make figures` writes it with the record")
+    figures = printed_figures(path)
+    absent = [name for name in FLOW_FIGURES if name not in figures]
+    if absent:
+        raise DatasheetError(f"{path}: no {', '.join(absent)}")
+    return figures
 
 
 def read_run(folder):
@@ -514,16 +528,17 @@ def write_datasheet(figures_folder, doc_folder, root=ROOT):
     plot_flicker(flicker, doc_folder / "flicker.png")
     sweep = sweep_rate_table(doc_folder / "sweep_rate.csv")
     supply = supply_section(*read_supply(figures_folder))
+    flow = read_flow(figures_folder)
 
     swing = [1000.0 * blocks["typ"].step_vp / math.log(1.0 + model.STEP) * math.log(1.0 + sign * FLICKER_DEPTH)
              for sign in (-1, 1)]
     text = document(runs, values, rows, ports, model_figures, flicker, swing, sweep,
-                    (doc_folder / "sweep_rate.png").is_file(), supply)
+                    (doc_folder / "sweep_rate.png").is_file(), supply, flow)
     (doc_folder / "datasheet.md").write_text(text)
     return text
 
 
-def document(runs, values, rows, ports, model_figures, flicker, swing, sweep, sweep_plot, supply):
+def document(runs, values, rows, ports, model_figures, flicker, swing, sweep, sweep_plot, supply, flow):
     typ = model_figures["typ"]
     fast_frames = model_figures["typ_120"]
     run_lines = "\n".join(f"| {files} | {commit} | {date} | {command} | {cores} |"
@@ -558,23 +573,23 @@ megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 
 
 ## Scan timing
 
-A frame has 16 slots of 16 ticks of CLK, so CLK runs at 256 times the frame rate (25.6 kHz for 100 Hz frames). Slot k belongs to pixel k and runs as follows.
+A frame has 16 slots of 8 ticks of CLK, so CLK runs at 128 times the frame rate (12.8 kHz for 100 Hz frames). Slot k belongs to pixel k and runs as follows.
 
 | Tick of slot k | Action |
 |---|---|
 | 0 | every SEL low, break before make |
-| 1 to 15 | SEL[k] high |
-| 7 to 13 | VALID high and PIX = k |
-| end of 13 | VALID falls and the sample is taken, 13 ticks after select (508 us at 100 Hz frames) |
-| 15, first half | RST[k] high for half a tick (20 us at 100 Hz frames) while SEL[k] is still high |
+| 1 to 7 | SEL[k] high |
+| 3 to 5 | VALID high and PIX = k |
+| end of 5 | VALID falls and the sample is taken, 5 ticks after select (391 us at 100 Hz frames) |
+| 7, first half | RST[k] high for half a tick (39 us at 100 Hz frames) while SEL[k] is still high |
 
-The sample should be read from AOUT at the fall of VALID. FRAME is high during the slot of pixel 0. Note that pixel k is sampled 16k + 14 ticks into the frame, so the 16 pixels see the scene at 16 instants spread over the frame.
+The sample should be read from AOUT at the fall of VALID. FRAME is high during the slot of pixel 0. Note that pixel k is sampled 8k + 6 ticks into the frame, so the 16 pixels see the scene at 16 instants spread over the frame.
 
 ## Power-down and wake
 
 EN low powers the column down at once and asynchronously. ADAPT falls, every RST rises, BIAS_EN falls, BLANK rises and VALID falls together, and CLK may stop at any time afterwards. The adapt switches open first, so each receptor's adaptation state stays on Cp while VP collapses, and the adapt driver holds their gates at 4/7 of VDDA to keep them from leaking into it.
 
-After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, and ADAPT rises at tick 192 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below.
+After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, and ADAPT rises at tick 96 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below.
 
 ## Sign-off figures
 
@@ -587,6 +602,8 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "{MISSING}". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.
 
 {specification_table(rows, values)}
+
+The power row counts VDDA and VDDD as the column decks simulate them, with the sequencer in an RTL co-simulation and a resistive stand-in for every kit buffer between the sequencer and the level shifters. The sequencer's own power on VDDD is {number(flow["power_uw"])} uW at the typical Liberty corner with CLK at 12.8 kHz, from the routed netlist of the stock OpenROAD flow with the switching activity of two scanned frames of its gate-level simulation ({FLOW_FILE} of the same run). The macro's total at 100 Hz frames is the power row plus this figure.
 
 ## Model figures at 100 Hz frames
 
@@ -615,7 +632,7 @@ Each sample carries the receptor's noise, filtered by the low-pass stage between
 
 Lamps on the mains flicker at twice its frequency, 100 Hz on 50 Hz mains and 120 Hz on 60 Hz mains. LED and fluorescent lamps often modulate their light by 10 to 20% or more. The receptor responds to the logarithm of light, so light of L0 (1 + m sin(2 pi f t)) drives VP towards step_vp/ln(1.1) times ln(1 + m sin(2 pi f t)), where step_vp is the receptor's response to a 10% step. For m = 10% that target swings from {number(swing[0])} to {number(swing[1])} mV at typ, as far as a 10% step of light moves it, before the low-pass stage. Because every sample is a difference over one frame, what reaches the output depends on how the flicker relates to the frame rate.
 
-When the frame rate is a sub-multiple of the flicker frequency, every pixel sees the flicker at the same phase in every frame, so the flicker aliases to DC and the reset removes it. What is left comes from the part of the frame that the sampling node does not follow. It floats only from the release of its reset (middle of tick 15 of its slot) to its next sample (end of tick 13), 1.5 ticks short of a frame, and during the reset C loads the low-pass stage. The residue follows the slope of the flicker at the pixel's own sample instant. Pixel k is sampled 16k + 14 ticks into the frame, so the residue forms a fixed pattern along the column, with one period for each flicker period in a frame. A tick lasts longer at a lower frame rate, and the pattern grows as the frame rate falls.
+When the frame rate is a sub-multiple of the flicker frequency, every pixel sees the flicker at the same phase in every frame, so the flicker aliases to DC and the reset removes it. What is left comes from the part of the frame that the sampling node does not follow. It floats only from the release of its reset (middle of tick 7 of its slot) to its next sample (end of tick 5), 1.5 ticks short of a frame, and during the reset C loads the low-pass stage. The residue follows the slope of the flicker at the pixel's own sample instant. Pixel k is sampled 8k + 6 ticks into the frame, so the residue forms a fixed pattern along the column, with one period for each flicker period in a frame. A tick lasts longer at a lower frame rate, and the pattern grows as the frame rate falls.
 
 The mains frequency is never exact. With the flicker off its sub-multiple by d, the phase at each sample instant slides through a whole cycle every 1/d seconds, and the output turns into a slow beat at d that grows with d and with the frame period. We allow the mains 0.2 Hz either side of nominal, so the flicker moves by up to 0.4 Hz.
 
@@ -759,7 +776,8 @@ def record(arguments):
     copies = {VALUE_FILES[config]: source / config / "spec/values.csv" for config in VALUE_FILES}
     for corner in CORNERS:
         copies[f"model_{corner}.json"] = Path(models.format(corner=corner)) / corner / "blocks.json"
-    missing = [str(path) for path in copies.values() if not path.is_file()]
+    flow_log = source / "megamotioncolumn/spec/flow/typ/command.log"
+    missing = [str(path) for path in list(copies.values()) + [flow_log] if not path.is_file()]
     if missing:
         raise DatasheetError("cannot record, missing: " + ", ".join(missing))
 
@@ -771,6 +789,11 @@ def record(arguments):
                 model.Blocks.from_json(path)
             except model.ModelError as error:
                 raise DatasheetError(str(error)) from None
+
+    flow = printed_figures(flow_log)
+    absent = [name for name in FLOW_FIGURES if name not in flow]
+    if absent:
+        raise DatasheetError(f"{flow_log}: no {', '.join(absent)}")
 
     values_path = copies[VALUE_FILES["megamotioncolumn"]]
     model_path = copies["model_typ.json"]
@@ -791,11 +814,13 @@ def record(arguments):
     target.mkdir(parents=True, exist_ok=True)
     for name, path in copies.items():
         shutil.copyfile(path, target / name)
+    (target / FLOW_FILE).write_text("".join(f"{name} = {flow[name]:g}\n" for name in FLOW_FIGURES))
     lines = ["# Recorded run", "",
              "The files of this folder were copied from these runs by "
              "`python3 -m megamotioncolumn.datasheet record`, which `make figures` calls.", "",
              "| Files | Commit | Date | Command | Cores |", "|---|---|---|---|---|"]
-    lines += ["| " + " | ".join(str(item) for item in run) + " |" for run in (values_run, model_run)]
+    flow_run = [FLOW_FILE] + values_run[1:]
+    lines += ["| " + " | ".join(str(item) for item in run) + " |" for run in (values_run, model_run, flow_run)]
     (target / "run.md").write_text("\n".join(lines) + "\n")
     print(f"recorded {len(copies)} files in {target}")
 

@@ -195,7 +195,7 @@ def column_figures(path, step_pixel=5, step_time=None, frame_rate=100.0):
 
 
 SCAN_START = 60.025e-6
-TICK = 39.0625e-6
+TICK = 78.125e-6
 SPREAD_NAMES = ["aout", "vrst"] + [f"vs{pixel}" for pixel in range(16)]
 
 # The remaining build-up is bounded with the largest alpha beta that the column may have.
@@ -210,21 +210,21 @@ def three_sigma_mv(values):
 def spread_figures(path, start=SCAN_START, tick=TICK, release_delay=5e-6):
     """Spread of the 16 samples of the last whole frame about their mean, with its parts.
 
-    Pixel s of frame f is read at the start of tick 16 s + 14 of the frame and its reset
-    opens half a tick later; a frame is 256 ticks from start. Each sample is split into
+    Pixel s of frame f is read at the start of tick 8 s + 6 of the frame and its reset
+    opens one and a half ticks later; a frame is 128 ticks from start. Each sample is split into
     the pedestal left on VS when its reset opened in the frame before, the change of VS
     over the frame, and the follower and buffer from VS to the pad."""
     waves = read_wrdata(path, SPREAD_NAMES)
     time = waves["time"]
-    frame_count = max(0, int((time[-1] - start - 254 * tick) // (256 * tick)) + 1)
+    frame_count = max(0, int((time[-1] - start - 126 * tick) // (128 * tick)) + 1)
     if frame_count < 3:
         raise MeasureError(f"{frame_count} whole frames; the spread needs 3")
 
     def read_time(frame, pixel):
-        return start + (frame * 256 + pixel * 16 + 14) * tick
+        return start + (frame * 128 + pixel * 8 + 6) * tick
 
     def release_time(frame, pixel):
-        return start + (frame * 256 + pixel * 16 + 15.5) * tick + release_delay
+        return start + (frame * 128 + pixel * 8 + 7.5) * tick + release_delay
 
     sample = np.array([[value_at(time, waves["aout"], read_time(frame, pixel)) for pixel in range(16)]
                        for frame in range(frame_count)])

@@ -32,11 +32,11 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 ELEMENTARY_CHARGE = 1.602176634e-19
-TICKS_PER_SLOT = 16
+TICKS_PER_SLOT = 8
 SLOTS = 16
 TICKS_PER_FRAME = TICKS_PER_SLOT * SLOTS
-SAMPLE_TICK = 14  # the sample is taken at the fall of VALID, the end of tick 13
-RESET_TICK = 15  # reset in the first half of tick 15
+SAMPLE_TICK = 6  # the sample is taken at the fall of VALID, the end of tick 5
+RESET_TICK = 7  # reset in the first half of tick 7
 STEP = 0.1
 
 

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// Scan sequencer of the photoreceptor column. Each 256-tick frame gives every
-// pixel a slot of 16 ticks: we select it, flag the settled sample with VALID and
+// Scan sequencer of the photoreceptor column. Each 128-tick frame gives every
+// pixel a slot of 8 ticks: we select it, flag the settled sample with VALID and
 // reset its sampling node in the first half of the last tick. EN low powers the
 // column down at once, and enable returns through a two-flop synchroniser and
 // two wake frames that keep every reset closed while the receptors recover.
@@ -26,10 +26,12 @@ module sequencer (
   localparam logic [1:0] WAKE2 = 2'd2;
   localparam logic [1:0] SCAN = 2'd3;
 
-  localparam logic [3:0] VALID_FIRST = 4'd7;
-  localparam logic [3:0] VALID_LAST = 4'd13;
-  localparam logic [3:0] RESET_PHASE = 4'd15;
-  localparam logic [7:0] ADAPT_TICK = 8'd192;
+  // VALID ends a whole tick before the reset pulse, so a sampler at the pad
+  // that lags the fall of VALID still reads the settled sample.
+  localparam logic [2:0] VALID_FIRST = 3'd3;
+  localparam logic [2:0] VALID_LAST = 3'd5;
+  localparam logic [2:0] RESET_PHASE = 3'd7;
+  localparam logic [6:0] ADAPT_TICK = 7'd96;
 
   // RST_N is released without a synchroniser, since the first edge after it
   // starts the frame. The bench must keep that release clear of a CLK edge.
@@ -75,35 +77,35 @@ module sequencer (
   // Next state
   logic [1:0] mode;
   logic [1:0] mode_next;
-  logic [7:0] tick;
-  logic [7:0] tick_next;
+  logic [6:0] tick;
+  logic [6:0] tick_next;
   logic [3:0] slot_next;
-  logic [3:0] phase_next;
+  logic [2:0] phase_next;
   logic       scan_next;
 
   always_comb begin
     mode_next = mode;
-    tick_next = tick + 8'd1;
+    tick_next = tick + 7'd1;
     case (mode)
       IDLE: begin
-        tick_next = 8'd0;
+        tick_next = 7'd0;
         if (ready)
           mode_next = SCAN;
         else if (enable_sync)
           mode_next = WAKE1;
       end
       WAKE1:
-        if (tick == 8'd255)
+        if (tick == 7'd127)
           mode_next = WAKE2;
       WAKE2:
-        if (tick == 8'd255)
+        if (tick == 7'd127)
           mode_next = SCAN;
       default: ;
     endcase
   end
 
-  assign slot_next = tick_next[7:4];
-  assign phase_next = tick_next[3:0];
+  assign slot_next = tick_next[6:3];
+  assign phase_next = tick_next[2:0];
   assign scan_next = (mode_next == SCAN);
 
   // Registered outputs
@@ -120,7 +122,7 @@ module sequencer (
   always_ff @(posedge CLK or negedge clear_n) begin
     if (!clear_n) begin
       mode       <= IDLE;
-      tick       <= 8'd0;
+      tick       <= 7'd0;
       select     <= 16'd0;
       valid      <= 1'b0;
       pixel      <= 4'd0;
@@ -132,7 +134,7 @@ module sequencer (
     end else begin
       mode       <= mode_next;
       tick       <= tick_next;
-      select     <= (scan_next && phase_next != 4'd0) ? (16'd1 << slot_next) : 16'd0;
+      select     <= (scan_next && phase_next != 3'd0) ? (16'd1 << slot_next) : 16'd0;
       valid      <= scan_next && phase_next >= VALID_FIRST && phase_next <= VALID_LAST;
       pixel      <= scan_next ? slot_next : 4'd0;
       frame      <= scan_next && slot_next == 4'd0;

@@ -165,3 +165,22 @@ def test_supply_record_missing_a_corner_fails(tmp_path):
                             if not line.startswith("fast,")))
     with pytest.raises(datasheet.DatasheetError, match="no figure at fast, 100"):
         datasheet.read_supply(tmp_path / "figures")
+
+
+# sequencer's flow figures
+
+def test_flow_record_reads_back(tmp_path):
+    write(tmp_path / datasheet.FLOW_FILE,
+          "slack_slow_ns = 0.41\nslack_fast_ns = 0.15\nroute_violations = 0\npower_uw = 0.0896\n")
+    assert datasheet.read_flow(tmp_path)["power_uw"] == pytest.approx(0.0896)
+
+
+def test_flow_record_without_power_fails(tmp_path):
+    write(tmp_path / datasheet.FLOW_FILE, "slack_slow_ns = 0.41\nslack_fast_ns = 0.15\nroute_violations = 0\n")
+    with pytest.raises(datasheet.DatasheetError, match="no power_uw"):
+        datasheet.read_flow(tmp_path)
+
+
+def test_missing_flow_record_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.read_flow(tmp_path)

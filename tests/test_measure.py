@@ -49,7 +49,7 @@ def test_samples_are_taken_at_the_fall_of_valid():
     first = measure.samples(waves, 1.2)[0]
     assert first[1] == 0
     assert first[2] == pytest.approx(2.0, abs=1e-6)
-    assert first[0] == pytest.approx(60e-6 + 14 * make_cases.TICK, abs=1e-8)
+    assert first[0] == pytest.approx(60e-6 + make_cases.SAMPLE_TICK * make_cases.TICK, abs=1e-8)
 
 
 def test_step_time_before_every_sample_is_refused():

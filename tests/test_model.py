@@ -31,7 +31,9 @@ def blocks(c=100.0, c1=50.0, c2=10.0, rise=1e-3, lowpass=1e-3, step_vp=0.06, ste
     )
 
 
-SMALL = dict(step_vp=1e-6, step_vpf=0.8e-6)  # keeps the follower linear
+# Keeps the follower linear. The follower's exponential law leaves a residue in proportion to
+# the step, 1.5e-6 of the 1 Hz decay ratio for a 1 uV step with the reset held 3.9 ms.
+SMALL = dict(step_vp=1e-7, step_vpf=0.8e-7)
 THERMAL = 1.380649e-23 * 300.15 / 1.602176634e-19  # UT at 27 C
 
 
@@ -124,7 +126,7 @@ def test_decay_with_fast_stages_is_alpha_beta_less_the_held_part():
 @pytest.mark.parametrize("lag", [0.1, 0.4, 0.6])
 def test_decay_with_the_lowpass_lag_is_p(lag):
     # alpha beta = 0.25, so p = r + 0.25 (1 - r) = 0.325, 0.55 and 0.7, and the held half tick
-    # takes 0.1 to 0.3% off the kick's part
+    # takes 0.15 to 0.7% off the kick's part
     frame_rate = 100.0
     pixel = blocks(c=100.0, c1=100.0, c2=100.0, rise=1e-6, lowpass=lowpass_for(lag, frame_rate), **SMALL)
     samples = model.pixel_samples(pixel, model.decay_schedule(frame_rate, frames=7))

@@ -9,8 +9,8 @@ mkdir -p "$out" || exit 1
 iverilog -g2012 -o "$out/sequencer_tb.vvp" rtl/sequencer.sv tests/rtl/sequencer_tb.sv || exit 1
 
 # Run
-# The bench takes about a second. Its own 20000-tick limit can't stop a zero-delay
-# loop, which never advances time, so vvp is killed after 120 s (a hundredfold margin).
+# The bench takes well under a second. Its own 20000-tick limit can't stop a
+# zero-delay loop, which never advances time, so vvp is killed after 120 s.
 timeout 120 vvp -n "$out/sequencer_tb.vvp" > "$log" 2>&1
 status=$?
 case $status in

@@ -4,7 +4,7 @@
 
 module sequencer_tb;
 
-  localparam realtime PERIOD = 39062.5;
+  localparam realtime PERIOD = 78125.0;
   localparam realtime HALF = PERIOD / 2.0;
   localparam realtime QUARTER = PERIOD / 4.0;
 
@@ -112,7 +112,7 @@ module sequencer_tb;
       end
       WAKE1, WAKE2, SCAN: begin
         model_tick++;
-        if (model_tick == 256) begin
+        if (model_tick == 128) begin
           model_tick = 0;
           if (model_mode == WAKE1) begin
             model_mode = WAKE2;
@@ -141,8 +141,8 @@ module sequencer_tb;
     int          slot;
     int          phase;
 
-    slot = tick / 16;
-    phase = tick % 16;
+    slot = tick / 8;
+    phase = tick % 8;
     select = 16'd0;
     reset = 16'hffff;
     adapt = 1'b0;
@@ -163,13 +163,13 @@ module sequencer_tb;
       end
       WAKE1: ;
       WAKE2:
-        adapt = (tick >= 192);
+        adapt = (tick >= 96);
       SCAN: begin
         adapt = 1'b1;
         blank = 1'b0;
         select = (phase != 0) ? (16'd1 << slot) : 16'd0;
-        reset = (phase == 15 && first_half) ? (16'd1 << slot) : 16'd0;
-        valid = (phase >= 7 && phase <= 13);
+        reset = (phase == 7 && first_half) ? (16'd1 << slot) : 16'd0;
+        valid = (phase >= 3 && phase <= 5);
         pixel = slot[3:0];
         frame = (slot == 0);
       end
@@ -250,12 +250,18 @@ module sequencer_tb;
   realtime reset_rise[16];
   realtime reset_fall[16];
   realtime valid_rise;
-  realtime valid_fall;
+  realtime valid_fall = -1.0;
+  int      valid_fall_pixel = -1;
   realtime select_fall_any = -1.0;
   bit      order_on = 1'b0;
+  int      reset_gaps[16];
 
   always @(posedge VALID) valid_rise = $realtime;
-  always @(negedge VALID) valid_fall = $realtime;
+
+  always @(negedge VALID) begin
+    valid_fall = $realtime;
+    valid_fall_pixel = PIX;
+  end
 
   for (genvar k = 0; k < 16; k++) begin : g_order
     always @(posedge SEL[k]) begin
@@ -269,7 +275,19 @@ module sequencer_tb;
       end
     end
 
-    always @(posedge RST[k]) reset_rise[k] = $realtime;
+    // A pad-side sampler that lags VALID must not see the reset, so RST[k] rises
+    // exactly one tick after VALID fell in the same slot.
+    always @(posedge RST[k]) begin
+      reset_rise[k] = $realtime;
+      if (order_on && EN === 1'b1 && RST_N === 1'b1 && model_mode == SCAN) begin
+        reset_gaps[k]++;
+        check(valid_fall_pixel == k && valid_fall >= 0.0
+              && $realtime - valid_fall > PERIOD - 1.0
+              && $realtime - valid_fall < PERIOD + 1.0,
+              $sformatf("RST[%0d] rose %0.3f us after VALID fell in slot %0d, not one tick",
+                        k, ($realtime - valid_fall) / 1000.0, valid_fall_pixel));
+      end
+    end
     always @(negedge RST[k]) reset_fall[k] = $realtime;
 
     always @(negedge SEL[k]) begin
@@ -281,8 +299,8 @@ module sequencer_tb;
               $sformatf("slot %0d out of order: SEL %0.1f VALID %0.1f-%0.1f RST %0.1f-%0.1f SEL off %0.1f us",
                         k, select_rise[k] / 1000.0, valid_rise / 1000.0, valid_fall / 1000.0,
                         reset_rise[k] / 1000.0, reset_fall[k] / 1000.0, $realtime / 1000.0));
-        check(valid_fall - select_rise[k] > 13.0 * PERIOD - 1.0
-              && valid_fall - select_rise[k] < 13.0 * PERIOD + 1.0,
+        check(valid_fall - select_rise[k] > 5.0 * PERIOD - 1.0
+              && valid_fall - select_rise[k] < 5.0 * PERIOD + 1.0,
               $sformatf("slot %0d sampled %0.3f us after select", k,
                         (valid_fall - select_rise[k]) / 1000.0));
         check(reset_fall[k] - reset_rise[k] > HALF - 1.0
@@ -295,8 +313,8 @@ module sequencer_tb;
 
   always @(negedge VALID)
     if (order_on && EN === 1'b1 && RST_N === 1'b1)
-      check(PIX == model_tick / 16, $sformatf("PIX=%0d at the fall of VALID in slot %0d",
-                                               PIX, model_tick / 16));
+      check(PIX == model_tick / 8, $sformatf("PIX=%0d at the fall of VALID in slot %0d",
+                                              PIX, model_tick / 8));
 
   // Scenario helpers
   task automatic after_rise(input real fraction);
@@ -320,7 +338,7 @@ module sequencer_tb;
     adapt_edge = -1;
     release_edge = -1;
     valid_edge = -1;
-    for (edges = 1; edges <= 3 * 256 + 8; edges++) begin
+    for (edges = 1; edges <= 3 * 128 + 8; edges++) begin
       @(posedge CLK);
       #(QUARTER);
       if (bias_edge < 0 && BIAS_EN === 1'b1)
@@ -336,14 +354,14 @@ module sequencer_tb;
     end
     check(bias_edge == 3, $sformatf("%s: W1 began at edge %0d after EN rose, not 3", label,
                                     bias_edge));
-    check(adapt_edge == bias_edge + 256 + 192,
-          $sformatf("%s: ADAPT rose at tick %0d after W1 began, not 448", label,
+    check(adapt_edge == bias_edge + 128 + 96,
+          $sformatf("%s: ADAPT rose at tick %0d after W1 began, not 224", label,
                     adapt_edge - bias_edge));
-    check(release_edge == bias_edge + 512,
-          $sformatf("%s: resets fell at tick %0d after W1 began, not 512", label,
+    check(release_edge == bias_edge + 256,
+          $sformatf("%s: resets fell at tick %0d after W1 began, not 256", label,
                     release_edge - bias_edge));
-    check(valid_edge == bias_edge + 512 + 7,
-          $sformatf("%s: first VALID at tick %0d after W1 began, not 519 (frame 3, tick 7)",
+    check(valid_edge == bias_edge + 256 + 3,
+          $sformatf("%s: first VALID at tick %0d after W1 began, not 259 (frame 3, tick 3)",
                     label, valid_edge - bias_edge));
   endtask
 
@@ -378,7 +396,7 @@ module sequencer_tb;
     dut.enable_sync = 1'bx;
     dut.ready = 1'bx;
     dut.mode = 2'bx;
-    dut.tick = 8'bx;
+    dut.tick = 7'bx;
     dut.select = 16'bx;
     dut.valid = 1'bx;
     dut.pixel = 4'bx;
@@ -417,11 +435,11 @@ module sequencer_tb;
     check(model_mode == SCAN && model_tick == 0, "model did not start scanning at the first edge");
     check(FRAME === 1'b1 && SEL === 16'd0 && BLANK === 1'b0,
           "first edge after the release did not start slot 0 of a scanning frame");
-    ticks(2 * 256);
+    ticks(2 * 128);
 
     // Power-down with CLK stopped one edge after EN falls, here in RST[k]
     phase_name = "power-down, clock stopped";
-    wait (model_mode == SCAN && model_tick % 16 == 15);
+    wait (model_mode == SCAN && model_tick % 8 == 7);
     #(0.2 * PERIOD);
     EN = 1'b0;
     #1;
@@ -443,12 +461,12 @@ module sequencer_tb;
     phase_name = "wake";
     EN = 1'b1;
     check_wake("wake after stopped clock");
-    ticks(256);
+    ticks(128);
 
     // Short EN-low pulses from scanning
     for (int width = 1; width <= 3; width++) begin
       phase_name = $sformatf("EN low for %0d ticks", width);
-      wait (model_mode == SCAN && model_tick == 16 * width + 9);
+      wait (model_mode == SCAN && model_tick == 8 * width + 4);
       #(0.3 * PERIOD);
       EN = 1'b0;
       #1;
@@ -487,7 +505,7 @@ module sequencer_tb;
     #(QUARTER);
     check(model_mode == SCAN && VALID === 1'b0 && FRAME === 1'b1 && BIAS_EN === 1'b1,
           "reset during W1 did not go straight to scanning");
-    ticks(256);
+    ticks(128);
 
     // Both low, then EN rises while RST_N is still low
     phase_name = "EN and RST_N low";
@@ -516,11 +534,11 @@ module sequencer_tb;
     @(posedge CLK);
     #(QUARTER);
     check(model_mode == SCAN && FRAME === 1'b1, "no scan straight after the reset");
-    ticks(256);
+    ticks(128);
 
     // RST_N low while scanning
     phase_name = "reset while scanning";
-    wait (model_mode == SCAN && model_tick == 16 * 4 + 10);
+    wait (model_mode == SCAN && model_tick == 8 * 4 + 5);
     #(0.1 * PERIOD);
     RST_N = 1'b0;
     #1;
@@ -532,7 +550,7 @@ module sequencer_tb;
 
     // Reset, then power-down, released in that order
     phase_name = "power-down under reset";
-    wait (model_mode == SCAN && model_tick == 16 * 9 + 3);
+    wait (model_mode == SCAN && model_tick == 8 * 9 + 2);
     #(0.2 * PERIOD);
     RST_N = 1'b0;
     #1;
@@ -567,7 +585,7 @@ module sequencer_tb;
 
     // EN low in each wake frame, W2 after ADAPT has risen
     en_low_in_wake(WAKE1, 100, "EN low in W1");
-    en_low_in_wake(WAKE2, 200, "EN low in W2");
+    en_low_in_wake(WAKE2, 110, "EN low in W2");
     ticks(20);
 
     compare_on = 1'b0;
@@ -578,6 +596,8 @@ module sequencer_tb;
       check(compared[state] > 0, $sformatf("no comparison in state %s", state.name()));
       state = state.next();
     end
+    for (int k = 0; k < 16; k++)
+      check(reset_gaps[k] > 0, $sformatf("no VALID-to-RST gap checked in slot %0d", k));
     $display("scenario ended at %0.1f ticks", $realtime / PERIOD);
     scenario_done = 1'b1;
     if (failed > 0 || unknown > 0)

@@ -25,7 +25,7 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 | VSS | ground | 0 V | common ground, substrate |
 | PD[15:0] | analog | 0.6 to 1.1 V | photodiode nodes |
 | VRST | analog input | 1.2 V (1.0 to 1.4 V) | reset level of the sampling nodes |
-| CLK | input | VDDD | scan clock, 256 ticks a frame (25.6 kHz at 100 Hz frames) |
+| CLK | input | VDDD | scan clock, 128 ticks a frame (12.8 kHz at 100 Hz frames) |
 | RST_N | input | VDDD | asynchronous reset; the column stays biased and reset while it is low |
 | EN | input | VDDD | 1 runs the column, 0 powers it down at once |
 | AOUT | analog output | 1.3 to 2.5 V | buffered pixel output to the pad |
@@ -79,7 +79,7 @@ core4 layout, drawn by layout/core4.tcl and rendered by layout/plot_core4.py.
 | Command | What it does |
 |---|---|
 | `make sim CORNER=typ` | the whole column at transistor level, 100 Hz frames, a 10% step on pixel 5; prints the figures |
-| `make wake CORNER=slow` | four frames of scanning, 100 ms of power-down with CLK stopped, enable, three frames |
+| `make wake CORNER=slow` | three frames of scanning, 100 ms of power-down with CLK stopped, enable, three frames |
 | `make test` | extractor tests, the sequencer's testbench and synthesis check, then `signoff run` on every configuration in signoff/, then the open items |
 | `make layout` | draws core4 with Magic into build/layout/core4.gds (about 20 s) |
 | `make core CORNER=typ` | draws core4, runs `signoff run signoff/core4.toml` (DRC, LVS, extraction, its own row and its planted fault), then the whole column on the extracted core at the corner given |

@@ -129,7 +129,7 @@ With the new pixel the noise bench's operating point failed at fast (gmin and so
 
 ## Spread deck
 
-The spread deck no longer runs the sequencer. The bench drives the logic side of every control line in the sequencer's scan timing through the column's own kit buffers and level shifters (benches/scan_rig.inc), and reads each pixel at the start of tick 14 of its slot. It prints the spread of the last frame with its parts from the same run: the follower and buffer (AOUT less VS at the read), the pedestal at release, and the change of VS over the frame.
+The spread deck no longer runs the sequencer. The bench drives the logic side of every control line in the sequencer's scan timing through the column's own logic buffers and level shifters (benches/scan_rig.inc), and reads each pixel at the start of tick 6 of its slot of 8 (tick 14 of 16 before the scan at 8 ticks a slot). It prints the spread of the last frame with its parts from the same run: the follower and buffer (AOUT less VS at the read), the pedestal at release, and the change of VS over the frame.
 Three mismatch draws stopped on 'timestep too small' in the pad's ESD diodes (diodevdd_2kv and its substrate diode on VDDA), each at a select edge of the eighth frame, past 70 ms: one with a 5 us step and KLU, one with a 2 us step, and one with a 2 us step and 1 nF of bench decoupling on VDDA. Scratch reruns of the first two draws ran through with a 2 us step, without KLU, or with the decoupling, but no draw stopped before 70 ms. The deck therefore scans seven frames with a 2 us step and ends at 70 ms. Over nine draws of an 8-frame sign-off run the spread moved by -0.37 to +0.41 mV from the seventh frame to the eighth, so seven frames are within 1 mV of the steady level. The cause of the stops is not found.
 
 The deck now scans four frames and reads the last. Its figure is about the differences between pixels, which settle faster than the column's mean (see Reset pedestal on the drawn core). The deck prints spread_left_mv, a bound on what more frames would add to any pixel's difference from the mean, taken from the change of the last frame with a ratio of 0.8 a frame: 0.51 to 1.31 mV over the ten draws. On the drawn core as it stands (10 draws at typical, `signoff sim signoff/megamotioncolumn.toml spread --corner typ --samples 10`, 2026-12-23) the spread is 5.6 mV on average, from 3.0 to 8.2 mV, against 15 mV. Its parts, 3 sigma over the draws: the follower and buffer 3.0 to 7.9 mV, the pedestal at release 0.97 to 1.30 mV, and the change of VS over the frame 0.29 to 0.51 mV. Records at slow and fast, 3 draws each (`signoff sim signoff/records/records.toml spread --corner CORNER --samples 3`): 3.2 and 4.9 mV at slow, and 3.2 to 5.9 mV at fast (mean 4.6 mV). The first draw at slow stopped at 14.4 ms on 'timestep too small' in the substrate diode of the pad's diodevdd_2kv, the same stop as in the earlier eight-frame runs; its cause is still not found and it is listed. The seven-frame runs before the MIM repair read 10.4 mV, with 6.1 to 13.5 mV of change over the frame, which was mostly the rounding error on VS.
@@ -196,7 +196,7 @@ Two rows of the project's own check matching where it matters, with fixed seeds.
 
 On the schematic the receptor bench read an overshoot of 1.0% at typical, but on the first extracted core 20 to 39% over the corners, with the held pixel's time constant grown from 1.8 to 4.8 ms. VP of the released unstepped twin drifted upward by 0.38 mV/ms while VFB held, so about 15 fA was leaving VFB, and the bench read the drift as overshoot. Removing any of several unrelated groups of wiring capacitors from the extracted netlist brought the overshoot back to 0.5 to 1.9%, and KLU, abstol = 1e-16 or trapezoidal integration each gave a different figure (8.6 to 29.7%, and once a step of -13.5 mV). The figure was numerical noise.
 The kit's cap_cmim puts a 55 mohm resistor in series with its PLUS pin, the top plate. Every MIM in the pixel had its top plate on a floating node (VFB for Cf and Cp, VS for C). The current into such a node is then the difference of node voltages of about 1.5 V across 18 S, which double precision resolves only to a few femtoamps, and the charge on the node walks by that much. In a scratch copy of the extracted receptor run with the resistor raised to 1 ohm or 100 ohm, the overshoot read 0% and the held time constant 1.96 to 2.03 ms with every solver option, and with the pins swapped in the netlist the result was the same.
-Fix: the top plates are on the driven nets (VP for Cf and C, VSS for Cp) and the bottom plates on VFB and VS. A Metal4 sheet on VSS under Cp and Cf keeps the channel's switching lines off VFB's bottom plates (56 fF more from VFB to VSS, which raises At from about 20 to 22 on the drawn core). C covers only the VP, VSS, FS and VS tracks and has no shield. On the extracted core the receptor bench now reads 0% at every corner and crossing (`signoff sim ... receptor`, 2026-12-23, with C = 164 fF). The receptor's time constant with its reset open, the case of the plan's budget of 0.5 to 2 ms, is 0.64 to 0.95 ms over the corners. With the reset held, C loads VP and it is 2.1 to 3.1 ms, which applies only during the 20 us reset and the two wake frames. The same fix settled the decay ratio (see Decay ratio and the time step), and the pd_charge figure at slow_bcs fell from 1.95 fC to 0.16 fC.
+Fix: the top plates are on the driven nets (VP for Cf and C, VSS for Cp) and the bottom plates on VFB and VS. A Metal4 sheet on VSS under Cp and Cf keeps the channel's switching lines off VFB's bottom plates (56 fF more from VFB to VSS, which raises At from about 20 to 22 on the drawn core). C covers only the VP, VSS, FS and VS tracks and has no shield. On the extracted core the receptor bench now reads 0% at every corner and crossing (`signoff sim ... receptor`, 2026-12-23, with C = 164 fF). The receptor's time constant with its reset open, the case of the plan's budget of 0.5 to 2 ms, is 0.64 to 0.95 ms over the corners. With the reset held, C loads VP and it is 2.1 to 3.1 ms, which applies only during the reset (20 us then, 39 us at 8 ticks a slot) and the two wake frames. The same fix settled the decay ratio (see Decay ratio and the time step), and the pd_charge figure at slow_bcs fell from 1.95 fC to 0.16 fC.
 
 ## Reset pedestal on the drawn core
 
@@ -261,7 +261,7 @@ With the reset lines first driven by bench sources with 50 ns edges, the pedesta
 
 ## Sequencer bench and flow
 
-The sequencer's testbench (tests/rtl/sequencer_tb.sv) compares every output with its reference model at every half tick. As first written it never released RST_N during a power-down, never powered down from unknown flops with RST_N high, never dropped EN inside a wake frame, counted unknown outputs with the failed checks, and read a stray $finish as a pass. Those scenarios are in now, unknown outputs have their own count, every model state must be reached, and an early end fails. tests/rtl/run_bench.sh runs it as the bench `sequencer` (21519 checks, no failure, in the CI runs below).
+The sequencer's testbench (tests/rtl/sequencer_tb.sv) compares every output with its reference model at every half tick. As first written it never released RST_N during a power-down, never powered down from unknown flops with RST_N high, never dropped EN inside a wake frame, counted unknown outputs with the failed checks, and read a stray $finish as a pass. Those scenarios are in now, unknown outputs have their own count, every model state must be reached, and an early end fails. tests/rtl/run_bench.sh runs it as the bench `sequencer` (21519 checks, no failure, in the CI runs below; 13087 at 8 ticks a slot, whose frames are half as many ticks).
 
 The flow (flow/) runs the stock OpenROAD flow with the slow and fast Liberty, a 10 us clock and a 5% derate. Timing-driven global placement stopped with RSZ-2008 on the first run, so GPL_TIMING_DRIVEN is 0. The ready latch's gate is RST_N, so the timer leaves the paths from the latch unclocked. The latch changes only while EN or RST_N holds every register cleared, which the constraints file explains, and the paths to ADAPT and BIAS_EN are asynchronous by design. The bench `flow` read 0.449 ns of slack at slow, 0.159 ns at fast and no routing violation in the CI runs below, in 1.1 minutes.
 
