@@ -70,3 +70,8 @@ Xstart15 xcore3.xpix3.vp xcore3.xpix3.xrec.vfb xcore3.xpix3.xrec.va adapted_star
 * The operating point of the extracted core at slow needs more than the default 100
 * Newton iterations.
 .option method=gear reltol=1e-4 gshunt=1e-16 xtrtol=7 klu itl1=1000
+* Some mismatch draws of the spread deck lost their operating point in the pad's ESD diode
+* (diodevdd_2kv), where gmin and source stepping both failed. A nodeset on the column and the
+* pad at the no-motion level, VRST plus a follower's gate-source voltage, only guides the
+* first Newton steps.
+.nodeset v(AOUT)=2.0 v(COL)=2.0
