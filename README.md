@@ -35,36 +35,36 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 
 ## Results
 
-core4 (four pixels with their low-pass stages and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters, kit buffers) from its schematic. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit e2bd7be (2026-12-24), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.939 to 0.949 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
+core4 (four pixels with their low-pass stages and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters) from its schematic. In the column, wake and spread decks a resistive stand-in takes the place of the kit's logic buffers (design notes, Cost of the sign-off run). The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 83e70a4 (2026-12-24), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.939 to 0.949 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the sequencer's own power from the flow, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 55.7 / 56.0 mV | 49.9 / 50.2 mV | 64.5 / 64.7 mV | met, extracted core |
-| alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.667 / 0.667 | 0.675 / 0.674 | 0.659 / 0.658 | met, extracted core |
-| tau, 100 pA / 1 nA | 20 to 45 ms | 24.7 / 24.7 ms | 25.4 / 25.4 ms | 23.9 / 23.9 ms | met, extracted core |
+| first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 55.7 / 56.0 mV | 49.9 / 50.2 mV | 64.4 / 64.7 mV | met, extracted core |
+| alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.666 / 0.665 | 0.674 / 0.674 | 0.656 / 0.656 | met, extracted core |
+| tau, 100 pA / 1 nA | 20 to 45 ms | 24.6 / 24.5 ms | 25.3 / 25.3 ms | 23.7 / 23.7 ms | met, extracted core |
 | function at typical (whole column) | 40 mV or more | 55.7 mV | | | met |
-| false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 6.2 / 6.2 mV | 4.5 / 4.5 mV | 8.3 / 8.4 mV | met |
-| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 5.4 mV | | | met, extracted core |
+| false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 6.5 / 6.5 mV | 4.6 / 4.6 mV | 8.8 / 8.9 mV | met |
+| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 5.9 mV | | | met, extracted core |
 | settling 200 us after select | 2 mV or less | | 0.17 mV | | met |
 | buffer phase margin | 60 deg or more | 67.4 deg | 68.4 deg | 66.2 deg | met |
 | receptor overshoot, 1% step | 20% or less | 0% | 0% | 0.02% | met, extracted core |
 | active power, 100 Hz frames | 8 uW or less | 4.13 uW | | | met |
 | bias start-up to 5% | 10 ms or less | 0.39 ms | 0.51 ms | 0.28 ms | met |
-| power-down current, 1 nA on every pixel | 50 nA or less | | | 21.0 nA | met |
-| wake: largest change in frame 3 after enable | 20 mV or less | 5.9 mV | 4.0 mV | 7.7 mV | met, against each pixel's steady level bounded from frames 3 and 4 of scanning |
+| power-down current, 1 nA on every pixel | 50 nA or less | | | 20.9 nA | met |
+| wake: largest change in frame 3 after enable | 20 mV or less | 6.3 mV | 4.2 mV | 8.3 mV | met, against each pixel's steady level bounded from frames 2 and 3 of scanning |
 | VFB charge in 100 ms of power-down (own row) | 1.6 fC or less | 0.67 fC | 0.65 fC | 0.32 fC | met |
 | low-pass time constant (own row) | 2.5 to 4 ms | 3.41 ms | 3.85 ms | 2.96 ms | met, extracted core |
 | level shifters that fail to flip, 10 mismatch samples (own row) | none | | 0 | | met |
 | bias start-up under mismatch, 10 samples at each corner (own row) | 10 ms or less | 0.38 to 0.41 ms | 0.49 to 0.53 ms | 0.27 to 0.29 ms | met |
 | first sample from 20 pA to 20 nA (stretch) | within 6 dB | 1.00 dB | 1.18 dB | 0.81 dB | met |
 | temporal noise, estimate (stretch) | under 1 mV rms | 0.73 mV | 0.67 mV | 0.84 mV | met, extracted core; shares by device in the design notes |
-| model against transistors on alpha beta | 0.03 or less | 0.0007 | 0.0001 | 0.0004 | met; model from block figures of the extracted core, transistors one pixel of it |
-| alpha beta of the model of one pixel (own row) | 0.60 to 0.80 | 0.669 | 0.678 | 0.659 | met, model |
+| model against transistors on alpha beta | 0.03 or less | 0.0006 | 0.0001 | 0.0003 | met; model from block figures of the extracted core, transistors one pixel of it |
+| alpha beta of the model of one pixel (own row) | 0.60 to 0.80 | 0.667 | 0.676 | 0.657 | met, model |
 | sequencer bench and reset test | no failure | 0 | | | met, RTL simulation in Icarus |
-| sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.449 / 0.159 ns | | | met, routed netlist of the stock OpenROAD flow |
+| sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.416 / 0.145 ns | | | met, routed netlist of the stock OpenROAD flow |
 | sequencer routing violations | none | 0 | | | met |
 
-The run ended SIGNOFF PASS for the column and for core4, and each of the five planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16 and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. That `.ci/run`, with nothing else running, took 64.5 minutes and 454 CPU-minutes on 8 cores, against the 30 minutes and 150 CPU-minutes that CI aims at (355 CPU-minutes before the low-pass stage, design notes, Cost of the sign-off run). Every figure but two rows matches the `make signoff` run of 672b3bf before it. In that run the receptor deck's operating point at slow, 1 nA landed on a collapsed receptor, the start-up deck under mismatch still expected the old VAMP current, and the model bench's own repeat check stopped the planted half-size C at slow. The receptor deck now uses KLU, the start-up deck's window follows the new current and the repeat check allows 1e-3. The run time and the other open items stand in signoff/pending with their reasons, which `make test` prints. The corner crossings and the other records outside CI are tabled in doc/design_notes.md, from the circuit before the low-pass stage.
+The run ended SIGNOFF PASS for the column and for core4, and each of the five planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16 and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The scan now runs 8 ticks a slot, so the sample comes 391 us after select with a 39 us reset, and alpha beta reads about 0.002 lower than in the record of a1b9df5, which the model traces to the longer reset (design notes, Cost of the sign-off run). That `.ci/run`, with nothing else running, took 14.7 minutes and 103.5 CPU-minutes on 8 cores, against 25.0 minutes and 172.0 CPU-minutes for a1b9df5 on the same machine earlier the same day: a ratio of 0.60 against the 0.45 asked for, and within the 20 minutes asked for. Unchanged short decks ran 1.4 to 1.5 times slower in this run than in that one, so the machine itself had slowed, and the budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were run again on this circuit and are tabled in doc/design_notes.md, with the spread at slow still open.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 
@@ -83,11 +83,11 @@ core4 layout, drawn by layout/core4.tcl and rendered by layout/plot_core4.py.
 | `make test` | extractor tests, the sequencer's testbench and synthesis check, then `signoff run` on every configuration in signoff/, then the open items |
 | `make layout` | draws core4 with Magic into build/layout/core4.gds (about 20 s) |
 | `make core CORNER=typ` | draws core4, runs `signoff run signoff/core4.toml` (DRC, LVS, extraction, its own row and its planted fault), then the whole column on the extracted core at the corner given |
-| `make records` | the runs kept outside CI: the corner crossings, VRST at 1.0 and 1.4 V at slow, and the column with the kit's n+ diode |
+| `make records` | the runs kept outside CI: the corner crossings, VRST at 1.0 and 1.4 V at slow, the column with the kit's n+ diode, the spread at slow and fast, the logic buffer bench, and the column and wake decks with the kit's logic buffers in place of their stand-in |
 | `make model FRAME=30 CORNER=typ` | the model's block simulations at the corner, the model's figures at the frame rate given, and one pixel's decay on transistors beside them (about a minute) |
 | `make sweep-rate` | the model's decay and tau from 10 to 300 Hz frames at typ, slow and fast, into doc/sweep_rate.csv and doc/sweep_rate.png (about a minute) |
 | `make sweep-rate-transistors` | one pixel of the extracted core on transistors at 30, 100 and 300 Hz frames at typ, into doc/sweep_rate_transistors.csv, run outside CI |
-| `make flow` | the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell, then its worst slack at the slow and fast Liberty corners and its routing violations (about a minute on 2 cores) |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow on sg13g2_stdcell, then its worst slack at the slow and fast Liberty corners, its routing violations and its power at 12.8 kHz (about a minute on 2 cores) |
 | `make figures RECORD_ARGS=...` | copies the last sign-off run's figures and the model's block figures from build/signoff into doc/figures, with the run named in doc/figures/run.md |
 | `make noise-shares` | the noise bench at typ, slow and fast, then each device's share of the sample noise (about a minute) |
 | `make noise-transient` | the noise bench at typ against a transient of one pixel over 210 frames with seeded noise sources sized from .noise (about 15 minutes on 3 cores; NETLIST=schematic for the schematic core4) |
@@ -100,17 +100,17 @@ The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file: photoreceptor, lowpass, sampler, pixel, mux_switch, core4, buffer, bias, level_shifter, adapt_driver, sequencer (d_cosim wrapper), column (top level, whose logic and analog parts are in column_logic.inc and column_analog.inc so that the column decks can place them at their own top level) |
+| cells/ | one block a file: photoreceptor, lowpass, sampler, pixel, mux_switch, core4, buffer, bias, level_shifter, adapt_driver, logic_buffer (the kit buffer between the sequencer and a level shifter or pin), sequencer (d_cosim wrapper), column (top level, whose logic and analog parts are in column_logic.inc and column_analog.inc so that the column decks can place them at their own top level) |
 | layout/ | core4.tcl, the Magic script that draws core4; core4_alpha.sp, the short deck of its own row; plot_core4.py, which renders doc/core4.png |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | plain ngspice testbenches, one for each row of the specification, the supply bench, and the rigs and control-section includes that the column decks share |
+| benches/ | plain ngspice testbenches, one for each row of the specification, the supply and logic buffer benches, the rigs and control-section includes that the column decks share, and the stand-in for the kit's logic buffers that the column, wake and spread decks use |
 | megamotioncolumn/measure.py | the sample, alpha-beta and settling extractors that the benches call |
 | megamotioncolumn/model.py | the model of one pixel from its block figures |
 | megamotioncolumn/model_bench.py | the model's bench: block simulations (benches/model_*.sp), the model, and one pixel's decay on transistors |
 | megamotioncolumn/sweep_rate.py, datasheet.py | the frame-rate sweep and the datasheet generator, which also records the supply bench's figures |
 | megamotioncolumn/noise_shares.py | each device's share of the sample noise, from runs of the noise bench |
 | megamotioncolumn/noise_transient.py | the transient check of the noise estimate: seeded sources sized from .noise, the samples and their spread |
-| flow/ | the sequencer's stock OpenROAD flow: configuration, constraints, hooks, and run.sh, which prints its slack and routing figures |
+| flow/ | the sequencer's stock OpenROAD flow: configuration, constraints, hooks, and run.sh, which prints its slack and routing figures and its power at the typical Liberty corner from a gate-level simulation of the routed netlist (power_tb.v, power.tcl) |
 | tests/ | the tests of the extractors, the model and the datasheet generator (inputs written into tests/cases/ by tests/make_cases.py), the sequencer's testbench and its bench script, and the planted faults |
 | signoff/ | the sign-off configurations (the column, and core4 of kind analog), the locked limits, the open items, and records/records.toml with the extra corners of `make records` |
 | doc/ | the datasheet (generated), the design review table, the design notes, the plots and their tables, and figures/, the record of the last sign-off run that the datasheet is made from |

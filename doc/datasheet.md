@@ -13,7 +13,7 @@ megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 
 | VSS | ground | 0 V | common ground, substrate |
 | PD[15:0] | analog | 0.6 to 1.1 V | photodiode nodes |
 | VRST | analog input | 1.2 V (1.0 to 1.4 V) | reset level of the sampling nodes |
-| CLK | input | VDDD | scan clock, 256 ticks a frame (25.6 kHz at 100 Hz frames) |
+| CLK | input | VDDD | scan clock, 128 ticks a frame (12.8 kHz at 100 Hz frames) |
 | RST_N | input | VDDD | asynchronous reset; the column stays biased and reset while it is low |
 | EN | input | VDDD | 1 runs the column, 0 powers it down at once |
 | AOUT | analog output | 1.3 to 2.5 V | buffered pixel output to the pad |
@@ -23,23 +23,23 @@ megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 
 
 ## Scan timing
 
-A frame has 16 slots of 16 ticks of CLK, so CLK runs at 256 times the frame rate (25.6 kHz for 100 Hz frames). Slot k belongs to pixel k and runs as follows.
+A frame has 16 slots of 8 ticks of CLK, so CLK runs at 128 times the frame rate (12.8 kHz for 100 Hz frames). Slot k belongs to pixel k and runs as follows.
 
 | Tick of slot k | Action |
 |---|---|
 | 0 | every SEL low, break before make |
-| 1 to 15 | SEL[k] high |
-| 7 to 13 | VALID high and PIX = k |
-| end of 13 | VALID falls and the sample is taken, 13 ticks after select (508 us at 100 Hz frames) |
-| 15, first half | RST[k] high for half a tick (20 us at 100 Hz frames) while SEL[k] is still high |
+| 1 to 7 | SEL[k] high |
+| 3 to 5 | VALID high and PIX = k |
+| end of 5 | VALID falls and the sample is taken, 5 ticks after select (391 us at 100 Hz frames) |
+| 7, first half | RST[k] high for half a tick (39 us at 100 Hz frames) while SEL[k] is still high |
 
-The sample should be read from AOUT at the fall of VALID. FRAME is high during the slot of pixel 0. Note that pixel k is sampled 16k + 14 ticks into the frame, so the 16 pixels see the scene at 16 instants spread over the frame.
+The sample should be read from AOUT at the fall of VALID. FRAME is high during the slot of pixel 0. Note that pixel k is sampled 8k + 6 ticks into the frame, so the 16 pixels see the scene at 16 instants spread over the frame.
 
 ## Power-down and wake
 
 EN low powers the column down at once and asynchronously. ADAPT falls, every RST rises, BIAS_EN falls, BLANK rises and VALID falls together, and CLK may stop at any time afterwards. The adapt switches open first, so each receptor's adaptation state stays on Cp while VP collapses, and the adapt driver holds their gates at 4/7 of VDDA to keep them from leaking into it.
 
-After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, and ADAPT rises at tick 192 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below.
+After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, and ADAPT rises at tick 96 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below.
 
 ## Sign-off figures
 
@@ -47,44 +47,47 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 
 | Files | Commit | Date | Command | Cores |
 |---|---|---|---|---|
-| megamotioncolumn_values.csv, core4_values.csv | e2bd7be | 2026-12-24 06:32 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
-| model_typ.json, model_slow.json, model_fast.json | e2bd7be | 2026-12-24 06:32 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| megamotioncolumn_values.csv, core4_values.csv | 83e70a4 | 2026-12-24 16:40 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| model_typ.json, model_slow.json, model_fast.json | 83e70a4 | 2026-12-24 16:40 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| sequencer_flow.txt | 83e70a4 | 2026-12-24 16:40 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
 
 An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.
 
 | Row | Figure | Condition | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
-| `pd_current` | Power-down current from the analog supply and the level shifters, 1 nA on every pixel |  | at most 50 nA |  |  | 21 nA | extracted core4 |
-| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 5.95 mV | 3.95 mV | 7.71 mV | extracted core4 |
-| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 55.7 mV | 49.9 mV | 64.5 mV | extracted core4 |
+| `pd_current` | Power-down current from the analog supply and the level shifters, 1 nA on every pixel |  | at most 50 nA |  |  | 20.9 nA | extracted core4 |
+| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 6.34 mV | 4.17 mV | 8.3 mV | extracted core4 |
+| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 55.7 mV | 49.9 mV | 64.4 mV | extracted core4 |
 | `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 56 mV | 50.2 mV | 64.7 mV | extracted core4 |
-| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.667 | 0.675 | 0.659 | extracted core4 |
-| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.667 | 0.674 | 0.658 | extracted core4 |
-| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 24.7 ms | 25.4 ms | 23.9 ms | extracted core4 |
-| `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 24.7 ms | 25.4 ms | 23.9 ms | extracted core4 |
+| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.666 | 0.674 | 0.656 | extracted core4 |
+| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.665 | 0.674 | 0.656 | extracted core4 |
+| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 24.6 ms | 25.3 ms | 23.7 ms | extracted core4 |
+| `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 24.5 ms | 25.3 ms | 23.7 ms | extracted core4 |
 | `function_typ` | Whole column at typical: step on pixel 5 seen at the pad | 100 pA | at least 40 mV | 55.7 mV |  |  | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 6.19 mV | 4.46 mV | 8.34 mV | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 6.22 mV | 4.48 mV | 8.43 mV | extracted core4 |
-| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.44 mV (mean of 10 samples) |  |  | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 6.47 mV | 4.57 mV | 8.81 mV | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 6.5 mV | 4.61 mV | 8.88 mV | extracted core4 |
+| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.85 mV (mean of 10 samples) |  |  | extracted core4 |
 | `settle` | Buffer output error 200 us after select, full-range step, worse of both directions (transistors) |  | at most 2 mV |  | 0.174 mV |  | extracted core4 |
 | `buffer_phase_margin` | Buffer phase margin as a follower into 5 pF and the pad's ESD diodes |  | at least 60 deg | 67.4 deg | 68.4 deg | 66.2 deg | schematic |
 | `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | 0 % | 0 % | 0.0194 % | extracted core4 |
 | `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 1 nA | at most 20 % | 0 % | 0 % | 0 % | extracted core4 |
 | `power` | Active power from every supply at 100 Hz frames | 100 pA | at most 8 uW | 4.13 uW |  |  | extracted core4 |
 | `startup` | Bias start-up: time to within 5% of the final reference current, worse of supply ramp and enable |  | at most 10 ms | 0.388 ms | 0.507 ms | 0.277 ms | schematic |
-| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 7.30e-04 | 1.33e-04 | 3.72e-04 | model |
+| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 6.21e-04 | 5.84e-05 | 2.54e-04 | model |
 | `logic_bench` | Self-checking sequencer bench and reset test: failed checks and unknown outputs |  | 0 | 0 |  |  | RTL simulation |
-| `logic_slack_slow` | Worst setup and hold slack of the routed sequencer at the slow corner |  | at least 0 ns | 0.449 ns |  |  | OpenROAD flow, routed netlist |
-| `logic_slack_fast` | Worst setup and hold slack of the routed sequencer at the fast corner |  | at least 0 ns | 0.159 ns |  |  | OpenROAD flow, routed netlist |
+| `logic_slack_slow` | Worst setup and hold slack of the routed sequencer at the slow corner |  | at least 0 ns | 0.416 ns |  |  | OpenROAD flow, routed netlist |
+| `logic_slack_fast` | Worst setup and hold slack of the routed sequencer at the fast corner |  | at least 0 ns | 0.145 ns |  |  | OpenROAD flow, routed netlist |
 | `logic_route` | Routing violations of the sequencer |  | 0 | 0 |  |  | OpenROAD flow, routed netlist |
 | `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | 0.998 dB | 1.18 dB | 0.814 dB | extracted core4 |
 | `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 0.734 mV | 0.668 mV | 0.839 mV | extracted core4 |
 | `pd_charge` | Charge gained by VFB in 100 ms of power-down, worst pixel from 20 pA to 20 nA (1.6 fC on Cf = 40 fF is one n UT at wake) |  | at most 1.6 fC | 0.671 fC | 0.648 fC | 0.316 fC | extracted core4 |
 | `lowpass_tau` | Time constant of the low-pass stage between VP and C, from the corner of VPF/VP: at least 2.5 ms for the noise row, at most 4 ms for the step to be 88% complete at the next sample |  | 2.5 to 4 ms | 3.41 ms | 3.85 ms | 2.96 ms | extracted core4 |
-| `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.669 | 0.678 | 0.659 | model |
+| `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.667 | 0.676 | 0.657 | model |
 | `level_shifter_flip` | Level shifters of 35 that fail to flip within 2 us of the logic edge (mismatch, transistors) |  | 0 |  | 0 (10 samples) |  | schematic |
 | `startup_mismatch` | Bias start-up to 5% under mismatch, worse of supply ramp and enable (mismatch, transistors) |  | at most 10 ms | 0.38 to 0.406 ms (10 samples) | 0.495 to 0.533 ms (10 samples) | 0.273 to 0.288 ms (10 samples) | schematic |
 | `alpha` | Share of a VP step that reaches VS, alpha = C/(C+C2), pixel 0 after a 10% step at 100 pA; at least 0.80, so that alpha beta reaches 0.60 with beta near 0.75 |  | at least 0.8 | 0.944 | 0.949 | 0.939 | extracted core4 |
+
+The power row counts VDDA and VDDD as the column decks simulate them, with the sequencer in an RTL co-simulation and a resistive stand-in for every kit buffer between the sequencer and the level shifters. The sequencer's own power on VDDD is 0.0896 uW at the typical Liberty corner with CLK at 12.8 kHz, from the routed netlist of the stock OpenROAD flow with the switching activity of two scanned frames of its gate-level simulation (sequencer_flow.txt of the same run). The macro's total at 100 Hz frames is the power row plus this figure.
 
 ## Model figures at 100 Hz frames
 
@@ -92,9 +95,9 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 
 | Figure | Unit | typ (model) | slow (model) | fast (model) |
 |---|---|---|---|---|
-| first sample after a 10% step | mV | 56.2 | 49.8 | 66.2 |
-| decay per frame, alpha beta |  | 0.669 | 0.678 | 0.659 |
-| time constant | ms | 24.9 | 25.7 | 24 |
+| first sample after a 10% step | mV | 56.1 | 49.7 | 66.2 |
+| decay per frame, alpha beta |  | 0.667 | 0.676 | 0.657 |
+| time constant | ms | 24.7 | 25.5 | 23.8 |
 | alpha = C/(C+C2) |  | 0.943 | 0.948 | 0.938 |
 | beta = C/(C+C1) |  | 0.696 | 0.697 | 0.695 |
 | C | fF | 997 | 1096 | 898 |
@@ -106,15 +109,15 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 | low-pass stage time constant | ms | 3.43 | 3.84 | 2.98 |
 | low-pass stage gain, VPF over VP |  | 0.817 | 0.82 | 0.809 |
 | share of a reset kick left on VPF after a frame |  | 0.0541 | 0.074 | 0.0348 |
-| reset pedestal on VS | mV | -4.85 | -3.01 | -7.16 |
-| offset at the pad, pedestal built up over frames | mV | -15.1 | -9.56 | -22 |
+| reset pedestal on VS | mV | -4.89 | -2.99 | -7.17 |
+| offset at the pad, pedestal built up over frames | mV | -15.2 | -9.46 | -21.9 |
 | follower level shift, source above gate | mV | 605 | 685 | 505 |
-| charge injected onto VS at reset release | fC | -1.76 | -1.18 | -2.39 |
+| charge injected onto VS at reset release | fC | -1.77 | -1.17 | -2.39 |
 | kT/C on VS | mV rms | 0.0626 | 0.0571 | 0.0703 |
-| receptor and low-pass noise in one sample, estimate | mV rms | 0.696 | 0.634 | 0.801 |
-| reset noise at the pad, estimate | mV rms | 0.0491 | 0.0441 | 0.0564 |
+| receptor and low-pass noise in one sample, estimate | mV rms | 0.697 | 0.634 | 0.801 |
+| reset noise at the pad, estimate | mV rms | 0.0492 | 0.0442 | 0.0566 |
 | readout noise at the pad, estimate | mV rms | 0.224 | 0.213 | 0.242 |
-| total noise of one sample, estimate | mV rms | 0.733 | 0.67 | 0.838 |
+| total noise of one sample, estimate | mV rms | 0.733 | 0.67 | 0.839 |
 
 ![column output after a 10% step](step_response.png)
 
@@ -122,7 +125,7 @@ The plot shows the five samples after a 10% step at 100 Hz frames. The first sam
 
 ## Frame rate
 
-Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 24.9 ms at 100 Hz frames at typ (model). Two effects of the low-pass stage between VP and C move the decay per frame. The reset holds VS for half a tick, and what VPF recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates VPF has not recovered the reset's kick by the next sample. A share r = exp(-T/tau) of it is left, and the decay per frame rises to r + alpha beta (1 - r).
+Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 24.7 ms at 100 Hz frames at typ (model). Two effects of the low-pass stage between VP and C move the decay per frame. The reset holds VS for half a tick, and what VPF recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates VPF has not recovered the reset's kick by the next sample. A share r = exp(-T/tau) of it is left, and the decay per frame rises to r + alpha beta (1 - r).
 
 ![time constant against frame rate](sweep_rate.png)
 
@@ -145,7 +148,7 @@ Each sample carries the receptor's noise, filtered by the low-pass stage between
 |---|---|---|---|---|---|---|---|
 | typ | 0.734 | 4.4 | 3.41 | 55.7 | 0.76% | 56 | 0.75% |
 | slow | 0.668 | 4.01 | 3.85 | 49.9 | 0.77% | 50.2 | 0.76% |
-| fast | 0.839 | 5.03 | 2.96 | 64.5 | 0.75% | 64.7 | 0.74% |
+| fast | 0.839 | 5.03 | 2.96 | 64.4 | 0.75% | 64.7 | 0.74% |
 
 ## Supply rejection
 
@@ -171,7 +174,7 @@ From about 1 kHz up the readout path dominates. The buffer's pMOS driver passes 
 
 Lamps on the mains flicker at twice its frequency, 100 Hz on 50 Hz mains and 120 Hz on 60 Hz mains. LED and fluorescent lamps often modulate their light by 10 to 20% or more. The receptor responds to the logarithm of light, so light of L0 (1 + m sin(2 pi f t)) drives VP towards step_vp/ln(1.1) times ln(1 + m sin(2 pi f t)), where step_vp is the receptor's response to a 10% step. For m = 10% that target swings from -82.3 to 74.5 mV at typ, as far as a 10% step of light moves it, before the low-pass stage. Because every sample is a difference over one frame, what reaches the output depends on how the flicker relates to the frame rate.
 
-When the frame rate is a sub-multiple of the flicker frequency, every pixel sees the flicker at the same phase in every frame, so the flicker aliases to DC and the reset removes it. What is left comes from the part of the frame that the sampling node does not follow. It floats only from the release of its reset (middle of tick 15 of its slot) to its next sample (end of tick 13), 1.5 ticks short of a frame, and during the reset C loads the low-pass stage. The residue follows the slope of the flicker at the pixel's own sample instant. Pixel k is sampled 16k + 14 ticks into the frame, so the residue forms a fixed pattern along the column, with one period for each flicker period in a frame. A tick lasts longer at a lower frame rate, and the pattern grows as the frame rate falls.
+When the frame rate is a sub-multiple of the flicker frequency, every pixel sees the flicker at the same phase in every frame, so the flicker aliases to DC and the reset removes it. What is left comes from the part of the frame that the sampling node does not follow. It floats only from the release of its reset (middle of tick 7 of its slot) to its next sample (end of tick 5), 1.5 ticks short of a frame, and during the reset C loads the low-pass stage. The residue follows the slope of the flicker at the pixel's own sample instant. Pixel k is sampled 8k + 6 ticks into the frame, so the residue forms a fixed pattern along the column, with one period for each flicker period in a frame. A tick lasts longer at a lower frame rate, and the pattern grows as the frame rate falls.
 
 The mains frequency is never exact. With the flicker off its sub-multiple by d, the phase at each sample instant slides through a whole cycle every 1/d seconds, and the output turns into a slow beat at d that grows with d and with the frame period. We allow the mains 0.2 Hz either side of nominal, so the flicker moves by up to 0.4 Hz.
 
@@ -181,32 +184,32 @@ The table gives the model's output at typ for sinusoidal flicker of 10% depth, u
 
 | Frame rate | Flicker | Alias | Largest output (mV) | Largest change between frames (mV) | Range across pixels (mV) | Largest output, flicker up to 0.4 Hz off (mV) | Largest output at 20% depth (mV) |
 |---|---|---|---|---|---|---|---|
-| 20 Hz | 100 Hz | DC | 4.78 | 5.02e-04 | 6.86 | 13.2 | 7.79 |
-| 20 Hz | 120 Hz | DC | 5.03 | 4.77e-04 | 7.1 | 11.9 | 7.98 |
-| 25 Hz | 100 Hz | DC | 3.78 | 5.14e-04 | 5.44 | 11 | 6.17 |
-| 25 Hz | 120 Hz | 5 Hz | 20.5 | 27.6 | 36.4 | as at nominal | 25 |
-| 30 Hz | 100 Hz | 10 Hz | 22.6 | 42.3 | 43.2 | as at nominal | 29 |
-| 30 Hz | 120 Hz | DC | 3.34 | 5.01e-04 | 4.73 | 8.4 | 5.39 |
-| 50 Hz | 100 Hz | DC | 1.83 | 5.47e-04 | 2.66 | 5.8 | 2.98 |
-| 50 Hz | 120 Hz | 20 Hz | 18.5 | 35.9 | 35.9 | as at nominal | 22.6 |
-| 60 Hz | 100 Hz | 20 Hz | 23.5 | 42.7 | 43.7 | as at nominal | 29 |
-| 60 Hz | 120 Hz | DC | 1.65 | 5.57e-04 | 2.34 | 4.4 | 2.67 |
-| 100 Hz | 100 Hz | DC | 0.986 | 9.21e-04 | 1.4 | 2.96 | 1.49 |
-| 100 Hz | 120 Hz | 20 Hz | 18.3 | 27.4 | 33.5 | as at nominal | 24.8 |
-| 120 Hz | 100 Hz | 20 Hz | 23.5 | 28.1 | 40.4 | as at nominal | 33.4 |
-| 120 Hz | 120 Hz | DC | 0.815 | 0.0012 | 1.16 | 2.24 | 1.32 |
+| 20 Hz | 100 Hz | DC | 9.71 | 4.62e-04 | 13.9 | 17.1 | 15.2 |
+| 20 Hz | 120 Hz | DC | 9.37 | 4.33e-04 | 13.5 | 15.8 | 13.3 |
+| 25 Hz | 100 Hz | DC | 7.79 | 4.70e-04 | 11.1 | 14.2 | 12.5 |
+| 25 Hz | 120 Hz | 5 Hz | 19.9 | 29 | 36.1 | as at nominal | 26.4 |
+| 30 Hz | 100 Hz | 10 Hz | 22.6 | 41.9 | 42.6 | as at nominal | 29.9 |
+| 30 Hz | 120 Hz | DC | 6.63 | 4.60e-04 | 9.4 | 11.3 | 10.3 |
+| 50 Hz | 100 Hz | DC | 3.78 | 5.28e-04 | 5.44 | 7.65 | 6.17 |
+| 50 Hz | 120 Hz | 20 Hz | 18.5 | 35.6 | 36.2 | as at nominal | 23 |
+| 60 Hz | 100 Hz | 20 Hz | 23.5 | 43 | 43.9 | as at nominal | 28.8 |
+| 60 Hz | 120 Hz | DC | 3.34 | 5.38e-04 | 4.73 | 6 | 5.39 |
+| 100 Hz | 100 Hz | DC | 1.94 | 8.90e-04 | 2.78 | 3.92 | 2.98 |
+| 100 Hz | 120 Hz | 20 Hz | 18.1 | 27.2 | 33.1 | as at nominal | 24.5 |
+| 120 Hz | 100 Hz | 20 Hz | 23.7 | 28.4 | 40.8 | as at nominal | 33.9 |
+| 120 Hz | 120 Hz | DC | 1.65 | 0.00116 | 2.34 | 3.06 | 2.67 |
 
 ![output under flickering light](flicker.png)
 
 The plot shows pixel 0 over 20 frames under 100 Hz flicker (left), where 30 and 60 Hz frames beat and 25 and 100 Hz frames hold a small steady residue, and the residue along the column in one frame at three sub-multiple rates (right).
 
-At a sub-multiple rate and nominal mains, the largest output is 0.986 mV at 100 Hz frames, 1.83 mV at 50 Hz and 3.78 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 2.96, 5.8 and 11 mV, and changes by at most 1.43 mV between frames. At any other rate it reaches 18.3 to 23.5 mV and changes by up to 42.7 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
+At a sub-multiple rate and nominal mains, the largest output is 1.94 mV at 100 Hz frames, 3.78 mV at 50 Hz and 7.79 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 3.92, 7.65 and 14.2 mV, and changes by at most 1.84 mV between frames. At any other rate it reaches 18.1 to 23.7 mV and changes by up to 43 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
 
 We choose the frame rate by these rules:
 
 - Run at a sub-multiple of the local flicker frequency, the highest that the application allows: 100 Hz frames on 50 Hz mains and 120 Hz frames on 60 Hz mains. Lower sub-multiples (50 and 25 Hz, or 60 and 30 Hz) also reject the flicker, but their residue under mains wander grows with the frame period.
-- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 13.2 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
+- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 17.1 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
 - Avoid every other rate. Under 50 Hz mains 30 and 60 Hz frames give a beat as large as a 10% step, and so do 25, 50 and 100 Hz frames under 60 Hz mains.
 - Leave the residual pattern to the motion threshold rather than subtract it, because it slides with the mains phase.
 
-Note that the rows of the specification are signed off at 100 Hz frames. At 120 Hz frames the model gives alpha beta of 0.677 and a time constant of 21.3 ms at typ.
+Note that the rows of the specification are signed off at 100 Hz frames. At 120 Hz frames the model gives alpha beta of 0.675 and a time constant of 21.2 ms at typ.

@@ -188,6 +188,34 @@ Records outside CI, same core, 2026-12-23:
 
 With the kit diode the first sample falls below 40 mV, because the diode's model adds about 70 pA of soft-breakdown current at 27 C, so a 10% step of the 100 pA photocurrent is a 6% step of the current through Qfb. This run is kept as a pessimistic record of a large dark current; the specification's photodiode is the bench current source.
 
+### Records on the circuit with the low-pass stage
+
+`make records` was run again on commit f2bc60a (the low-pass stage, the scan at 8 ticks a slot and the logic buffers' stand-in), each command of the target by itself and several side by side, 2026-12-24. That commit's stand-in held a voltage copy in front of its resistor, which the final decks keep in the spread deck only; the circuit is the same. Every figure comes from the extracted core4 with the other blocks from their schematics.
+
+| Bench | fast_low | slow_bcs | fast_wcs |
+|---|---|---|---|
+| startup, settle_ms (10 ms or less) | 0.30 | 0.44 | 0.31 |
+| level_shift, failures of 35 in 10 mismatch draws | 0 | 0 | 0 |
+| buffer_ac, phase margin (60 deg or more) | 66.3 deg | 65.7 deg | 68.9 deg |
+| receptor, overshoot at 100 pA / 1 nA (20% or less) | 0.011 / 0% | 0 / 0% | 0 / 0% |
+| settle, error 200 us after select (2 mV or less) | 0.28 mV | 0.21 mV | 0.26 mV |
+| pd_charge, VFB charge in 100 ms of power-down (1.6 fC or less) | 0.41 fC | 0.65 fC | 0.30 fC |
+| column at 100 pA, first sample (40 mV or more) | 64.2 mV | 51.3 mV | 62.4 mV |
+| column at 100 pA, alpha beta (0.60 to 0.80) | 0.656 | 0.652 | 0.679 |
+| column at 100 pA, tau (20 to 45 ms) | 23.7 ms | 23.4 ms | 25.8 ms |
+| column at 100 pA, false motion (20 mV or less) | 5.7 mV | 4.7 mV | 8.5 mV |
+| column at 100 pA, active power (8 uW or less) | 4.76 uW | 3.81 uW | 4.75 uW |
+
+| Run | First sample | alpha beta | tau | False motion |
+|---|---|---|---|---|
+| column at slow, 100 pA, VRST 1.0 V | 49.9 mV | 0.674 | 25.4 ms | 6.2 mV |
+| column at slow, 100 pA, VRST 1.4 V | 49.8 mV | 0.673 | 25.3 ms | 2.8 mV |
+| column at typical, 100 pA, with the kit's n+ diode as photodiode | 29.6 mV | 0.675 | 25.5 ms | 6.5 mV |
+
+Every row is met at the crossings and at both ends of VRST, where the reset pulse of 39 us still resets VS at slow (alpha beta within 0.001 of its value at 1.2 V). The kit diode's record falls further below 40 mV than before (36.2 mV), because the low-pass stage passes only 0.81 of VP's step and the diode's soft-breakdown current still takes about 40% of the current through Qfb. It stays a pessimistic record of a large dark current.
+
+The spread at fast, rerun on 83e70a4 with the operating-point hint, reads 3.1 to 7.8 mV over three draws (mean 5.4 mV, against 15 mV). At slow, on f2bc60a before that hint, one draw of three read 5.6 mV and the other two failed their operating point in the pad's ESD diode, the failure that the hint now answers at typical (Cost of the sign-off run); the slow draws were not rerun with it.
+
 ## Mismatch rows
 
 Two rows of the project's own check matching where it matters, with fixed seeds. level_shifter_flip runs 35 kit buffers and level shifters in each of 10 mismatch draws at the slow corner (ss, 0 C, VDDD at 1.08 V) and counts those that have not flipped, both outputs within 10% of a rail, 2 us after each logic edge; none failed, and the slowest flip took 8.2 ns (schematic). startup_mismatch starts one bias from a supply ramp and again from enable in each of 10 draws at every corner (benches/startup_mc.sp, one copy so that its two running states can be compared under mismatch); it reads 0.21 to 0.50 ms over two draws at each corner (schematic bias).
@@ -441,3 +469,84 @@ From the side-by-side ratios, the decks of ff3e2d4 would have taken about 405 CP
 The whole column will be extracted later, so one column deck was run on a flat netlist as a scratch run: the extracted core4 and every schematic block (bias, buffer, level shifters, adapt driver, the 41 kit buffers) flattened into 1,938 top-level cards, with core4's 1,332 extracted capacitors and inner nets named as a flat extraction names them (xcore0_xpix0_vp), and the sequencer in d_cosim as before. At slow, 100 pA, 50.2 ms, it made the same 3,690 equations, 224,961 iterations and 77,727 time points as the hierarchical deck, and byte-identical waveforms and figures, in 21.8 CPU-minutes against 20.5 to 25.4 for three hierarchical runs under the same load. ngspice flattens the hierarchy itself, so what a whole extraction adds is capacitance on nets that exist already. A rough stand-in, 0.3 fF between the terminals of every schematic transistor and 1 fF to VSS on 221 nets, raised the matrix's non-zeros by 2.4% and changed the CPU by under 1% (scratch runs of 2026-12-23 on the column deck of ff3e2d4, with its 5 us step). A column deck on a flat capacitance extraction should therefore cost about what it costs now. RC extraction, which adds nodes, was not tried.
 
 The low-pass stage made the run dearer. Its 32 transistors and the tail diode's 16 fingers per column (a first drawing had 48 fingers a core, see Low-pass stage and a quieter receptor) raise the devices that every column, wake and spread deck evaluates. The sign-off run of e2bd7be (`.ci/run` on a clean clone in /work/ci15 with ../shared beside it, an empty HOME and nothing else running) passed both configurations and took 64.5 minutes and 454 CPU-minutes (user plus system) on 8 cores, about 227 minutes on 2. Its column decks took 30 to 33 minutes each, the wake decks 38, and the spread draws 10 to 14. The figures of that run match those of the `make signoff` run of 672b3bf in every row both measured. The 150 CPU-minutes and the 30 minutes stay open in signoff/pending, and the deck time-outs of the column and wake rows are now 60 minutes so that a loaded machine does not stop them.
+
+### The run at 0.45 of a1b9df5's
+
+Machines here differ in speed by 2.5 times, so the budget is a ratio. `.ci/run` on a clean clone of a1b9df5 (/work/base, ../shared beside it, an empty HOME, nothing else simulating) took 25.0 minutes and 172.0 CPU-minutes (user plus system) on this machine's 8 cores and passed both configurations. The budget is therefore 77.4 CPU-minutes here, and 20 minutes on 8 cores. Each later step of the plan books its own CPU against the 0.45 as a line of the budget table below.
+
+Three changes cut the run, and each was checked against the figures that it could move.
+
+**Scan at 8 ticks a slot.** The sequencer scans 128 ticks a frame, so CLK runs at 12.8 kHz for 100 Hz frames and the clock's edges, which cost about 13 time points each, are halved. SEL[k] is high on ticks 1 to 7 of slot k, VALID on ticks 3 to 5 and RST[k] in the first half of tick 7. The sample comes 391 us after select, twice the 200 us of the settle row, and a whole tick before the reset, which the sequencer testbench checks in every slot (design review D4). The reset is 39 us long. Fewer ticks a slot were not tried: 4 leave no whole tick between VALID and the reset, and 5 to 7 need a slot counter that is not a power of two.
+
+**A stand-in for the logic buffers.** The 41 kit buffers (sg13g2_buf_1, 164 PSP transistors) between the sequencer and the level shifters and on the logic outputs are replaced in the column, wake and spread decks by benches/logic_buffer_standin.inc: 1.4 kohm from the logic level, which the sequencer's bridges set with 0.1 ns edges. In the spread deck, whose bench sources play the sequencer, each source reaches its line through a unity voltage copy. The product netlist (cells/column.spice) keeps the kit buffer in cells/logic_buffer.spice. The logic buffer bench (benches/logic_buffer.sp, `make records`) drives one level shifter with its line load from each at every corner:
+
+| Logic buffer bench | typ | slow | fast |
+|---|---|---|---|
+| kit buffer, pull-down / pull-up resistance 50 mV from the rail | 1.02 / 1.78 kohm | 1.33 / 2.39 kohm | 0.95 / 1.33 kohm |
+| rise / fall, 10 to 90%: kit | 81 / 55 ps | 105 / 73 ps | 66 / 50 ps |
+| rise / fall, 10 to 90%: stand-in | 90 / 87 ps | 87 / 84 ps | 93 / 91 ps |
+| level shifter's delay up / down: kit | 4.27 / 1.82 ns | 7.12 / 4.68 ns | 3.34 / 1.17 ns |
+| level shifter's delay up / down: stand-in | 4.17 / 1.90 ns | 6.94 / 4.73 ns | 3.29 / 1.22 ns |
+| charge from VDDD a cycle: kit / stand-in | 38.7 / 0.06 fC | 28.8 / 0.04 fC | 170.7 / 0.05 fC |
+
+The reset lines are the case of design review D3, because the level shifter's XMn2 pulls RST down through the driver. The column deck now prints each pixel's pedestal, VS against VRST 5 us after its reset opens in frame 2, and the column and wake decks were run with the kit buffers (benches/column_kit_buffers.sp and wake_kit_buffers.sp, `make records`) beside the same decks with the stand-in, at 100 pA:
+
+| Column deck, 100 pA | typ: kit / stand-in | slow: kit / stand-in | fast: kit / stand-in |
+|---|---|---|---|
+| pedestal, mean of 16 pixels | -2.551 / -2.355 mV | -1.319 / -1.311 mV | -4.219 / -3.958 mV |
+| largest difference of one pixel's pedestal | 0.196 mV | 0.009 mV | 0.262 mV |
+| first sample | 55.682 / 55.676 mV | 49.864 / 49.867 mV | 64.418 / 64.413 mV |
+| alpha beta | 0.66531 / 0.66527 | 0.67389 / 0.67381 | 0.65596 / 0.65592 |
+| false motion | 6.35 / 6.48 mV | 4.58 / 4.60 mV | 8.63 / 8.82 mV |
+| power | 4.133 / 4.128 uW | 3.083 / 3.083 uW | 6.050 / 5.859 uW |
+
+Every pixel's pedestal agrees within 0.5 mV at every corner, the first sample within 0.01 mV and alpha beta within 0.0001, inside the time-step study's 0.07 mV and 0.0006 (Decay ratio and the time step), so the reset lines take the stand-in too. False motion moves by up to 0.19 mV, which the time-step study does not cover. The stand-in draws its lines' charge from the logic level, not from VDDD, so the power row leaves out the buffers' own VDDD current: 4.1 nA at typical (0.005 uW, 0.1% of the row) and 145 nA of leakage at fast, where the row is not judged. The sequencer's own power comes from the flow (below). The stand-in runs in this table were `signoff sim signoff/megamotioncolumn.toml column --corner typ,slow,fast --at iph=100p` with the stand-in of 07e6374, and the sign-off run below, with the operating-point hint of the spread deck in every deck, reads within 0.01 mV and 0.0003 of them; the kit runs are the records of `make records`, and the wake's stand-in side is the sign-off run.
+
+| Wake deck | typ: kit / stand-in | slow: kit / stand-in | fast: kit / stand-in |
+|---|---|---|---|
+| largest change in frame 3 | 6.21 / 6.34 mV | 4.16 / 4.17 mV | 8.17 / 8.30 mV |
+| power-down current | 18.51 / 18.49 nA | 18.11 / 18.11 nA | 20.91 / 20.94 nA |
+
+**Decks cut to the frames they read.** Each cut was first tried on the recorded waveforms of the baseline run of a1b9df5 on this machine, by reading the figures from fewer frames of the same runs:
+
+| Cut | Figure, full / cut (a1b9df5's waveforms) |
+|---|---|
+| column deck, five frames to four (three ratios to two) | alpha beta 0.6674 / 0.6679 at typ, largest move 0.0011 at slow; first sample unchanged; false motion up by 0.1 mV at most |
+| spread deck, four frames to three | mean of the ten draws 5.440 / 5.468 mV |
+| wake deck, four scanned frames before power-down to three (reference from frames 2 and 3 in place of 3 and 4) | 5.95 / 6.08, 3.95 / 3.99 and 7.71 / 7.87 mV at typ, slow and fast; the bound on the remaining build-up grows from 0.5 to 0.8 mV to 0.8 to 1.2 mV |
+
+The wake figures with the earlier reference are a proxy, because a run with one scanned frame fewer enters power-down with less of the build-up, but the reference grows stricter, never looser. The column's alpha beta moves by up to 0.0011 where the time-step study moved it by 0.0006, because the estimate drops the ratio of frames 3 to 4. The decay is converged to 0.005 (Decay ratio and the time step), and the two-ratio estimate is used from here on.
+
+**Figures against a1b9df5's record.** Every row of the specification is met at every corner in the run below. The rows move from the record of a1b9df5 (doc/figures of that commit) by the new sampling instant and reset width. The model, rerun on the same block figures with one change at a time, gives alpha beta 0.0022 lower from the reset of 39 us (the share of the kick that VPF recovers while VS is held does not reach VS) and 0.0002 higher from the earlier sample. The first sample comes 78 us earlier after the step, so VPF has settled a little less (0.04 to 0.08 mV lower). The power row reads 0.005 uW lower at typical without the buffers' VDDD current. The spread's mean of ten draws reads 5.85 mV against 5.44 mV: the stand-in removed 164 transistors from the deck, so each seed now draws other mismatch values for the devices that remain, and ten draws scatter by about that much.
+
+These designs failed on the way:
+
+- The first stand-in was two behavioural conductances, from VDDD and to VSS, switched by the logic level, so that VDDD kept supplying each line's charge. Its edges and delays matched the kit buffer, but ngspice's convergence test on a behavioural current (against an absolute tolerance of 1 pA) took 5 to 8 times the Newton iterations of the kit buffers, and a 0.6 ms copy of the column deck ran 4 times slower. Smooth weights (tanh) and weights flat at the rails did not help.
+- A resistor straight from the logic level works behind the sequencer's bridges, but not on the spread deck's bench pulse sources when SEL and RST both carry it: a 0.5 ms copy took 4,578 Newton iterations against 924 to 1,192 with the stand-in on SEL alone or on RST alone, and about 1,000 with a voltage copy between source and resistor, which the spread deck now has. A first commit (f2bc60a) put that voltage copy inside the stand-in for every deck. Its column and wake runs at fast then took 19 to 20 minutes or more against 7 to 8 at typ and slow, where the resistor from the bridges had taken 7.4 minutes at fast, so the copy stays in the spread deck alone; the CI run of f2bc60a was stopped for this and its figures are not used.
+- A first try at switching the decks between the stand-in and the kit buffers used ngspice's .if around two .include lines. ngspice kept the first definition whatever the parameter, so a spread draw meant to test the stand-in ran the kit buffers. The kit decks are now separate files that include the same rig and measures.
+- With the reset held twice as long, a model test at 1 Hz frames (test_decay_with_fast_stages_is_alpha_beta_less_the_held_part) missed its 1e-6 relative tolerance by 1.5e-6. The residue scales with the test's step, because the follower's law is exponential, so the test's small step is now 0.1 uV (was 1 uV), which keeps the linear case that the test is about, at the same tolerance.
+- With the new netlist each seed draws other mismatch values, and two of the ten spread draws at typical (07e6374) and two of three at slow (`make records`, f2bc60a) lost their operating point in the pad's ESD diode (diodevdd_2kv, 'timestep too small' at the initial time point after gmin and source stepping failed), the same diode as the earlier stop at 14.4 ms. A nodeset on COL and AOUT at the no-motion level (2.0 V) brought both typical draws through in a scratch run and all ten in the sign-off run; it moved alpha beta by up to 0.0003 and the first sample by under 0.01 mV. The slow draws were not rerun with it, so the item stays in signoff/pending.
+
+**The run.** `.ci/run` on a clean clone of 83e70a4 (/work/ci, ../shared beside it, an empty HOME, nothing else running) passed both configurations and took 14.7 minutes and 103.5 CPU-minutes (user plus system) on 8 cores, 0.60 of a1b9df5's CPU and within the 20 minutes. Its decks, each on one thread with eight side by side (the time from a run's deck to the end of its log), against the run of a1b9df5 on the same machine:
+
+| Deck | Runs | a1b9df5, each | a1b9df5, all | 83e70a4, each | 83e70a4, all |
+|---|---|---|---|---|---|
+| column | 6 | 11.6 to 11.9 min (66,040 to 68,394 points, five frames) | 70.6 min | 5.6 to 6.1 min (35,071 to 36,063 points, four frames) | 34.7 min |
+| spread | 10 | 4.3 to 5.3 min (20,978 to 21,142 points, four frames) | 48.5 min | 2.9 to 3.4 min (13,941 to 14,026 points, three frames) | 31.0 min |
+| wake | 3 | 13.9 to 14.5 min (84,952 to 87,219 points) | 42.5 min | 7.2 to 7.7 min (48,338 to 49,322 points) | 22.4 min |
+| level_shift | 10 | 0.20 to 0.23 min | 2.1 min | 0.25 to 0.38 min | 3.3 min |
+| startup_mc | 30 | 0.05 to 0.07 min | 1.7 min | 0.06 to 0.11 min | 2.3 min |
+| settle, startup, noise, pd_charge, range, receptor, buffer_ac, core4's alpha | 25 | under 0.5 min | 1.5 min | under 0.7 min | 2.0 min |
+| model, flow, sequencer, faults, tests and the rest | | | about 5 min | | about 8 min |
+| whole `.ci/run` | | 25.0 min wall | 172.0 CPU-min | 14.7 min wall | 103.5 CPU-min |
+
+The long decks fell to about half, but the short decks, whose netlists did not change (level_shift, startup_mc, settle, noise), took 1.4 to 1.5 times longer than in the run of a1b9df5, so the machine ran slower during this work than when it ran a1b9df5. A copy of a1b9df5's column deck at typ, run beside the new one, had used 13.4 CPU-minutes when it was stopped against 11.7 minutes in its own run, and the new deck 8.3. With the short decks' factor the run would sit near 0.44 of a1b9df5's, but that is not a side-by-side figure, so the budget stays open in signoff/pending with the measured ratio. The next levers are the wake deck's two wake frames, whose clock costs as much as a scanned frame's, and the spread deck's maximum step of 10 us, which the ESD diode's stops set (Spread deck).
+
+| CPU budget against a1b9df5 on one machine | CPU-minutes | Share |
+|---|---|---|
+| a1b9df5's `.ci/run` | 172.0 | 1.00 |
+| budget | 77.4 | 0.45 |
+| this run (scan at 8 ticks, stand-in, cut decks) | 103.5 | 0.60 |
+| a fall as fast as a rise | not built | |
+| the analog column drawn whole | not built | |
+| wake on motion | not built | |
