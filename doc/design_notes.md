@@ -478,7 +478,7 @@ Three changes cut the run, and each was checked against the figures that it coul
 
 **Scan at 8 ticks a slot.** The sequencer scans 128 ticks a frame, so CLK runs at 12.8 kHz for 100 Hz frames and the clock's edges, which cost about 13 time points each, are halved. SEL[k] is high on ticks 1 to 7 of slot k, VALID on ticks 3 to 5 and RST[k] in the first half of tick 7. The sample comes 391 us after select, twice the 200 us of the settle row, and a whole tick before the reset, which the sequencer testbench checks in every slot (design review D4). The reset is 39 us long. Fewer ticks a slot were not tried: 4 leave no whole tick between VALID and the reset, and 5 to 7 need a slot counter that is not a power of two.
 
-**A stand-in for the logic buffers.** The 41 kit buffers (sg13g2_buf_1, 164 PSP transistors) between the sequencer and the level shifters and on the logic outputs are replaced in the column, wake and spread decks by benches/logic_buffer_standin.inc: 1.4 kohm from the logic level, which the sequencer's bridges set with 0.1 ns edges. In the spread deck, whose bench sources play the sequencer, each source reaches its line through a unity voltage copy. The product netlist (cells/column.spice) keeps the kit buffer in cells/logic_buffer.spice. The logic buffer bench (benches/logic_buffer.sp, `make records`) drives one level shifter with its line load from each at every corner:
+**A stand-in for the logic buffers.** The 41 kit buffers (sg13g2_buf_1, 164 PSP transistors) between the sequencer and the level shifters and on the logic outputs are replaced in the column, wake and spread decks by benches/logic_buffer_standin.inc: 1.4 kohm from the logic level, which the sequencer's bridges set with 0.1 ns edges. In the spread deck, whose bench sources play the sequencer, each source reaches its line through a unity voltage copy. The product netlist (cells/column.spice) keeps the kit buffer in cells/logic_buffer.spice. The logic buffer bench (benches/logic_buffer.sp, `signoff sim signoff/records/records.toml logic_buffer --corner typ,slow,fast` inside `make records` on f2bc60a, 2026-12-24, schematic) drives one level shifter with its line load from each at every corner:
 
 | Logic buffer bench | typ | slow | fast |
 |---|---|---|---|
@@ -500,7 +500,7 @@ The reset lines are the case of design review D3, because the level shifter's XM
 | false motion | 6.35 / 6.48 mV | 4.58 / 4.60 mV | 8.63 / 8.82 mV |
 | power | 4.133 / 4.128 uW | 3.083 / 3.083 uW | 6.050 / 5.859 uW |
 
-Every pixel's pedestal agrees within 0.5 mV at every corner, the first sample within 0.01 mV and alpha beta within 0.0001, inside the time-step study's 0.07 mV and 0.0006 (Decay ratio and the time step), so the reset lines take the stand-in too. False motion moves by up to 0.19 mV, which the time-step study does not cover. The stand-in draws its lines' charge from the logic level, not from VDDD, so the power row leaves out the buffers' own VDDD current: 4.1 nA at typical (0.005 uW, 0.1% of the row) and 145 nA of leakage at fast, where the row is not judged. The sequencer's own power comes from the flow (below). The stand-in runs in this table were `signoff sim signoff/megamotioncolumn.toml column --corner typ,slow,fast --at iph=100p` with the stand-in of 07e6374, and the sign-off run below, with the operating-point hint of the spread deck in every deck, reads within 0.01 mV and 0.0003 of them; the kit runs are the records of `make records`, and the wake's stand-in side is the sign-off run.
+Every pixel's pedestal agrees within 0.5 mV at every corner, the first sample within 0.01 mV and alpha beta within 0.0001, inside the time-step study's 0.07 mV and 0.0006 (Decay ratio and the time step), so the reset lines take the stand-in too. False motion moves by up to 0.19 mV, which the time-step study does not cover. Scratch copies of the generated column deck, cut to 0.6 or 3 ms and run with `rusage`, gave the iteration counts quoted below; they are not kept. The stand-in draws its lines' charge from the logic level, not from VDDD, so the power row leaves out the buffers' own VDDD current: 4.1 nA at typical (0.005 uW, 0.1% of the row) and 145 nA of leakage at fast, where the row is not judged. The sequencer's own power comes from the flow (below). The stand-in runs in this table were `signoff sim signoff/megamotioncolumn.toml column --corner typ,slow,fast --at iph=100p` with the stand-in of 07e6374, and the sign-off run below, with the operating-point hint of the spread deck in every deck, reads within 0.01 mV and 0.0003 of them; the kit runs are the records of `make records`, and the wake's stand-in side is the sign-off run.
 
 | Wake deck | typ: kit / stand-in | slow: kit / stand-in | fast: kit / stand-in |
 |---|---|---|---|
