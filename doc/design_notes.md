@@ -547,6 +547,7 @@ The long decks fell to about half, but the short decks, whose netlists did not c
 | a1b9df5's `.ci/run` | 172.0 | 1.00 |
 | budget | 77.4 | 0.45 |
 | this run (scan at 8 ticks, stand-in, cut decks) | 103.5 | 0.60 |
+| the same decks again, `.ci/run` on a clean clone of db4533a (documents only changed), the last full CI run | 100.2 (14.0 min wall) | 0.58 |
 | a fall as fast as a rise | not built | |
 | the analog column drawn whole | not built | |
 | wake on motion | not built | |
