@@ -1,18 +1,26 @@
 * low-pass stage between the receptor and the coupling capacitor
 .subckt lowpass VP VPF VBL VDDA VSS
 
-* Source follower into Clp. Its source conductance Itail/UT with Clp sets the noise
-* bandwidth, tau = (Clp + wiring) UT / Itail, 3.0 to 3.9 ms over the corners on the
-* drawn core. The bias current tracks UT/R, so tau follows R C and not the process.
-XQl VDDA VP VPF VSS sg13_hv_nmos w=2u l=2u
+* Class-AB source follower into Clp. Ql pulls VPF up and Qd pulls it down, each with a
+* current that grows exponentially with VPF's distance from its rest level, so a fall of
+* light settles as fast as a rise. The rest current, 1.5 pA in each, sets the noise
+* bandwidth, tau = (Clp + wiring) UT / (2 Irest), 3.0 to 3.9 ms over the corners on the drawn
+* core. It tracks the tail's UT/R bias, so tau follows R C and not the process.
+XQl VDDA VP VPF VSS sg13_hv_nmos w=1u l=2u
+XQd VSS G VPF VPF sg13_hv_pmos w=1u l=2u
+
+* Translinear replica: Qr and Qpd carry the tail's 3.5 pA at 2.3 times the width of Ql and Qd,
+* so the loop Vgs(Ql) + Vsg(Qd) = Vgs(Qr) + Vsg(Qpd) sets each output device to 1/2.3 of it.
+* At rest R sits on VPF, so the body effects cancel. Qd and Qpd share one n-well on VPF.
+XQr VDDA VP R VSS sg13_hv_nmos w=2.3u l=2u
+XQpd G G R VPF sg13_hv_pmos w=2.3u l=2u
 
 * tail, 3.5 pA, one of the 16 fingers of the diode in core4
-XQt VPF VBL VSS VSS sg13_hv_nmos w=0.3u l=20u
+XQt G VBL VSS VSS sg13_hv_nmos w=0.3u l=20u
 
 * Clp is C1 of the sampler's divider, beta = C/(C + C1) near 0.70.
-* In power-down VP falls to Qn's source and VBL to ground, so the follower and the
-* tail are off and Clp with C holds VPF. The follower rejoins once VP is back above
-* VPF plus one gate-source voltage, and VPF is pulled down only by the tail.
+* In power-down VP falls to Qn's source and VBL to ground, so the stage is off and Clp
+* with C holds VPF, less what Qd leaks. After enable VPF returns with VP, either way.
 XClp VPF VSS cap_cmim w=16.7u l=16.7u
 
 .ends lowpass

@@ -2,13 +2,17 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core4.tcl
 
 # device sizes in um (w, l)
+# The low-pass stage's Qd is qdown here, because qd names the tail diode.
 set qfb_w 6.0;   set qfb_l 6.0
 set qn_w 2.0;    set qn_l 16.0
 set qs_w 3.0;    set qs_l 30.0
 set qp_w 10.0;   set qp_l 20.0
 set qe_w 0.3;    set qe_l 2.0
 set qa_w 0.3;    set qa_l 0.4
-set ql_w 2.0;    set ql_l 2.0
+set ql_w 1.0;    set ql_l 2.0
+set qr_w 2.3;    set qr_l 2.0
+set qpd_w 2.3;   set qpd_l 2.0
+set qdown_w 1.0; set qdown_l 2.0
 set qt_w 0.3;    set qt_l 20.0
 set rn_w 2.55;   set rn_l 0.45
 set rc_w 0.3;    set rc_l 0.45
@@ -41,11 +45,13 @@ set pd_side 10.0
 set finger_pitch 1.75
 
 # channel tracks, bottom up, in three bands. The lower band lies over the
-# nMOS row and serves it alone, the upper band lies over the row above, and
-# both rows reach the middle band between them, so only quiet nets run over
-# the receptor's nMOS. In the upper band FS and VS come right after the bias
-# lines, ahead of VRST, the scan lines and COL.
-set lower {PD QS VPF VFB}
+# nMOS row and serves it, the upper band lies over the row above, and both
+# rows reach the middle band between them, so only quiet nets run over the
+# receptor's nMOS. The low-pass stage's pMOS pair reaches down to VPF, R and
+# G in the lower band too, past the thin tail Qt at the row's right end, so
+# that the stage adds no track between the rows. In the upper band FS and VS
+# come right after the bias lines, ahead of VRST, the scan lines and COL.
+set lower {PD QS VPF VFB R G}
 set middle {VA VP VDDA VBL VSS}
 set upper {VAMP ADAPTB VBP FS VS VRST RST RSTB SEL SELB COL}
 set spines {COL VSS VDDA VBP VRST ADAPTB}
@@ -440,12 +446,14 @@ proc capacitor {width height x y top bottom bottom_x {shield_x {}} {island 1}} {
 proc plan {} {
     global lower middle upper pitch offset row_a row_b tie_a tie_b pixel_height diode_rows
     global qfb_w qfb_l qn_w qn_l qs_w qs_l qp_w qp_l qe_w qe_l qa_w qa_l ql_w ql_l qt_w qt_l
+    global qr_w qr_l qpd_w qpd_l qdown_w qdown_l
     global rn_w rn_l rc_w rc_l qf_w qf_l qb_w qb_l mn_w mn_l mp_w mp_l qd_w qd_l qd_ng
     global finger_pitch cp_side cf_side cvp_side clp_side c_w
     set tie_a 0.4
     set row_a 2.2
     set a_height 0
-    foreach {w l} [list $qs_w $qs_l $qfb_w $qfb_l $qe_w $qe_l $qn_w $qn_l $ql_w $ql_l $qt_w $qt_l] {
+    foreach {w l} [list $qs_w $qs_l $qfb_w $qfb_l $qe_w $qe_l $qn_w $qn_l $ql_w $ql_l $qr_w $qr_l \
+            $qt_w $qt_l] {
         set a_height [expr {max($a_height, [lindex [device_width sg13_hv_nmos $w $l] 3])}]
     }
     set y [expr {$row_a + 0.8}]
@@ -468,7 +476,8 @@ proc plan {} {
     set b_height [expr {$y - $row_b}]
     foreach {kind w l} [list sg13_hv_pmos $qa_w $qa_l sg13_hv_pmos $qp_w $qp_l sg13_hv_pmos $qf_w $qf_l \
             sg13_hv_nmos $rc_w $rc_l sg13_hv_nmos $rn_w $rn_l sg13_hv_pmos $qb_w $qb_l \
-            sg13_hv_pmos $mp_w $mp_l sg13_hv_nmos $mn_w $mn_l] {
+            sg13_hv_pmos $mp_w $mp_l sg13_hv_nmos $mn_w $mn_l sg13_hv_pmos $qdown_w $qdown_l \
+            sg13_hv_pmos $qpd_w $qpd_l] {
         set b_height [expr {max($b_height, [lindex [device_width $kind $w $l] 3])}]
     }
     set finger [lindex [device_width sg13_hv_nmos [expr {$qd_w / $qd_ng}] $qd_l] 3]
@@ -519,6 +528,7 @@ proc bias_strip {} {
 # one pixel with its column switch, origin at its lower left corner
 proc pixel {index px py} {
     global qfb_w qfb_l qn_w qn_l qs_w qs_l qp_w qp_l qe_w qe_l qa_w qa_l ql_w ql_l qt_w qt_l
+    global qr_w qr_l qpd_w qpd_l qdown_w qdown_l
     global rn_w rn_l rc_w rc_l qf_w qf_l qb_w qb_l mn_w mn_l mp_w mp_l
     global cf_side cp_side cvp_side clp_side c_w c_l gap pd_side
     global lower middle upper offset row_a row_b tie_a tie_b pixel_height diode_rows
@@ -543,7 +553,8 @@ proc pixel {index px py} {
         qe2 sg13_hv_nmos $qe_w $qe_l VFB VFB VA \
         qn sg13_hv_nmos $qn_w $qn_l VP PD QS \
         ql sg13_hv_nmos $ql_w $ql_l VDDA VP VPF \
-        qt sg13_hv_nmos $qt_w $qt_l VPF VBL VSS]]
+        qr sg13_hv_nmos $qr_w $qr_l VDDA VP R \
+        qt sg13_hv_nmos $qt_w $qt_l G VBL VSS]]
     set a_end [expr {$x - $gap}]
     tie p [expr {$x0 - 0.6}] $a_end [expr {$py + $tie_a}] [list [expr {$x0 - 0.4}]] VSS
 
@@ -590,6 +601,20 @@ proc pixel {index px py} {
     set m_start $x
     set x [expr {[place $x [list mn sg13_hv_nmos $mn_w $mn_l FS SEL COL]] - $gap}]
     set m_end $x
+
+    # low-pass pull-down pair in its own well on VPF
+    # The well stops just above the pair, with its tie beside them, because
+    # its junction loads VPF. It then lies under no reset or select line.
+    set x [expr {$m_end + 2.5}]
+    set w4_start $x
+    set x [place [expr {$x + 1.6}] [list \
+        qdown sg13_hv_pmos $qdown_w $qdown_l VSS G VPF \
+        qpd sg13_hv_pmos $qpd_w $qpd_l G G R]]
+    tie n $x [expr {$x + 2.0}] [expr {$row_y + 0.3}] [list [expr {$x + 1.0}] [expr {$x + 0.5}] [expr {$x + 1.5}]] VPF
+    set w4_end [expr {$x + 2.7}]
+    set w4_top [expr {$row_y + 0.4 + max([lindex [device_width sg13_hv_pmos $qdown_w $qdown_l] 3], \
+        [lindex [device_width sg13_hv_pmos $qpd_w $qpd_l] 3])}]
+    rect nwell $w4_start [expr {$row_y - 0.4}] $w4_end $w4_top
 
     # wells, then ties above the row
     set tie_y [expr {$py + $tie_b}]
@@ -639,7 +664,7 @@ proc pixel {index px py} {
     lappend contexts $index
     set context_tracks($index) [array get track_at]
     set context_spans($index) [array get span]
-    return [expr {max($m_end, $x)}]
+    return [expr {max($w4_end, $x)}]
 }
 
 # tracks of one pixel or of the strip, out to the spines or to the pins at
