@@ -10,8 +10,8 @@ set qp_w 10.0;   set qp_l 20.0
 set qe_w 0.3;    set qe_l 2.0
 set qa_w 0.3;    set qa_l 0.4
 set ql_w 1.0;    set ql_l 2.0
-set qr_w 2.3;    set qr_l 2.0
-set qpd_w 2.3;   set qpd_l 2.0
+set qr_w 2.2;    set qr_l 2.0
+set qpd_w 2.2;   set qpd_l 2.0
 set qdown_w 1.0; set qdown_l 2.0
 set qt_w 0.3;    set qt_l 20.0
 set rn_w 2.55;   set rn_l 0.45

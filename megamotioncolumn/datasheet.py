@@ -282,6 +282,8 @@ MODEL_FIGURES = [
     ("first_mv", "first sample after a 10% step", "mV"),
     ("alpha_beta", "decay per frame, alpha beta", ""),
     ("tau_ms", "time constant", "ms"),
+    ("fall_first_mv", "first sample after a 10% fall, magnitude", "mV"),
+    ("fall_alpha_beta", "decay per frame after a 10% fall", ""),
     ("alpha", "alpha = C/(C+C2)", ""),
     ("beta", "beta = C/(C+C1)", ""),
     ("c_ff", "C", "fF"),
@@ -312,9 +314,9 @@ def model_table(figures_by_corner):
     return table(["Figure", "Unit"] + [f"{corner} (model)" for corner in CORNERS], lines)
 
 
-def step_samples(blocks):
+def step_samples(blocks, light=1.0 + model.STEP):
     schedule = model.decay_schedule(FRAME_RATE)
-    samples = model.pixel_samples(blocks, schedule)
+    samples = model.pixel_samples(blocks, schedule, light=light)
     times = [schedule.sample_time(frame) - schedule.step_time for frame in range(1, schedule.frames + 1)]
     return np.array(times), samples
 
@@ -416,13 +418,17 @@ def pyplot():
 def plot_step_response(blocks, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=(7.0, 4.5), dpi=100)
-    for corner in CORNERS:
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
         times, samples = step_samples(blocks[corner])
-        axes.plot(1000.0 * times, 1000.0 * samples, marker="o", label=f"model, {corner}")
+        axes.plot(1000.0 * times, 1000.0 * samples, marker="o", color=colour, label=f"model, {corner}, rise")
+        times, samples = step_samples(blocks[corner], light=1.0 - model.STEP)
+        axes.plot(1000.0 * times, 1000.0 * samples, marker="s", linestyle="--", color=colour,
+                  label=f"model, {corner}, fall")
+    axes.axhline(0.0, color="black", linewidth=0.8)
     axes.set_xlabel("time after the step (ms)")
     axes.set_ylabel("sample at AOUT (mV)")
-    axes.set_title("Column output after a 10% step, 100 Hz frames")
-    axes.set_ylim(bottom=0)
+    axes.set_title("Column output after a 10% rise and a 10% fall of light, 100 Hz frames")
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()

@@ -2,19 +2,19 @@
 
 A photocurrent step moves the receptor output VP by its logarithmic response times the
 transient gain At, and VP settles with the receptor's time constant. The low-pass stage, a
-source follower into Clp, lets VPF follow VP with tau_lp, VPF settling at g VP for a follower
+class-AB source follower into Clp, lets VPF follow VP with tau_lp, VPF settling at g VP for a follower
 gain g. VS follows VPF through C, divided by C2 (alpha = C/(C+C2)), and every reset forces VS
 back to VRST, which kicks VPF back through C, divided by C1 = Clp and wiring (beta = C/(C+C1)).
 The receptor is not loaded by C and takes no kick.
 
     tau_rx dVP/dt  = target - VP
-    tau_lp dVPF/dt = UT (exp(u) - 1),  u = (g VP - VPF)/UT     about g VP - VPF for small u
+    tau_lp dVPF/dt = UT sinh(u),  u = (g VP - VPF)/UT          about g VP - VPF for small u
     dVS = alpha dVPF                    VS released
     VPF -= beta VS, VS = 0              at each reset, VS taken from VRST
 
-tau_lp is scaled by the held load while the reset holds VS. The follower's current grows
-exponentially as VPF falls behind, so a rise of VPF settles faster than tau_lp and a fall is
-slewed by the tail. The 10% step and the kick both move VPF by about 2 UT. For small signals,
+tau_lp is scaled by the held load while the reset holds VS. The pull-up and the pull-down
+each carry a current that grows exponentially with VPF's distance from g VP, so a rise and a
+fall of VPF settle alike, faster than tau_lp when they are large. The 10% step and the kick both move VPF by about 2 UT. For small signals,
 with r = exp(-T/tau_lp) for a frame period T, a sample obeys
 
     s(n) (1 - p z^-1) = alpha (1 - z^-1)(1 - r z^-1) VPF_free(n),    p = r + alpha beta (1 - r)
@@ -230,7 +230,7 @@ class Pixel:
     and what VPF recovers then never reaches VS. Between events the two stages are followed
     in sub-steps over which u moves by at most STRIDE, each by the closed form of the
     cascade with the follower's time constant at the mean u of the sub-step,
-    tau_lp u/(e^u - 1). Without large moves that is one step from event to event."""
+    tau_lp u/sinh(u). Without large moves that is one step from event to event."""
 
     STRIDE = 0.05
 
@@ -253,7 +253,7 @@ class Pixel:
 
     def follower_tau(self, u):
         tau = self.tau_held if self.held else self.tau_released
-        return tau if abs(u) < 1e-9 else tau * u / math.expm1(min(u, 700.0))
+        return tau if abs(u) < 1e-9 else tau * u / math.sinh(max(-700.0, min(u, 700.0)))
 
     def relax(self, duration, target):
         before = self.vpf
@@ -297,9 +297,12 @@ def slot_events(schedule):
     return events
 
 
-def pixel_samples(blocks, schedule):
-    """Samples at the pad after a 10% step, less the baseline sample of frame 0, followed
-    exactly from event to event."""
+def pixel_samples(blocks, schedule, light=1.0 + STEP):
+    """Samples at the pad after the light is multiplied by `light` (a 10% step by default, 0.9
+    for a 10% fall), less the baseline sample of frame 0, followed exactly from event to event.
+    The receptor's move scales with the logarithm of the ratio."""
+    if light <= 0:
+        raise ModelError(f"light ratio {light:.4g} must be positive")
     pixel = Pixel(blocks)
     events = sorted(slot_events(schedule) + [(schedule.step_time, "step")])
     target = 0.0
@@ -311,7 +314,7 @@ def pixel_samples(blocks, schedule):
         pixel.relax(instant - now, target)
         now = instant
         if kind == "step":
-            target = blocks.step_vp
+            target = blocks.step_vp * math.log(light) / math.log(1.0 + STEP)
         elif kind == "sample":
             samples.append(pixel.act(kind))
         else:
@@ -422,6 +425,7 @@ def figures(blocks, frame_rate):
     r = lag(blocks, frame_rate)
     samples = pixel_samples(blocks, decay_schedule(frame_rate))
     ratio = decay_ratio(samples)
+    fall = pixel_samples(blocks, decay_schedule(frame_rate), light=1.0 - STEP)
     noise = noise_variance(blocks, frame_rate, ratio)
     return {
         "c_ff": coupling * 1e15,
@@ -441,6 +445,8 @@ def figures(blocks, frame_rate):
         "first_mv": 1000.0 * samples[0],
         "alpha_beta": ratio,
         "tau_ms": tau_ms(ratio, frame_rate),
+        "fall_first_mv": -1000.0 * fall[0],
+        "fall_alpha_beta": decay_ratio(fall),
         "pedestal_mv": 1000.0 * blocks.pedestal_v,
         "pedestal_offset_mv": 1000.0 * pedestal_offset(blocks, ratio),
         "follower_vsg_mv": 1000.0 * blocks.follower_vsg,

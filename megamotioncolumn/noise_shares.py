@@ -117,7 +117,12 @@ def roles(run_folder, flat):
                 role = "Qp"
             elif kind == "n" and g == "xpix0_vp" and ds == {"VDDA", "xpix0_vpf"}:
                 role = "Ql (low-pass follower)"
-            elif kind == "n" and ds == {"xpix0_vpf", "VSS"}:
+            elif kind == "p" and g == "xpix0_xlp_g" and ds == {"xpix0_vpf", "VSS"}:
+                role = "Qd (low-pass pull-down)"
+            elif (kind == "n" and g == "xpix0_vp" and ds == {"VDDA", "xpix0_xlp_r"}) or \
+                    (kind == "p" and g == "xpix0_xlp_g" and ds == {"xpix0_xlp_g", "xpix0_xlp_r"}):
+                role = "Qr, Qpd (low-pass replica)"
+            elif kind == "n" and ds == {"xpix0_xlp_g", "VSS"}:
                 role = "Qt (low-pass tail)"
             elif kind == "p" and g == "VAMP" and "VDDA" in ds and not any("xpix" in n for n in ds):
                 role = "Qg, Qd (low-pass tail bias)"
@@ -143,7 +148,8 @@ def roles(run_folder, flat):
                  "xrec.xqe1": "Qe1, Qe2 (diode pair)", "xrec.xqe2": "Qe1, Qe2 (diode pair)",
                  "xrec.xqa": "Qa (adapt switch)", "xrec.xcf": "Cf", "xrec.xcp": "Cp", "xsmp.xc": "C",
                  "xrec.xcvp": "Cvp", "xlp.xclp": "Clp", "xlp.xql": "Ql (low-pass follower)",
-                 "xlp.xqt": "Qt (low-pass tail)",
+                 "xlp.xqd": "Qd (low-pass pull-down)", "xlp.xqr": "Qr, Qpd (low-pass replica)",
+                 "xlp.xqpd": "Qr, Qpd (low-pass replica)", "xlp.xqt": "Qt (low-pass tail)",
                  "xsmp.xrn": "Rn (reset switch)", "xsmp.xrc": "Rc (compensator)",
                  "xsmp.xqf": "Qf (follower)", "xsmp.xqb": "Qb (follower source)"}
         for inner, role in names.items():
@@ -327,7 +333,8 @@ quit 0
 
 
 ORDER = ["photocurrent shot noise (Rshot)", "Qfb channel", "Qfb flicker", "Qn", "Qs", "Qp",
-         "Qe1, Qe2 (diode pair)", "Qa (adapt switch)", "Ql (low-pass follower)", "Qt (low-pass tail)",
+         "Qe1, Qe2 (diode pair)", "Qa (adapt switch)", "Ql (low-pass follower)", "Qd (low-pass pull-down)",
+         "Qr, Qpd (low-pass replica)", "Qt (low-pass tail)",
          "Qg, Qd (low-pass tail bias)", "DC stand-ins (Rpair, Rfloat)", "bias",
          "Rn (reset switch)", "Rc (compensator)", "MIM series resistance", "Qf (follower)",
          "Qb (follower source)", "mux switch 0", "other pixels", "blank reference", "buffer OTA",

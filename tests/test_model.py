@@ -31,8 +31,8 @@ def blocks(c=100.0, c1=50.0, c2=10.0, rise=1e-3, lowpass=1e-3, step_vp=0.06, ste
     )
 
 
-# Keeps the follower linear. The follower's exponential law leaves a residue in proportion to
-# the step, 1.5e-6 of the 1 Hz decay ratio for a 1 uV step with the reset held 3.9 ms.
+# Keeps the follower linear. Its law leaves a residue that grows with the step, 1.5e-6 of the
+# 1 Hz decay ratio for a 1 uV step with the reset held 3.9 ms under the earlier exponential law.
 SMALL = dict(step_vp=1e-7, step_vpf=0.8e-7)
 THERMAL = 1.380649e-23 * 300.15 / 1.602176634e-19  # UT at 27 C
 
@@ -87,14 +87,33 @@ def test_cascade_matches_integration():
     assert exact[1] == pytest.approx(vpf, abs=1e-9)
 
 
-@pytest.mark.parametrize("start, after_one_tau", [(2.0, 0.38286), (-2.0, -1.20908), (0.001, 3.6776e-4)])
-def test_follower_settles_by_its_exponential_law(start, after_one_tau):
-    # with VP settled, e^-u = 1 - (1 - e^-u0) e^(-t/tau_lp): a rise settles faster than
-    # tau_lp and a fall slower, u in UT
+@pytest.mark.parametrize("start, after_one_tau", [(2.0, 0.575744), (-2.0, -0.575744), (0.001, 3.67879e-4)])
+def test_follower_settles_by_its_class_ab_law(start, after_one_tau):
+    # with VP settled, tanh(u/2) = tanh(u0/2) e^(-t/tau_lp): a rise and a fall settle alike,
+    # both faster than tau_lp when large, u in UT
     pixel = model.Pixel(blocks(rise=1e-9, lowpass=1e-3))
     pixel.vpf = -start * THERMAL
     pixel.relax(1e-3, 0.0)
     assert pixel.vpf / -THERMAL == pytest.approx(after_one_tau, rel=1e-4)
+
+
+def test_a_fall_mirrors_a_rise():
+    # the pull-up and the pull-down are alike, so the light divided by 1.1 gives the samples of
+    # the light multiplied by 1.1 with their sign changed, at 2 UT where the law is far from linear
+    pixel = blocks(rise=0.3e-3, lowpass=3e-3, step_vp=0.06, step_vpf=0.048)
+    schedule = model.decay_schedule(100.0)
+    rise = model.pixel_samples(pixel, schedule, light=1.1)
+    fall = model.pixel_samples(pixel, schedule, light=1 / 1.1)
+    assert rise[0] > 0.03
+    assert fall == pytest.approx(-rise, rel=1e-9)
+
+
+def test_a_ten_percent_fall_moves_the_receptor_by_its_logarithm():
+    pixel = blocks(rise=1e-6, lowpass=1e-6, c=100.0, c1=50.0, c2=1e-3, **SMALL)
+    schedule = model.decay_schedule(100.0)
+    rise = model.pixel_samples(pixel, schedule)
+    fall = model.pixel_samples(pixel, schedule, light=0.9)
+    assert fall[0] / rise[0] == pytest.approx(math.log(0.9) / math.log(1.1), rel=1e-4)
 
 
 def test_reset_kicks_vpf_and_leaves_vp():
