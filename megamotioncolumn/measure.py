@@ -82,10 +82,10 @@ def frames(sample_list):
     for instant, pixel, value in sample_list:
         if pixel == 0:
             current = []
-        if pixel != len(current):
-            current = None if pixel else []
-            continue
         if current is None:
+            continue
+        if pixel != len(current):
+            current = None
             continue
         current.append((instant, value))
         if len(current) == 16:
@@ -98,12 +98,15 @@ def frames(sample_list):
 
 # figures
 
-def step_samples(frame_list, pixel, step_time):
-    """Samples of the stepped pixel against the same-frame mean of the others.
+def step_samples(frame_list, pixel, step_time, reference=None):
+    """Samples of the stepped pixel against the same-frame mean of the reference pixels,
+    by default every other pixel.
 
     The last frame sampled before the step is the baseline, which removes the
     pixel's own offset. Returns the differences of the frames after the step."""
-    others = [p for p in range(16) if p != pixel]
+    others = [p for p in range(16) if p != pixel] if reference is None else list(reference)
+    if not others or pixel in others:
+        raise MeasureError(f"reference pixels {others} do not fit the stepped pixel {pixel}")
     relative = [(f[pixel, 0], f[pixel, 1] - f[others, 1].mean()) for f in frame_list]
     before = [value for instant, value in relative if instant < step_time]
     after = [value for instant, value in relative if instant > step_time]
@@ -122,6 +125,20 @@ def alpha_beta(differences):
     if first == 0 or np.any(np.sign(differences) != np.sign(first)):
         raise MeasureError("samples after the step change sign; no decay to measure")
     return float((last / first) ** (1.0 / (len(differences) - 1)))
+
+
+def light_step(time, light):
+    """Start and direction (+1 or -1) of the one step of the bench's relative light."""
+    start, end = light[0], light[-1]
+    if start <= 0 or abs(end - start) < 0.01 * start:
+        raise MeasureError(f"the light goes from {start:.4g} to {end:.4g}; no step to read")
+    tolerance = 1e-3 * start
+    first = np.nonzero(np.abs(light - start) > tolerance)[0][0]
+    last = np.nonzero(np.abs(light - end) > tolerance)[0][-1]
+    direction = int(np.sign(end - start))
+    if np.any(np.diff(light[first - 1:last + 2]) * direction < -tolerance):
+        raise MeasureError("the light steps more than once")
+    return float(time[first - 1]), direction
 
 
 def tau_ms(ratio, frame_rate):
@@ -194,6 +211,40 @@ def column_figures(path, step_pixel=5, step_time=None, frame_rate=100.0):
     }
 
 
+FALL_NAMES = SAMPLE_NAMES + ["light"]
+
+
+def fall_figures(path, step_pixel=3, reference=(0, 1, 2), frame_rate=100.0):
+    """First three samples of a pixel after a step of its light, read as the column deck
+    reads them, and each ratio of successive samples on its own. The first sample must
+    move the way the light did."""
+    waves = read_wrdata(path, FALL_NAMES)
+    step_time, direction = light_step(waves["time"], waves["light"])
+    frame_list = frames(samples(waves, logic_level(waves)))
+    differences = step_samples(frame_list, step_pixel, step_time, reference)
+    if len(differences) < 3:
+        raise MeasureError(f"{len(differences)} samples after the step; the ratios need 3")
+    first, second, third = differences[:3]
+    if np.sign(first) != direction:
+        way = "rose" if direction > 0 else "fell"
+        raise MeasureError(f"the light {way} but the first sample after it is {1000 * first:.3g} mV")
+    ratio_2_1, ratio_3_2 = second / first, third / second
+    for name, ratio in (("second/first", ratio_2_1), ("third/second", ratio_3_2)):
+        if ratio <= 0:
+            raise MeasureError(f"samples after the step change sign ({name} is {ratio:.4g})")
+    product = math.sqrt(ratio_2_1 * ratio_3_2)
+    return {
+        "first_mv": 1000.0 * abs(first),
+        "ratio_2_1": ratio_2_1,
+        "ratio_3_2": ratio_3_2,
+        "alpha_beta": product,
+        "tau_ms": tau_ms(product, frame_rate),
+        "tau_2_1_ms": tau_ms(ratio_2_1, frame_rate),
+        "tau_3_2_ms": tau_ms(ratio_3_2, frame_rate),
+        "frames": len(frame_list),
+    }
+
+
 SCAN_START = 60.025e-6
 TICK = 78.125e-6
 SPREAD_NAMES = ["aout", "vrst"] + [f"vs{pixel}" for pixel in range(16)]
@@ -248,14 +299,25 @@ def spread_figures(path, start=SCAN_START, tick=TICK, release_delay=5e-6):
     }
 
 
-def wake_figures(path, power_down, enable, ratio=BUILDUP_RATIO):
-    """Largest change of any pixel's sample from its steady level before power-down to the
-    first whole frame after enable.
+# The sequencer's two wake frames carry no samples, so the first whole frame after enable
+# is the third.
+WAKE_FRAMES = 2
+
+
+def wake_figures(path, power_down, enable, ratio=BUILDUP_RATIO, frame_count=1, pixels=None):
+    """Largest change of any pixel's sample from its steady level before power-down over the
+    first frame_count whole frames after enable, among pixels (default all 16).
 
     The steady level is bounded from the last two frames before power-down: the build-up
     after a held reset shrinks by at most ratio a frame, so each pixel's steady level lies
     between its last sample and that sample plus ratio/(1 - ratio) times its last change.
-    The figure takes the farther of the two ends, which no reference in between can exceed."""
+    The figure takes the farther of the two ends, which no reference in between can exceed.
+    With more than one frame, each frame's worst is given as well."""
+    pixels = list(range(16)) if pixels is None else sorted(set(int(p) for p in pixels))
+    if not pixels or pixels[0] < 0 or pixels[-1] > 15:
+        raise MeasureError(f"pixels {pixels} are not a set of the column's 16")
+    if frame_count < 1:
+        raise MeasureError(f"{frame_count} frames after enable to read")
     waves = read_wrdata(path, SAMPLE_NAMES)
     frame_list = frames(samples(waves, logic_level(waves)))
     before = [f for f in frame_list if f[-1, 0] < power_down]
@@ -264,15 +326,30 @@ def wake_figures(path, power_down, enable, ratio=BUILDUP_RATIO):
         raise MeasureError(f"{len(before)} whole frames before power-down; the steady level needs 2")
     if not after:
         raise MeasureError("no whole frame after enable")
-    last, previous = before[-1][:, 1], before[-2][:, 1]
+    if len(after) < frame_count:
+        raise MeasureError(f"{len(after)} whole frames after enable; the figure needs {frame_count}")
+    after = after[:frame_count]
+    if frame_count > 1:
+        spacing = np.diff([f[0, 0] for f in after])
+        if np.any(np.abs(spacing - spacing[0]) > 0.01 * spacing[0]):
+            raise MeasureError("the frames after enable are not consecutive; a frame is missing")
+    last, previous = before[-1][pixels, 1], before[-2][pixels, 1]
     steady = last + (last - previous) * ratio / (1 - ratio)
-    woken = after[0][:, 1]
-    to_last = np.abs(woken - last)
-    to_steady = np.abs(woken - steady)
-    return {"max_error_mv": 1000.0 * float(np.max(np.maximum(to_last, to_steady))),
-            "last_frame_error_mv": 1000.0 * float(np.max(to_last)),
-            "buildup_left_mv": 1000.0 * float(np.max(np.abs(steady - last))),
-            "wake_frame_ms": 1000.0 * float(after[0][0, 0] - enable)}
+    worst, worst_last = [], []
+    for frame in after:
+        woken = frame[pixels, 1]
+        to_last = np.abs(woken - last)
+        to_steady = np.abs(woken - steady)
+        worst.append(1000.0 * float(np.max(np.maximum(to_last, to_steady))))
+        worst_last.append(1000.0 * float(np.max(to_last)))
+    figures = {"max_error_mv": max(worst),
+               "last_frame_error_mv": max(worst_last),
+               "buildup_left_mv": 1000.0 * float(np.max(np.abs(steady - last))),
+               "wake_frame_ms": 1000.0 * float(after[0][0, 0] - enable)}
+    if frame_count > 1:
+        for index, value in enumerate(worst):
+            figures[f"frame{WAKE_FRAMES + 1 + index}_error_mv"] = value
+    return figures
 
 
 def settle_figures(path, hold=2e-3, delay=200e-6):
@@ -289,9 +366,13 @@ def settle_figures(path, hold=2e-3, delay=200e-6):
             "selects": len(windows)}
 
 
+LIST_OPTIONS = ("pixels", "reference")
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("column", "spread", "settle", "wake"):
-        print("usage: python3 -m megamotioncolumn.measure column|spread|settle|wake [FILE] [key=value ...]",
+    benches = ("column", "fall", "spread", "settle", "wake")
+    if len(argv) < 2 or argv[1] not in benches:
+        print("usage: python3 -m megamotioncolumn.measure column|fall|spread|settle|wake [FILE] [key=value ...]",
               file=sys.stderr)
         return 2
     bench = argv[1]
@@ -301,7 +382,14 @@ def main(argv):
     for word in rest:
         if "=" in word:
             key, value = word.split("=", 1)
-            options[key] = float(value)
+            try:
+                if key in LIST_OPTIONS:
+                    options[key] = [int(item) for item in value.split(",")]
+                else:
+                    options[key] = float(value)
+            except ValueError:
+                print(f"measure: {word} is not a number or a list of pixels", file=sys.stderr)
+                return 2
         else:
             path = word
     if path is None:
@@ -310,12 +398,18 @@ def main(argv):
         if bench == "column":
             figures = column_figures(path, step_pixel=int(options.get("pixel", 5)),
                                      step_time=options.get("step"), frame_rate=options.get("rate", 100.0))
+        elif bench == "fall":
+            pixel = int(options.get("pixel", 3))
+            reference = options.get("reference", [p for p in range(4) if p != pixel])
+            figures = fall_figures(path, step_pixel=pixel, reference=reference,
+                                   frame_rate=options.get("rate", 100.0))
         elif bench == "spread":
             figures = spread_figures(path)
         elif bench == "wake":
             if "pd" not in options or "en" not in options:
                 raise MeasureError("wake needs pd= and en=, the times of power-down and enable")
-            figures = wake_figures(path, options["pd"], options["en"])
+            figures = wake_figures(path, options["pd"], options["en"], frame_count=int(options.get("frames", 1)),
+                                   pixels=options.get("pixels"))
         else:
             figures = settle_figures(path)
     except MeasureError as error:

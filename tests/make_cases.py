@@ -73,6 +73,31 @@ def step_time(step_frame=1, start=60e-6):
     return start + ((step_frame - 1) * FRAME_TICKS + 50) * TICK
 
 
+def fall_values(after, step_pixel=3, frames=4, base=2.0, drift=None, shared=0.0):
+    """Frame 0 before the step, then after[n] on step_pixel in frame n + 1. drift[f] moves
+    every pixel in frame f, and shared moves slots 4 to 15 by shared * f."""
+    values = np.full((frames, 16), base)
+    for frame in range(frames):
+        if drift is not None:
+            values[frame] += drift[frame]
+        values[frame, 4:] += shared * frame
+        if 1 <= frame <= len(after):
+            values[frame, step_pixel] += after[frame - 1]
+    return values
+
+
+def with_light(wave, light_after, step_time, ramp=10e-6):
+    """Adds the bench's relative light: 1 until step_time, light_after from a ramp later."""
+    time, vectors = wave
+    light = np.interp(time, [0.0, step_time, step_time + ramp, time[-1] + 1.0], [1.0, 1.0, light_after, light_after])
+    return time, vectors + [light]
+
+
+def fall_step_time(start=60e-6):
+    """Just after pixel 3's reset in frame 0."""
+    return start + 31.6 * TICK
+
+
 def settle_wave(errors, hold=2e-3, delay=200e-6, gap=TICK):
     """Two pixels selected in turn; after each select AOUT moves by 1 V and then
     creeps to its final value, leaving errors[i] (V) at the delay after select i."""
@@ -153,6 +178,25 @@ def write_all():
     building[1] -= 0.002
     building[2] -= 0.005
     write_wrdata("wake_buildup.dat", *scan(building, frames=3))
+    drift = [0.0, 0.004, -0.003, 0.006]
+    decay = [-0.050, -0.050 * 0.85, -0.050 * 0.85 * 0.70]
+    write_wrdata("fall_085_070.dat", *with_light(scan(fall_values(decay, drift=drift, shared=0.020)), 0.9,
+                                                 fall_step_time()))
+    write_wrdata("fall_rise.dat", *with_light(scan(fall_values([-x for x in decay])), 1.1, fall_step_time()))
+    write_wrdata("fall_wrong_sign.dat", *with_light(scan(fall_values([-x for x in decay])), 0.9, fall_step_time()))
+    write_wrdata("fall_short.dat", *with_light(scan(fall_values(decay[:2], frames=3)), 0.9, fall_step_time()))
+    write_wrdata("fall_no_step.dat", *with_light(scan(fall_values(decay)), 1.0, fall_step_time()))
+    woken = np.full((8, 16), 2.0)
+    woken[2, 1] += 0.006
+    woken[3, 4:] += 0.040
+    woken[4, 2] -= 0.017
+    woken[7, 0] += 0.004
+    write_wrdata("wake_later_frame.dat", *scan(woken))
+    time, vectors = scan(woken)
+    frame_5_slot_7 = (time > 60e-6 + (4 * FRAME_TICKS + 7 * SLOT_TICKS) * TICK) & \
+        (time < 60e-6 + (4 * FRAME_TICKS + 8 * SLOT_TICKS) * TICK)
+    vectors[1][frame_5_slot_7] = 0.0
+    write_wrdata("wake_frame_missing.dat", time, vectors)
     with open(os.path.join(CASES, "garbled.dat"), "w") as handle:
         handle.write(HEADER + "1.0e-3 2.0 1.0e-3 0.0\nthis is not a number\n")
     with open(os.path.join(CASES, "short_columns.dat"), "w") as handle:

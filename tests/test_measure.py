@@ -57,6 +57,69 @@ def test_step_time_before_every_sample_is_refused():
         measure.column_figures(case("decay_070.dat"), step_time=0.0)
 
 
+# fall: each ratio on its own, the light's direction
+
+def fall(name, **options):
+    return measure.fall_figures(case(name), **options)
+
+
+def test_fall_reports_each_ratio_in_order():
+    figures = fall("fall_085_070.dat")
+    assert figures["first_mv"] == pytest.approx(50.0, rel=0.01)
+    assert figures["ratio_2_1"] == pytest.approx(0.85, rel=0.01)
+    assert figures["ratio_3_2"] == pytest.approx(0.70, rel=0.01)
+    assert figures["alpha_beta"] == pytest.approx(np.sqrt(0.85 * 0.70), rel=0.01)
+    assert figures["tau_2_1_ms"] == pytest.approx(1000 / (100 * np.log(1 / 0.85)), rel=0.02)
+    assert figures["tau_3_2_ms"] == pytest.approx(1000 / (100 * np.log(1 / 0.70)), rel=0.02)
+    assert figures["tau_ms"] == pytest.approx(1000 / (100 * np.log(1 / np.sqrt(0.85 * 0.70))), rel=0.02)
+
+
+def test_fall_reference_is_the_core_alone():
+    # slots 4 to 15 drift by 20 mV a frame; taking them in moves every figure
+    with_shared = fall("fall_085_070.dat", reference=(0, 1, 2, 4))
+    assert with_shared["first_mv"] > 55
+    assert with_shared["ratio_2_1"] > 0.9
+
+
+def test_rise_is_read_with_its_own_sign():
+    figures = fall("fall_rise.dat")
+    assert figures["first_mv"] == pytest.approx(50.0, rel=0.01)
+    assert figures["ratio_2_1"] == pytest.approx(0.85, rel=0.01)
+    assert figures["ratio_3_2"] == pytest.approx(0.70, rel=0.01)
+
+
+def test_fall_refuses_a_first_sample_of_the_wrong_sign():
+    with pytest.raises(measure.MeasureError, match="light fell but the first sample"):
+        fall("fall_wrong_sign.dat")
+
+
+def test_fall_needs_three_samples_after_the_step():
+    with pytest.raises(measure.MeasureError, match="need 3"):
+        fall("fall_short.dat")
+
+
+def test_fall_needs_a_step_of_light():
+    with pytest.raises(measure.MeasureError, match="no step"):
+        fall("fall_no_step.dat")
+
+
+def test_fall_refuses_garbled_or_lightless_waveforms():
+    with pytest.raises(measure.MeasureError, match="unreadable"):
+        fall("garbled.dat")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        fall("decay_070.dat")
+
+
+def test_fall_command_line_prints_every_figure():
+    done = subprocess.run([sys.executable, "-m", "megamotioncolumn.measure", "fall", case("fall_085_070.dat"),
+                           "pixel=3"], capture_output=True, text=True, cwd=os.path.dirname(os.path.dirname(CASES)))
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["ratio_2_1"]) == pytest.approx(0.85, rel=0.01)
+    assert float(printed["ratio_3_2"]) == pytest.approx(0.70, rel=0.01)
+    assert {"first_mv", "alpha_beta", "tau_ms", "tau_2_1_ms", "tau_3_2_ms"} <= set(printed)
+
+
 # worst of several
 
 def test_settling_worst_is_found_in_either_order():
@@ -95,6 +158,45 @@ def test_wake_reference_is_the_far_end_of_the_buildup():
 def test_wake_needs_two_frames_before_power_down():
     with pytest.raises(measure.MeasureError, match="needs 2"):
         measure.wake_figures(case("wake_one_pixel.dat"), power_down=10.03e-3, enable=20.05e-3)
+
+
+def wake_later(frame_count, pixels=None, name="wake_later_frame.dat"):
+    return measure.wake_figures(case(name), power_down=20.03e-3, enable=20.05e-3, frame_count=frame_count,
+                                pixels=pixels)
+
+
+def test_wake_over_frames_takes_a_later_frame():
+    figures = wake_later(6, pixels=range(4))
+    assert figures["max_error_mv"] == pytest.approx(17.0, rel=0.01)
+    per_frame = [figures[f"frame{frame}_error_mv"] for frame in range(3, 9)]
+    assert per_frame == pytest.approx([6.0, 0.0, 17.0, 0.0, 0.0, 4.0], abs=0.01)
+
+
+def test_wake_over_one_frame_reads_the_third_alone():
+    figures = wake_later(1, pixels=range(4))
+    assert figures["max_error_mv"] == pytest.approx(6.0, rel=0.01)
+    assert "frame3_error_mv" not in figures
+
+
+def test_wake_ignores_pixels_outside_the_set():
+    assert wake_later(6)["max_error_mv"] == pytest.approx(40.0, rel=0.01)
+    assert wake_later(6, pixels=[0, 1, 2, 3])["frame4_error_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_wake_needs_every_frame_it_reads():
+    with pytest.raises(measure.MeasureError, match="needs 7"):
+        wake_later(7, pixels=range(4))
+    with pytest.raises(measure.MeasureError, match="not consecutive"):
+        wake_later(5, pixels=range(4), name="wake_frame_missing.dat")
+
+
+def test_wake_command_line_prints_as_before():
+    done = subprocess.run([sys.executable, "-m", "megamotioncolumn.measure", "wake", case("wake_one_pixel.dat"),
+                           "pd=20.03e-3", "en=20.05e-3"], capture_output=True, text=True,
+                          cwd=os.path.dirname(os.path.dirname(CASES)))
+    assert done.returncode == 0, done.stderr
+    names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
+    assert names == ["max_error_mv", "last_frame_error_mv", "buildup_left_mv", "wake_frame_ms"]
 
 
 def test_worst_of_unequal_windows_in_both_orders():
