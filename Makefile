@@ -72,6 +72,7 @@ signoff: deps rtl layout
 	  signoff run $$config || status=1; done; exit $$status
 
 # corner crossings, VRST at the ends of its range, the kit diode, the spread at slow and fast,
+# the fall at the crossings, a halving and a rise on the fall deck, the long wake at typ and slow,
 # and the kit's logic buffers against their stand-in, run outside CI; the figures are tabled in
 # doc/design_notes.md
 RECORDS := signoff/records/records.toml
@@ -85,6 +86,9 @@ records: deps rtl layout
 	signoff sim $(RECORDS) column_kit_diode --corner typ --out build/records/column_kit_diode
 	signoff sim $(RECORDS) spread --corner slow --samples 3 --out build/records/spread-slow
 	signoff sim $(RECORDS) spread --corner fast --samples 3 --out build/records/spread-fast
+	signoff sim $(RECORDS) fall --corner fast_low,slow_bcs,fast_wcs --at iph=100p --out build/records/fall-crossings
+	signoff sim $(RECORDS) fall --corner slow --at iph=100p --at step=0.5,1.1 --out build/records/fall-steps
+	signoff sim $(RECORDS) wake_long --corner typ,slow --out build/records/wake-long
 	signoff sim $(RECORDS) logic_buffer --corner typ,slow,fast --out build/records/logic_buffer
 	signoff sim $(RECORDS) column_kit_buffers --corner typ,slow,fast --at iph=100p --out build/records/column-kit-buffers
 	signoff sim $(RECORDS) wake_kit_buffers --corner typ,slow,fast --out build/records/wake-kit-buffers
