@@ -1,5 +1,4 @@
-* one-core column top level, analog part: the column's drivers, level shifters, bias, buffer
-* and wire loads around a single drawn core4, with the other twelve column switches on COL
+* analog part of a one-core column: one drawn core4 amid the column's own blocks and loads
 
 * logic buffers and level shifters, one for each analog control line
 XdSEL0 D_SEL0 L_SEL0 VDDD VSS logic_buffer
