@@ -65,13 +65,13 @@ Xstart14 xcore3.xpix2.vp xcore3.xpix2.xrec.vfb xcore3.xpix2.xrec.va adapted_star
 Xstart15 xcore3.xpix3.vp xcore3.xpix3.xrec.vfb xcore3.xpix3.xrec.va adapted_start
 
 * ngspice cuts trtol to 1 wherever XSPICE devices are present; ours are digital
-* bridges only, so the default of 7 is restored. KLU factors this matrix twelve
-* times faster than the default solver at the slow corner.
+* bridges only, so the default of 7 is restored. The rigs choose the solver.
 * The operating point of the extracted core at slow needs more than the default 100
 * Newton iterations.
-.option method=gear reltol=1e-4 gshunt=1e-16 xtrtol=7 klu itl1=1000
+.option method=gear reltol=1e-4 gshunt=1e-16 xtrtol=7 itl1=1000
 * Some mismatch draws of the spread deck lost their operating point in the pad's ESD diode
 * (diodevdd_2kv), where gmin and source stepping both failed. A nodeset on the column and the
 * pad at the no-motion level, VRST plus a follower's gate-source voltage, only guides the
 * first Newton steps.
 .nodeset v(AOUT)=2.0 v(COL)=2.0
+.include start_hints.inc

@@ -87,3 +87,4 @@ Xstart3 xcore0.xpix3.vp xcore0.xpix3.xrec.vfb xcore0.xpix3.xrec.va adapted_start
 * options and operating-point hint of the column decks (benches/column_bench.inc)
 .option method=gear reltol=1e-4 gshunt=1e-16 xtrtol=7 klu itl1=1000
 .nodeset v(AOUT)=2.0 v(COL)=2.0
+.include start_hints.inc

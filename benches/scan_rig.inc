@@ -100,3 +100,8 @@ Erst14 L_RST14 0 L_RST14_SOURCE 0 1
 Erst15 L_RST15 0 L_RST15_SOURCE 0 1
 
 .include column_bench.inc
+
+* The default solver, not KLU. With KLU the draws stalled from the first select of a pixel 3 on
+* (Newton failing at every step, 8 to 65 ns apart), at typical and fast and without mismatch too,
+* while the default solver runs a draw at typical in under 2 minutes (design notes, A fall of
+* light).

@@ -9,10 +9,11 @@ megamotioncolumn spread: steady light, the whole column scanned by the bench
 .include scan_rig.inc
 .param tstop={tscan + scanned*128*tick}
 
-* A 10 us step. Mismatch draws have stopped on 'timestep too small' in the ESD diodes at
-* select edges, past 70 ms in eight-frame runs and once at 14 ms at slow, with 2 and 5 us
-* steps alike; cause not found. The ten draws of the row run through at 10 us.
-.param tmax=10u
+* A 20 us step. Mismatch draws have stopped on 'timestep too small' in the pad's ESD diode at
+* select edges, with 2, 5 and 10 us steps alike on one draw or another; cause not found. The
+* ten draws of the row run through at 20 us, and each reads within 0.02 mV of its figure at
+* 10 us where both ran.
+.param tmax=20u
 .tran 1u {tstop} 0 {tmax}
 .control
 set num_threads=1

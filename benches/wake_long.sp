@@ -16,11 +16,10 @@ megamotioncolumn long wake: one core4 from 20 pA to 20 nA, three frames of scann
 .param tpd=30.1m
 .param twake=1.0301
 .param tstop=1.1104
-* Maximum time step. In power-down VPF floats with the top plates of Clp and C on it, and
-* the series resistor of the kit's MIM model resolves its charge only to a few fA, so the
-* droop through the tail and the figure scatter by about 1 mV over the step (at fast 22.3,
-* 21.1, 20.4 and 21.8 mV with 5, 10, 20 and 50 us). 20 us, as in the wake deck.
-.param tmax=20u
+* Maximum time step. The figure reads 9.452, 9.453 and 9.456 mV at fast with 10, 20 and
+* 50 us (design notes, A fall of light), so the longest, which saves a fifth of the time
+* points, is taken.
+.param tmax=50u
 .include core4_rig.inc
 
 .tran 1u {tstop} 0 {tmax}

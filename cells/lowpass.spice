@@ -4,7 +4,7 @@
 * Class-AB source follower into Clp. Ql pulls VPF up and Qd pulls it down, each with a
 * current that grows exponentially with VPF's distance from its rest level, so a fall of
 * light settles as fast as a rise. The rest current, 1.6 pA in each, sets the noise
-* bandwidth, tau = (Clp + wiring) UT / (2 Irest), 3.0 to 3.9 ms over the corners on the drawn
+* bandwidth, tau = (Clp + wiring) UT / (2 Irest), 2.9 to 3.7 ms over the corners on the drawn
 * core. It tracks the tail's UT/R bias, so tau follows R C and not the process.
 XQl VDDA VP VPF VSS sg13_hv_nmos w=1u l=2u
 XQd VSS G VPF VPF sg13_hv_pmos w=1u l=2u
@@ -19,8 +19,8 @@ XQpd G G R VPF sg13_hv_pmos w=2.2u l=2u
 XQt G VBL VSS VSS sg13_hv_nmos w=0.3u l=20u
 
 * Clp is C1 of the sampler's divider, beta = C/(C + C1) near 0.70.
-* In power-down VP falls to Qn's source and VBL to ground, so the stage is off and Clp
-* with C holds VPF, less what Qd leaks. After enable VPF returns with VP, either way.
+* In power-down VP falls to Qn's source and VBL to ground, G drifts down and Qd lets VPF
+* follow VP down. After enable Ql brings VPF back with VP while every reset is held.
 XClp VPF VSS cap_cmim w=16.7u l=16.7u
 
 .ends lowpass

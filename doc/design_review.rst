@@ -339,8 +339,8 @@ covered by the run named here, or waits for the step that builds it.
      - blocks wake at slow
      - A low-pass stage between VP and C (a source follower into Clp). The
        receptor's own loop stays fast (0.2 to 0.4 ms) and C no longer loads
-       it. In power-down the follower and its tail are off and Clp with C
-       holds VPF, and the follower conducts again only once VP is back.
+       it. In power-down the stage loses its bias and VPF follows VP down,
+       and after enable it comes back with VP while the resets are held.
      - the wake deck at every corner, which prints VP's and VPF's return at
        the start of the first scanned frame; the lowpass_tau row and its
        planted fault
@@ -411,3 +411,9 @@ covered by the run named here, or waits for the step that builds it.
        before it.
      - the deck table against a1b9df5, side by side on one machine, in the
        design notes
+   * - D6
+     - A 10% fall slews VPF through the 3.5 pA tail: second/first 0.820 at
+       slow. After 1 s of power-down, fast, frame 4 reads 20.4 mV.
+     - blocks alpha_beta, wake
+     - Class-AB follower with a translinear replica.
+     - fall and wake_long decks

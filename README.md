@@ -1,14 +1,14 @@
 # megamotioncolumn
 
-megamotioncolumn is a hard macro on IHP SG13G2 for an edge-vision accelerator that sleeps until something moves. It holds one column of 16 time-derivative adaptive photoreceptors. Each receptor's output passes a low-pass stage (a source follower into Clp, time constant 3.0 to 3.9 ms), which sets the noise bandwidth, and is coupled through a MIM capacitor C onto a sampling node. That node is read by a pMOS follower and then reset to VRST, so every sample is the change of the receptor output since the previous frame (sampled high-pass filtering by reset). The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the die's analog pad. A SystemVerilog sequencer on sg13g2_stdcell runs the scan through kit buffers and level shifters, and powers the column down and wakes it without false motion. In power-down a driver holds the gates of the adapt switches at 4/7 of VDDA, above VA so that Cp stays isolated and far enough below VDDA that the switches pass no gate-induced drain leakage into the adaptation state.
+megamotioncolumn is a hard macro on IHP SG13G2 for an edge-vision accelerator that sleeps until something moves. It holds one column of 16 time-derivative adaptive photoreceptors. Each receptor's output passes a low-pass stage (a class-AB source follower into Clp, time constant 2.9 to 3.7 ms), which sets the noise bandwidth and follows a fall of light as fast as a rise, and is coupled through a MIM capacitor C onto a sampling node. That node is read by a pMOS follower and then reset to VRST, so every sample is the change of the receptor output since the previous frame (sampled high-pass filtering by reset). The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the die's analog pad. A SystemVerilog sequencer on sg13g2_stdcell runs the scan through kit buffers and level shifters, and powers the column down and wakes it without false motion. In power-down a driver holds the gates of the adapt switches at 4/7 of VDDA, above VA so that Cp stays isolated and far enough below VDDA that the switches pass no gate-induced drain leakage into the adaptation state.
 
 After a step of light the samples decay by alpha times beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 and C2 load the receptor and sampler sides of C. C1 is the low-pass stage's Clp, and the small share of each reset's kick that VPF has not recovered by the next sample raises the decay a little. The time constant is tau = 1/(f ln(1/(alpha beta))).
 
 ```
  PD0..PD15 (photocurrent + kit n+ diode, in the testbench)       4 x core4 = 4 pixels + 4 mux switches
    |
- [photoreceptor]--VP--[low-pass: follower, Clp]--VPF--||C--VS--[sampler: nMOS reset to VRST, compensator, pMOS follower, own 40 nA]--[mux switch]--+-- COL
-   Qfb, Qn on Qs, Qp 4 nA, Cf/Cp (At = 23), Cvp, diode-pair element, pMOS adapt switch                                                           |
+ [photoreceptor]--VP--[low-pass: class-AB follower, Clp]--VPF--||C--VS--[sampler: nMOS reset to VRST, compensator, pMOS follower, own 40 nA]--[mux switch]--+-- COL
+   Qfb, Qn on Qs, Qp 4 nA, Cf/Cp (At = 23), Cvp, diode-pair element, pMOS adapt switch                                                                    |
                                                         [blank reference follower, gate at VRST]------+
  [bias: beta multiplier, rppd, start-up, power-down] --> VAMP, VBP, VBN                               |
                                                                              [buffer: Miller OTA]--- AOUT (5 pF + ESD)
@@ -68,7 +68,7 @@ The run ended SIGNOFF PASS for the column and for core4, and each of the five pl
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 
-The layout of core4 is drawn by a Magic Tcl script from the kit's devices. Its four pixels are identical and stacked in one orientation, each with its MIM capacitors over its transistors and a 10 by 10 um photodiode area left open beside its PD pin. The MIMs have their top plates on the driven nets and their bottom plates on VFB, VS and VSS, with a Metal4 shield on VSS under Cp, Cf and C. The shared lines run on Metal4 spines at the right edge, except VAMP and the tail bias VBL, which run at the left so that no switching line crosses them. The core measures 129 by 120 um (15480 um2, 1.20 times the core before the low-pass stage). A strip under pixel 0 holds the 87 um long Qg with a well tie along it, and each pixel carries 4 of the tail diode's 16 fingers beside its own tail.
+The layout of core4 is drawn by a Magic Tcl script from the kit's devices. Its four pixels are identical and stacked in one orientation, each with its MIM capacitors over its transistors and a 10 by 10 um photodiode area left open beside its PD pin. The MIMs have their top plates on the driven nets and their bottom plates on VFB, VS and VSS, with a Metal4 shield on VSS under Cp, Cf and C. The shared lines run on Metal4 spines at the right edge, except VAMP and the tail bias VBL, which run at the left so that no switching line crosses them. The core measures 129 by 120 um (15480 um2, 1.20 times the core before the low-pass stage). A strip under pixel 0 holds the 87 um long Qg with a well tie along it, and each pixel carries 4 of the tail diode's 16 fingers beside its own tail. The low-pass stage's two pMOS (the pull-down Qd and the replica Qpd) sit in a small n-well of their own on VPF at the right end of each pixel's pMOS row.
 
 ![core4 layout](doc/core4.png)
 
@@ -103,7 +103,7 @@ The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim
 | cells/ | one block a file: photoreceptor, lowpass, sampler, pixel, mux_switch, core4, buffer, bias, level_shifter, adapt_driver, logic_buffer (the kit buffer between the sequencer and a level shifter or pin), sequencer (d_cosim wrapper), column (top level, whose logic and analog parts are in column_logic.inc and column_analog.inc so that the column decks can place them at their own top level) |
 | layout/ | core4.tcl, the Magic script that draws core4; core4_alpha.sp, the short deck of its own row; plot_core4.py, which renders doc/core4.png |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| benches/ | plain ngspice testbenches, one for each row of the specification, the supply and logic buffer benches, the rigs and control-section includes that the column decks share, and the stand-in for the kit's logic buffers that the column, wake and spread decks use |
+| benches/ | plain ngspice testbenches, one for each row of the specification, the fall and long wake decks on one core4 with the column's own blocks (core4_rig.inc), the supply and logic buffer benches, the rigs, operating-point hints and control-section includes that the column decks share, and the stand-in for the kit's logic buffers that the column, wake and spread decks use |
 | megamotioncolumn/measure.py | the sample, alpha-beta and settling extractors that the benches call |
 | megamotioncolumn/model.py | the model of one pixel from its block figures |
 | megamotioncolumn/model_bench.py | the model's bench: block simulations (benches/model_*.sp), the model, and one pixel's decay on transistors |

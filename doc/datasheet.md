@@ -2,7 +2,7 @@
 
 # megamotioncolumn datasheet
 
-megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 16 time-derivative adaptive photoreceptors. Each receptor drives a low-pass stage (a source follower into a capacitor, time constant near 3.5 ms), which sets the noise bandwidth and drives a MIM capacitor C onto a sampling node. That node is read through a pMOS follower and then reset to VRST. Every sample is therefore the change of the receptor output since the pixel's previous sample, and a still scene reads as the no-motion level. The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the analog pad, and a sequencer on sg13g2_stdcell runs the scan, power-down and wake. After a step of light the samples decay by alpha beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 is the load of the low-pass stage's output (Clp) and C2 that of the sampling node.
+megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 16 time-derivative adaptive photoreceptors. Each receptor drives a low-pass stage (a class-AB source follower into a capacitor, time constant near 3.3 ms), which sets the noise bandwidth and drives a MIM capacitor C onto a sampling node. That node is read through a pMOS follower and then reset to VRST. Every sample is therefore the change of the receptor output since the pixel's previous sample, and a still scene reads as the no-motion level. The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the analog pad, and a sequencer on sg13g2_stdcell runs the scan, power-down and wake. After a step of light the samples decay by alpha beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 is the load of the low-pass stage's output (Clp) and C2 that of the sampling node.
 
 ## Ports
 
@@ -37,9 +37,9 @@ The sample should be read from AOUT at the fall of VALID. FRAME is high during t
 
 ## Power-down and wake
 
-EN low powers the column down at once and asynchronously. ADAPT falls, every RST rises, BIAS_EN falls, BLANK rises and VALID falls together, and CLK may stop at any time afterwards. The adapt switches open first, so each receptor's adaptation state stays on Cp while VP collapses, and the adapt driver holds their gates at 4/7 of VDDA to keep them from leaking into it.
+EN low powers the column down at once and asynchronously. ADAPT falls, every RST rises, BIAS_EN falls, BLANK rises and VALID falls together, and CLK may stop at any time afterwards. The adapt switches open first, so each receptor's adaptation state stays on Cp while VP collapses, and the adapt driver holds their gates at 4/7 of VDDA to keep them from leaking into it. The low-pass stages lose their bias, and VPF drifts down towards the collapsed VP.
 
-After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, and ADAPT rises at tick 96 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below.
+After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, VPF follows VP back within a few milliseconds, and ADAPT rises at tick 96 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below, and row wake_long holds the samples of frames 3 to 8 after 1 s of power-down to the same limit.
 
 ## Sign-off figures
 
@@ -55,7 +55,7 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 
 | Row | Figure | Condition | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
-| `pd_current` | Power-down current from the analog supply and the level shifters, 1 nA on every pixel |  | at most 50 nA |  |  | 20.9 nA | extracted core4 |
+| `pd_current` | Power-down current of the whole macro from every supply (VDDA, VDDD with the sequencer's cells and the kit buffers, and VRST), 1 nA on every pixel |  | at most 50 nA |  |  | 20.9 nA | extracted core4 |
 | `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 6.34 mV | 4.17 mV | 8.3 mV | extracted core4 |
 | `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 55.7 mV | 49.9 mV | 64.4 mV | extracted core4 |
 | `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 56 mV | 50.2 mV | 64.7 mV | extracted core4 |
@@ -80,6 +80,21 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 | `logic_route` | Routing violations of the sequencer |  | 0 | 0 |  |  | OpenROAD flow, routed netlist |
 | `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | 0.998 dB | 1.18 dB | 0.814 dB | extracted core4 |
 | `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 0.734 mV | 0.668 mV | 0.839 mV | extracted core4 |
+| `wake_long` | Largest difference of a pixel's sample in frames 3 to 8 after enable from its sample before power-down, after 1 s of power-down, one core4 at 20 pA, 100 pA, 1 nA and 20 nA (extracted core) |  | at most 20 mV |  |  | no figure in this run | schematic |
+| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 100 pA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 1 nA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
+| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
 | `pd_charge` | Charge gained by VFB in 100 ms of power-down, worst pixel from 20 pA to 20 nA (1.6 fC on Cf = 40 fF is one n UT at wake) |  | at most 1.6 fC | 0.671 fC | 0.648 fC | 0.316 fC | extracted core4 |
 | `lowpass_tau` | Time constant of the low-pass stage between VP and C, from the corner of VPF/VP: at least 2.5 ms for the noise row, at most 4 ms for the step to be 88% complete at the next sample |  | 2.5 to 4 ms | 3.41 ms | 3.85 ms | 2.96 ms | extracted core4 |
 | `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.667 | 0.676 | 0.657 | model |
@@ -95,9 +110,11 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 
 | Figure | Unit | typ (model) | slow (model) | fast (model) |
 |---|---|---|---|---|
-| first sample after a 10% step | mV | 56.1 | 49.7 | 66.2 |
-| decay per frame, alpha beta |  | 0.667 | 0.676 | 0.657 |
-| time constant | ms | 24.7 | 25.5 | 23.8 |
+| first sample after a 10% step | mV | 53.9 | 47.2 | 64.3 |
+| decay per frame, alpha beta |  | 0.68 | 0.693 | 0.667 |
+| time constant | ms | 26 | 27.2 | 24.7 |
+| first sample after a 10% fall, magnitude | mV | 59.9 | 52.5 | 71.3 |
+| decay per frame after a 10% fall |  | 0.679 | 0.691 | 0.666 |
 | alpha = C/(C+C2) |  | 0.943 | 0.948 | 0.938 |
 | beta = C/(C+C1) |  | 0.696 | 0.697 | 0.695 |
 | C | fF | 997 | 1096 | 898 |
@@ -110,22 +127,22 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 | low-pass stage gain, VPF over VP |  | 0.817 | 0.82 | 0.809 |
 | share of a reset kick left on VPF after a frame |  | 0.0541 | 0.074 | 0.0348 |
 | reset pedestal on VS | mV | -4.89 | -2.99 | -7.17 |
-| offset at the pad, pedestal built up over frames | mV | -15.2 | -9.46 | -21.9 |
+| offset at the pad, pedestal built up over frames | mV | -15.8 | -9.98 | -22.6 |
 | follower level shift, source above gate | mV | 605 | 685 | 505 |
 | charge injected onto VS at reset release | fC | -1.77 | -1.17 | -2.39 |
 | kT/C on VS | mV rms | 0.0626 | 0.0571 | 0.0703 |
-| receptor and low-pass noise in one sample, estimate | mV rms | 0.697 | 0.634 | 0.801 |
-| reset noise at the pad, estimate | mV rms | 0.0492 | 0.0442 | 0.0566 |
+| receptor and low-pass noise in one sample, estimate | mV rms | 0.696 | 0.633 | 0.8 |
+| reset noise at the pad, estimate | mV rms | 0.048 | 0.0429 | 0.0556 |
 | readout noise at the pad, estimate | mV rms | 0.224 | 0.213 | 0.242 |
-| total noise of one sample, estimate | mV rms | 0.733 | 0.67 | 0.839 |
+| total noise of one sample, estimate | mV rms | 0.732 | 0.669 | 0.837 |
 
 ![column output after a 10% step](step_response.png)
 
-The plot shows the five samples after a 10% step at 100 Hz frames. The first sample is alpha times the low-pass stage's step at VPF (At times the receptor's logarithmic response, times the follower's gain) times the gain to the pad, less what VPF has not yet reached by the sample, and each later one is about alpha beta times the one before. A fall of light settles more slowly than a rise. The follower then turns off and the tail alone pulls VPF down, at about 7 mV/ms, so a large falling step spreads over more frames.
+The plot shows the five samples after a 10% step at 100 Hz frames. The first sample is alpha times the low-pass stage's step at VPF (At times the receptor's logarithmic response, times the follower's gain) times the gain to the pad, less what VPF has not yet reached by the sample, and each later one is about alpha beta times the one before. The follower pulls VPF down as hard as it pulls it up, each with a current that grows exponentially with VPF's distance from its rest level, so a fall of light decays like a rise. A 10% fall moves the receptor by ln(1/0.9) against ln(1.1) for a 10% rise, so its first sample is about 10% larger.
 
 ## Frame rate
 
-Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 24.7 ms at 100 Hz frames at typ (model). Two effects of the low-pass stage between VP and C move the decay per frame. The reset holds VS for half a tick, and what VPF recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates VPF has not recovered the reset's kick by the next sample. A share r = exp(-T/tau) of it is left, and the decay per frame rises to r + alpha beta (1 - r).
+Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 26 ms at 100 Hz frames at typ (model). Two effects of the low-pass stage between VP and C move the decay per frame. The reset holds VS for half a tick, and what VPF recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates VPF has not recovered the reset's kick by the next sample. A share r = exp(-T/tau) of it is left, and the decay per frame rises to r + alpha beta (1 - r).
 
 ![time constant against frame rate](sweep_rate.png)
 
@@ -133,12 +150,12 @@ The sweep gives these time constants.
 
 | Frame rate | tau, typ (model, ms) | tau, slow (model, ms) | tau, fast (model, ms) |
 |---|---|---|---|
-| 10 Hz | 221 | 226 | 215 |
-| 30 Hz | 77.3 | 78.7 | 75.7 |
-| 50 Hz | 47.4 | 48 | 46.2 |
-| 100 Hz | 24.9 | 25.7 | 24 |
-| 200 Hz | 14.5 | 15.3 | 13.6 |
-| 300 Hz | 11.2 | 12.2 | 10.4 |
+| 10 Hz | 211 | 217 | 205 |
+| 30 Hz | 75.6 | 77 | 73.8 |
+| 50 Hz | 46.5 | 47.6 | 45.3 |
+| 100 Hz | 25.5 | 26.6 | 24.3 |
+| 200 Hz | 16.4 | 17.9 | 15.1 |
+| 300 Hz | 14 | 15.7 | 12.5 |
 
 ## Noise and least contrast
 
@@ -152,21 +169,21 @@ Each sample carries the receptor's noise, filtered by the low-pass stage between
 
 ## Supply rejection
 
-A steady pixel's sample moves with ripple on VDDA. The table gives the largest change of the sample at the pad, in mV for each mV of sinusoidal ripple on VDDA, over the phase of the ripple against the frame. It comes from `make supply` (signoff sim signoff/records/records.toml supply --corner typ,slow,fast), commit 672b3bf with uncommitted changes, 2026-12-24 04:23 UTC, on the extracted core4, at 100 pA. Ripple locked to the frame rate reads lower.
+A steady pixel's sample moves with ripple on VDDA. The table gives the largest change of the sample at the pad, in mV for each mV of sinusoidal ripple on VDDA, over the phase of the ripple against the frame. It comes from `make supply` (signoff sim signoff/records/records.toml supply --corner typ,slow,fast), commit 9baa883 with uncommitted changes, 2026-12-25 05:10 UTC, on the extracted core4, at 100 pA. Ripple locked to the frame rate reads lower.
 
 | Ripple frequency | typ | slow | fast | sampled path at typ | readout path at typ |
 |---|---|---|---|---|---|
-| 100 Hz | 0.0147 | 0.0163 | 0.0698 | 0.0139 | 0.00242 |
-| 300 Hz | 0.0123 | 0.0153 | 0.0207 | 0.0106 | 0.00601 |
-| 1 kHz | 0.0218 | 0.026 | 0.0167 | 0.00862 | 0.0195 |
-| 3 kHz | 0.0602 | 0.0738 | 0.0477 | 0.012 | 0.0586 |
-| 10 kHz | 0.216 | 0.261 | 0.173 | 0.0199 | 0.2 |
-| 30 kHz | 0.657 | 0.775 | 0.534 | 0.0213 | 0.636 |
-| 100 kHz | 1.3 | 1.26 | 1.32 | 0.0103 | 1.3 |
+| 100 Hz | 0.0158 | 0.0182 | 0.0706 | 0.0149 | 0.00242 |
+| 300 Hz | 0.0138 | 0.0167 | 0.0197 | 0.0121 | 0.00601 |
+| 1 kHz | 0.0225 | 0.0264 | 0.0176 | 0.0127 | 0.0195 |
+| 3 kHz | 0.0661 | 0.0789 | 0.0548 | 0.0216 | 0.0586 |
+| 10 kHz | 0.206 | 0.251 | 0.162 | 0.0332 | 0.2 |
+| 30 kHz | 0.651 | 0.77 | 0.526 | 0.0181 | 0.636 |
+| 100 kHz | 1.31 | 1.26 | 1.32 | 0.0127 | 1.3 |
 
-The sampled path is ripple that reaches VPF and is carried into the sample by the frame difference, by the reset's kick onto VPF and by the low-pass stage's recovery from that kick. The readout path is ripple at the pad with the sample held, through the follower and the buffer. The figure is their worst sum over the phase. The worst corner is fast at the low end (0.0698 at 100 Hz), and the largest figure in the band is 1.34 at 75720 Hz (slow). A transient run with 10 mV of ripple at 1.37 kHz agrees with these small-signal figures within 13% at every corner.
+The sampled path is ripple that reaches VPF and is carried into the sample by the frame difference, by the reset's kick onto VPF and by the low-pass stage's recovery from that kick. The readout path is ripple at the pad with the sample held, through the follower and the buffer. The figure is their worst sum over the phase. The worst corner is fast at the low end (0.0706 at 100 Hz), and the largest figure in the band is 1.35 at 88830 Hz (typ). A transient run with 10 mV of ripple at 1.37 kHz agrees with these small-signal figures within 10% at every corner.
 
-The sampled path starts in the receptor. The ripple enters at Qfb's drain, which sits on VDDA, and through the gate-source voltage of the amplifier's load Qp, because VAMP does not follow VDDA exactly. The two partly cancel, and the receptor's transient gain carries the rest to VP. The low-pass stage passes VP's ripple to VPF only below its corner near 50 Hz, so at typ VPF carries about 40% of VP's ripple at 100 Hz and 5% at 1 kHz. Ql's drain on VDDA and the tail bias VBL add about a tenth of that. Above a few kHz the extracted core keeps about 0.005 of VDDA's ripple on VPF, several times what the schematic gives, most likely through wiring capacitance onto VPF, and this sets the sampled path there. It stays near 0.02, well below the readout path.
+The sampled path starts in the receptor. The ripple enters at Qfb's drain, which sits on VDDA, and through the gate-source voltage of the amplifier's load Qp, because VAMP does not follow VDDA exactly. The two partly cancel, and the receptor's transient gain carries the rest to VP. The low-pass stage passes VP's ripple to VPF only below its corner near 50 Hz, so at typ VPF carries about 40% of VP's ripple at 100 Hz and 5% at 1 kHz. The drains of Ql and Qr on VDDA and the tail bias VBL add to that. Above a few kHz the sampled path is most likely set by the extracted core's wiring capacitance onto VPF, and it stays under 0.04 at every corner, well below the readout path.
 
 From about 1 kHz up the readout path dominates. The buffer's pMOS driver passes VDDA to the pad through its Miller capacitor, and this path rises by 20 dB per decade until the ripple reaches the pad at more than 1:1 near 100 kHz. VDDA should therefore come from a quiet regulator. An nMOS or cascode-compensated output stage in the buffer would remove this path, and a cascode under Qfb's drain with a capacitor from VAMP to VDDA would reduce the sampled one.
 
@@ -184,32 +201,32 @@ The table gives the model's output at typ for sinusoidal flicker of 10% depth, u
 
 | Frame rate | Flicker | Alias | Largest output (mV) | Largest change between frames (mV) | Range across pixels (mV) | Largest output, flicker up to 0.4 Hz off (mV) | Largest output at 20% depth (mV) |
 |---|---|---|---|---|---|---|---|
-| 20 Hz | 100 Hz | DC | 9.71 | 4.62e-04 | 13.9 | 17.1 | 15.2 |
-| 20 Hz | 120 Hz | DC | 9.37 | 4.33e-04 | 13.5 | 15.8 | 13.3 |
-| 25 Hz | 100 Hz | DC | 7.79 | 4.70e-04 | 11.1 | 14.2 | 12.5 |
-| 25 Hz | 120 Hz | 5 Hz | 19.9 | 29 | 36.1 | as at nominal | 26.4 |
-| 30 Hz | 100 Hz | 10 Hz | 22.6 | 41.9 | 42.6 | as at nominal | 29.9 |
-| 30 Hz | 120 Hz | DC | 6.63 | 4.60e-04 | 9.4 | 11.3 | 10.3 |
-| 50 Hz | 100 Hz | DC | 3.78 | 5.28e-04 | 5.44 | 7.65 | 6.17 |
-| 50 Hz | 120 Hz | 20 Hz | 18.5 | 35.6 | 36.2 | as at nominal | 23 |
-| 60 Hz | 100 Hz | 20 Hz | 23.5 | 43 | 43.9 | as at nominal | 28.8 |
-| 60 Hz | 120 Hz | DC | 3.34 | 5.38e-04 | 4.73 | 6 | 5.39 |
-| 100 Hz | 100 Hz | DC | 1.94 | 8.90e-04 | 2.78 | 3.92 | 2.98 |
-| 100 Hz | 120 Hz | 20 Hz | 18.1 | 27.2 | 33.1 | as at nominal | 24.5 |
-| 120 Hz | 100 Hz | 20 Hz | 23.7 | 28.4 | 40.8 | as at nominal | 33.9 |
-| 120 Hz | 120 Hz | DC | 1.65 | 0.00116 | 2.34 | 3.06 | 2.67 |
+| 20 Hz | 100 Hz | DC | 14.3 | 3.26e-04 | 28.1 | 26.5 | 39.7 |
+| 20 Hz | 120 Hz | DC | 15.9 | 2.96e-04 | 31 | 26.1 | 41.2 |
+| 25 Hz | 100 Hz | DC | 11.2 | 3.35e-04 | 21.7 | 21.9 | 24.7 |
+| 25 Hz | 120 Hz | 5 Hz | 39.5 | 50.2 | 78.7 | as at nominal | 112 |
+| 30 Hz | 100 Hz | 10 Hz | 43 | 72.9 | 84.8 | as at nominal | 119 |
+| 30 Hz | 120 Hz | DC | 10.6 | 3.38e-04 | 20.4 | 18.5 | 25.3 |
+| 50 Hz | 100 Hz | DC | 5.3 | 3.97e-04 | 10.4 | 11.6 | 16.3 |
+| 50 Hz | 120 Hz | 20 Hz | 37.2 | 70.9 | 73.5 | as at nominal | 104 |
+| 60 Hz | 100 Hz | 20 Hz | 43.8 | 76.4 | 86.9 | as at nominal | 117 |
+| 60 Hz | 120 Hz | DC | 5.09 | 3.87e-04 | 9.8 | 9.71 | 15.3 |
+| 100 Hz | 100 Hz | DC | 3.01 | 5.04e-04 | 5.86 | 5.93 | 8.31 |
+| 100 Hz | 120 Hz | 20 Hz | 35.8 | 46.1 | 70.3 | as at nominal | 99.8 |
+| 120 Hz | 100 Hz | 20 Hz | 41.3 | 44.4 | 82.2 | as at nominal | 112 |
+| 120 Hz | 120 Hz | DC | 2.72 | 5.28e-04 | 5.33 | 4.95 | 7.95 |
 
 ![output under flickering light](flicker.png)
 
 The plot shows pixel 0 over 20 frames under 100 Hz flicker (left), where 30 and 60 Hz frames beat and 25 and 100 Hz frames hold a small steady residue, and the residue along the column in one frame at three sub-multiple rates (right).
 
-At a sub-multiple rate and nominal mains, the largest output is 1.94 mV at 100 Hz frames, 3.78 mV at 50 Hz and 7.79 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 3.92, 7.65 and 14.2 mV, and changes by at most 1.84 mV between frames. At any other rate it reaches 18.1 to 23.7 mV and changes by up to 43 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
+At a sub-multiple rate and nominal mains, the largest output is 3.01 mV at 100 Hz frames, 5.3 mV at 50 Hz and 11.2 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 5.93, 11.6 and 21.9 mV, and changes by at most 1.9 mV between frames. At any other rate it reaches 35.8 to 43.8 mV and changes by up to 76.4 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
 
 We choose the frame rate by these rules:
 
 - Run at a sub-multiple of the local flicker frequency, the highest that the application allows: 100 Hz frames on 50 Hz mains and 120 Hz frames on 60 Hz mains. Lower sub-multiples (50 and 25 Hz, or 60 and 30 Hz) also reject the flicker, but their residue under mains wander grows with the frame period.
-- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 17.1 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
+- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 26.5 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
 - Avoid every other rate. Under 50 Hz mains 30 and 60 Hz frames give a beat as large as a 10% step, and so do 25, 50 and 100 Hz frames under 60 Hz mains.
 - Leave the residual pattern to the motion threshold rather than subtract it, because it slides with the mains phase.
 
-Note that the rows of the specification are signed off at 100 Hz frames. At 120 Hz frames the model gives alpha beta of 0.675 and a time constant of 21.2 ms at typ.
+Note that the rows of the specification are signed off at 100 Hz frames. At 120 Hz frames the model gives alpha beta of 0.694 and a time constant of 22.8 ms at typ.

@@ -190,31 +190,39 @@ With the kit diode the first sample falls below 40 mV, because the diode's model
 
 ### Records on the circuit with the low-pass stage
 
-`make records` was run again on commit f2bc60a (the low-pass stage, the scan at 8 ticks a slot and the logic buffers' stand-in), each command of the target by itself and several side by side, 2026-12-24. That commit's stand-in held a voltage copy in front of its resistor, which the final decks keep in the spread deck only; the circuit is the same. Every figure comes from the extracted core4 with the other blocks from their schematics.
+`make records` was run again with the class-AB low-pass stage (the circuit and core4 of commit 9080239), each command of the target by itself and several side by side, 2026-12-25: the crossings, VRST and the kit diode on the decks of 3058b82, the spread on the decks that are committed now. Every figure comes from the extracted core4 with the other blocks from their schematics. The logic buffer bench does not involve the pixel and was not rerun; its figures (Cost of the sign-off run) are those of f2bc60a.
 
 | Bench | fast_low | slow_bcs | fast_wcs |
 |---|---|---|---|
 | startup, settle_ms (10 ms or less) | 0.30 | 0.44 | 0.31 |
 | level_shift, failures of 35 in 10 mismatch draws | 0 | 0 | 0 |
 | buffer_ac, phase margin (60 deg or more) | 66.3 deg | 65.7 deg | 68.9 deg |
-| receptor, overshoot at 100 pA / 1 nA (20% or less) | 0.011 / 0% | 0 / 0% | 0 / 0% |
-| settle, error 200 us after select (2 mV or less) | 0.28 mV | 0.21 mV | 0.26 mV |
-| pd_charge, VFB charge in 100 ms of power-down (1.6 fC or less) | 0.41 fC | 0.65 fC | 0.30 fC |
-| column at 100 pA, first sample (40 mV or more) | 64.2 mV | 51.3 mV | 62.4 mV |
-| column at 100 pA, alpha beta (0.60 to 0.80) | 0.656 | 0.652 | 0.679 |
-| column at 100 pA, tau (20 to 45 ms) | 23.7 ms | 23.4 ms | 25.8 ms |
-| column at 100 pA, false motion (20 mV or less) | 5.7 mV | 4.7 mV | 8.5 mV |
+| receptor, overshoot at 100 pA / 1 nA (20% or less) | 0.044 / 0% | 0 / 0% | 0 / 0% |
+| settle, error 200 us after select (2 mV or less) | 0.20 mV | 0.13 mV | 0.18 mV |
+| pd_charge, VFB charge in 100 ms of power-down (1.6 fC or less) | 0.41 fC | 0.66 fC | 0.31 fC |
+| column at 100 pA, first sample (40 mV or more) | 63.2 mV | 50.8 mV | 60.0 mV |
+| column at 100 pA, alpha beta (0.60 to 0.80) | 0.662 | 0.655 | 0.693 |
+| column at 100 pA, tau (20 to 45 ms) | 24.3 ms | 23.6 ms | 27.3 ms |
+| column at 100 pA, false motion (20 mV or less) | 5.5 mV | 4.6 mV | 8.3 mV |
 | column at 100 pA, active power (8 uW or less) | 4.76 uW | 3.81 uW | 4.75 uW |
+| fall at 100 pA, first sample (40 mV or more) | 71.0 mV | 57.2 mV | 67.7 mV |
+| fall at 100 pA, second over first / third over second (0.60 to 0.80) | 0.659 / 0.660 | 0.655 / 0.655 | 0.685 / 0.683 |
 
-| Run | First sample | alpha beta | tau | False motion |
+| Run | First sample | Ratios of successive samples, or alpha beta | tau | False motion |
 |---|---|---|---|---|
-| column at slow, 100 pA, VRST 1.0 V | 49.9 mV | 0.674 | 25.4 ms | 6.2 mV |
-| column at slow, 100 pA, VRST 1.4 V | 49.8 mV | 0.673 | 25.3 ms | 2.8 mV |
-| column at typical, 100 pA, with the kit's n+ diode as photodiode | 29.6 mV | 0.675 | 25.5 ms | 6.5 mV |
+| column at slow, 100 pA, VRST 1.0 V | 48.5 mV | 0.686 | 26.5 ms | 6.2 mV |
+| column at slow, 100 pA, VRST 1.4 V | 48.4 mV | 0.684 | 26.4 ms | 2.6 mV |
+| column at typical, 100 pA, with the kit's n+ diode as photodiode | 29.0 mV | 0.683 | 26.2 ms | 6.4 mV |
+| fall deck at slow, 100 pA, light halved | 373.6 mV | 0.660, 0.657 | 24.0, 23.8 ms | |
+| fall deck at slow, 100 pA, 10% rise | 48.9 mV | 0.670, 0.667 | 25.0, 24.7 ms | |
 
-Every row is met at the crossings and at both ends of VRST, where the reset pulse of 39 us still resets VS at slow (alpha beta within 0.001 of its value at 1.2 V). The kit diode's record falls further below 40 mV than before (36.2 mV), because the low-pass stage passes only 0.81 of VP's step and the diode's soft-breakdown current still takes about 40% of the current through Qfb. It stays a pessimistic record of a large dark current.
+| Long wake, frames 3 to 8 after 1 s of power-down | typ | slow |
+|---|---|---|
+| largest difference from the steady level (20 mV or less) | 8.7 mV | 8.5 mV |
 
-The spread at fast, rerun on 83e70a4 with the operating-point hint, reads 3.1 to 7.8 mV over three draws (mean 5.4 mV, against 15 mV). At slow, on f2bc60a before that hint, one draw of three read 5.6 mV and the other two failed their operating point in the pad's ESD diode, the failure that the hint now answers at typical (Cost of the sign-off run); the slow draws were not rerun with it.
+Every row is met at the crossings and at both ends of VRST. A halving of the light, which the nMOS follower slewed for about 85 ms, now decays like a 10% step from its first sample on. The kit diode's record stays a pessimistic record of a large dark current, below 40 mV because the diode's soft-breakdown current takes about 40% of the current through Qfb.
+
+The spread at slow and fast, three draws each on the committed decks, reads 4.4 to 5.6 mV (mean 5.0 mV) and 4.3 to 5.7 mV (mean 5.0 mV) against 15 mV. Every draw runs through, so the slow draws that failed their operating point in the pad's ESD diode on f2bc60a are answered by the operating-point hints and the default solver (A fall of light).
 
 ## Mismatch rows
 
@@ -338,11 +346,11 @@ A scratch what-if put an ideal single-pole low-pass on VP's noise, with the same
 
 ## Low-pass stage and a quieter receptor
 
-The sample noise is now set after the receptor's gain, by a low-pass stage between VP and C (cells/lowpass.spice). An nMOS source follower Ql (2 by 2 um) drives Clp (16.7 um square, about 0.42 pF) at VPF, and C couples VPF to the sampling node. The follower's tail Qt (0.3 by 20 um) carries about 3.5 pA, mirrored from a 16-finger diode Qd in core4 fed by Qg (0.5 by 87 um) on VAMP, so the time constant is Clp UT / Itail. The bias current goes as UT/R, so the time constant follows R C and hardly the process: 2.96, 3.40 and 3.85 ms at fast, typical and slow on the extracted core (noise bench, commit 44909fc). Clp is the C1 of the decay, so C grew to 1 pF (20 by 33 um) to keep beta near 0.70 while the stage's own noise stays near kT/Clp. The reset's kick now lands on VPF, which recovers it with the stage's time constant, so a share r = exp(-T/tau) of it (0.03 to 0.08) is left at the next sample and the decay becomes p = r + alpha beta (1 - r). The noise bench, the model and the share table use that decay and the weight |1 - z^-1|^2 |1 - r z^-1|^2 / |1 - p z^-1|^2 of VPF's noise.
+The sample noise is now set after the receptor's gain, by a low-pass stage between VP and C (cells/lowpass.spice). A source follower drives Clp (16.7 um square, about 0.42 pF) at VPF, and C couples VPF to the sampling node. It was first an nMOS follower Ql (2 by 2 um) on a tail Qt (0.3 by 20 um) of about 3.5 pA, mirrored from a 16-finger diode Qd in core4 fed by Qg (0.5 by 87 um) on VAMP, so the time constant was Clp UT / Itail. The bias current goes as UT/R, so the time constant follows R C and hardly the process: 2.96, 3.40 and 3.85 ms at fast, typical and slow on the extracted core (noise bench, commit 44909fc). The stage is now a class-AB follower on the same tail bias (see A fall of light). Clp is the C1 of the decay, so C grew to 1 pF (20 by 33 um) to keep beta near 0.70 while the stage's own noise stays near kT/Clp. The reset's kick now lands on VPF, which recovers it with the stage's time constant, so a share r = exp(-T/tau) of it (0.03 to 0.08) is left at the next sample and the decay becomes p = r + alpha beta (1 - r). The noise bench, the model and the share table use that decay and the weight |1 - z^-1|^2 |1 - r z^-1|^2 / |1 - p z^-1|^2 of VPF's noise.
 
 With the bandwidth set by the stage, the receptor's amplifier no longer sets it, and its noise density at low frequency falls as its current rises. Qp therefore carries 4 nA (10 by 20 um, was 0.18 nA), and the bias's VAMP branch MN5 is four core units (10 nA) to quarter its own noise power. Qn (2 by 16 um), Qs (3 by 30 um) and Qfb (6 by 6 um) have larger gates against flicker noise, at the same W/L, so the levels stay. The faster loop overshot a 1% step at 20 pA by 20% at fast, so Cvp (0.3 pF) loads VP, which brings it to 10% at fast, 20 pA, and under 0.01% at 100 pA and 1 nA. The receptor's own time constant is now 0.2 to 0.4 ms. The extra current costs about 0.2 uW of the column's 4.1 uW.
 
-In power-down VP falls to Qn's source and VAMP rises to VDDA, so the follower and the tail are both off, and Clp with C holds VPF. After enable the follower conducts again only once VP is back within a gate-source voltage of its level, so VPF rejoins VP without a transient, as the plan asked. The wake deck now prints each pixel's return of VP and VPF at the start of the first scanned frame against their levels before power-down.
+In power-down VP falls to Qn's source and VAMP rises to VDDA. The nMOS follower and its tail were then both off, and Clp with C held VPF, less a droop through the tail. The class-AB stage lets VPF follow VP down instead (see A fall of light). The wake deck prints each pixel's return of VP and VPF at the start of the first scanned frame against their levels before power-down.
 
 The noise at the pad, estimated by the noise bench on the extracted core (`make noise-shares`, commit 44909fc, 2026-12-24):
 
@@ -405,8 +413,51 @@ These designs failed on the way:
 - The first drawing matched each tail with 48 diode fingers of 0.3 um, one device each in the extraction, so the column gained 192 transistors (34% more), and the column decks ran past their 30 minute time-out in a sign-off run. The diode now has 16 fingers and Qg is 87 um long, with a well tie along it for the latch-up rule, which leaves 17 devices a core for the tail bias. The column decks' time-out is 45 minutes, as for the wake and spread decks.
 - core4's alpha deck seeded its operating point with a 0.1 pS shunt on every node. With the new sizes that left VP a diode drop above VFB, and at slow the seed failed. The deck now starts from the adapted state through bench conductances for the first microsecond, as the receptor deck does.
 - With the larger C on VS the reset switch's channel charge splits differently. The model bench reads a pedestal of -12.7, -9.1 and -17.3 mV on VS 5 us after release on the schematic (-3.8, -3.0 and -4.7 fC), against about -0.3 fC before. VPF recovers the kick that comes with it, so the offset at the pad stays small (false motion row), but the compensator no longer cancels the switch.
-- Every operating point with the resets held starts with ngspice's warning "singular matrix: check node xpix3.vpf" (or another pixel's VPF). With VS tied to VRST and the follower near cut-off, VPF's only conductance at the first Newton step is the tail's. Gmin stepping resolves it, and every deck's level checks pass after it, so the warning is left as it is.
-- A fall of light pulls VPF down through the tail alone, at about 7 mV/ms, so large falling steps settle more slowly than the time constant. The model follows the follower's exponential law (tau dVPF/dt = UT (exp(u) - 1)), because its linear form missed the transistors' decay by 0.031 at slow.
+- Every operating point with the resets held started with ngspice's warning "singular matrix: check node xpix3.vpf" (or another pixel's VPF), because with VS tied to VRST and the nMOS follower near cut-off, VPF's only conductance at the first Newton step was the tail's. Gmin stepping resolved it. With the class-AB stage the column and fall decks no longer print it, and the wake deck at slow prints it once for an inner node of a transistor, which gmin stepping resolves as before.
+- With the nMOS follower a fall of light pulled VPF down through the tail alone, at about 7 mV/ms, so large falling steps settled more slowly than the time constant (see A fall of light). The model followed the follower's exponential law, tau dVPF/dt = UT (exp(u) - 1), because its linear form missed the transistors' decay by 0.031 at slow. It now follows the class-AB stage's law, tau dVPF/dt = UT sinh(u).
+
+## A fall of light
+
+The low-pass stage was an nMOS follower on a 3.5 pA tail. The follower pulls VPF up with a current that grows exponentially with VP's rise, but VPF came down through the tail alone, about 7 mV/ms. A 10% fall was therefore still slewing at the next sample, part of it landed in the second sample, and the ratio of successive samples passed 0.80 at slow. After a long power-down at fast the same slew showed as false motion. In 1 s at 70 C the charge held on VFB moves by about 9 fC through junction leakage, so after enable VP comes back 183 mV low at 20 pA. VPF, held on Clp, had drooped about 70 mV through the tail (VBL sits at 73 mV in power-down, not 0) and had to fall the rest through the tail after enable, so the samples of frames 4 and 5 read it. The column deck only steps upwards and the wake deck powers down for 100 ms and reads frame 3, so neither showed it.
+
+Two decks now do. benches/fall.sp runs one extracted core4 with the column's bias, buffer, adapt driver, level shifters, the other twelve mux switches on COL, the pad and the sequencer (benches/core4_rig.inc), and drops pixel 3's light by 10% just after its reset. The extractor reads it against the same-frame mean of the other three pixels and prints the first sample and each ratio of successive samples, second over first and third over second, with their mean and time constants. Each is a row at every corner, at 100 pA and 1 nA. benches/wake_long.sp runs the same rig with its pixels at 20 pA, 100 pA, 1 nA and 20 nA through 1 s of power-down, and the row wake_long holds frames 3 to 8 after enable to 20 mV against each pixel's steady level at fast. On the nMOS follower (commit 44a0077, `signoff sim signoff/megamotioncolumn.toml fall --corner typ,slow,fast` and `wake_long --corner fast`, extracted core):
+
+| Fall deck, 100 pA | typ | slow | fast |
+|---|---|---|---|
+| first sample | 51.4 mV | 43.0 mV | 63.6 mV |
+| second over first | 0.784 | 0.820 | 0.742 |
+| third over second | 0.734 | 0.763 | 0.704 |
+| the same deck with a 10% rise, second over first | | 0.663 | |
+
+At 1 nA the figures are within 0.001 and 0.3 mV of these. From 20 to 2 us of maximum step the slow ratios moved by 0.0006 at most. The long wake read 20.4 mV in frame 4 at fast (6.9, 20.4, 13.6, 9.0, 5.9 and 3.8 mV in frames 3 to 8). That figure moved between 20.4 and 22.3 mV with the maximum step from 5 to 50 us, because VPF floated in power-down with MIM top plates on it.
+
+The stage is now a class-AB follower (cells/lowpass.spice). Ql (1 by 2 um) pulls VPF up and a pMOS Qd (1 by 2 um) pulls it down, each with a current that grows exponentially with VPF's distance from its rest level. Qd's gate G comes from a translinear replica: an nMOS Qr on VP and a diode-connected pMOS Qpd, each 2.2 by 2 um, carry the tail's 3.5 pA from VDDA to G, so the loop Vgs(Ql) + Vsg(Qd) = Vgs(Qr) + Vsg(Qpd) sets both output devices to 1/2.2 of the tail, about 1.6 pA. At rest R sits on VPF, so the nMOS body effects cancel, and Qd and Qpd share one n-well on VPF. The stage's conductance at rest is 2 Irest/UT, against Itail/UT before, so its time constant and noise bandwidth stay. The stage has no feedback loop, so it has no stability question of its own. VPF's DC level is unchanged, and G sits 0.09 to 0.36 V below it, 0.9 V or more above ground at every corner from 20 pA to 20 nA (DC operating point of one pixel, schematic). In core4 the three new devices and the n-well fit in the existing rows, so the core stays 129 by 120 um; R and G run on two tracks of the lower band, and VPF gains 4.9 fF of wiring a pixel.
+
+A first cut had the replica at 2.3 times the output devices and read 3.42, 3.82 and 3.01 ms of low-pass time constant at typ, slow and fast (noise bench, extracted core), 0.18 ms from the row's 4 ms at slow. The junction of the new n-well on VPF to the substrate is not extracted by Magic nor in the schematic; the kit's deep n-well junction parameters give 10 to 20 fF a pixel, which would add 2 to 4% to the time constant and take about 1% off beta. The replica at 2.2 times centres the time constant: 3.28, 3.66 and 2.89 ms. A rise of many UT is now a little slower than before, because the pull-up carries 1/2.2 of the tail at rest where it carried all of it, so the first sample falls by 0.9 to 1.5 mV and alpha beta rises by 0.005 to 0.011. At 300 Hz frames the same effect on the reset's kick raises the model's alpha beta from 0.743 to 0.788 at typ and to 0.809 at slow (`make sweep-rate`); the rows are at 100 Hz.
+
+In power-down the stage loses its bias, G drifts down and Qd lets VPF follow the collapsed VP, to 0.28 V after 100 ms at fast. After enable VP returns in about 2 ms and Ql brings VPF back with it while every reset is held (scratch copy of the wake deck at fast, probing pixel 0). The plan kept the fall path off in power-down so that VPF would stay held. The only line in core4 that marks power-down, ADAPTB, stays high until tick 96 of the second wake frame, 2.5 ms before the resets open, so a fall path held off by it would leave a long power-down's fall of VPF to those last 2.5 ms. That variant was not drawn or simulated.
+
+The model follows the class-AB law, tau dVPF/dt = UT sinh(u), so a fall mirrors a rise (a test checks that the light divided by 1.1 gives the samples of the light multiplied by 1.1 with their sign changed), and it prints a 10% fall's first sample and decay. The rows on the class-AB stage, `signoff sim signoff/megamotioncolumn.toml BENCH --corner typ,slow,fast` (2026-12-25, the stage and core4 of commit 9080239), extracted core:
+
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| fall: first sample, 100 pA / 1 nA | 40 mV or more | 61.7 / 62.1 mV | 55.0 / 55.4 mV | 71.7 / 72.0 mV |
+| fall: second over first, 100 pA / 1 nA | 0.60 to 0.80 | 0.668 / 0.668 | 0.676 / 0.676 | 0.660 / 0.660 |
+| fall: third over second, 100 pA / 1 nA | 0.60 to 0.80 | 0.668 / 0.668 | 0.674 / 0.674 | 0.662 / 0.662 |
+| long wake, frames 3 to 8 after 1 s of power-down | 20 mV or less | | | 9.45 mV |
+| first sample, 10% rise, 100 pA (column deck) | 40 mV or more | 54.5 mV | 48.4 mV | 63.5 mV |
+| alpha beta, 100 pA (column deck) | 0.60 to 0.80 | 0.674 | 0.685 | 0.661 |
+| false motion, 100 pA (column deck) | 20 mV or less | 6.2 mV | 4.4 mV | 8.7 mV |
+| wake, frame 3 after 100 ms of power-down | 20 mV or less | 5.8 mV | 6.9 mV | 7.6 mV |
+| low-pass time constant | 2.5 to 4 ms | 3.28 ms | 3.66 ms | 2.89 ms |
+| noise, estimate (stretch) | under 1 mV | 0.74 mV | 0.68 mV | 0.84 mV |
+
+The sign-off run below tables every row. The fall's slow ratios move by 0.0003 from 20 to 5 us of maximum step. The long wake reads 9.452, 9.453 and 9.456 mV with 10, 20 and 50 us, so its deck runs at 50 us: VPF no longer floats in power-down. Its worst is frame 4 (3.9, 9.5, 6.9, 5.1, 4.0 and 3.2 mV in frames 3 to 8). The same deck at typ and slow reads 8.7 and 8.5 mV (`make records`). The wake after 100 ms reads 6.9 mV at slow against 4.2 mV before, most likely because VPF now returns from its collapse with the stage's held time constant, about 12 ms at slow by the ratio of the loads, and has a few mV left when the resets open; VPF was not probed at slow. The noise shares hardly move: the stage's five devices give 2.0% of the variance at typ (`make noise-shares`), and the transient check reads 0.670 mV against the estimate's 0.705 mV of receptor noise, a ratio of 0.95 as before (`make noise-transient`, extracted core). The model agrees with one pixel on transistors within 0.0007 at every corner (`model` bench), and within 0.0075 at 30, 100 and 300 Hz at typ (`make sweep-rate-transistors`).
+
+Two faults of the decks showed up on the way, both in ngspice's solution and not in the circuit:
+
+- The spread deck's operating point failed in every mismatch draw at typ and slow (10 of 10 each, `--at frames=0`), with gmin and source stepping and the transient operating point all failing. A nodeset on every node from the nominal operating point brought all 20 through, and so did one on the 35 level shifters' outputs alone, at their logic states (RST and the _B of SEL high, SEL and the _B of RST low, ADAPT, BIAS_EN and BLANK high). A slow draw of `make records` then settled the bias in its state without current (every VP near 0.08 V), which the deck's start check caught, so the hint also puts VAMP, VBP, VBN and the bias core near their levels. With both, the operating points of ten draws at each of typ, slow and fast came through (`--at frames=0`). benches/start_hints.inc gives the hint in the column rigs and the one-core4 rig.
+- The spread deck then ran 25 CPU-minutes and more for each draw and timed out at 45 minutes at fast. With KLU, Newton failed at every time step from the first select of a pixel 3 of a core on, 8 to 65 ns apart, at typical and fast, with or without mismatch. No option that was tried helped (chgtol, trtol, abstol, reltol, trapezoidal integration, first order, more iterations per step), nor did removing the wiring capacitors of the extracted core or any one device of pixel 3's low-pass stage. The default solver runs the same draw in 1.7 minutes. It then stopped one draw of ten at typ on 'timestep too small' in the pad's ESD diode at a select edge, the stop met before, and every draw runs through with a 20 us maximum step, each within 0.02 mV of its 10 us figure where both ran. The spread deck therefore runs on the default solver at 20 us, and the column, wake and one-core4 decks keep KLU. The spread at typ is 5.39 mV, the mean of ten draws.
 
 ## Supply rejection
 
@@ -506,6 +557,19 @@ Every pixel's pedestal agrees within 0.5 mV at every corner, the first sample wi
 |---|---|---|---|
 | largest change in frame 3 | 6.21 / 6.34 mV | 4.16 / 4.17 mV | 8.17 / 8.30 mV |
 | power-down current | 18.51 / 18.49 nA | 18.11 / 18.11 nA | 20.91 / 20.94 nA |
+
+Both sides were run again with the class-AB low-pass stage (the circuit of 9080239, the kit side by `make records` and the stand-in side by `signoff sim signoff/megamotioncolumn.toml column --corner typ,slow,fast --at iph=100p` and `wake --corner typ,slow,fast`, 2026-12-25):
+
+| Class-AB stage, 100 pA | typ: kit / stand-in | slow: kit / stand-in | fast: kit / stand-in |
+|---|---|---|---|
+| pedestal, mean of 16 pixels | -2.554 / -2.360 mV | -1.324 / -1.315 mV | -4.217 / -3.957 mV |
+| largest difference of one pixel's pedestal | 0.194 mV | 0.009 mV | 0.260 mV |
+| first sample | 54.511 / 54.492 mV | 48.445 / 48.447 mV | 63.523 / 63.519 mV |
+| alpha beta | 0.67381 / 0.67378 | 0.68527 / 0.68527 | 0.66122 / 0.66114 |
+| false motion | 6.22 / 6.19 mV | 4.43 / 4.45 mV | 8.53 / 8.74 mV |
+| wake, largest change in frame 3 | 5.88 / 5.76 mV | 6.87 / 6.86 mV | 7.48 / 7.63 mV |
+
+The stand-in still agrees with the kit buffers within 0.26 mV on every pixel's pedestal, 0.02 mV on the first sample and 0.0001 on alpha beta.
 
 **Decks cut to the frames they read.** Each cut was first tried on the recorded waveforms of the baseline run of a1b9df5 on this machine, by reading the figures from fewer frames of the same runs:
 
