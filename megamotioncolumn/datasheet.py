@@ -28,7 +28,7 @@ FLOW_FIGURES = ("slack_slow_ns", "slack_fast_ns", "route_violations", "power_uw"
 MISSING = "no figure in this run"
 FRAME_RATE = 100.0
 
-EXTRACTED_BENCHES = {"column", "spread", "receptor", "range", "noise", "pd_charge", "wake", "settle"}
+EXTRACTED_BENCHES = {"column", "spread", "receptor", "range", "noise", "pd_charge", "wake", "settle", "fall", "wake_long"}
 SOURCES = {"model": "model", "sequencer": "RTL simulation", "flow": "OpenROAD flow, routed netlist"}
 
 FLICKER_RATES = (20, 25, 30, 50, 60, 100, 120)

@@ -47,57 +47,57 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 
 | Files | Commit | Date | Command | Cores |
 |---|---|---|---|---|
-| megamotioncolumn_values.csv, core4_values.csv | 83e70a4 | 2026-12-24 16:40 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
-| model_typ.json, model_slow.json, model_fast.json | 83e70a4 | 2026-12-24 16:40 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
-| sequencer_flow.txt | 83e70a4 | 2026-12-24 16:40 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| megamotioncolumn_values.csv, core4_values.csv | 33b3369 | 2026-12-25 05:51 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| model_typ.json, model_slow.json, model_fast.json | 33b3369 | 2026-12-25 05:51 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| sequencer_flow.txt | 33b3369 | 2026-12-25 05:51 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
 
 An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.
 
 | Row | Figure | Condition | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
 | `pd_current` | Power-down current of the whole macro from every supply (VDDA, VDDD with the sequencer's cells and the kit buffers, and VRST), 1 nA on every pixel |  | at most 50 nA |  |  | 20.9 nA | extracted core4 |
-| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 6.34 mV | 4.17 mV | 8.3 mV | extracted core4 |
-| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 55.7 mV | 49.9 mV | 64.4 mV | extracted core4 |
-| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 56 mV | 50.2 mV | 64.7 mV | extracted core4 |
-| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.666 | 0.674 | 0.656 | extracted core4 |
-| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.665 | 0.674 | 0.656 | extracted core4 |
-| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 24.6 ms | 25.3 ms | 23.7 ms | extracted core4 |
-| `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 24.5 ms | 25.3 ms | 23.7 ms | extracted core4 |
-| `function_typ` | Whole column at typical: step on pixel 5 seen at the pad | 100 pA | at least 40 mV | 55.7 mV |  |  | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 6.47 mV | 4.57 mV | 8.81 mV | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 6.5 mV | 4.61 mV | 8.88 mV | extracted core4 |
-| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.85 mV (mean of 10 samples) |  |  | extracted core4 |
-| `settle` | Buffer output error 200 us after select, full-range step, worse of both directions (transistors) |  | at most 2 mV |  | 0.174 mV |  | extracted core4 |
+| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 5.77 mV | 6.83 mV | 7.65 mV | extracted core4 |
+| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 54.5 mV | 48.5 mV | 63.5 mV | extracted core4 |
+| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 54.8 mV | 48.8 mV | 63.8 mV | extracted core4 |
+| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.674 | 0.685 | 0.661 | extracted core4 |
+| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.673 | 0.685 | 0.661 | extracted core4 |
+| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 25.3 ms | 26.5 ms | 24.2 ms | extracted core4 |
+| `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 25.3 ms | 26.4 ms | 24.2 ms | extracted core4 |
+| `function_typ` | Whole column at typical: step on pixel 5 seen at the pad | 100 pA | at least 40 mV | 54.5 mV |  |  | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 6.36 mV | 4.44 mV | 8.59 mV | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 6.38 mV | 4.48 mV | 8.8 mV | extracted core4 |
+| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.38 mV (mean of 10 samples) |  |  | extracted core4 |
+| `settle` | Buffer output error 200 us after select, full-range step, worse of both directions (transistors) |  | at most 2 mV |  | 0.107 mV |  | extracted core4 |
 | `buffer_phase_margin` | Buffer phase margin as a follower into 5 pF and the pad's ESD diodes |  | at least 60 deg | 67.4 deg | 68.4 deg | 66.2 deg | schematic |
-| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | 0 % | 0 % | 0.0194 % | extracted core4 |
+| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | 0 % | 0 % | 0.0368 % | extracted core4 |
 | `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 1 nA | at most 20 % | 0 % | 0 % | 0 % | extracted core4 |
 | `power` | Active power from every supply at 100 Hz frames | 100 pA | at most 8 uW | 4.13 uW |  |  | extracted core4 |
 | `startup` | Bias start-up: time to within 5% of the final reference current, worse of supply ramp and enable |  | at most 10 ms | 0.388 ms | 0.507 ms | 0.277 ms | schematic |
-| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 6.21e-04 | 5.84e-05 | 2.54e-04 | model |
+| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 1.61e-04 | 9.73e-06 | 6.60e-04 | model |
 | `logic_bench` | Self-checking sequencer bench and reset test: failed checks and unknown outputs |  | 0 | 0 |  |  | RTL simulation |
 | `logic_slack_slow` | Worst setup and hold slack of the routed sequencer at the slow corner |  | at least 0 ns | 0.416 ns |  |  | OpenROAD flow, routed netlist |
 | `logic_slack_fast` | Worst setup and hold slack of the routed sequencer at the fast corner |  | at least 0 ns | 0.145 ns |  |  | OpenROAD flow, routed netlist |
 | `logic_route` | Routing violations of the sequencer |  | 0 | 0 |  |  | OpenROAD flow, routed netlist |
-| `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | 0.998 dB | 1.18 dB | 0.814 dB | extracted core4 |
-| `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 0.734 mV | 0.668 mV | 0.839 mV | extracted core4 |
-| `wake_long` | Largest difference of a pixel's sample in frames 3 to 8 after enable from its sample before power-down, after 1 s of power-down, one core4 at 20 pA, 100 pA, 1 nA and 20 nA (extracted core) |  | at most 20 mV |  |  | no figure in this run | schematic |
-| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 100 pA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 1 nA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | no figure in this run | no figure in this run | no figure in this run | schematic |
-| `pd_charge` | Charge gained by VFB in 100 ms of power-down, worst pixel from 20 pA to 20 nA (1.6 fC on Cf = 40 fF is one n UT at wake) |  | at most 1.6 fC | 0.671 fC | 0.648 fC | 0.316 fC | extracted core4 |
-| `lowpass_tau` | Time constant of the low-pass stage between VP and C, from the corner of VPF/VP: at least 2.5 ms for the noise row, at most 4 ms for the step to be 88% complete at the next sample |  | 2.5 to 4 ms | 3.41 ms | 3.85 ms | 2.96 ms | extracted core4 |
-| `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.667 | 0.676 | 0.657 | model |
+| `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | 1.03 dB | 1.22 dB | 0.843 dB | extracted core4 |
+| `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 0.741 mV | 0.678 mV | 0.842 mV | extracted core4 |
+| `wake_long` | Largest difference of a pixel's sample in frames 3 to 8 after enable from its sample before power-down, after 1 s of power-down, one core4 at 20 pA, 100 pA, 1 nA and 20 nA (extracted core) |  | at most 20 mV |  |  | 9.47 mV | extracted core4 |
+| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 61.7 mV | 55.1 mV | 71.7 mV | extracted core4 |
+| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 62.1 mV | 55.4 mV | 72 mV | extracted core4 |
+| `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.675 | 0.661 | extracted core4 |
+| `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.675 | 0.661 | extracted core4 |
+| `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.676 | 0.66 | extracted core4 |
+| `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.676 | 0.66 | extracted core4 |
+| `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.674 | 0.662 | extracted core4 |
+| `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.674 | 0.662 | extracted core4 |
+| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.2 ms | extracted core4 |
+| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.2 ms | extracted core4 |
+| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.5 ms | 24.1 ms | extracted core4 |
+| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.5 ms | 24.1 ms | extracted core4 |
+| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.3 ms | 24.2 ms | extracted core4 |
+| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.3 ms | 24.2 ms | extracted core4 |
+| `pd_charge` | Charge gained by VFB in 100 ms of power-down, worst pixel from 20 pA to 20 nA (1.6 fC on Cf = 40 fF is one n UT at wake) |  | at most 1.6 fC | 0.677 fC | 0.653 fC | 0.321 fC | extracted core4 |
+| `lowpass_tau` | Time constant of the low-pass stage between VP and C, from the corner of VPF/VP: at least 2.5 ms for the noise row, at most 4 ms for the step to be 88% complete at the next sample |  | 2.5 to 4 ms | 3.28 ms | 3.66 ms | 2.89 ms | extracted core4 |
+| `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.675 | 0.687 | 0.663 | model |
 | `level_shifter_flip` | Level shifters of 35 that fail to flip within 2 us of the logic edge (mismatch, transistors) |  | 0 |  | 0 (10 samples) |  | schematic |
 | `startup_mismatch` | Bias start-up to 5% under mismatch, worse of supply ramp and enable (mismatch, transistors) |  | at most 10 ms | 0.38 to 0.406 ms (10 samples) | 0.495 to 0.533 ms (10 samples) | 0.273 to 0.288 ms (10 samples) | schematic |
 | `alpha` | Share of a VP step that reaches VS, alpha = C/(C+C2), pixel 0 after a 10% step at 100 pA; at least 0.80, so that alpha beta reaches 0.60 with beta near 0.75 |  | at least 0.8 | 0.944 | 0.949 | 0.939 | extracted core4 |
@@ -110,31 +110,31 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 
 | Figure | Unit | typ (model) | slow (model) | fast (model) |
 |---|---|---|---|---|
-| first sample after a 10% step | mV | 53.9 | 47.2 | 64.3 |
-| decay per frame, alpha beta |  | 0.68 | 0.693 | 0.667 |
-| time constant | ms | 26 | 27.2 | 24.7 |
-| first sample after a 10% fall, magnitude | mV | 59.9 | 52.5 | 71.3 |
-| decay per frame after a 10% fall |  | 0.679 | 0.691 | 0.666 |
+| first sample after a 10% step | mV | 54.4 | 47.7 | 64.7 |
+| decay per frame, alpha beta |  | 0.675 | 0.687 | 0.663 |
+| time constant | ms | 25.5 | 26.6 | 24.3 |
+| first sample after a 10% fall, magnitude | mV | 60.4 | 53 | 71.7 |
+| decay per frame after a 10% fall |  | 0.674 | 0.685 | 0.662 |
 | alpha = C/(C+C2) |  | 0.943 | 0.948 | 0.938 |
-| beta = C/(C+C1) |  | 0.696 | 0.697 | 0.695 |
+| beta = C/(C+C1) |  | 0.693 | 0.694 | 0.692 |
 | C | fF | 997 | 1096 | 898 |
-| C1 | fF | 435 | 477 | 394 |
-| C2 | fF | 59.8 | 59.9 | 59.8 |
+| C1 | fF | 442 | 484 | 400 |
+| C2 | fF | 59.8 | 59.9 | 59.7 |
 | transient gain At |  | 24.7 | 24.6 | 24.9 |
 | gain from VS to the pad |  | 1.03 | 1.03 | 1.05 |
-| receptor time constant | ms | 0.297 | 0.36 | 0.242 |
-| low-pass stage time constant | ms | 3.43 | 3.84 | 2.98 |
-| low-pass stage gain, VPF over VP |  | 0.817 | 0.82 | 0.809 |
-| share of a reset kick left on VPF after a frame |  | 0.0541 | 0.074 | 0.0348 |
-| reset pedestal on VS | mV | -4.89 | -2.99 | -7.17 |
-| offset at the pad, pedestal built up over frames | mV | -15.8 | -9.98 | -22.6 |
+| receptor time constant | ms | 0.301 | 0.365 | 0.245 |
+| low-pass stage time constant | ms | 3.29 | 3.68 | 2.9 |
+| low-pass stage gain, VPF over VP |  | 0.818 | 0.819 | 0.809 |
+| share of a reset kick left on VPF after a frame |  | 0.048 | 0.0661 | 0.0318 |
+| reset pedestal on VS | mV | -4.87 | -2.98 | -7.14 |
+| offset at the pad, pedestal built up over frames | mV | -15.5 | -9.78 | -22.2 |
 | follower level shift, source above gate | mV | 605 | 685 | 505 |
-| charge injected onto VS at reset release | fC | -1.77 | -1.17 | -2.39 |
+| charge injected onto VS at reset release | fC | -1.78 | -1.18 | -2.4 |
 | kT/C on VS | mV rms | 0.0626 | 0.0571 | 0.0703 |
-| receptor and low-pass noise in one sample, estimate | mV rms | 0.696 | 0.633 | 0.8 |
-| reset noise at the pad, estimate | mV rms | 0.048 | 0.0429 | 0.0556 |
+| receptor and low-pass noise in one sample, estimate | mV rms | 0.703 | 0.642 | 0.804 |
+| reset noise at the pad, estimate | mV rms | 0.0483 | 0.0431 | 0.0558 |
 | readout noise at the pad, estimate | mV rms | 0.224 | 0.213 | 0.242 |
-| total noise of one sample, estimate | mV rms | 0.732 | 0.669 | 0.837 |
+| total noise of one sample, estimate | mV rms | 0.74 | 0.677 | 0.841 |
 
 ![column output after a 10% step](step_response.png)
 
@@ -142,7 +142,7 @@ The plot shows the five samples after a 10% step at 100 Hz frames. The first sam
 
 ## Frame rate
 
-Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 26 ms at 100 Hz frames at typ (model). Two effects of the low-pass stage between VP and C move the decay per frame. The reset holds VS for half a tick, and what VPF recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates VPF has not recovered the reset's kick by the next sample. A share r = exp(-T/tau) of it is left, and the decay per frame rises to r + alpha beta (1 - r).
+Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 25.5 ms at 100 Hz frames at typ (model). Two effects of the low-pass stage between VP and C move the decay per frame. The reset holds VS for half a tick, and what VPF recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates VPF has not recovered the reset's kick by the next sample. A share r = exp(-T/tau) of it is left, and the decay per frame rises to r + alpha beta (1 - r).
 
 ![time constant against frame rate](sweep_rate.png)
 
@@ -163,9 +163,9 @@ Each sample carries the receptor's noise, filtered by the low-pass stage between
 
 | Corner | Sample noise (mV rms) | Six sigma (mV) | Low-pass tau (ms) | First sample, 100 pA (mV) | Least contrast, 100 pA | First sample, 1 nA (mV) | Least contrast, 1 nA |
 |---|---|---|---|---|---|---|---|
-| typ | 0.734 | 4.4 | 3.41 | 55.7 | 0.76% | 56 | 0.75% |
-| slow | 0.668 | 4.01 | 3.85 | 49.9 | 0.77% | 50.2 | 0.76% |
-| fast | 0.839 | 5.03 | 2.96 | 64.4 | 0.75% | 64.7 | 0.74% |
+| typ | 0.741 | 4.45 | 3.28 | 54.5 | 0.78% | 54.8 | 0.78% |
+| slow | 0.678 | 4.07 | 3.66 | 48.5 | 0.80% | 48.8 | 0.80% |
+| fast | 0.842 | 5.05 | 2.89 | 63.5 | 0.76% | 63.8 | 0.76% |
 
 ## Supply rejection
 
@@ -201,32 +201,32 @@ The table gives the model's output at typ for sinusoidal flicker of 10% depth, u
 
 | Frame rate | Flicker | Alias | Largest output (mV) | Largest change between frames (mV) | Range across pixels (mV) | Largest output, flicker up to 0.4 Hz off (mV) | Largest output at 20% depth (mV) |
 |---|---|---|---|---|---|---|---|
-| 20 Hz | 100 Hz | DC | 14.3 | 3.26e-04 | 28.1 | 26.5 | 39.7 |
-| 20 Hz | 120 Hz | DC | 15.9 | 2.96e-04 | 31 | 26.1 | 41.2 |
-| 25 Hz | 100 Hz | DC | 11.2 | 3.35e-04 | 21.7 | 21.9 | 24.7 |
-| 25 Hz | 120 Hz | 5 Hz | 39.5 | 50.2 | 78.7 | as at nominal | 112 |
-| 30 Hz | 100 Hz | 10 Hz | 43 | 72.9 | 84.8 | as at nominal | 119 |
-| 30 Hz | 120 Hz | DC | 10.6 | 3.38e-04 | 20.4 | 18.5 | 25.3 |
-| 50 Hz | 100 Hz | DC | 5.3 | 3.97e-04 | 10.4 | 11.6 | 16.3 |
-| 50 Hz | 120 Hz | 20 Hz | 37.2 | 70.9 | 73.5 | as at nominal | 104 |
-| 60 Hz | 100 Hz | 20 Hz | 43.8 | 76.4 | 86.9 | as at nominal | 117 |
-| 60 Hz | 120 Hz | DC | 5.09 | 3.87e-04 | 9.8 | 9.71 | 15.3 |
-| 100 Hz | 100 Hz | DC | 3.01 | 5.04e-04 | 5.86 | 5.93 | 8.31 |
-| 100 Hz | 120 Hz | 20 Hz | 35.8 | 46.1 | 70.3 | as at nominal | 99.8 |
-| 120 Hz | 100 Hz | 20 Hz | 41.3 | 44.4 | 82.2 | as at nominal | 112 |
-| 120 Hz | 120 Hz | DC | 2.72 | 5.28e-04 | 5.33 | 4.95 | 7.95 |
+| 20 Hz | 100 Hz | DC | 14.5 | 2.95e-04 | 28.6 | 26.9 | 39.9 |
+| 20 Hz | 120 Hz | DC | 16.2 | 2.66e-04 | 31.6 | 26.6 | 41.4 |
+| 25 Hz | 100 Hz | DC | 11.4 | 3.00e-04 | 21.9 | 22.2 | 24.8 |
+| 25 Hz | 120 Hz | 5 Hz | 40.4 | 51.4 | 80.6 | as at nominal | 113 |
+| 30 Hz | 100 Hz | 10 Hz | 44 | 74.5 | 86.6 | as at nominal | 120 |
+| 30 Hz | 120 Hz | DC | 10.8 | 3.05e-04 | 20.8 | 18.8 | 25.4 |
+| 50 Hz | 100 Hz | DC | 5.36 | 3.59e-04 | 10.6 | 11.7 | 16.4 |
+| 50 Hz | 120 Hz | 20 Hz | 38.2 | 72.8 | 75.4 | as at nominal | 106 |
+| 60 Hz | 100 Hz | 20 Hz | 44.8 | 78.1 | 88.9 | as at nominal | 119 |
+| 60 Hz | 120 Hz | DC | 5.17 | 3.52e-04 | 9.95 | 9.86 | 15.5 |
+| 100 Hz | 100 Hz | DC | 3.06 | 4.54e-04 | 5.95 | 6.01 | 8.35 |
+| 100 Hz | 120 Hz | 20 Hz | 36.7 | 47.2 | 72.1 | as at nominal | 101 |
+| 120 Hz | 100 Hz | 20 Hz | 42.3 | 45.3 | 84.1 | as at nominal | 113 |
+| 120 Hz | 120 Hz | DC | 2.78 | 4.78e-04 | 5.44 | 5.03 | 8.01 |
 
 ![output under flickering light](flicker.png)
 
 The plot shows pixel 0 over 20 frames under 100 Hz flicker (left), where 30 and 60 Hz frames beat and 25 and 100 Hz frames hold a small steady residue, and the residue along the column in one frame at three sub-multiple rates (right).
 
-At a sub-multiple rate and nominal mains, the largest output is 3.01 mV at 100 Hz frames, 5.3 mV at 50 Hz and 11.2 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 5.93, 11.6 and 21.9 mV, and changes by at most 1.9 mV between frames. At any other rate it reaches 35.8 to 43.8 mV and changes by up to 76.4 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
+At a sub-multiple rate and nominal mains, the largest output is 3.06 mV at 100 Hz frames, 5.36 mV at 50 Hz and 11.4 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 6.01, 11.7 and 22.2 mV, and changes by at most 1.92 mV between frames. At any other rate it reaches 36.7 to 44.8 mV and changes by up to 78.1 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
 
 We choose the frame rate by these rules:
 
 - Run at a sub-multiple of the local flicker frequency, the highest that the application allows: 100 Hz frames on 50 Hz mains and 120 Hz frames on 60 Hz mains. Lower sub-multiples (50 and 25 Hz, or 60 and 30 Hz) also reject the flicker, but their residue under mains wander grows with the frame period.
-- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 26.5 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
+- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 26.9 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
 - Avoid every other rate. Under 50 Hz mains 30 and 60 Hz frames give a beat as large as a 10% step, and so do 25, 50 and 100 Hz frames under 60 Hz mains.
 - Leave the residual pattern to the motion threshold rather than subtract it, because it slides with the mains phase.
 
-Note that the rows of the specification are signed off at 100 Hz frames. At 120 Hz frames the model gives alpha beta of 0.694 and a time constant of 22.8 ms at typ.
+Note that the rows of the specification are signed off at 100 Hz frames. At 120 Hz frames the model gives alpha beta of 0.688 and a time constant of 22.3 ms at typ.

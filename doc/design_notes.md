@@ -612,6 +612,17 @@ The long decks fell to about half, but the short decks, whose netlists did not c
 | budget | 77.4 | 0.45 |
 | this run (scan at 8 ticks, stand-in, cut decks) | 103.5 | 0.60 |
 | the same decks again, `.ci/run` on a clean clone of db4533a (documents only changed), the last full CI run | 100.2 (14.0 min wall) | 0.58 |
-| a fall as fast as a rise | not built | |
+| a fall as fast as a rise: the fall deck (6 runs) and the long wake (1 run), on the run of 33b3369 below | 15.3 | |
 | the analog column drawn whole | not built | |
 | wake on motion | not built | |
+
+The class-AB stage's run was measured side by side with a1b9df5 on 2026-12-25: `.ci/run` on a clean clone of a1b9df5 (/work/ci_base, ../shared beside it, an empty HOME, nothing else running) took 17.8 minutes and 126.2 CPU-minutes (user plus system) and ended SIGNOFF FAIL on the lock alone, because the locked limits changed after that commit; right after it, `.ci/run` on a clean clone of 33b3369 took 12.3 minutes and 72.4 CPU-minutes and passed both configurations. That is 0.57 of a1b9df5's CPU on the same machine, within the 20 minutes. Its decks, each on one thread, eight side by side (from a run's deck to the end of its log):
+
+| Deck | Runs | a1b9df5, each | a1b9df5, all | 33b3369, each | 33b3369, all |
+|---|---|---|---|---|---|
+| column | 6 | 8.3 to 8.9 min | 51.6 min | 3.2 to 3.3 min | 19.4 min |
+| wake | 3 | 10.2 to 11.0 min | 31.3 min | 4.1 to 4.3 min | 12.5 min |
+| spread | 10 | 3.2 to 4.0 min | 35.8 min | 1.7 to 1.8 min (default solver, 20 us) | 17.5 min |
+| fall | 6 | | | 1.7 to 1.8 min | 10.5 min |
+| wake_long | 1 | | | 4.8 min | 4.8 min |
+| whole `.ci/run` | | 17.8 min wall | 126.2 CPU-min | 12.3 min wall | 72.4 CPU-min |
