@@ -88,7 +88,7 @@ core4 layout, drawn by layout/core4.tcl and rendered by layout/plot_core4.py.
 | `make test` | extractor tests, the sequencer's testbench and synthesis check, then `signoff run` on every configuration in signoff/, then the open items |
 | `make layout` | draws core4 with Magic into build/layout/core4.gds (about 20 s) |
 | `make core CORNER=typ` | draws core4, runs `signoff run signoff/core4.toml` (DRC, LVS, extraction, its own row and its planted fault), then the whole column on the extracted core at the corner given |
-| `make records` | the runs kept outside CI: the corner crossings, VRST at 1.0 and 1.4 V at slow, the column with the kit's n+ diode, the spread at slow and fast, the logic buffer bench, and the column and wake decks with the kit's logic buffers in place of their stand-in |
+| `make records` | the runs kept outside CI: the corner crossings, VRST at 1.0 and 1.4 V at slow, the column with the kit's n+ diode, the spread at slow and fast, the fall at the crossings, a halving and a rise on the fall deck, the long wake at typ and slow, the logic buffer bench, and the column and wake decks with the kit's logic buffers in place of their stand-in |
 | `make model FRAME=30 CORNER=typ` | the model's block simulations at the corner, the model's figures at the frame rate given, and one pixel's decay on transistors beside them (about a minute) |
 | `make sweep-rate` | the model's decay and tau from 10 to 300 Hz frames at typ, slow and fast, into doc/sweep_rate.csv and doc/sweep_rate.png (about a minute) |
 | `make sweep-rate-transistors` | one pixel of the extracted core on transistors at 30, 100 and 300 Hz frames at typ, into doc/sweep_rate_transistors.csv, run outside CI |

@@ -420,7 +420,7 @@ These designs failed on the way:
 
 The low-pass stage was an nMOS follower on a 3.5 pA tail. The follower pulls VPF up with a current that grows exponentially with VP's rise, but VPF came down through the tail alone, about 7 mV/ms. A 10% fall was therefore still slewing at the next sample, part of it landed in the second sample, and the ratio of successive samples passed 0.80 at slow. After a long power-down at fast the same slew showed as false motion. In 1 s at 70 C the charge held on VFB moves by about 9 fC through junction leakage, so after enable VP comes back 183 mV low at 20 pA. VPF, held on Clp, had drooped about 70 mV through the tail (VBL sits at 73 mV in power-down, not 0) and had to fall the rest through the tail after enable, so the samples of frames 4 and 5 read it. The column deck only steps upwards and the wake deck powers down for 100 ms and reads frame 3, so neither showed it.
 
-Two decks now do. benches/fall.sp runs one extracted core4 with the column's bias, buffer, adapt driver, level shifters, the other twelve mux switches on COL, the pad and the sequencer (benches/core4_rig.inc), and drops pixel 3's light by 10% just after its reset. The extractor reads it against the same-frame mean of the other three pixels and prints the first sample and each ratio of successive samples, second over first and third over second, with their mean and time constants. Each is a row at every corner, at 100 pA and 1 nA. benches/wake_long.sp runs the same rig with its pixels at 20 pA, 100 pA, 1 nA and 20 nA through 1 s of power-down, and the row wake_long holds frames 3 to 8 after enable to 20 mV against each pixel's steady level at fast. On the nMOS follower (commit 44a0077, `signoff sim signoff/megamotioncolumn.toml fall --corner typ,slow,fast` and `wake_long --corner fast`, extracted core):
+Two decks now do. benches/fall.sp runs one extracted core4 with the column's bias, buffer, adapt driver, level shifters, the other twelve mux switches on COL, the pad and the sequencer (benches/core4_rig.inc), and drops pixel 3's light by 10% just after its reset. The extractor reads it against the same-frame mean of the other three pixels and prints the first sample and each ratio of successive samples, second over first and third over second, with their mean and time constants. Each is a row at every corner, at 100 pA and 1 nA. benches/wake_long.sp runs the same rig with its pixels at 20 pA, 100 pA, 1 nA and 20 nA through 1 s of power-down, and the row wake_long holds frames 3 to 8 after enable to 20 mV against each pixel's steady level at fast. On the nMOS follower (the decks of commit 875da21, `signoff sim signoff/megamotioncolumn.toml fall --corner typ,slow,fast` and `wake_long --corner fast`, extracted core):
 
 | Fall deck, 100 pA | typ | slow | fast |
 |---|---|---|---|
@@ -433,7 +433,7 @@ At 1 nA the figures are within 0.001 and 0.3 mV of these. From 20 to 2 us of max
 
 The stage is now a class-AB follower (cells/lowpass.spice). Ql (1 by 2 um) pulls VPF up and a pMOS Qd (1 by 2 um) pulls it down, each with a current that grows exponentially with VPF's distance from its rest level. Qd's gate G comes from a translinear replica: an nMOS Qr on VP and a diode-connected pMOS Qpd, each 2.2 by 2 um, carry the tail's 3.5 pA from VDDA to G, so the loop Vgs(Ql) + Vsg(Qd) = Vgs(Qr) + Vsg(Qpd) sets both output devices to 1/2.2 of the tail, about 1.6 pA. At rest R sits on VPF, so the nMOS body effects cancel, and Qd and Qpd share one n-well on VPF. The stage's conductance at rest is 2 Irest/UT, against Itail/UT before, so its time constant and noise bandwidth stay. The stage has no feedback loop, so it has no stability question of its own. VPF's DC level is unchanged, and G sits 0.09 to 0.36 V below it, 0.9 V or more above ground at every corner from 20 pA to 20 nA (DC operating point of one pixel, schematic). In core4 the three new devices and the n-well fit in the existing rows, so the core stays 129 by 120 um; R and G run on two tracks of the lower band, and VPF gains 4.9 fF of wiring a pixel.
 
-A first cut had the replica at 2.3 times the output devices and read 3.42, 3.82 and 3.01 ms of low-pass time constant at typ, slow and fast (noise bench, extracted core), 0.18 ms from the row's 4 ms at slow. The junction of the new n-well on VPF to the substrate is not extracted by Magic nor in the schematic; the kit's deep n-well junction parameters give 10 to 20 fF a pixel, which would add 2 to 4% to the time constant and take about 1% off beta. The replica at 2.2 times centres the time constant: 3.28, 3.66 and 2.89 ms. A rise of many UT is now a little slower than before, because the pull-up carries 1/2.2 of the tail at rest where it carried all of it, so the first sample falls by 0.9 to 1.5 mV and alpha beta rises by 0.005 to 0.011. At 300 Hz frames the same effect on the reset's kick raises the model's alpha beta from 0.743 to 0.788 at typ and to 0.809 at slow (`make sweep-rate`); the rows are at 100 Hz.
+A first cut had the replica at 2.3 times the output devices and read 3.42, 3.82 and 3.01 ms of low-pass time constant at typ, slow and fast (noise bench, extracted core), 0.18 ms from the row's 4 ms at slow. The junction of the new n-well on VPF to the substrate is not extracted by Magic nor in the schematic; a hand estimate from the kit's junction parameters, made while drawing and not simulated, gives 10 to 20 fF a pixel, which would add 2 to 4% to the time constant and take about 1% off beta. The replica at 2.2 times centres the time constant: 3.28, 3.66 and 2.89 ms. A rise of many UT is now a little slower than before, because the pull-up carries 1/2.2 of the tail at rest where it carried all of it, so the first sample falls by 0.9 to 1.5 mV and alpha beta rises by 0.005 to 0.011. At 300 Hz frames the same effect on the reset's kick raises the model's alpha beta from 0.743 to 0.788 at typ and to 0.809 at slow (`make sweep-rate`); the rows are at 100 Hz.
 
 In power-down the stage loses its bias, G drifts down and Qd lets VPF follow the collapsed VP, to 0.28 V after 100 ms at fast. After enable VP returns in about 2 ms and Ql brings VPF back with it while every reset is held (scratch copy of the wake deck at fast, probing pixel 0). The plan kept the fall path off in power-down so that VPF would stay held. The only line in core4 that marks power-down, ADAPTB, stays high until tick 96 of the second wake frame, 2.5 ms before the resets open, so a fall path held off by it would leave a long power-down's fall of VPF to those last 2.5 ms. That variant was not drawn or simulated.
 
