@@ -4,7 +4,7 @@
 * created by a bench source, and then falls to 0 V.
 let failed = 0
 let pixel = 1
-repeat 16
+repeat $pixel_count
   set vp_net = $vp_nets[$&pixel]
   set vfb_net = $vfb_nets[$&pixel]
   let vp_level = -1

@@ -31,7 +31,7 @@ rusage time
 let time_points = length(time)
 echo "time_points = $&time_points"
 
-.include core4_start.inc
+.include adapted_start.inc
 if failed > 0
   quit 1
 end

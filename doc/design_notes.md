@@ -454,6 +454,13 @@ The model follows the class-AB law, tau dVPF/dt = UT sinh(u), so a fall mirrors 
 
 The sign-off run below tables every row. The fall's slow ratios move by 0.0003 from 20 to 5 us of maximum step. The long wake reads 9.452, 9.453 and 9.456 mV with 10, 20 and 50 us, so its deck runs at 50 us: VPF no longer floats in power-down. Its worst is frame 4 (3.9, 9.5, 6.9, 5.1, 4.0 and 3.2 mV in frames 3 to 8). The same deck at typ and slow reads 8.7 and 8.5 mV (`make records`). The wake after 100 ms reads 6.9 mV at slow against 4.2 mV before, most likely because VPF now returns from its collapse with the stage's held time constant, about 12 ms at slow by the ratio of the loads, and has a few mV left when the resets open; VPF was not probed at slow. The noise shares hardly move: the stage's five devices give 2.0% of the variance at typ (`make noise-shares`), and the transient check reads 0.670 mV against the estimate's 0.705 mV of receptor noise, a ratio of 0.95 as before (`make noise-transient`, extracted core). The model agrees with one pixel on transistors within 0.0007 at every corner (`model` bench), and within 0.0075 at 30, 100 and 300 Hz at typ (`make sweep-rate-transistors`).
 
+These failed on the way as well:
+
+- A first sizing with the output devices 2.3 um long (replica 2 by 2 um) lost its operating point in the noise bench at slow, with gmin and source stepping both failing (scratch copy of the repository, schematic core4). The sizes built converge at every corner in every bench.
+- The long wake deck first checked that VPF was above 0.3 V at enable, as the nMOS follower held it. With the class-AB stage VPF drifts to 0.17 V in 1 s at fast, so the check voided a good run. It now checks the level at enable only for a failed measure, and still checks VPF in frames 3 and 5.
+- The wake extractor's frame grouping raised a TypeError, not a MeasureError, when a frame after enable lost a sample. It now drops such a frame, and the long wake refuses frames after enable that are not consecutive (tests/test_measure.py, wake_frame_missing.dat).
+- The one-core rig first carried its own copy of the column's 35 drivers and level shifters, the adapt driver, bias, buffer and wire loads, and its own copy of the adapted-start check. Both decks now take them from the column's files: cells/column_blocks.inc, which cells/column_analog.inc includes around its four cores, and benches/adapted_start.inc with the pixel count set by the nets include.
+
 Two faults of the decks showed up on the way, both in ngspice's solution and not in the circuit:
 
 - The spread deck's operating point failed in every mismatch draw at typ and slow (10 of 10 each, `--at frames=0`), with gmin and source stepping and the transient operating point all failing. A nodeset on every node from the nominal operating point brought all 20 through, and so did one on the 35 level shifters' outputs alone, at their logic states (RST and the _B of SEL high, SEL and the _B of RST low, ADAPT, BIAS_EN and BLANK high). A slow draw of `make records` then settled the bias in its state without current (every VP near 0.08 V), which the deck's start check caught, so the hint also puts VAMP, VBP, VBN and the bias core near their levels. With both, the operating points of ten draws at each of typ, slow and fast came through (`--at frames=0`). benches/start_hints.inc gives the hint in the column rigs and the one-core4 rig.
