@@ -35,16 +35,16 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 
 ## Results
 
-core4 (four pixels with their low-pass stages and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters) from its schematic. In the column, wake, spread, fall and long wake decks a resistive stand-in takes the place of the kit's logic buffers (design notes, Cost of the sign-off run). The fall and long wake decks run one core4 with the column's own bias, buffer, adapt driver, level shifters and sequencer. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 33b3369 (2026-12-25), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.939 to 0.949 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the sequencer's own power from the flow, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
+core4 (four pixels with their low-pass stages and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters) from its schematic. In the column, wake, spread, fall and long wake decks a resistive stand-in takes the place of the kit's logic buffers (design notes, Cost of the sign-off run). The fall and long wake decks run one core4 with the column's own bias, buffer, adapt driver, level shifters and sequencer. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 2919e49 (2026-12-25), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.939 to 0.949 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the sequencer's own power from the flow, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
 | first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 54.5 / 54.8 mV | 48.5 / 48.8 mV | 63.5 / 63.8 mV | met, extracted core |
 | alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.674 / 0.673 | 0.685 / 0.685 | 0.661 / 0.661 | met, extracted core |
-| tau, 100 pA / 1 nA | 20 to 45 ms | 25.3 / 25.3 ms | 26.5 / 26.4 ms | 24.2 / 24.2 ms | met, extracted core |
+| tau, 100 pA / 1 nA | 20 to 45 ms | 25.3 / 25.3 ms | 26.4 / 26.4 ms | 24.2 / 24.2 ms | met, extracted core |
 | function at typical (whole column) | 40 mV or more | 54.5 mV | | | met |
 | false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 6.4 / 6.4 mV | 4.4 / 4.5 mV | 8.6 / 8.8 mV | met |
-| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 5.4 mV | | | met, extracted core |
+| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 5.8 mV | | | met, extracted core |
 | settling 200 us after select | 2 mV or less | | 0.11 mV | | met |
 | buffer phase margin | 60 deg or more | 67.4 deg | 68.4 deg | 66.2 deg | met |
 | receptor overshoot, 1% step | 20% or less | 0% | 0% | 0.04% | met, extracted core |
@@ -52,7 +52,7 @@ core4 (four pixels with their low-pass stages and their mux switches) is drawn a
 | bias start-up to 5% | 10 ms or less | 0.39 ms | 0.51 ms | 0.28 ms | met |
 | power-down current, 1 nA on every pixel, VDDA | 50 nA or less | | | 20.9 nA | met for VDDA; the locked row now counts every supply, which this deck does not |
 | wake: largest change in frame 3 after 100 ms of power-down | 20 mV or less | 5.8 mV | 6.8 mV | 7.6 mV | met, against each pixel's steady level bounded from frames 2 and 3 of scanning |
-| fall of light: first sample, 10% fall, 100 pA / 1 nA (own row) | 40 mV or more | 61.7 / 62.1 mV | 55.1 / 55.4 mV | 71.7 / 72.0 mV | met, extracted core |
+| fall of light: first sample, 10% fall, 100 pA / 1 nA (own row) | 40 mV or more | 61.7 / 62.1 mV | 55.0 / 55.4 mV | 71.7 / 72.0 mV | met, extracted core |
 | fall: second over first, 100 pA / 1 nA (own row) | 0.60 to 0.80 | 0.668 / 0.668 | 0.676 / 0.676 | 0.660 / 0.660 | met, extracted core |
 | fall: third over second, 100 pA / 1 nA (own row) | 0.60 to 0.80 | 0.668 / 0.668 | 0.674 / 0.674 | 0.662 / 0.662 | met, extracted core |
 | fall: tau of either ratio and of their mean (own rows) | 20 to 45 ms | 24.8 ms | 25.3 to 25.5 ms | 24.1 to 24.2 ms | met, extracted core |
@@ -69,7 +69,7 @@ core4 (four pixels with their low-pass stages and their mux switches) is drawn a
 | sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.416 / 0.145 ns | | | met, routed netlist of the stock OpenROAD flow |
 | sequencer routing violations | none | 0 | | | met |
 
-The run ended SIGNOFF PASS for the column and for core4, with all 31 rows met, and each of the five planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16 and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). That `.ci/run`, with nothing else running, took 12.3 minutes and 72.4 CPU-minutes on 8 cores, against 17.8 minutes and 126.2 CPU-minutes for a clean clone of a1b9df5 run just before it on the same machine: a ratio of 0.57 against the 0.45 asked for, and within the 20 minutes asked for. The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were run again on this circuit and are tabled in doc/design_notes.md.
+The run ended SIGNOFF PASS for the column and for core4, with all 31 rows met, and each of the five planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16 and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). That `.ci/run`, on a clean clone of 2919e49 with nothing else running, took 12.7 minutes and 74.4 CPU-minutes on 8 cores, against 17.8 minutes and 126.2 CPU-minutes for a clean clone of a1b9df5 run earlier the same day on the same machine: a ratio of 0.59 against the 0.45 asked for, and within the 20 minutes asked for. The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were run again on this circuit and are tabled in doc/design_notes.md.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 

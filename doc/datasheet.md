@@ -47,26 +47,26 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 
 | Files | Commit | Date | Command | Cores |
 |---|---|---|---|---|
-| megamotioncolumn_values.csv, core4_values.csv | 33b3369 | 2026-12-25 05:51 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
-| model_typ.json, model_slow.json, model_fast.json | 33b3369 | 2026-12-25 05:51 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
-| sequencer_flow.txt | 33b3369 | 2026-12-25 05:51 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| megamotioncolumn_values.csv, core4_values.csv | 2919e49 | 2026-12-25 06:18 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| model_typ.json, model_slow.json, model_fast.json | 2919e49 | 2026-12-25 06:18 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| sequencer_flow.txt | 2919e49 | 2026-12-25 06:18 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
 
 An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.
 
 | Row | Figure | Condition | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
 | `pd_current` | Power-down current of the whole macro from every supply (VDDA, VDDD with the sequencer's cells and the kit buffers, and VRST), 1 nA on every pixel |  | at most 50 nA |  |  | 20.9 nA | extracted core4 |
-| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 5.77 mV | 6.83 mV | 7.65 mV | extracted core4 |
+| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 5.77 mV | 6.83 mV | 7.63 mV | extracted core4 |
 | `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 54.5 mV | 48.5 mV | 63.5 mV | extracted core4 |
 | `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 54.8 mV | 48.8 mV | 63.8 mV | extracted core4 |
 | `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.674 | 0.685 | 0.661 | extracted core4 |
 | `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.673 | 0.685 | 0.661 | extracted core4 |
-| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 25.3 ms | 26.5 ms | 24.2 ms | extracted core4 |
+| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 25.3 ms | 26.4 ms | 24.2 ms | extracted core4 |
 | `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 25.3 ms | 26.4 ms | 24.2 ms | extracted core4 |
 | `function_typ` | Whole column at typical: step on pixel 5 seen at the pad | 100 pA | at least 40 mV | 54.5 mV |  |  | extracted core4 |
 | `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 6.36 mV | 4.44 mV | 8.59 mV | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 6.38 mV | 4.48 mV | 8.8 mV | extracted core4 |
-| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.38 mV (mean of 10 samples) |  |  | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 6.39 mV | 4.48 mV | 8.79 mV | extracted core4 |
+| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.75 mV (mean of 10 samples) |  |  | extracted core4 |
 | `settle` | Buffer output error 200 us after select, full-range step, worse of both directions (transistors) |  | at most 2 mV |  | 0.107 mV |  | extracted core4 |
 | `buffer_phase_margin` | Buffer phase margin as a follower into 5 pF and the pad's ESD diodes |  | at least 60 deg | 67.4 deg | 68.4 deg | 66.2 deg | schematic |
 | `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | 0 % | 0 % | 0.0368 % | extracted core4 |
@@ -80,8 +80,8 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 | `logic_route` | Routing violations of the sequencer |  | 0 | 0 |  |  | OpenROAD flow, routed netlist |
 | `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | 1.03 dB | 1.22 dB | 0.843 dB | extracted core4 |
 | `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 0.741 mV | 0.678 mV | 0.842 mV | extracted core4 |
-| `wake_long` | Largest difference of a pixel's sample in frames 3 to 8 after enable from its sample before power-down, after 1 s of power-down, one core4 at 20 pA, 100 pA, 1 nA and 20 nA (extracted core) |  | at most 20 mV |  |  | 9.47 mV | extracted core4 |
-| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 61.7 mV | 55.1 mV | 71.7 mV | extracted core4 |
+| `wake_long` | Largest difference of a pixel's sample in frames 3 to 8 after enable from its sample before power-down, after 1 s of power-down, one core4 at 20 pA, 100 pA, 1 nA and 20 nA (extracted core) |  | at most 20 mV |  |  | 9.46 mV | extracted core4 |
+| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 61.7 mV | 55 mV | 71.7 mV | extracted core4 |
 | `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 62.1 mV | 55.4 mV | 72 mV | extracted core4 |
 | `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.675 | 0.661 | extracted core4 |
 | `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.675 | 0.661 | extracted core4 |
@@ -90,7 +90,7 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 | `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.674 | 0.662 | extracted core4 |
 | `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.674 | 0.662 | extracted core4 |
 | `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.2 ms | extracted core4 |
-| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.2 ms | extracted core4 |
+| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.1 ms | extracted core4 |
 | `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.5 ms | 24.1 ms | extracted core4 |
 | `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.5 ms | 24.1 ms | extracted core4 |
 | `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.3 ms | 24.2 ms | extracted core4 |

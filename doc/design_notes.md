@@ -464,7 +464,7 @@ These failed on the way as well:
 Two faults of the decks showed up on the way, both in ngspice's solution and not in the circuit:
 
 - The spread deck's operating point failed in every mismatch draw at typ and slow (10 of 10 each, `--at frames=0`), with gmin and source stepping and the transient operating point all failing. A nodeset on every node from the nominal operating point brought all 20 through, and so did one on the 35 level shifters' outputs alone, at their logic states (RST and the _B of SEL high, SEL and the _B of RST low, ADAPT, BIAS_EN and BLANK high). A slow draw of `make records` then settled the bias in its state without current (every VP near 0.08 V), which the deck's start check caught, so the hint also puts VAMP, VBP, VBN and the bias core near their levels. With both, the operating points of ten draws at each of typ, slow and fast came through (`--at frames=0`). benches/start_hints.inc gives the hint in the column rigs and the one-core4 rig.
-- The spread deck then ran 25 CPU-minutes and more for each draw and timed out at 45 minutes at fast. With KLU, Newton failed at every time step from the first select of a pixel 3 of a core on, 8 to 65 ns apart, at typical and fast, with or without mismatch. No option that was tried helped (chgtol, trtol, abstol, reltol, trapezoidal integration, first order, more iterations per step), nor did removing the wiring capacitors of the extracted core or any one device of pixel 3's low-pass stage. The default solver runs the same draw in 1.7 minutes. It then stopped one draw of ten at typ on 'timestep too small' in the pad's ESD diode at a select edge, the stop met before, and every draw runs through with a 20 us maximum step, each within 0.02 mV of its 10 us figure where both ran. The spread deck therefore runs on the default solver at 20 us, and the column, wake and one-core4 decks keep KLU. The spread at typ is 5.39 mV, the mean of ten draws.
+- The spread deck then ran 25 CPU-minutes and more for each draw and timed out at 45 minutes at fast. With KLU, Newton failed at every time step from the first select of a pixel 3 of a core on, 8 to 65 ns apart, at typical and fast, with or without mismatch. No option that was tried helped (chgtol, trtol, abstol, reltol, trapezoidal integration, first order, more iterations per step), nor did removing the wiring capacitors of the extracted core or any one device of pixel 3's low-pass stage. The default solver runs the same draw in 1.7 minutes. It then stopped one draw of ten at typ on 'timestep too small' in the pad's ESD diode at a select edge, the stop met before, and every draw runs through with a 20 us maximum step, each within 0.02 mV of its 10 us figure where both ran. The spread deck therefore runs on the default solver at 20 us, and the column, wake and one-core4 decks keep KLU. The spread at typ, the mean of ten draws, reads 5.39 mV in the sign-off run of 33b3369 and 5.75 mV in that of 2919e49, whose include order of the column's blocks makes each seed draw other mismatch values.
 
 ## Supply rejection
 
@@ -633,3 +633,5 @@ The class-AB stage's run was measured side by side with a1b9df5 on 2026-12-25: `
 | fall | 6 | | | 1.7 to 1.8 min | 10.5 min |
 | wake_long | 1 | | | 4.8 min | 4.8 min |
 | whole `.ci/run` | | 17.8 min wall | 126.2 CPU-min | 12.3 min wall | 72.4 CPU-min |
+
+The last full run, `.ci/run` on a clean clone of 2919e49 (the same decks, the one-core rig sharing cells/column_blocks.inc; ../shared beside it, an empty HOME, nothing else running) later the same day, took 12.7 minutes and 74.4 CPU-minutes (4443.8 s user, 17.8 s system) and passed both configurations, with 31 of 31 rows, 117 tests and 13087 sequencer checks with none failed: 0.59 of a1b9df5's 126.2 CPU-minutes above. A second run of a1b9df5 begun right after it was cut off by a restart of the machine and gave no figure.

@@ -4,6 +4,6 @@ The files of this folder were copied from these runs by `python3 -m megamotionco
 
 | Files | Commit | Date | Command | Cores |
 |---|---|---|---|---|
-| megamotioncolumn_values.csv, core4_values.csv | 33b3369 | 2026-12-25 05:51 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
-| model_typ.json, model_slow.json, model_fast.json | 33b3369 | 2026-12-25 05:51 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
-| sequencer_flow.txt | 33b3369 | 2026-12-25 05:51 UTC | `.ci/run` on a clean clone, empty HOME, nothing else running | 8 |
+| megamotioncolumn_values.csv, core4_values.csv | 2919e49 | 2026-12-25 06:18 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| model_typ.json, model_slow.json, model_fast.json | 2919e49 | 2026-12-25 06:18 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| sequencer_flow.txt | 2919e49 | 2026-12-25 06:18 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
