@@ -417,3 +417,9 @@ covered by the run named here, or waits for the step that builds it.
      - blocks alpha_beta, wake
      - Class-AB follower with a translinear replica.
      - fall and wake_long decks
+   * - D7
+     - VRST through 1 kohm with no capacitor reads 22.4 mV at fast after a
+       wake. Power-up was not described.
+     - blocks wake for some users
+     - Datasheet asks for 10 pF on VRST and describes power-up.
+     - wake deck at fast without the capacitor

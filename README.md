@@ -24,7 +24,7 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 | VDDD | supply | 1.08 to 1.32 V | sequencer and its output buffers |
 | VSS | ground | 0 V | common ground, substrate |
 | PD[15:0] | analog | 0.6 to 1.1 V | photodiode nodes |
-| VRST | analog input | 1.2 V (1.0 to 1.4 V) | reset level of the sampling nodes |
+| VRST | analog input | 1.2 V (1.0 to 1.4 V) | reset level of the sampling nodes, from 1 kohm or less with 10 pF or more on the pin |
 | CLK | input | VDDD | scan clock, 128 ticks a frame (12.8 kHz at 100 Hz frames) |
 | RST_N | input | VDDD | asynchronous reset; the column stays biased and reset while it is low |
 | EN | input | VDDD | 1 runs the column, 0 powers it down at once |

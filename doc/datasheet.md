@@ -12,7 +12,7 @@ megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 
 | VDDD | supply | 1.08 to 1.32 V | sequencer and its output buffers |
 | VSS | ground | 0 V | common ground, substrate |
 | PD[15:0] | analog | 0.6 to 1.1 V | photodiode nodes |
-| VRST | analog input | 1.2 V (1.0 to 1.4 V) | reset level of the sampling nodes |
+| VRST | analog input | 1.2 V (1.0 to 1.4 V) | reset level of the sampling nodes, from 1 kohm or less with 10 pF or more on the pin |
 | CLK | input | VDDD | scan clock, 128 ticks a frame (12.8 kHz at 100 Hz frames) |
 | RST_N | input | VDDD | asynchronous reset; the column stays biased and reset while it is low |
 | EN | input | VDDD | 1 runs the column, 0 powers it down at once |
@@ -39,7 +39,7 @@ The sample should be read from AOUT at the fall of VALID. FRAME is high during t
 
 EN low powers the column down at once and asynchronously. ADAPT falls, every RST rises, BIAS_EN falls, BLANK rises and VALID falls together, and CLK may stop at any time afterwards. The adapt switches open first, so each receptor's adaptation state stays on Cp while VP collapses, and the adapt driver holds their gates at 4/7 of VDDA to keep them from leaking into it. The low-pass stages lose their bias, and VPF drifts down towards the collapsed VP.
 
-After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, VPF follows VP back within a few milliseconds, and ADAPT rises at tick 96 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below, and row wake_long holds the samples of frames 3 to 8 after 1 s of power-down to the same limit.
+After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, VPF follows VP back within a few milliseconds, and ADAPT rises at tick 96 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. All 16 resets open together at the end of a wake, so VRST needs its 10 pF. Without it the wake row fails at the fast corner. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. After power-up the receptors start far from their adapted state, and the samples read false motion until they have adapted, which takes far longer than a wake from power-down. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below, and row wake_long holds the samples of frames 3 to 8 after 1 s of power-down to the same limit.
 
 ## Sign-off figures
 

@@ -478,6 +478,10 @@ The figure is above a tenth everywhere from 100 Hz to 100 kHz: 0.13 at 100 Hz, 0
 
 The fixes are a cascode between VDDA and Qfb's drain, a cascode on MN5 and a capacitor from VAMP to VDDA (10 pF brought VP's ripple at 1 kHz from 0.17 to 0.09 V/V in a scratch run, 2 pF barely helped), and a buffer whose compensation does not tie its output to a VDDA-referred node (cascode compensation or an nMOS output stage). None is made here. Until then VDDA must come from a quiet regulator: 1 mV of ripple at 1 kHz costs about 0.23 mV in a sample, against 3.2 mV rms of noise.
 
+## VRST's source
+
+All 16 resets open together at the end of a wake, and each draws its sampling node's charge from VRST. The column decks drive VRST through 1 kohm with 10 pF on the pin. The wake deck at fast with the capacitor taken out (a copy of the deck of 029b10f, `signoff sim signoff/megamotioncolumn.toml wake --corner fast`, extracted core4) read 22.4 mV against the row's 20 mV, where the sign-off run of 2919e49 reads 7.6 mV with it. The datasheet therefore asks for 10 pF or more on VRST. The column after power-up from zero was not simulated here, so the datasheet gives no figure for it.
+
 ## Cost of the sign-off run
 
 Almost all of the sign-off run's CPU goes to the column, wake and spread decks, and in them to the evaluation of about 560 PSP transistors at every Newton iteration. ngspice's own accounting of the column deck at typical, cut to 10.2 ms, gave 227 s of device evaluation in 271 s of transient analysis, with 46,286 iterations for 14,190 accepted and 1,941 rejected time points (`rusage all` in a copy of the generated deck of ff3e2d4). The time points gather at the logic edges. Each edge of SEL, RST, VALID or PIX costs 50 to 77 accepted points, most of them under 1 ns apart while the kit buffers and level shifters switch, and a slot has six such edges. The scan clock's own edges cost about 13 points each, and the maximum step sets the rest.
