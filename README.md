@@ -112,6 +112,8 @@ The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim
 | megamotioncolumn/measure.py | the sample, alpha-beta and settling extractors that the benches call |
 | megamotioncolumn/model.py | the model of one pixel from its block figures |
 | megamotioncolumn/model_bench.py | the model's bench: block simulations (benches/model_*.sp), the model, and one pixel's decay on transistors |
+| megamotioncolumn/pd_bench.py | the power-down bench over every supply: runs the flow, converts its routed netlist and simulates the macro in power-down with VDDD removed (benches/pd_supplies.sp) |
+| megamotioncolumn/gates.py | converts the flow's routed Verilog into a SPICE subcircuit on the kit's standard cells |
 | megamotioncolumn/sweep_rate.py, datasheet.py | the frame-rate sweep and the datasheet generator, which also records the supply bench's figures |
 | megamotioncolumn/noise_shares.py | each device's share of the sample noise, from runs of the noise bench |
 | megamotioncolumn/noise_transient.py | the transient check of the noise estimate: seeded sources sized from .noise, the samples and their spread |

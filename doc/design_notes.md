@@ -295,6 +295,24 @@ Four faults were found while building the bench:
 
 With the reset lines first driven by bench sources with 50 ns edges, the pedestal read -13 to -15 mV and the error 0.013 to 0.022 (the same `signoff sim` runs at the three corners before the change); through the level shifters, as in the column, it is 0.005 to 0.007.
 
+## Power-down current from every supply
+
+The bench `pd_supplies` (megamotioncolumn/pd_bench.py) measures the macro's power-down current from VDDA, VDDD and VRST together, with the sequencer as its routed netlist on the kit's transistors rather than the RTL. It runs the flow into its own folder, converts flow/'s 6_final.v into the subcircuit `sequencer_gates` with megamotioncolumn/gates.py (pin order from the kit's SPICE, directions from its LEF), and places it on VDDD beside the six output buffers, in place of cells/column_logic.inc. The 35 line buffers are the kit's sg13g2_buf_1 (cells/logic_buffer.spice), and the rest of the column is as in the column decks. The deck (benches/pd_supplies.sp) starts in the ready state (EN high, RST_N low, CLK at 0) with every pixel adapted and 1 nA on every pixel. EN falls at 1 ms, and VDDD falls to 0 V in 10 us at 51 ms and stays off until 101 ms.
+
+| Figure, nA | Averaged over | Fast | Typical |
+|---|---|---|---|
+| pd_current_na (the row) | 81 to 101 ms, VDDD off | 104.9 | 16.1 |
+| pd_vdda_na | 81 to 101 ms | 104.9 | 16.1 |
+| pd_vddd_na | 81 to 101 ms | -0.04 | 0.00 |
+| pd_vrst_na | 81 to 101 ms | 0.03 | 0.03 |
+| pd_vddd_on_na | 31 to 51 ms, VDDD on | 1333.9 | 56.9 |
+| pd_vddd_on_vddd_na | 31 to 51 ms | 1316.2 | 40.7 |
+| pd_state_errors (lines off their level at 100 ms) | | 35 | 0 |
+
+With VDDD on, nearly all of the current is the leakage of the 245 routed cells (clock tree, hold and output buffers among them) and the 41 kit buffers at ff, 70 C.
+
+With VDDD off, the level shifters do not hold their low sides at the fast corner. Their pull-downs need VDDD (XMn2's gate) or a high input (XMn1), so once VDDD is gone the low side of every shifter is held by nothing but junction and subthreshold leakage. At fast the off pMOS loads win, and all 35 low lines (every SEL, every RST_B, ADAPT, BIAS_EN and BLANK_B) drift up to 0.68 to 0.69 V over the next 20 to 50 ms. As ADAPT rises past about 0.45 V, the adapt driver's XMoff turns on and pulls ADAPT_OFF from 2.06 V down to 5 mV. The pixels' adapt switches then see their on level, and the three diodes between TOP and ADAPT_OFF carry the whole of VDDA, which lifts the VDDA current from 17.6 nA to 105 nA. At typical the lines stay within 10% of their levels and the row reads 16.1 nA. The shifter needs a pull-down on its low side that works from VDDA alone before the row can pass at fast.
+
 ## Sequencer bench and flow
 
 The sequencer's testbench (tests/rtl/sequencer_tb.sv) compares every output with its reference model at every half tick. As first written it never released RST_N during a power-down, never powered down from unknown flops with RST_N high, never dropped EN inside a wake frame, counted unknown outputs with the failed checks, and read a stray $finish as a pass. Those scenarios are in now, unknown outputs have their own count, every model state must be reached, and an early end fails. tests/rtl/run_bench.sh runs it as the bench `sequencer` (21519 checks, no failure, in the CI runs below; 13087 at 8 ticks a slot, whose frames are half as many ticks).
