@@ -4,8 +4,6 @@
 * supplies and references, each through its source impedance
 Vdda vdda_source 0 {vdd}
 Rdda vdda_source VDDA 1
-Vddd vddd_source 0 {vddd}
-Rddd vddd_source VDDD 1
 Vrst vrst_source 0 {vrst}
 Rrst vrst_source VRST 1k
 Crst VRST 0 10p

@@ -40,6 +40,14 @@ Cpix2 PIX2 0 20f
 Cpix3 PIX3 0 20f
 Cframe FRAME 0 20f
 
+* Logic supply, removed in power-down as the datasheet's sequence allows: off from 200 us
+* after EN falls, once CLK has stopped, and back 200 us before EN rises. The level shifters
+* hold the power-down state from VDDA meanwhile.
+.param tvddd_off={tpd + 200u}
+.param tvddd_on={twake - 200u}
+Vddd vddd_source 0 PWL(0 {vddd} {tvddd_off} {vddd} {tvddd_off + 10u} 0 {tvddd_on - 10u} 0 {tvddd_on} {vddd})
+Rddd vddd_source VDDD 1
+
 .include column_bench.inc
 
 * KLU factors this matrix twelve times faster than the default solver at the slow corner.

@@ -45,8 +45,15 @@ Cframe FRAME 0 20f
 * supplies and references, each through its source impedance
 Vdda vdda_source 0 {vdd}
 Rdda vdda_source VDDA 1
-Vddd vddd_source 0 {vddd}
+
+* Logic supply, removed in power-down as the datasheet's sequence allows: off from 200 us
+* after EN falls, once CLK has stopped, and back 200 us before EN rises. The level shifters
+* hold the power-down state from VDDA meanwhile.
+.param tvddd_off={tpd + 200u}
+.param tvddd_on={twake - 200u}
+Vddd vddd_source 0 PWL(0 {vddd} {tvddd_off} {vddd} {tvddd_off + 10u} 0 {tvddd_on - 10u} 0 {tvddd_on} {vddd})
 Rddd vddd_source VDDD 1
+
 Vrst vrst_source 0 {vrst}
 Rrst vrst_source VRST 1k
 Crst VRST 0 10p

@@ -14,6 +14,9 @@ megamotioncolumn power-down supplies: the macro in power-down from VDDA, VDDD an
 .include blocks.spice
 
 * The sequencer waits in its ready state (RST_N low) until EN falls at tpd. CLK never runs.
+* VDDD is removed after 50 ms of power-down.
+Vddd vddd_source 0 PWL(0 {vddd} 51m {vddd} 51.01m 0)
+Rddd vddd_source VDDD 1
 Vclk clk_source 0 0
 Rclk clk_source CLK 100
 Vrstn rstn_source 0 0
@@ -54,9 +57,6 @@ Cframe FRAME 0 20f
 
 .control
 set num_threads=1
-
-* VDDD falls after 50 ms of power-down and stays off
-alter @vddd[pwl] = [ 0 @vddd@ 51m @vddd@ 51.01m 0 101m 0 ]
 
 save vdda#branch vddd#branch vrst#branch VDDA VDDD VRST EN
 save SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15

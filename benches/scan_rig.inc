@@ -99,6 +99,10 @@ Erst13 L_RST13 0 L_RST13_SOURCE 0 1
 Erst14 L_RST14 0 L_RST14_SOURCE 0 1
 Erst15 L_RST15 0 L_RST15_SOURCE 0 1
 
+* logic supply
+Vddd vddd_source 0 {vddd}
+Rddd vddd_source VDDD 1
+
 .include column_bench.inc
 
 * The default solver, not KLU. With KLU the draws stalled from the first select of a pixel 3 on

@@ -4,7 +4,7 @@
 .tran 1u {tstop} 0 {tmax}
 .control
 set num_threads=1
-save AOUT VALID PIX0 PIX1 PIX2 PIX3 vdda#branch VDDA
+save AOUT VALID PIX0 PIX1 PIX2 PIX3 vdda#branch vddd#branch vrst#branch VDDA VDDD
 .include pixel_nets.inc
 save $vp_nets $vpf_nets $vfb_nets
 run
@@ -18,15 +18,28 @@ end
 
 wrdata wake.dat v(AOUT) v(VALID) v(PIX0) v(PIX1) v(PIX2) v(PIX3)
 
-* Power-down current from VDDA over the first 50 ms of power-down. The window opens 0.1 ms
-* before EN falls, so it carries about 2 nA of active current as a margin.
-let ipd = 1
-meas tran ipd avg vdda#branch from=30m to=80m
-if ipd > 0
+* Power-down current from every supply over the last 20 ms of power-down, with VDDD removed
+* (109.8 to 129.8 ms with twake at 130.1 ms). The stand-in's lines take no current from VDDD, so
+* the sequencer's cells and the kit buffers are row pd_current_supplies, on transistors.
+let ipd_vdda = 1
+let ipd_vddd = 1
+let ipd_vrst = 1
+let vddd_removed = 1
+meas tran ipd_vdda avg vdda#branch from=109.8m to=129.8m
+meas tran ipd_vddd avg vddd#branch from=109.8m to=129.8m
+meas tran ipd_vrst avg vrst#branch from=109.8m to=129.8m
+meas tran vddd_removed max v(VDDD) from=109.8m to=129.8m
+if ipd_vdda > 0 or ipd_vddd = 1 or ipd_vrst = 1 or vddd_removed > 0.01
   echo "measure failed: power-down current"
   quit 1
 end
-let pd_current_na = -ipd*1e9
+let pd_vdda_na = -ipd_vdda*1e9
+let pd_vddd_na = -ipd_vddd*1e9
+let pd_vrst_na = -ipd_vrst*1e9
+let pd_current_na = pd_vdda_na + pd_vddd_na + pd_vrst_na
+echo "pd_vdda_na = $&pd_vdda_na"
+echo "pd_vddd_na = $&pd_vddd_na"
+echo "pd_vrst_na = $&pd_vrst_na"
 echo "pd_current_na = $&pd_current_na"
 
 * Return of VP and VPF

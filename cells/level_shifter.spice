@@ -11,4 +11,10 @@ XMn2 OUT VDDD IN VSS sg13_hv_nmos w=2u l=1u
 * weak cross-coupled loads
 XMp1 OUTB OUT VDDA VDDA sg13_hv_pmos w=0.3u l=2u
 XMp2 OUT OUTB VDDA VDDA sg13_hv_pmos w=0.3u l=2u
+
+* cross-coupled keepers: VDDD may be removed in power-down, and then neither pull-down holds
+* the low side. Without them the low lines drift to 0.7 V at ff, 70 C. A pull-down takes its
+* node below their threshold before the other side rises, so they never fight it.
+XMk1 OUTB OUT VSS VSS sg13_hv_nmos w=0.3u l=4u
+XMk2 OUT OUTB VSS VSS sg13_hv_nmos w=0.3u l=4u
 .ends level_shifter

@@ -3,10 +3,11 @@
 .subckt sequencer CLK RST_N EN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11
 + SEL12 SEL13 SEL14 SEL15 RST0 RST1 RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9
 + RST10 RST11 RST12 RST13 RST14 RST15 ADAPT BIAS_EN BLANK VALID PIX0 PIX1
-+ PIX2 PIX3 FRAME
++ PIX2 PIX3 FRAME VDDD
 
 * Input bridges
-Ainputs [CLK RST_N EN] [d_clk d_rst_n d_en] sequencer_in
+* VDDD is an input too, so that the lines fall when it is removed
+Ainputs [CLK RST_N EN VDDD] [d_clk d_rst_n d_en d_vddd] sequencer_in
 .model sequencer_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * d_cosim holds its outputs at 0 until the first time step, so the outputs
@@ -16,7 +17,7 @@ Ainputs [CLK RST_N EN] [d_clk d_rst_n d_en] sequencer_in
 * d_cosim never reports an output that is X from the start.
 * The Verilog runs only once per ngspice process, so a deck holds a single
 * analysis (an op before the tran leaves the tran without the RTL).
-Acore [d_clk d_rst_n d_en]
+Acore [d_vddd d_clk d_rst_n d_en]
 + [d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9
 + d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 d_sel15 ~d_rst0 ~d_rst1 ~d_rst2
 + ~d_rst3 ~d_rst4 ~d_rst5 ~d_rst6 ~d_rst7 ~d_rst8 ~d_rst9 ~d_rst10 ~d_rst11

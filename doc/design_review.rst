@@ -423,3 +423,9 @@ covered by the run named here, or waits for the step that builds it.
      - blocks wake for some users
      - Datasheet asks for 10 pF on VRST and describes power-up.
      - wake deck at fast without the capacitor
+   * - D8
+     - VDDD stays on in power-down, and the sequencer's cells and the 41 kit
+       buffers leak 1.3 uA at fast against 50 nA.
+     - blocks pd_current
+     - VDDD is removed in power-down; keepers hold the level shifters.
+     - pd_supplies and wake decks

@@ -595,7 +595,18 @@ The sample should be read from AOUT at the fall of VALID. FRAME is high during t
 
 EN low powers the column down at once and asynchronously. ADAPT falls, every RST rises, BIAS_EN falls, BLANK rises and VALID falls together, and CLK may stop at any time afterwards. The adapt switches open first, so each receptor's adaptation state stays on Cp while VP collapses, and the adapt driver holds their gates at 4/7 of VDDA to keep them from leaking into it. The low-pass stages lose their bias, and VPF drifts down towards the collapsed VP.
 
-After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, VPF follows VP back within a few milliseconds, and ADAPT rises at tick 96 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. All 16 resets open together at the end of a wake, so VRST needs its 10 pF. Without it the wake row fails at the fast corner. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. After power-up the receptors start far from their adapted state, and the samples read false motion until they have adapted, which takes far longer than a wake from power-down. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below, and row wake_long holds the samples of frames 3 to 8 after 1 s of power-down to the same limit.
+The power-down current is met with VDDD removed, because the sequencer's cells and the 41 kit buffers leak far more than 50 nA at the fast corner. The sequence is as follows:
+
+| Step | Action |
+|---|---|
+| 1 | EN falls, and CLK stops. |
+| 2 | VDDD is removed 200 us or more after EN falls. EN, CLK and RST_N are held at 0 while it is off. |
+| 3 | VDDD returns 200 us or more before EN rises. EN low clears the sequencer as it powers up. |
+| 4 | EN rises, and the wake below follows. |
+
+Each level shifter is a latch on VDDA, with cross-coupled nMOS keepers beside its pMOS loads, so it holds the power-down state without VDDD. Row pd_current_supplies is the current from VDDA, VDDD and VRST with VDDD removed, simulated with the routed sequencer and the kit buffers on the kit's transistors, and row pd_hold counts the control lines that leave their power-down level meanwhile. VDDD may also stay on through power-down, but the macro then draws 1.33 uA at the fast corner, nearly all of it from VDDD (bench pd_supplies from 31 to 51 ms, VDDD still on, with the extracted core4, design notes). The wake rows are run with VDDD removed.
+
+After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, VPF follows VP back within a few milliseconds, and ADAPT rises at tick 96 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. All 16 resets open together at the end of a wake, so VRST needs its 10 pF. Without it the wake row fails at the fast corner. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. After power-up the receptors start far from their adapted state, and the samples read false motion until they have adapted, which takes far longer than a wake from power-down. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below, with VDDD removed as above, and row wake_long holds the samples of frames 3 to 8 after 1 s of power-down to the same limit.
 
 ## Sign-off figures
 

@@ -13,9 +13,12 @@
 // until the first time step. The outputs that are high in reset (RST, ADAPT,
 // BIAS_EN, BLANK) therefore leave here inverted, and the netlist inverts them
 // back, so the column starts from the reset state.
+//
+// inputs[3] is VDDD through an adc_bridge. With VDDD removed every line is
+// low, as the kit buffers leave it, whatever state the model keeps.
 
 module sequencer_cosim (
-    input  logic [2:0]  inputs,
+    input  logic [3:0]  inputs,
     output logic [20:0] outputs_first,
     output logic [19:0] outputs_second
 );
@@ -29,6 +32,10 @@ module sequencer_cosim (
   logic [3:0]  pixel;
   logic        frame;
   logic [40:0] port_order;
+  logic [40:0] lines;
+
+  // wrapper outputs that put every line low: the inverted ones high
+  localparam logic [40:0] UNPOWERED = {16'h0000, 16'hffff, 3'b111, 6'b000000};
 
   sequencer core (
       .CLK(inputs[2]),
@@ -58,7 +65,8 @@ module sequencer_cosim (
     port_order[0] = frame;
   end
 
-  assign outputs_first = port_order[40:20];
-  assign outputs_second = port_order[19:0];
+  assign lines = inputs[3] ? port_order : UNPOWERED;
+  assign outputs_first = lines[40:20];
+  assign outputs_second = lines[19:0];
 
 endmodule

@@ -100,4 +100,4 @@ def test_sequencer_ports_match_the_rtl_stand_in():
     with open(os.path.join(ROOT, "cells", "sequencer.spice")) as handle:
         text = re.sub(r"\n\+", " ", handle.read())
     header = next(line for line in text.splitlines() if line.startswith(".subckt sequencer "))
-    assert header.split()[2:] == gates.SEQUENCER_PORTS
+    assert header.split()[2:] == gates.SEQUENCER_PORTS + ["VDDD"]

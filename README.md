@@ -21,7 +21,7 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDDA | supply | 3.0 to 3.6 V | analog blocks and level shifter outputs |
-| VDDD | supply | 1.08 to 1.32 V | sequencer and its output buffers |
+| VDDD | supply | 1.08 to 1.32 V | sequencer and its output buffers; removed in power-down to meet the power-down current |
 | VSS | ground | 0 V | common ground, substrate |
 | PD[15:0] | analog | 0.6 to 1.1 V | photodiode nodes |
 | VRST | analog input | 1.2 V (1.0 to 1.4 V) | reset level of the sampling nodes, from 1 kohm or less with 10 pF or more on the pin |

@@ -9,7 +9,7 @@ megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDDA | supply | 3.0 to 3.6 V | analog blocks and level shifter outputs |
-| VDDD | supply | 1.08 to 1.32 V | sequencer and its output buffers |
+| VDDD | supply | 1.08 to 1.32 V | sequencer and its output buffers; removed in power-down to meet the power-down current |
 | VSS | ground | 0 V | common ground, substrate |
 | PD[15:0] | analog | 0.6 to 1.1 V | photodiode nodes |
 | VRST | analog input | 1.2 V (1.0 to 1.4 V) | reset level of the sampling nodes, from 1 kohm or less with 10 pF or more on the pin |
@@ -39,7 +39,18 @@ The sample should be read from AOUT at the fall of VALID. FRAME is high during t
 
 EN low powers the column down at once and asynchronously. ADAPT falls, every RST rises, BIAS_EN falls, BLANK rises and VALID falls together, and CLK may stop at any time afterwards. The adapt switches open first, so each receptor's adaptation state stays on Cp while VP collapses, and the adapt driver holds their gates at 4/7 of VDDA to keep them from leaking into it. The low-pass stages lose their bias, and VPF drifts down towards the collapsed VP.
 
-After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, VPF follows VP back within a few milliseconds, and ADAPT rises at tick 96 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. All 16 resets open together at the end of a wake, so VRST needs its 10 pF. Without it the wake row fails at the fast corner. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. After power-up the receptors start far from their adapted state, and the samples read false motion until they have adapted, which takes far longer than a wake from power-down. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below, and row wake_long holds the samples of frames 3 to 8 after 1 s of power-down to the same limit.
+The power-down current is met with VDDD removed, because the sequencer's cells and the 41 kit buffers leak far more than 50 nA at the fast corner. The sequence is as follows:
+
+| Step | Action |
+|---|---|
+| 1 | EN falls, and CLK stops. |
+| 2 | VDDD is removed 200 us or more after EN falls. EN, CLK and RST_N are held at 0 while it is off. |
+| 3 | VDDD returns 200 us or more before EN rises. EN low clears the sequencer as it powers up. |
+| 4 | EN rises, and the wake below follows. |
+
+Each level shifter is a latch on VDDA, with cross-coupled nMOS keepers beside its pMOS loads, so it holds the power-down state without VDDD. Row pd_current_supplies is the current from VDDA, VDDD and VRST with VDDD removed, simulated with the routed sequencer and the kit buffers on the kit's transistors, and row pd_hold counts the control lines that leave their power-down level meanwhile. VDDD may also stay on through power-down, but the macro then draws 1.33 uA at the fast corner, nearly all of it from VDDD (bench pd_supplies from 31 to 51 ms, VDDD still on, with the extracted core4, design notes). The wake rows are run with VDDD removed.
+
+After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, VPF follows VP back within a few milliseconds, and ADAPT rises at tick 96 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. All 16 resets open together at the end of a wake, so VRST needs its 10 pF. Without it the wake row fails at the fast corner. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. After power-up the receptors start far from their adapted state, and the samples read false motion until they have adapted, which takes far longer than a wake from power-down. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below, with VDDD removed as above, and row wake_long holds the samples of frames 3 to 8 after 1 s of power-down to the same limit.
 
 ## Sign-off figures
 
@@ -100,6 +111,8 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 | `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.675 | 0.687 | 0.663 | model |
 | `level_shifter_flip` | Level shifters of 35 that fail to flip within 2 us of the logic edge (mismatch, transistors) |  | 0 |  | 0 (10 samples) |  | schematic |
 | `startup_mismatch` | Bias start-up to 5% under mismatch, worse of supply ramp and enable (mismatch, transistors) |  | at most 10 ms | 0.38 to 0.406 ms (10 samples) | 0.495 to 0.533 ms (10 samples) | 0.273 to 0.288 ms (10 samples) | schematic |
+| `pd_current_supplies` | Power-down current of the whole macro from VDDA, VDDD and VRST over the last 20 ms of 100 ms of power-down, VDDD removed after 50 ms, with the routed sequencer and the kit buffers on transistors, 1 nA on every pixel (extracted core) |  | at most 50 nA |  |  | no figure in this run | schematic |
+| `pd_hold` | Control lines of 70 off their power-down level by more than a tenth of VDDA after 50 ms with VDDD removed (level shifters holding from VDDA alone) |  | 0 |  |  | no figure in this run | schematic |
 | `alpha` | Share of a VP step that reaches VS, alpha = C/(C+C2), pixel 0 after a 10% step at 100 pA; at least 0.80, so that alpha beta reaches 0.60 with beta near 0.75 |  | at least 0.8 | 0.944 | 0.949 | 0.939 | extracted core4 |
 
 The power row counts VDDA and VDDD as the column decks simulate them, with the sequencer in an RTL co-simulation and a resistive stand-in for every kit buffer between the sequencer and the level shifters. The sequencer's own power on VDDD is 0.0896 uW at the typical Liberty corner with CLK at 12.8 kHz, from the routed netlist of the stock OpenROAD flow with the switching activity of two scanned frames of its gate-level simulation (sequencer_flow.txt of the same run). The macro's total at 100 Hz frames is the power row plus this figure.

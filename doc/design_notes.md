@@ -297,21 +297,25 @@ With the reset lines first driven by bench sources with 50 ns edges, the pedesta
 
 ## Power-down current from every supply
 
-The bench `pd_supplies` (megamotioncolumn/pd_bench.py) measures the macro's power-down current from VDDA, VDDD and VRST together, with the sequencer as its routed netlist on the kit's transistors rather than the RTL. It runs the flow into its own folder, converts flow/'s 6_final.v into the subcircuit `sequencer_gates` with megamotioncolumn/gates.py (pin order from the kit's SPICE, directions from its LEF), and places it on VDDD beside the six output buffers, in place of cells/column_logic.inc. The 35 line buffers are the kit's sg13g2_buf_1 (cells/logic_buffer.spice), and the rest of the column is as in the column decks. The deck (benches/pd_supplies.sp) starts in the ready state (EN high, RST_N low, CLK at 0) with every pixel adapted and 1 nA on every pixel. EN falls at 1 ms, and VDDD falls to 0 V in 10 us at 51 ms and stays off until 101 ms.
+The sequencer and its 41 kit buffers stayed on VDDD in power-down, and the wake deck read only VDDA with the kit buffers replaced by their stand-in and the sequencer by its RTL, so no VDDD leakage was ever simulated. The bench `pd_supplies` (megamotioncolumn/pd_bench.py) measures the macro's power-down current from VDDA, VDDD and VRST with the real logic. It runs the flow into its own folder and converts the routed 6_final.v into the subcircuit `sequencer_gates` with megamotioncolumn/gates.py (pin order from the kit's SPICE, directions from its LEF). That subcircuit sits on VDDD beside the six output buffers, in place of cells/column_logic.inc. The 35 line buffers are the kit's sg13g2_buf_1 (cells/logic_buffer.spice), and the rest of the column is as in the column decks, with the extracted core4. The deck (benches/pd_supplies.sp) starts in the ready state (EN high, RST_N low, CLK at 0), with every pixel adapted and 1 nA on every pixel. EN falls at 1 ms, VDDD falls to 0 V in 10 us at 51 ms and stays off until 101 ms. A copy of the deck with a 20 us maximum step, against the bench's 50 us, gave the same figures to five digits.
 
-| Figure, nA | Averaged over | Fast | Typical |
-|---|---|---|---|
-| pd_current_na (the row) | 81 to 101 ms, VDDD off | 104.9 | 16.1 |
-| pd_vdda_na | 81 to 101 ms | 104.9 | 16.1 |
-| pd_vddd_na | 81 to 101 ms | -0.04 | 0.00 |
-| pd_vrst_na | 81 to 101 ms | 0.03 | 0.03 |
-| pd_vddd_on_na | 31 to 51 ms, VDDD on | 1333.9 | 56.9 |
-| pd_vddd_on_vddd_na | 31 to 51 ms | 1316.2 | 40.7 |
-| pd_state_errors (lines off their level at 100 ms) | | 35 | 0 |
+With VDDD on, nearly all of the current is the leakage of the 245 routed cells (clock tree, hold and output buffers among them) and the 41 kit buffers at ff, 70 C. VDDD is therefore removed in power-down (datasheet, Power-down and wake). The first attempt removed VDDD and left the level shifters as they were. Their pull-downs need VDDD (XMn2's gate) or a high input (XMn1), so with VDDD gone the low side of every shifter was held by leakage alone. At fast the off pMOS loads won, and all 35 low lines drifted up to 0.68 to 0.69 V within 20 to 50 ms. As ADAPT passed about 0.45 V, the adapt driver's XMoff turned on and pulled ADAPT_OFF from 2.06 V to 5 mV, so the adapt switches saw their on level and the driver's diodes lifted the VDDA current from 17.6 nA to 105 nA. The second attempt, now in cells/level_shifter.spice, adds two cross-coupled nMOS keepers (0.3 by 4 um) beside the pMOS loads, which makes each shifter a latch on VDDA. A pull-down takes its node to about 0.3 V before the other side rises, so the keepers are off by then and never oppose it.
 
-With VDDD on, nearly all of the current is the leakage of the 245 routed cells (clock tree, hold and output buffers among them) and the 41 kit buffers at ff, 70 C.
+| Figure, nA | Averaged over | Plain shifters, fast (55ea7c0) | With keepers, fast | Plain shifters, typical (55ea7c0) |
+|---|---|---|---|---|
+| pd_current_na (row pd_current_supplies) | 81 to 101 ms, VDDD off | 104.9 | 17.7 | 16.1 |
+| pd_vdda_na | 81 to 101 ms | 104.9 | 17.7 | 16.1 |
+| pd_vddd_na | 81 to 101 ms | -0.04 | -0.02 | 0.00 |
+| pd_vrst_na | 81 to 101 ms | 0.03 | 0.04 | 0.03 |
+| pd_vddd_on_na | 31 to 51 ms, VDDD on | 1333.9 | 1333.9 | 56.9 |
+| pd_vddd_on_vddd_na | 31 to 51 ms | 1316.2 | 1316.2 | 40.7 |
+| pd_state_errors (row pd_hold) | at 100 ms | 35 | 0 | 0 |
 
-With VDDD off, the level shifters do not hold their low sides at the fast corner. Their pull-downs need VDDD (XMn2's gate) or a high input (XMn1), so once VDDD is gone the low side of every shifter is held by nothing but junction and subthreshold leakage. At fast the off pMOS loads win, and all 35 low lines (every SEL, every RST_B, ADAPT, BIAS_EN and BLANK_B) drift up to 0.68 to 0.69 V over the next 20 to 50 ms. As ADAPT rises past about 0.45 V, the adapt driver's XMoff turns on and pulls ADAPT_OFF from 2.06 V down to 5 mV. The pixels' adapt switches then see their on level, and the three diodes between TOP and ADAPT_OFF carry the whole of VDDA, which lifts the VDDA current from 17.6 nA to 105 nA. At typical the lines stay within 10% of their levels and the row reads 16.1 nA. The shifter needs a pull-down on its low side that works from VDDA alone before the row can pass at fast.
+The column "with keepers" is `signoff sim signoff/megamotioncolumn.toml pd_supplies --corner fast` on the working tree that became the fix's commit. The level shifter bench at slow (10 mismatch draws) still flips every shifter, within 10.6 to 11.3 ns.
+
+The column and wake decks keep the sequencer's RTL and the stand-in. Their rigs remove VDDD from 200 us after EN falls to 200 us before it rises, and the RTL wrapper takes VDDD through an adc_bridge and puts every line low while it is off, as the kit buffers would. The stand-in then holds each shifter's input at 0 V through 1.4 kohm, where a kit buffer without supply leaves it floating, so the hold itself is judged on transistors by pd_supplies at fast, where leakage is highest. A first version of the stand-in scaled its level by VDDD with a behavioural source; the wake deck ran more than five times longer with it and was dropped.
+
+The shifters hold whatever state they had when VDDD left. A detector on VDDA that could force the power-down state when VDDD is lost, with no current while VDDD is present, was not found, so EN must fall before VDDD is removed.
 
 ## Sequencer bench and flow
 
