@@ -8,8 +8,9 @@ Vddd VDDD 0 {vddd}
 * logic input, 1 ns edges as from the sequencer's bridges: high from 5 us to 25 us
 Vin IN 0 PWL(0 0 5u 0 5.001u {vddd} 25u {vddd} 25.001u 0)
 
-* 35 kit buffers and level shifters, each with its own mismatch draw and the load of a
-* control line: 15 fF of wire and a few switch gates on each output
+* 35 kit buffers and level shifters in the column's order (16 SEL, 16 RST, ADAPT, BIAS_EN,
+* BLANK), each with its own mismatch draw and the load of a control line: 15 fF of wire and
+* a few switch gates on each output
 Xd0 D0 IN VDDD 0 sg13g2_buf_1
 Xs0 D0 OUT0 OUTB0 VDDD VDDA 0 level_shifter
 Co0 OUT0 0 20f
@@ -75,67 +76,67 @@ Xs15 D15 OUT15 OUTB15 VDDD VDDA 0 level_shifter
 Co15 OUT15 0 20f
 Cb15 OUTB15 0 20f
 Xd16 D16 IN VDDD 0 sg13g2_buf_1
-Xs16 D16 OUT16 OUTB16 VDDD VDDA 0 level_shifter
+Xs16 D16 OUT16 OUTB16 VDDD VDDA 0 level_shifter_high
 Co16 OUT16 0 20f
 Cb16 OUTB16 0 20f
 Xd17 D17 IN VDDD 0 sg13g2_buf_1
-Xs17 D17 OUT17 OUTB17 VDDD VDDA 0 level_shifter
+Xs17 D17 OUT17 OUTB17 VDDD VDDA 0 level_shifter_high
 Co17 OUT17 0 20f
 Cb17 OUTB17 0 20f
 Xd18 D18 IN VDDD 0 sg13g2_buf_1
-Xs18 D18 OUT18 OUTB18 VDDD VDDA 0 level_shifter
+Xs18 D18 OUT18 OUTB18 VDDD VDDA 0 level_shifter_high
 Co18 OUT18 0 20f
 Cb18 OUTB18 0 20f
 Xd19 D19 IN VDDD 0 sg13g2_buf_1
-Xs19 D19 OUT19 OUTB19 VDDD VDDA 0 level_shifter
+Xs19 D19 OUT19 OUTB19 VDDD VDDA 0 level_shifter_high
 Co19 OUT19 0 20f
 Cb19 OUTB19 0 20f
 Xd20 D20 IN VDDD 0 sg13g2_buf_1
-Xs20 D20 OUT20 OUTB20 VDDD VDDA 0 level_shifter
+Xs20 D20 OUT20 OUTB20 VDDD VDDA 0 level_shifter_high
 Co20 OUT20 0 20f
 Cb20 OUTB20 0 20f
 Xd21 D21 IN VDDD 0 sg13g2_buf_1
-Xs21 D21 OUT21 OUTB21 VDDD VDDA 0 level_shifter
+Xs21 D21 OUT21 OUTB21 VDDD VDDA 0 level_shifter_high
 Co21 OUT21 0 20f
 Cb21 OUTB21 0 20f
 Xd22 D22 IN VDDD 0 sg13g2_buf_1
-Xs22 D22 OUT22 OUTB22 VDDD VDDA 0 level_shifter
+Xs22 D22 OUT22 OUTB22 VDDD VDDA 0 level_shifter_high
 Co22 OUT22 0 20f
 Cb22 OUTB22 0 20f
 Xd23 D23 IN VDDD 0 sg13g2_buf_1
-Xs23 D23 OUT23 OUTB23 VDDD VDDA 0 level_shifter
+Xs23 D23 OUT23 OUTB23 VDDD VDDA 0 level_shifter_high
 Co23 OUT23 0 20f
 Cb23 OUTB23 0 20f
 Xd24 D24 IN VDDD 0 sg13g2_buf_1
-Xs24 D24 OUT24 OUTB24 VDDD VDDA 0 level_shifter
+Xs24 D24 OUT24 OUTB24 VDDD VDDA 0 level_shifter_high
 Co24 OUT24 0 20f
 Cb24 OUTB24 0 20f
 Xd25 D25 IN VDDD 0 sg13g2_buf_1
-Xs25 D25 OUT25 OUTB25 VDDD VDDA 0 level_shifter
+Xs25 D25 OUT25 OUTB25 VDDD VDDA 0 level_shifter_high
 Co25 OUT25 0 20f
 Cb25 OUTB25 0 20f
 Xd26 D26 IN VDDD 0 sg13g2_buf_1
-Xs26 D26 OUT26 OUTB26 VDDD VDDA 0 level_shifter
+Xs26 D26 OUT26 OUTB26 VDDD VDDA 0 level_shifter_high
 Co26 OUT26 0 20f
 Cb26 OUTB26 0 20f
 Xd27 D27 IN VDDD 0 sg13g2_buf_1
-Xs27 D27 OUT27 OUTB27 VDDD VDDA 0 level_shifter
+Xs27 D27 OUT27 OUTB27 VDDD VDDA 0 level_shifter_high
 Co27 OUT27 0 20f
 Cb27 OUTB27 0 20f
 Xd28 D28 IN VDDD 0 sg13g2_buf_1
-Xs28 D28 OUT28 OUTB28 VDDD VDDA 0 level_shifter
+Xs28 D28 OUT28 OUTB28 VDDD VDDA 0 level_shifter_high
 Co28 OUT28 0 20f
 Cb28 OUTB28 0 20f
 Xd29 D29 IN VDDD 0 sg13g2_buf_1
-Xs29 D29 OUT29 OUTB29 VDDD VDDA 0 level_shifter
+Xs29 D29 OUT29 OUTB29 VDDD VDDA 0 level_shifter_high
 Co29 OUT29 0 20f
 Cb29 OUTB29 0 20f
 Xd30 D30 IN VDDD 0 sg13g2_buf_1
-Xs30 D30 OUT30 OUTB30 VDDD VDDA 0 level_shifter
+Xs30 D30 OUT30 OUTB30 VDDD VDDA 0 level_shifter_high
 Co30 OUT30 0 20f
 Cb30 OUTB30 0 20f
 Xd31 D31 IN VDDD 0 sg13g2_buf_1
-Xs31 D31 OUT31 OUTB31 VDDD VDDA 0 level_shifter
+Xs31 D31 OUT31 OUTB31 VDDD VDDA 0 level_shifter_high
 Co31 OUT31 0 20f
 Cb31 OUTB31 0 20f
 Xd32 D32 IN VDDD 0 sg13g2_buf_1
@@ -147,7 +148,7 @@ Xs33 D33 OUT33 OUTB33 VDDD VDDA 0 level_shifter
 Co33 OUT33 0 20f
 Cb33 OUTB33 0 20f
 Xd34 D34 IN VDDD 0 sg13g2_buf_1
-Xs34 D34 OUT34 OUTB34 VDDD VDDA 0 level_shifter
+Xs34 D34 OUT34 OUTB34 VDDD VDDA 0 level_shifter_high
 Co34 OUT34 0 20f
 Cb34 OUTB34 0 20f
 

@@ -25,9 +25,9 @@ Rblankb high_source BLANKB 1k
 * timing sets the reset pedestal.
 Vddd VDDD 0 {vddd}
 Vr0 r0_logic 0 PWL(@rst0@)
-Xls0 r0_logic RST0 RSTB0 VDDD VDDA 0 level_shifter
+Xls0 r0_logic RST0 RSTB0 VDDD VDDA 0 level_shifter_high
 Vr2 r2_logic 0 PWL(@rst2@)
-Xls2 r2_logic RST2 RSTB2 VDDD VDDA 0 level_shifter
+Xls2 r2_logic RST2 RSTB2 VDDD VDDA 0 level_shifter_high
 Vs0 s0_source 0 PWL(@sel0@)
 Rs0 s0_source SEL0 1k
 Vs0b s0b_source 0 PWL(@selb0@)

@@ -49,11 +49,11 @@ Vreset reset_logic 0 PWL(0 {hold*vddd} {tfirst} {hold*vddd} {tfirst+10n} 0
 
 * control lines through the column's level shifters, so that their high side is VDDA
 * pixel 0 selected, pixels 1 to 3 held in reset, blank reference off, bias on
-Xls_reset0 reset_logic RST0 RSTB0 VDDD VDDA 0 level_shifter
-Xls_reset VDDD RST RSTB VDDD VDDA 0 level_shifter
+Xls_reset0 reset_logic RST0 RSTB0 VDDD VDDA 0 level_shifter_high
+Xls_reset VDDD RST RSTB VDDD VDDA 0 level_shifter_high
 Xls_select0 VDDD SEL0 SELB0 VDDD VDDA 0 level_shifter
 Xls_select 0 SEL SELB VDDD VDDA 0 level_shifter
-Xls_blank 0 BLANK BLANKB VDDD VDDA 0 level_shifter
+Xls_blank 0 BLANK BLANKB VDDD VDDA 0 level_shifter_high
 Xls_enable VDDD BIAS_EN BIAS_ENB VDDD VDDA 0 level_shifter
 Radapt ADAPTB 0 1k
 
@@ -137,11 +137,11 @@ XwBP VBP 0 cparasitic c=100f
 XwBN VBN 0 cparasitic c=20f
 
 * the twin on the clean supply
-Xls_reset0_twin reset_logic RST0_TWIN RSTB0_TWIN VDDD VDDA_TWIN 0 level_shifter
-Xls_reset_twin VDDD RST_TWIN RSTB_TWIN VDDD VDDA_TWIN 0 level_shifter
+Xls_reset0_twin reset_logic RST0_TWIN RSTB0_TWIN VDDD VDDA_TWIN 0 level_shifter_high
+Xls_reset_twin VDDD RST_TWIN RSTB_TWIN VDDD VDDA_TWIN 0 level_shifter_high
 Xls_select0_twin VDDD SEL0_TWIN SELB0_TWIN VDDD VDDA_TWIN 0 level_shifter
 Xls_select_twin 0 SEL_TWIN SELB_TWIN VDDD VDDA_TWIN 0 level_shifter
-Xls_blank_twin 0 BLANK_TWIN BLANKB_TWIN VDDD VDDA_TWIN 0 level_shifter
+Xls_blank_twin 0 BLANK_TWIN BLANKB_TWIN VDDD VDDA_TWIN 0 level_shifter_high
 Xls_enable_twin VDDD BIAS_EN_TWIN BIAS_ENB_TWIN VDDD VDDA_TWIN 0 level_shifter
 Radapt_twin ADAPTB_TWIN 0 1k
 Cj0_twin PD0_TWIN 0 74f

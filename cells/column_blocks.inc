@@ -35,43 +35,43 @@ XsSEL14 D_SEL14 SEL14 SEL14_B VDDD VDDA VSS level_shifter
 XdSEL15 D_SEL15 L_SEL15 VDDD VSS logic_buffer
 XsSEL15 D_SEL15 SEL15 SEL15_B VDDD VDDA VSS level_shifter
 XdRST0 D_RST0 L_RST0 VDDD VSS logic_buffer
-XsRST0 D_RST0 RST0 RST0_B VDDD VDDA VSS level_shifter
+XsRST0 D_RST0 RST0 RST0_B VDDD VDDA VSS level_shifter_high
 XdRST1 D_RST1 L_RST1 VDDD VSS logic_buffer
-XsRST1 D_RST1 RST1 RST1_B VDDD VDDA VSS level_shifter
+XsRST1 D_RST1 RST1 RST1_B VDDD VDDA VSS level_shifter_high
 XdRST2 D_RST2 L_RST2 VDDD VSS logic_buffer
-XsRST2 D_RST2 RST2 RST2_B VDDD VDDA VSS level_shifter
+XsRST2 D_RST2 RST2 RST2_B VDDD VDDA VSS level_shifter_high
 XdRST3 D_RST3 L_RST3 VDDD VSS logic_buffer
-XsRST3 D_RST3 RST3 RST3_B VDDD VDDA VSS level_shifter
+XsRST3 D_RST3 RST3 RST3_B VDDD VDDA VSS level_shifter_high
 XdRST4 D_RST4 L_RST4 VDDD VSS logic_buffer
-XsRST4 D_RST4 RST4 RST4_B VDDD VDDA VSS level_shifter
+XsRST4 D_RST4 RST4 RST4_B VDDD VDDA VSS level_shifter_high
 XdRST5 D_RST5 L_RST5 VDDD VSS logic_buffer
-XsRST5 D_RST5 RST5 RST5_B VDDD VDDA VSS level_shifter
+XsRST5 D_RST5 RST5 RST5_B VDDD VDDA VSS level_shifter_high
 XdRST6 D_RST6 L_RST6 VDDD VSS logic_buffer
-XsRST6 D_RST6 RST6 RST6_B VDDD VDDA VSS level_shifter
+XsRST6 D_RST6 RST6 RST6_B VDDD VDDA VSS level_shifter_high
 XdRST7 D_RST7 L_RST7 VDDD VSS logic_buffer
-XsRST7 D_RST7 RST7 RST7_B VDDD VDDA VSS level_shifter
+XsRST7 D_RST7 RST7 RST7_B VDDD VDDA VSS level_shifter_high
 XdRST8 D_RST8 L_RST8 VDDD VSS logic_buffer
-XsRST8 D_RST8 RST8 RST8_B VDDD VDDA VSS level_shifter
+XsRST8 D_RST8 RST8 RST8_B VDDD VDDA VSS level_shifter_high
 XdRST9 D_RST9 L_RST9 VDDD VSS logic_buffer
-XsRST9 D_RST9 RST9 RST9_B VDDD VDDA VSS level_shifter
+XsRST9 D_RST9 RST9 RST9_B VDDD VDDA VSS level_shifter_high
 XdRST10 D_RST10 L_RST10 VDDD VSS logic_buffer
-XsRST10 D_RST10 RST10 RST10_B VDDD VDDA VSS level_shifter
+XsRST10 D_RST10 RST10 RST10_B VDDD VDDA VSS level_shifter_high
 XdRST11 D_RST11 L_RST11 VDDD VSS logic_buffer
-XsRST11 D_RST11 RST11 RST11_B VDDD VDDA VSS level_shifter
+XsRST11 D_RST11 RST11 RST11_B VDDD VDDA VSS level_shifter_high
 XdRST12 D_RST12 L_RST12 VDDD VSS logic_buffer
-XsRST12 D_RST12 RST12 RST12_B VDDD VDDA VSS level_shifter
+XsRST12 D_RST12 RST12 RST12_B VDDD VDDA VSS level_shifter_high
 XdRST13 D_RST13 L_RST13 VDDD VSS logic_buffer
-XsRST13 D_RST13 RST13 RST13_B VDDD VDDA VSS level_shifter
+XsRST13 D_RST13 RST13 RST13_B VDDD VDDA VSS level_shifter_high
 XdRST14 D_RST14 L_RST14 VDDD VSS logic_buffer
-XsRST14 D_RST14 RST14 RST14_B VDDD VDDA VSS level_shifter
+XsRST14 D_RST14 RST14 RST14_B VDDD VDDA VSS level_shifter_high
 XdRST15 D_RST15 L_RST15 VDDD VSS logic_buffer
-XsRST15 D_RST15 RST15 RST15_B VDDD VDDA VSS level_shifter
+XsRST15 D_RST15 RST15 RST15_B VDDD VDDA VSS level_shifter_high
 XdADAPT D_ADAPT L_ADAPT VDDD VSS logic_buffer
 XsADAPT D_ADAPT ADAPT ADAPT_B VDDD VDDA VSS level_shifter
 XdBIAS_EN D_BIAS_EN L_BIAS_EN VDDD VSS logic_buffer
 XsBIAS_EN D_BIAS_EN BIAS_EN BIAS_EN_B VDDD VDDA VSS level_shifter
 XdBLANK D_BLANK L_BLANK VDDD VSS logic_buffer
-XsBLANK D_BLANK BLANK BLANK_B VDDD VDDA VSS level_shifter
+XsBLANK D_BLANK BLANK BLANK_B VDDD VDDA VSS level_shifter_high
 
 * adapt switch gates, held at an off level below VDDA in power-down
 Xadapt ADAPT ADAPT_OFF VDDA VSS adapt_driver

@@ -299,7 +299,7 @@ With the reset lines first driven by bench sources with 50 ns edges, the pedesta
 
 The sequencer and its 41 kit buffers stayed on VDDD in power-down, and the wake deck read only VDDA with the kit buffers replaced by their stand-in and the sequencer by its RTL, so no VDDD leakage was ever simulated. The bench `pd_supplies` (megamotioncolumn/pd_bench.py) measures the macro's power-down current from VDDA, VDDD and VRST with the real logic. It runs the flow into its own folder and converts the routed 6_final.v into the subcircuit `sequencer_gates` with megamotioncolumn/gates.py (pin order from the kit's SPICE, directions from its LEF). That subcircuit sits on VDDD beside the six output buffers, in place of cells/column_logic.inc. The 35 line buffers are the kit's sg13g2_buf_1 (cells/logic_buffer.spice), and the rest of the column is as in the column decks, with the extracted core4. The deck (benches/pd_supplies.sp) starts in the ready state (EN high, RST_N low, CLK at 0), with every pixel adapted and 1 nA on every pixel. EN falls at 1 ms, VDDD falls to 0 V in 10 us at 51 ms and stays off until 101 ms. A copy of the deck with a 20 us maximum step, against the bench's 50 us, gave the same figures to five digits.
 
-With VDDD on, nearly all of the current is the leakage of the 245 routed cells (clock tree, hold and output buffers among them) and the 41 kit buffers at ff, 70 C. VDDD is therefore removed in power-down (datasheet, Power-down and wake). The first attempt removed VDDD and left the level shifters as they were. Their pull-downs need VDDD (XMn2's gate) or a high input (XMn1), so with VDDD gone the low side of every shifter was held by leakage alone. At fast the off pMOS loads won, and all 35 low lines drifted up to 0.68 to 0.69 V within 20 to 50 ms. As ADAPT passed about 0.45 V, the adapt driver's XMoff turned on and pulled ADAPT_OFF from 2.06 V to 5 mV, so the adapt switches saw their on level and the driver's diodes lifted the VDDA current from 17.6 nA to 105 nA. The second attempt, now in cells/level_shifter.spice, adds two cross-coupled nMOS keepers (0.3 by 4 um) beside the pMOS loads, which makes each shifter a latch on VDDA. A pull-down takes its node to about 0.3 V before the other side rises, so the keepers are off by then and never oppose it.
+With VDDD on, nearly all of the current is the leakage of the 245 routed cells (clock tree, hold and output buffers among them) and the 41 kit buffers at ff, 70 C. VDDD is therefore removed in power-down (datasheet, Power-down and wake). The first attempt removed VDDD and left the level shifters as they were. Their pull-downs need VDDD (XMn2's gate) or a high input (XMn1), so with VDDD gone the low side of every shifter was held by leakage alone. At fast the off pMOS loads won, and all 35 low lines drifted up to 0.68 to 0.69 V within 20 to 50 ms. As ADAPT passed about 0.45 V, the adapt driver's XMoff turned on and pulled ADAPT_OFF from 2.06 V to 5 mV, so the adapt switches saw their on level and the driver's diodes lifted the VDDA current from 17.6 nA to 105 nA. The second attempt added two cross-coupled nMOS keepers (0.3 by 4 um) beside the pMOS loads, which made each shifter a latch on VDDA. It held every line, but the 70 devices made every deck with the column's shifters about 25% slower a time point: the sign-off run of c40a484 took 17.1 minutes and 98.1 CPU-minutes, against 12.7 and 74.4 for 2919e49 on the same machine. The design now in cells/level_shifter.spice keeps only the keeper on the side that is low in power-down, on OUT for the SEL, ADAPT and BIAS_EN lines (level_shifter) and on OUTB for the RST and BLANK lines (level_shifter_high). A pull-down takes its node to about 0.3 V before the other side rises, so a keeper is off by then and never opposes it.
 
 | Figure, nA | Averaged over | Plain shifters, fast (55ea7c0) | With keepers, fast | Plain shifters, typical (55ea7c0) |
 |---|---|---|---|---|
@@ -311,7 +311,7 @@ With VDDD on, nearly all of the current is the leakage of the 245 routed cells (
 | pd_vddd_on_vddd_na | 31 to 51 ms | 1316.2 | 1316.2 | 40.7 |
 | pd_state_errors (row pd_hold) | at 100 ms | 35 | 0 | 0 |
 
-The column "with keepers" is `signoff sim signoff/megamotioncolumn.toml pd_supplies --corner fast` on the working tree that became the fix's commit. The level shifter bench at slow (10 mismatch draws) still flips every shifter, within 10.6 to 11.3 ns.
+The column "with keepers" is `signoff sim signoff/megamotioncolumn.toml pd_supplies --corner fast` with one keeper a shifter, on the working tree that became its commit (two keepers read the same to 0.01 nA). The level shifter bench at slow (10 mismatch draws, both variants in the column's order) still flips every shifter, within 9.9 to 10.6 ns.
 
 The column and wake decks keep the sequencer's RTL and the stand-in. Their rigs remove VDDD from 200 us after EN falls to 200 us before it rises, and the RTL wrapper takes VDDD through an adc_bridge and puts every line low while it is off, as the kit buffers would. The stand-in then holds each shifter's input at 0 V through 1.4 kohm, where a kit buffer without supply leaves it floating, so the hold itself is judged on transistors by pd_supplies at fast, where leakage is highest. A first version of the stand-in scaled its level by VDDD with a behavioural source; the wake deck ran more than five times longer with it and was dropped.
 
