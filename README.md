@@ -35,7 +35,7 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 
 ## Results
 
-core4 (four pixels with their low-pass stages and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters) from its schematic. In the column, wake, spread, fall and long wake decks a resistive stand-in takes the place of the kit's logic buffers (design notes, Cost of the sign-off run). The fall and long wake decks run one core4 with the column's own bias, buffer, adapt driver, level shifters and sequencer. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 2919e49 (2026-12-25), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.939 to 0.949 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the sequencer's own power from the flow, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
+core4 (four pixels with their low-pass stages and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters) from its schematic. In the column, wake, spread, fall and long wake decks a resistive stand-in takes the place of the kit's logic buffers (design notes, Cost of the sign-off run). The fall and long wake decks run one core4 with the column's own bias, buffer, adapt driver, level shifters and sequencer. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 608dc03 (2026-12-25), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.939 to 0.949 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the sequencer's own power from the flow, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -43,20 +43,22 @@ core4 (four pixels with their low-pass stages and their mux switches) is drawn a
 | alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.674 / 0.673 | 0.685 / 0.685 | 0.661 / 0.661 | met, extracted core |
 | tau, 100 pA / 1 nA | 20 to 45 ms | 25.3 / 25.3 ms | 26.4 / 26.4 ms | 24.2 / 24.2 ms | met, extracted core |
 | function at typical (whole column) | 40 mV or more | 54.5 mV | | | met |
-| false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 6.4 / 6.4 mV | 4.4 / 4.5 mV | 8.6 / 8.8 mV | met |
-| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 5.8 mV | | | met, extracted core |
+| false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 6.6 / 6.6 mV | 4.5 / 4.6 mV | 9.0 / 9.2 mV | met |
+| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 6.2 mV | | | met, extracted core |
 | settling 200 us after select | 2 mV or less | | 0.11 mV | | met |
 | buffer phase margin | 60 deg or more | 67.4 deg | 68.4 deg | 66.2 deg | met |
 | receptor overshoot, 1% step | 20% or less | 0% | 0% | 0.04% | met, extracted core |
 | active power, 100 Hz frames | 8 uW or less | 4.13 uW | | | met |
 | bias start-up to 5% | 10 ms or less | 0.39 ms | 0.51 ms | 0.28 ms | met |
-| power-down current, 1 nA on every pixel, VDDA | 50 nA or less | | | 20.9 nA | met for VDDA; the locked row now counts every supply, which this deck does not |
-| wake: largest change in frame 3 after 100 ms of power-down | 20 mV or less | 5.8 mV | 6.8 mV | 7.6 mV | met, against each pixel's steady level bounded from frames 2 and 3 of scanning |
+| power-down current, 1 nA on every pixel, every supply with VDDD removed | 50 nA or less | | | 17.7 nA | met, extracted core; the wake deck, with the stand-in buffers and the sequencer's RTL |
+| the same on the routed sequencer and the kit buffers as transistors (own row) | 50 nA or less | | | 17.7 nA | met, extracted core |
+| control lines off their power-down level with VDDD removed (own row) | none | | | 0 | met, extracted core |
+| wake: largest change in frame 3 after 100 ms of power-down | 20 mV or less | 5.8 mV | 6.9 mV | 8.0 mV | met, against each pixel's steady level bounded from frames 2 and 3 of scanning |
 | fall of light: first sample, 10% fall, 100 pA / 1 nA (own row) | 40 mV or more | 61.7 / 62.1 mV | 55.0 / 55.4 mV | 71.7 / 72.0 mV | met, extracted core |
 | fall: second over first, 100 pA / 1 nA (own row) | 0.60 to 0.80 | 0.668 / 0.668 | 0.676 / 0.676 | 0.660 / 0.660 | met, extracted core |
 | fall: third over second, 100 pA / 1 nA (own row) | 0.60 to 0.80 | 0.668 / 0.668 | 0.674 / 0.674 | 0.662 / 0.662 | met, extracted core |
 | fall: tau of either ratio and of their mean (own rows) | 20 to 45 ms | 24.8 ms | 25.3 to 25.5 ms | 24.1 to 24.2 ms | met, extracted core |
-| wake: frames 3 to 8 after 1 s of power-down (own row) | 20 mV or less | | | 9.5 mV | met, extracted core |
+| wake: frames 3 to 8 after 1 s of power-down (own row) | 20 mV or less | | | 9.2 mV | met, extracted core |
 | VFB charge in 100 ms of power-down (own row) | 1.6 fC or less | 0.68 fC | 0.65 fC | 0.32 fC | met |
 | low-pass time constant (own row) | 2.5 to 4 ms | 3.28 ms | 3.66 ms | 2.89 ms | met, extracted core |
 | level shifters that fail to flip, 10 mismatch samples (own row) | none | | 0 | | met |
@@ -69,7 +71,7 @@ core4 (four pixels with their low-pass stages and their mux switches) is drawn a
 | sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.416 / 0.145 ns | | | met, routed netlist of the stock OpenROAD flow |
 | sequencer routing violations | none | 0 | | | met |
 
-The run ended SIGNOFF PASS for the column and for core4, with all 31 rows met, and each of the five planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16 and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). That `.ci/run`, on a clean clone of 2919e49 with nothing else running, took 12.7 minutes and 74.4 CPU-minutes on 8 cores, against 17.8 minutes and 126.2 CPU-minutes for a clean clone of a1b9df5 run earlier the same day on the same machine: a ratio of 0.59 against the 0.45 asked for, and within the 20 minutes asked for. The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were run again on this circuit and are tabled in doc/design_notes.md.
+The run ended SIGNOFF PASS for the column and for core4, with all 33 rows met, and each of the six planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16, the level shifters without their keepers and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). VDDD is removed in power-down, and the level shifters hold the power-down state from VDDA (design notes, Power-down current from every supply). That `.ci/run`, on a clean clone of 608dc03 with nothing else running, took 14.6 minutes and 86.2 CPU-minutes on 8 cores, against 17.8 minutes and 126.2 CPU-minutes for a clean clone of a1b9df5 run earlier the same day on the same machine: a ratio of 0.68 against the 0.45 asked for, and within the 20 minutes asked for. The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were last run before the keepers and the removal of VDDD, and are tabled in doc/design_notes.md.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 

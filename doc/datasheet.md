@@ -48,7 +48,7 @@ The power-down current is met with VDDD removed, because the sequencer's cells a
 | 3 | VDDD returns 200 us or more before EN rises. EN low clears the sequencer as it powers up. |
 | 4 | EN rises, and the wake below follows. |
 
-Each level shifter has an nMOS keeper, cross-coupled like its pMOS loads, on the side that is low in power-down, so it holds the power-down state from VDDA alone. Row pd_current_supplies is the current from VDDA, VDDD and VRST with VDDD removed, simulated with the routed sequencer and the kit buffers on the kit's transistors, and row pd_hold counts the control lines that leave their power-down level meanwhile. VDDD may also stay on through power-down, but the macro then draws 1.33 uA at the fast corner, nearly all of it from VDDD (bench pd_supplies from 31 to 51 ms, VDDD still on, with the extracted core4, design notes). The wake rows are run with VDDD removed.
+Each level shifter has an nMOS keeper, cross-coupled like its pMOS loads, on the side that is low in power-down, so it holds the power-down state from VDDA alone. Row pd_current_supplies is the current from VDDA, VDDD and VRST with VDDD removed, simulated with the routed sequencer and the kit buffers on the kit's transistors, and row pd_hold counts the control lines that leave their power-down level meanwhile. VDDD may also stay on through power-down, but the macro then draws 1.33 uA at the fast corner, nearly all of it from VDDD (bench pd_supplies from 31 to 51 ms with VDDD still on, extracted core4, in the sign-off run listed below). The wake rows are run with VDDD removed.
 
 After EN rises, a two-flop synchroniser starts two wake frames. The bias starts and the receptors recover with every reset closed, VPF follows VP back within a few milliseconds, and ADAPT rises at tick 96 of the second wake frame. Scanning starts in the third frame after enable, and BLANK holds the reference follower on the column until then, so AOUT sits at the no-motion level. All 16 resets open together at the end of a wake, so VRST needs its 10 pF. Without it the wake row fails at the fast corner. RST_N low is not a power-down. The column stays biased, adapted and reset while it is low, and scanning starts on the first tick after it is released. After power-up the receptors start far from their adapted state, and the samples read false motion until they have adapted, which takes far longer than a wake from power-down. The power-down current and the largest change of a sample across power-down and wake are rows pd_current and wake of the table below, with VDDD removed as above, and row wake_long holds the samples of frames 3 to 8 after 1 s of power-down to the same limit.
 
@@ -58,61 +58,61 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 
 | Files | Commit | Date | Command | Cores |
 |---|---|---|---|---|
-| megamotioncolumn_values.csv, core4_values.csv | 2919e49 | 2026-12-25 06:18 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
-| model_typ.json, model_slow.json, model_fast.json | 2919e49 | 2026-12-25 06:18 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
-| sequencer_flow.txt | 2919e49 | 2026-12-25 06:18 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| megamotioncolumn_values.csv, core4_values.csv | 608dc03 | 2026-12-25 08:19 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| model_typ.json, model_slow.json, model_fast.json | 608dc03 | 2026-12-25 08:19 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| sequencer_flow.txt | 608dc03 | 2026-12-25 08:19 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
 
 An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.
 
 | Row | Figure | Condition | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
-| `pd_current` | Power-down current of the whole macro from every supply (VDDA, VDDD with the sequencer's cells and the kit buffers, and VRST), 1 nA on every pixel |  | at most 50 nA |  |  | 20.9 nA | extracted core4 |
-| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 5.77 mV | 6.83 mV | 7.63 mV | extracted core4 |
+| `pd_current` | Power-down current of the whole macro from every supply (VDDA, VDDD with the sequencer's cells and the kit buffers, and VRST), 1 nA on every pixel |  | at most 50 nA |  |  | 17.7 nA | extracted core4 |
+| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 5.81 mV | 6.92 mV | 7.98 mV | extracted core4 |
 | `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 54.5 mV | 48.5 mV | 63.5 mV | extracted core4 |
 | `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 54.8 mV | 48.8 mV | 63.8 mV | extracted core4 |
 | `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.674 | 0.685 | 0.661 | extracted core4 |
-| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.673 | 0.685 | 0.661 | extracted core4 |
-| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 25.3 ms | 26.4 ms | 24.2 ms | extracted core4 |
+| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.674 | 0.685 | 0.661 | extracted core4 |
+| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 25.3 ms | 26.5 ms | 24.2 ms | extracted core4 |
 | `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 25.3 ms | 26.4 ms | 24.2 ms | extracted core4 |
 | `function_typ` | Whole column at typical: step on pixel 5 seen at the pad | 100 pA | at least 40 mV | 54.5 mV |  |  | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 6.36 mV | 4.44 mV | 8.59 mV | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 6.39 mV | 4.48 mV | 8.79 mV | extracted core4 |
-| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.75 mV (mean of 10 samples) |  |  | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 6.55 mV | 4.53 mV | 8.96 mV | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 6.58 mV | 4.57 mV | 9.17 mV | extracted core4 |
+| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 6.17 mV (mean of 10 samples) |  |  | extracted core4 |
 | `settle` | Buffer output error 200 us after select, full-range step, worse of both directions (transistors) |  | at most 2 mV |  | 0.107 mV |  | extracted core4 |
 | `buffer_phase_margin` | Buffer phase margin as a follower into 5 pF and the pad's ESD diodes |  | at least 60 deg | 67.4 deg | 68.4 deg | 66.2 deg | schematic |
 | `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | 0 % | 0 % | 0.0368 % | extracted core4 |
 | `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 1 nA | at most 20 % | 0 % | 0 % | 0 % | extracted core4 |
 | `power` | Active power from every supply at 100 Hz frames | 100 pA | at most 8 uW | 4.13 uW |  |  | extracted core4 |
 | `startup` | Bias start-up: time to within 5% of the final reference current, worse of supply ramp and enable |  | at most 10 ms | 0.388 ms | 0.507 ms | 0.277 ms | schematic |
-| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 1.61e-04 | 9.73e-06 | 6.60e-04 | model |
+| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 5.76e-05 | 2.64e-04 | 6.08e-04 | model |
 | `logic_bench` | Self-checking sequencer bench and reset test: failed checks and unknown outputs |  | 0 | 0 |  |  | RTL simulation |
 | `logic_slack_slow` | Worst setup and hold slack of the routed sequencer at the slow corner |  | at least 0 ns | 0.416 ns |  |  | OpenROAD flow, routed netlist |
 | `logic_slack_fast` | Worst setup and hold slack of the routed sequencer at the fast corner |  | at least 0 ns | 0.145 ns |  |  | OpenROAD flow, routed netlist |
 | `logic_route` | Routing violations of the sequencer |  | 0 | 0 |  |  | OpenROAD flow, routed netlist |
 | `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | 1.03 dB | 1.22 dB | 0.843 dB | extracted core4 |
 | `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 0.741 mV | 0.678 mV | 0.842 mV | extracted core4 |
-| `wake_long` | Largest difference of a pixel's sample in frames 3 to 8 after enable from its sample before power-down, after 1 s of power-down, one core4 at 20 pA, 100 pA, 1 nA and 20 nA (extracted core) |  | at most 20 mV |  |  | 9.46 mV | extracted core4 |
-| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 61.7 mV | 55 mV | 71.7 mV | extracted core4 |
-| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 62.1 mV | 55.4 mV | 72 mV | extracted core4 |
+| `wake_long` | Largest difference of a pixel's sample in frames 3 to 8 after enable from its sample before power-down, after 1 s of power-down, one core4 at 20 pA, 100 pA, 1 nA and 20 nA (extracted core) |  | at most 20 mV |  |  | 9.25 mV | extracted core4 |
+| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 61.8 mV | 55.1 mV | 71.7 mV | extracted core4 |
+| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 62.1 mV | 55.5 mV | 72 mV | extracted core4 |
 | `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.675 | 0.661 | extracted core4 |
 | `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.675 | 0.661 | extracted core4 |
 | `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.676 | 0.66 | extracted core4 |
 | `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.676 | 0.66 | extracted core4 |
 | `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.674 | 0.662 | extracted core4 |
 | `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.674 | 0.662 | extracted core4 |
-| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.2 ms | extracted core4 |
+| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.5 ms | 24.2 ms | extracted core4 |
 | `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.1 ms | extracted core4 |
-| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.5 ms | 24.1 ms | extracted core4 |
+| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.6 ms | 24.1 ms | extracted core4 |
 | `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.5 ms | 24.1 ms | extracted core4 |
-| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.3 ms | 24.2 ms | extracted core4 |
+| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.2 ms | extracted core4 |
 | `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.3 ms | 24.2 ms | extracted core4 |
 | `pd_charge` | Charge gained by VFB in 100 ms of power-down, worst pixel from 20 pA to 20 nA (1.6 fC on Cf = 40 fF is one n UT at wake) |  | at most 1.6 fC | 0.677 fC | 0.653 fC | 0.321 fC | extracted core4 |
 | `lowpass_tau` | Time constant of the low-pass stage between VP and C, from the corner of VPF/VP: at least 2.5 ms for the noise row, at most 4 ms for the step to be 88% complete at the next sample |  | 2.5 to 4 ms | 3.28 ms | 3.66 ms | 2.89 ms | extracted core4 |
 | `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.675 | 0.687 | 0.663 | model |
 | `level_shifter_flip` | Level shifters of 35 that fail to flip within 2 us of the logic edge (mismatch, transistors) |  | 0 |  | 0 (10 samples) |  | schematic |
 | `startup_mismatch` | Bias start-up to 5% under mismatch, worse of supply ramp and enable (mismatch, transistors) |  | at most 10 ms | 0.38 to 0.406 ms (10 samples) | 0.495 to 0.533 ms (10 samples) | 0.273 to 0.288 ms (10 samples) | schematic |
-| `pd_current_supplies` | Power-down current of the whole macro from VDDA, VDDD and VRST over the last 20 ms of 100 ms of power-down, VDDD removed after 50 ms, with the routed sequencer and the kit buffers on transistors, 1 nA on every pixel (extracted core) |  | at most 50 nA |  |  | no figure in this run | schematic |
-| `pd_hold` | Control lines of 70 off their power-down level by more than a tenth of VDDA after 50 ms with VDDD removed (level shifters holding from VDDA alone) |  | 0 |  |  | no figure in this run | schematic |
+| `pd_current_supplies` | Power-down current of the whole macro from VDDA, VDDD and VRST over the last 20 ms of 100 ms of power-down, VDDD removed after 50 ms, with the routed sequencer and the kit buffers on transistors, 1 nA on every pixel (extracted core) |  | at most 50 nA |  |  | 17.7 nA | extracted core4 |
+| `pd_hold` | Control lines of 70 off their power-down level by more than a tenth of VDDA after 50 ms with VDDD removed (level shifters holding from VDDA alone) |  | 0 |  |  | 0 | extracted core4 |
 | `alpha` | Share of a VP step that reaches VS, alpha = C/(C+C2), pixel 0 after a 10% step at 100 pA; at least 0.80, so that alpha beta reaches 0.60 with beta near 0.75 |  | at least 0.8 | 0.944 | 0.949 | 0.939 | extracted core4 |
 
 The power row counts VDDA and VDDD as the column decks simulate them, with the sequencer in an RTL co-simulation and a resistive stand-in for every kit buffer between the sequencer and the level shifters. The sequencer's own power on VDDD is 0.0896 uW at the typical Liberty corner with CLK at 12.8 kHz, from the routed netlist of the stock OpenROAD flow with the switching activity of two scanned frames of its gate-level simulation (sequencer_flow.txt of the same run). The macro's total at 100 Hz frames is the power row plus this figure.
@@ -123,10 +123,10 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 
 | Figure | Unit | typ (model) | slow (model) | fast (model) |
 |---|---|---|---|---|
-| first sample after a 10% step | mV | 54.4 | 47.7 | 64.7 |
+| first sample after a 10% step | mV | 54.3 | 47.6 | 64.5 |
 | decay per frame, alpha beta |  | 0.675 | 0.687 | 0.663 |
 | time constant | ms | 25.5 | 26.6 | 24.3 |
-| first sample after a 10% fall, magnitude | mV | 60.4 | 53 | 71.7 |
+| first sample after a 10% fall, magnitude | mV | 60.3 | 52.9 | 71.5 |
 | decay per frame after a 10% fall |  | 0.674 | 0.685 | 0.662 |
 | alpha = C/(C+C2) |  | 0.943 | 0.948 | 0.938 |
 | beta = C/(C+C1) |  | 0.693 | 0.694 | 0.692 |
@@ -134,18 +134,18 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 | C1 | fF | 442 | 484 | 400 |
 | C2 | fF | 59.8 | 59.9 | 59.7 |
 | transient gain At |  | 24.7 | 24.6 | 24.9 |
-| gain from VS to the pad |  | 1.03 | 1.03 | 1.05 |
+| gain from VS to the pad |  | 1.03 | 1.02 | 1.05 |
 | receptor time constant | ms | 0.301 | 0.365 | 0.245 |
 | low-pass stage time constant | ms | 3.29 | 3.68 | 2.9 |
-| low-pass stage gain, VPF over VP |  | 0.818 | 0.819 | 0.809 |
+| low-pass stage gain, VPF over VP |  | 0.817 | 0.819 | 0.809 |
 | share of a reset kick left on VPF after a frame |  | 0.048 | 0.0661 | 0.0318 |
-| reset pedestal on VS | mV | -4.87 | -2.98 | -7.14 |
-| offset at the pad, pedestal built up over frames | mV | -15.5 | -9.78 | -22.2 |
+| reset pedestal on VS | mV | -4.47 | -2.8 | -6.47 |
+| offset at the pad, pedestal built up over frames | mV | -14.2 | -9.18 | -20.1 |
 | follower level shift, source above gate | mV | 605 | 685 | 505 |
-| charge injected onto VS at reset release | fC | -1.78 | -1.18 | -2.4 |
+| charge injected onto VS at reset release | fC | -1.64 | -1.11 | -2.18 |
 | kT/C on VS | mV rms | 0.0626 | 0.0571 | 0.0703 |
 | receptor and low-pass noise in one sample, estimate | mV rms | 0.703 | 0.642 | 0.804 |
-| reset noise at the pad, estimate | mV rms | 0.0483 | 0.0431 | 0.0558 |
+| reset noise at the pad, estimate | mV rms | 0.0482 | 0.0431 | 0.0556 |
 | readout noise at the pad, estimate | mV rms | 0.224 | 0.213 | 0.242 |
 | total noise of one sample, estimate | mV rms | 0.74 | 0.677 | 0.841 |
 
@@ -214,31 +214,31 @@ The table gives the model's output at typ for sinusoidal flicker of 10% depth, u
 
 | Frame rate | Flicker | Alias | Largest output (mV) | Largest change between frames (mV) | Range across pixels (mV) | Largest output, flicker up to 0.4 Hz off (mV) | Largest output at 20% depth (mV) |
 |---|---|---|---|---|---|---|---|
-| 20 Hz | 100 Hz | DC | 14.5 | 2.95e-04 | 28.6 | 26.9 | 39.9 |
-| 20 Hz | 120 Hz | DC | 16.2 | 2.66e-04 | 31.6 | 26.6 | 41.4 |
-| 25 Hz | 100 Hz | DC | 11.4 | 3.00e-04 | 21.9 | 22.2 | 24.8 |
-| 25 Hz | 120 Hz | 5 Hz | 40.4 | 51.4 | 80.6 | as at nominal | 113 |
-| 30 Hz | 100 Hz | 10 Hz | 44 | 74.5 | 86.6 | as at nominal | 120 |
-| 30 Hz | 120 Hz | DC | 10.8 | 3.05e-04 | 20.8 | 18.8 | 25.4 |
-| 50 Hz | 100 Hz | DC | 5.36 | 3.59e-04 | 10.6 | 11.7 | 16.4 |
-| 50 Hz | 120 Hz | 20 Hz | 38.2 | 72.8 | 75.4 | as at nominal | 106 |
-| 60 Hz | 100 Hz | 20 Hz | 44.8 | 78.1 | 88.9 | as at nominal | 119 |
-| 60 Hz | 120 Hz | DC | 5.17 | 3.52e-04 | 9.95 | 9.86 | 15.5 |
-| 100 Hz | 100 Hz | DC | 3.06 | 4.54e-04 | 5.95 | 6.01 | 8.35 |
-| 100 Hz | 120 Hz | 20 Hz | 36.7 | 47.2 | 72.1 | as at nominal | 101 |
-| 120 Hz | 100 Hz | 20 Hz | 42.3 | 45.3 | 84.1 | as at nominal | 113 |
-| 120 Hz | 120 Hz | DC | 2.78 | 4.78e-04 | 5.44 | 5.03 | 8.01 |
+| 20 Hz | 100 Hz | DC | 14.5 | 2.94e-04 | 28.5 | 26.8 | 39.8 |
+| 20 Hz | 120 Hz | DC | 16.2 | 2.65e-04 | 31.5 | 26.6 | 41.3 |
+| 25 Hz | 100 Hz | DC | 11.4 | 2.99e-04 | 21.9 | 22.1 | 24.8 |
+| 25 Hz | 120 Hz | 5 Hz | 40.3 | 51.2 | 80.4 | as at nominal | 113 |
+| 30 Hz | 100 Hz | 10 Hz | 43.9 | 74.3 | 86.4 | as at nominal | 119 |
+| 30 Hz | 120 Hz | DC | 10.7 | 3.05e-04 | 20.7 | 18.7 | 25.3 |
+| 50 Hz | 100 Hz | DC | 5.35 | 3.58e-04 | 10.6 | 11.7 | 16.3 |
+| 50 Hz | 120 Hz | 20 Hz | 38.1 | 72.6 | 75.2 | as at nominal | 105 |
+| 60 Hz | 100 Hz | 20 Hz | 44.7 | 77.9 | 88.6 | as at nominal | 118 |
+| 60 Hz | 120 Hz | DC | 5.16 | 3.51e-04 | 9.92 | 9.84 | 15.4 |
+| 100 Hz | 100 Hz | DC | 3.06 | 4.53e-04 | 5.94 | 5.99 | 8.33 |
+| 100 Hz | 120 Hz | 20 Hz | 36.6 | 47.1 | 71.9 | as at nominal | 101 |
+| 120 Hz | 100 Hz | 20 Hz | 42.2 | 45.2 | 83.9 | as at nominal | 113 |
+| 120 Hz | 120 Hz | DC | 2.78 | 4.77e-04 | 5.43 | 5.02 | 7.98 |
 
 ![output under flickering light](flicker.png)
 
 The plot shows pixel 0 over 20 frames under 100 Hz flicker (left), where 30 and 60 Hz frames beat and 25 and 100 Hz frames hold a small steady residue, and the residue along the column in one frame at three sub-multiple rates (right).
 
-At a sub-multiple rate and nominal mains, the largest output is 3.06 mV at 100 Hz frames, 5.36 mV at 50 Hz and 11.4 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 6.01, 11.7 and 22.2 mV, and changes by at most 1.92 mV between frames. At any other rate it reaches 36.7 to 44.8 mV and changes by up to 78.1 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
+At a sub-multiple rate and nominal mains, the largest output is 3.06 mV at 100 Hz frames, 5.35 mV at 50 Hz and 11.4 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 5.99, 11.7 and 22.1 mV, and changes by at most 1.92 mV between frames. At any other rate it reaches 36.6 to 44.7 mV and changes by up to 77.9 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
 
 We choose the frame rate by these rules:
 
 - Run at a sub-multiple of the local flicker frequency, the highest that the application allows: 100 Hz frames on 50 Hz mains and 120 Hz frames on 60 Hz mains. Lower sub-multiples (50 and 25 Hz, or 60 and 30 Hz) also reject the flicker, but their residue under mains wander grows with the frame period.
-- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 26.9 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
+- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 26.8 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
 - Avoid every other rate. Under 50 Hz mains 30 and 60 Hz frames give a beat as large as a 10% step, and so do 25, 50 and 100 Hz frames under 60 Hz mains.
 - Leave the residual pattern to the motion threshold rather than subtract it, because it slides with the mains phase.
 

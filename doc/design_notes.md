@@ -646,6 +646,7 @@ The long decks fell to about half, but the short decks, whose netlists did not c
 | this run (scan at 8 ticks, stand-in, cut decks) | 103.5 | 0.60 |
 | the same decks again, `.ci/run` on a clean clone of db4533a (documents only changed), the last full CI run | 100.2 (14.0 min wall) | 0.58 |
 | a fall as fast as a rise: the fall deck (6 runs) and the long wake (1 run), on the run of 33b3369 below | 15.3 | |
+| power-down from every supply: the pd_supplies bench and its planted fault (the flow and one run each), a keeper in each of the 35 level shifters in every deck, on the run of 608dc03 below | 11.8 more than 2919e49's | |
 | the analog column drawn whole | not built | |
 | wake on motion | not built | |
 
@@ -661,3 +662,5 @@ The class-AB stage's run was measured side by side with a1b9df5 on 2026-12-25: `
 | whole `.ci/run` | | 17.8 min wall | 126.2 CPU-min | 12.3 min wall | 72.4 CPU-min |
 
 The last full run, `.ci/run` on a clean clone of 2919e49 (the same decks, the one-core rig sharing cells/column_blocks.inc; ../shared beside it, an empty HOME, nothing else running) later the same day, took 12.7 minutes and 74.4 CPU-minutes (4443.8 s user, 17.8 s system) and passed both configurations, with 31 of 31 rows, 117 tests and 13087 sequencer checks with none failed: 0.59 of a1b9df5's 126.2 CPU-minutes above. A second run of a1b9df5 begun right after it was cut off by a restart of the machine and gave no figure.
+
+With VDDD removed in power-down, the pd_supplies bench and a keeper in every level shifter, `.ci/run` on a clean clone of 608dc03 (the same way, the same day) took 14.6 minutes and 86.2 CPU-minutes (5145.4 s user, 26.0 s system), passed both configurations with 33 of 33 rows, and is 0.68 of a1b9df5's. The pd_supplies bench took 138 s at fast. Summed over their runs, the column decks took 14%, the wake decks 20% and the spread draws 16% longer than in 2919e49's run, while the fall and long wake decks took about as long as before (from each run's deck to the end of its log). With two keepers a shifter, the run of c40a484 had taken 17.1 minutes and 98.1 CPU-minutes.
