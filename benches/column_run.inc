@@ -6,7 +6,7 @@
 .tran 1u {tstop} 0 {tmax}
 .control
 set num_threads=1
-save AOUT VALID PIX0 PIX1 PIX2 PIX3 VRST vdda#branch vddd#branch vdda_source vddd_source VDDA
+save AOUT VALID PIX0 PIX1 PIX2 PIX3 VRST vdda#branch vddd#branch vdda_source vddd_source VDDA FORCED_START
 .include pixel_nets.inc
 save $vp_nets $vfb_nets $vs_nets
 run

@@ -79,12 +79,15 @@ Cpad AOUT 0 5p
 Xesd1 VDDA AOUT 0 diodevdd_2kv
 Xesd2 VDDA AOUT 0 diodevss_2kv
 
-* Every pixel starts adapted. For the operating point and the first microsecond a
-* bench conductance of 1 nS joins each pixel's VP to VFB and to VA; it stands in for
-* the seconds of steady light before the run, which the element needs to adapt.
+* Every pixel starts adapted. With forced_start at 1, for the operating point and the first
+* microsecond a bench conductance of 1 nS joins each pixel's VP to VFB and to VA. With 0 the
+* run starts from the operating point itself, the steady state under steady light, where the
+* element carries VFB's junction leakage forward-biased; adapted_start.inc checks either start.
+.param forced_start=1
+Vforced_start FORCED_START 0 {forced_start}
 .subckt adapted_start VP VFB VA
-Bfb VP VFB I = (time < 1u ? 1n : 0) * (v(VP) - v(VFB))
-Bva VP VA I = (time < 1u ? 1n : 0) * (v(VP) - v(VA))
+Bfb VP VFB I = (time < 1u ? {forced_start*1n} : 0) * (v(VP) - v(VFB))
+Bva VP VA I = (time < 1u ? {forced_start*1n} : 0) * (v(VP) - v(VA))
 .ends adapted_start
 Xstart0 xcore0.xpix0.vp xcore0.xpix0.xrec.vfb xcore0.xpix0.xrec.va adapted_start
 Xstart1 xcore0.xpix1.vp xcore0.xpix1.xrec.vfb xcore0.xpix1.xrec.va adapted_start

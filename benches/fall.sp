@@ -23,7 +23,7 @@ megamotioncolumn fall: one core4, four 100 Hz frames, 10% fall of light on pixel
 .tran 1u {tstop} 0 {tmax}
 .control
 set num_threads=1
-save AOUT VALID PIX0 PIX1 PIX2 PIX3 LIGHT3 VDDA
+save AOUT VALID PIX0 PIX1 PIX2 PIX3 LIGHT3 VDDA FORCED_START
 .include core4_nets.inc
 save $vp_nets $vpf_nets $vfb_nets
 run

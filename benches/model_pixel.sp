@@ -60,15 +60,16 @@ Xesd1 VDDA AOUT 0 diodevdd_2kv
 Xesd2 VDDA AOUT 0 diodevss_2kv
 
 * Every pixel starts adapted: for the operating point and the first microsecond a bench
-* conductance of 1 nS joins VP to VFB and to VA, standing in for seconds of steady light.
-Bfb0 @vp0@ @vfb0@ I = (time < 1u ? 1n : 0) * (v(@vp0@) - v(@vfb0@))
-Bva0 @vp0@ @va0@ I = (time < 1u ? 1n : 0) * (v(@vp0@) - v(@va0@))
-Bfb1 @vp1@ @vfb1@ I = (time < 1u ? 1n : 0) * (v(@vp1@) - v(@vfb1@))
-Bva1 @vp1@ @va1@ I = (time < 1u ? 1n : 0) * (v(@vp1@) - v(@va1@))
-Bfb2 @vp2@ @vfb2@ I = (time < 1u ? 1n : 0) * (v(@vp2@) - v(@vfb2@))
-Bva2 @vp2@ @va2@ I = (time < 1u ? 1n : 0) * (v(@vp2@) - v(@va2@))
-Bfb3 @vp3@ @vfb3@ I = (time < 1u ? 1n : 0) * (v(@vp3@) - v(@vfb3@))
-Bva3 @vp3@ @va3@ I = (time < 1u ? 1n : 0) * (v(@vp3@) - v(@va3@))
+* conductance of @join@ S joins VP to VFB and to VA, standing in for seconds of steady light.
+* With none the run starts from the operating point, the steady state under steady light.
+Bfb0 @vp0@ @vfb0@ I = (time < 1u ? @join@ : 0) * (v(@vp0@) - v(@vfb0@))
+Bva0 @vp0@ @va0@ I = (time < 1u ? @join@ : 0) * (v(@vp0@) - v(@va0@))
+Bfb1 @vp1@ @vfb1@ I = (time < 1u ? @join@ : 0) * (v(@vp1@) - v(@vfb1@))
+Bva1 @vp1@ @va1@ I = (time < 1u ? @join@ : 0) * (v(@vp1@) - v(@va1@))
+Bfb2 @vp2@ @vfb2@ I = (time < 1u ? @join@ : 0) * (v(@vp2@) - v(@vfb2@))
+Bva2 @vp2@ @va2@ I = (time < 1u ? @join@ : 0) * (v(@vp2@) - v(@va2@))
+Bfb3 @vp3@ @vfb3@ I = (time < 1u ? @join@ : 0) * (v(@vp3@) - v(@vfb3@))
+Bva3 @vp3@ @va3@ I = (time < 1u ? @join@ : 0) * (v(@vp3@) - v(@va3@))
 
 
 .control
@@ -86,7 +87,7 @@ meas tran vp_start find v(@vp0@) at=5u
 meas tran vfb_start find v(@vfb0@) at=5u
 meas tran pd_start find v(PD0) at=5u
 meas tran vpf_start find v(@vpf0@) at=5u
-if pd_start < 0.3 or vp_start < 0.5 or vp_start > v(VDDA)[0] - 0.2 or abs(vfb_start - vp_start) > 10m
+if pd_start < 0.3 or vp_start < 0.5 or vp_start > v(VDDA)[0] - 0.2 or abs(vfb_start - vp_start) > @start_tolerance@
   echo "pixel 0 did not start adapted: PD $&pd_start V, VP $&vp_start V, VFB $&vfb_start V"
   let failed = 1
 end
@@ -98,7 +99,7 @@ let vp_start = -1
 let vfb_start = -1
 meas tran vp_start find v(@vp2@) at=5u
 meas tran vfb_start find v(@vfb2@) at=5u
-if vp_start < 0.5 or vp_start > v(VDDA)[0] - 0.2 or abs(vfb_start - vp_start) > 10m
+if vp_start < 0.5 or vp_start > v(VDDA)[0] - 0.2 or abs(vfb_start - vp_start) > @start_tolerance@
   echo "pixel 2 did not start adapted: VP $&vp_start V, VFB $&vfb_start V"
   let failed = 1
 end

@@ -58,7 +58,7 @@ Cframe FRAME 0 20f
 .control
 set num_threads=1
 
-save vdda#branch vddd#branch vrst#branch VDDA VDDD VRST EN
+save vdda#branch vddd#branch vrst#branch VDDA VDDD VRST EN FORCED_START
 save SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 save SEL0_B SEL1_B SEL2_B SEL3_B SEL4_B SEL5_B SEL6_B SEL7_B SEL8_B SEL9_B SEL10_B SEL11_B SEL12_B SEL13_B SEL14_B SEL15_B
 save RST0 RST1 RST2 RST3 RST4 RST5 RST6 RST7 RST8 RST9 RST10 RST11 RST12 RST13 RST14 RST15

@@ -17,7 +17,7 @@ megamotioncolumn spread: steady light, the whole column scanned by the bench
 .tran 1u {tstop} 0 {tmax}
 .control
 set num_threads=1
-save AOUT VRST VDDA
+save AOUT VRST VDDA FORCED_START
 .include pixel_nets.inc
 save $vp_nets $vfb_nets $vs_nets
 run

@@ -25,7 +25,7 @@ megamotioncolumn long wake: one core4 from 20 pA to 20 nA, three frames of scann
 .tran 1u {tstop} 0 {tmax}
 .control
 set num_threads=1
-save AOUT VALID PIX0 PIX1 PIX2 PIX3 VDDA
+save AOUT VALID PIX0 PIX1 PIX2 PIX3 VDDA FORCED_START
 .include core4_nets.inc
 save $vp_nets $vpf_nets $vfb_nets
 run

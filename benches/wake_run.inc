@@ -4,7 +4,7 @@
 .tran 1u {tstop} 0 {tmax}
 .control
 set num_threads=1
-save AOUT VALID PIX0 PIX1 PIX2 PIX3 vdda#branch vddd#branch vrst#branch VDDA VDDD
+save AOUT VALID PIX0 PIX1 PIX2 PIX3 vdda#branch vddd#branch vrst#branch VDDA VDDD FORCED_START
 .include pixel_nets.inc
 save $vp_nets $vpf_nets $vfb_nets
 run

@@ -429,3 +429,9 @@ covered by the run named here, or waits for the step that builds it.
      - blocks pd_current
      - VDDD is removed in power-down; keepers hold the level shifters.
      - pd_supplies and wake decks
+   * - D9
+     - Steady light leaves the element forward-biased at 70 C; from that state
+       alpha beta reads 0.565 to 0.580 at fast.
+     - blocks alpha_beta, tau, model_alpha_beta
+     - Not mended yet; rows steady_* record it.
+     - fall deck and model bench with forced_start=0

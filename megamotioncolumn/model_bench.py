@@ -58,6 +58,13 @@ def net_names(netlist):
     return names
 
 
+def start_fields():
+    """The forced start joins VP to VFB for the operating point; without it the decks start
+    from the operating point, where VP sits above VFB by the element's forward bias."""
+    forced = os.environ.get("SIGNOFF_FORCED_START", "1") not in ("0", "0.0")
+    return {"join": "1n" if forced else "0", "start_tolerance": "10m" if forced else "1"}
+
+
 def write_deck(template, folder, header, netlist, values, name=None):
     """The template with its @...@ fields filled, as FOLDER/NAME (the template's name by default)."""
     lines = (BENCHES / template).read_text().splitlines()
@@ -263,6 +270,7 @@ def need(figures, names, deck):
 def run(frame_rate, decay=True):
     folder, header, netlist = environment()
     nets = net_names(netlist)
+    nets.update(start_fields())
     vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "0"))
     if vdd <= 0 or vddd <= 0:

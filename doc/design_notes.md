@@ -500,6 +500,29 @@ The figure is above a tenth everywhere from 100 Hz to 100 kHz: 0.13 at 100 Hz, 0
 
 The fixes are a cascode between VDDA and Qfb's drain, a cascode on MN5 and a capacitor from VAMP to VDDA (10 pF brought VP's ripple at 1 kHz from 0.17 to 0.09 V/V in a scratch run, 2 pF barely helped), and a buffer whose compensation does not tie its output to a VDDA-referred node (cascode compensation or an nMOS output stage). None is made here. Until then VDDA must come from a quiet regulator: 1 mV of ripple at 1 kHz costs about 0.23 mV in a sample, against 3.2 mV rms of noise.
 
+## Adaptation from the steady state
+
+Every deck starts with a bench conductance that joins VP to VFB and to VA for the operating point and the first microsecond (forced_start=1 in benches/core4_rig.inc and benches/column_bench.inc). That start is not the state that steady light leaves. In the operating point itself (forced_start=0) VFB's junction leakage has to flow through the element, so Qe1 sits forward-biased, by 244 mV at 100 pA and 270 mV at 1 nA on the extracted core at fast (start_bias_mv). That bias does not move between 5 us and 40 ms on the unstepped pixels. A rising step adds to the forward bias, the element's current grows exponentially with it, and the charge it moves onto VFB pulls VP back within the frames. The rows steady_* run the fall deck with a 10% rise (step=1.1) from the operating point at fast, and steady_model_alpha_beta runs the model bench the same way.
+
+| Run at fast, extracted core4, 100 pA | second/first | third/second | mean | tau from the mean |
+|---|---|---|---|---|
+| forced start (fall deck, rise) | 0.646 | 0.644 | 0.645 | 22.8 ms |
+| steady state, 100 pA | 0.594 | 0.567 | 0.580 | 18.4 ms |
+| steady state, 1 nA | 0.581 | 0.549 | 0.565 | 17.5 ms |
+
+The model bench's one pixel on transistors reads 0.532 from the steady state at fast against the model's 0.663, because the model carries no adaptation. At slow its step deck found no operating point without the forced start (gmin and source stepping failed in the bias), so the steady-state model row is judged at fast alone for now. These runs are `signoff sim signoff/megamotioncolumn.toml fall --corner fast --at step=1.1 --at forced_start=0 --at iph=100p,1n` and `signoff sim signoff/megamotioncolumn.toml model --corner fast --at forced_start=0` on the tree of this change.
+
+The element is not mended yet. Four variants were run on the schematic core at fast from the steady state (fall deck, rise, 100 pA), against 0.632 and 0.605 for the schematic as it stands:
+
+| Variant of the element | second/first | third/second | VP - VFB at 5 us |
+|---|---|---|---|
+| two diode pairs in series, through one middle node | sign change, no figure | | 586 mV, 792 mV at 2.4 ms |
+| three diode pairs in series | sign change, no figure | | 1013 mV, 1122 mV at 2.4 ms |
+| a p+ junction on VFB in a well on VDDA (pMOS 0.3 by 0.4 um with every terminal on VFB) | 0.576 | 0.494 | -282 mV |
+| Cp and Cf both twice their area | 0.657 | 0.640 | 244 mV |
+
+Stacking the pairs adds the middle node's own leakage and the upper devices' body effect, so the bias grows to 0.6 to 1.1 V and the operating point is not even a steady state. The p+ junction injects about three times what the n+ junctions leak, so the element is held as far the other way. Doubling Cp and Cf halves the loss, but the pixel has no room for it. None of the four is drawn.
+
 ## VRST's source
 
 All 16 resets open together at the end of a wake, and each draws its sampling node's charge from VRST. The column decks drive VRST through 1 kohm with 10 pF on the pin. The wake deck at fast with the capacitor taken out (a copy of the deck of 029b10f, `signoff sim signoff/megamotioncolumn.toml wake --corner fast`, extracted core4) read 22.4 mV against the row's 20 mV, where the sign-off run of 2919e49 reads 7.6 mV with it. The datasheet therefore asks for 10 pF or more on VRST. The column after power-up from zero was not simulated here, so the datasheet gives no figure for it.
