@@ -545,6 +545,30 @@ def write_datasheet(figures_folder, doc_folder, root=ROOT):
     return text
 
 
+def open_rows(root=ROOT):
+    """Rows of the specification table that signoff/pending holds open."""
+    names = []
+    for line in (root / "signoff" / "pending").read_text().splitlines():
+        key = line.split()[0] if line.strip() and not line.lstrip().startswith("#") else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            names.append(parts[2])
+    return names
+
+
+def open_text(names):
+    if not names:
+        return ""
+    listed = ", ".join(f"`{name}`" for name in names)
+    text = (f" Rows {listed} are not met. They stand open in signoff/pending with their reasons, "
+            "so the run ended SIGNOFF OPEN rather than PASS.")
+    if any(name.startswith("steady_") for name in names):
+        text += (" Every other row's run starts with VP joined to VFB for the operating point "
+                 "(forced_start = 1), while the steady_ rows start from the state that steady light "
+                 "leaves at the fast corner (design notes, Adaptation from the steady state).")
+    return text
+
+
 def document(runs, values, rows, ports, model_figures, flicker, swing, sweep, sweep_plot, supply, flow):
     typ = model_figures["typ"]
     fast_frames = model_figures["typ_120"]
@@ -617,7 +641,7 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 |---|---|---|---|---|
 {run_lines}
 
-An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "{MISSING}". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.
+An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "{MISSING}". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.{open_text(open_rows())}
 
 {specification_table(rows, values)}
 

@@ -35,7 +35,7 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 
 ## Results
 
-core4 (four pixels with their low-pass stages and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters) from its schematic. In the column, wake, spread, fall and long wake decks a resistive stand-in takes the place of the kit's logic buffers (design notes, Cost of the sign-off run). The fall and long wake decks run one core4 with the column's own bias, buffer, adapt driver, level shifters and sequencer. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 608dc03 (2026-12-25), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.939 to 0.949 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the sequencer's own power from the flow, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
+core4 (four pixels with their low-pass stages and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters) from its schematic. In the column, wake, spread, fall and long wake decks a resistive stand-in takes the place of the kit's logic buffers (design notes, Cost of the sign-off run). The fall and long wake decks run one core4 with the column's own bias, buffer, adapt driver, level shifters and sequencer. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 96fb828 (2026-12-25), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.939 to 0.949 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the sequencer's own power from the flow, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -70,8 +70,12 @@ core4 (four pixels with their low-pass stages and their mux switches) is drawn a
 | sequencer bench and reset test | no failure | 0 | | | met, RTL simulation in Icarus |
 | sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.416 / 0.145 ns | | | met, routed netlist of the stock OpenROAD flow |
 | sequencer routing violations | none | 0 | | | met |
+| alpha beta of a 10% rise from the steady state under steady light, 100 pA / 1 nA (own row) | 0.60 to 0.80 | | | 0.580 / 0.565 | not met, extracted core; open in signoff/pending |
+| its second over first and third over second (own rows) | 0.60 to 0.80 | | | 0.594 / 0.581 and 0.567 / 0.549 | not met |
+| its tau from the mean, the second and the third sample (own rows) | 20 to 45 ms | | | 16.7 to 19.2 ms | not met |
+| model against one pixel from the steady state (own row) | 0.03 or less | | | 0.132 | not met |
 
-The run ended SIGNOFF PASS for the column and for core4, with all 33 rows met, and each of the six planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16, the level shifters without their keepers and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). VDDD is removed in power-down, and the level shifters hold the power-down state from VDDA (design notes, Power-down current from every supply). That `.ci/run`, on a clean clone of 608dc03 with nothing else running, took 14.6 minutes and 86.2 CPU-minutes on 8 cores, against 17.8 minutes and 126.2 CPU-minutes for a clean clone of a1b9df5 run earlier the same day on the same machine: a ratio of 0.68 against the 0.45 asked for, and within the 20 minutes asked for. The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were last run before the keepers and the removal of VDDD, and are tabled in doc/design_notes.md.
+The run ended SIGNOFF PASS for core4 and SIGNOFF OPEN for the column, with 33 of 40 rows met and the other seven open in signoff/pending, and each of the six planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16, the level shifters without their keepers and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The seven open rows start from the steady state under steady light at the fast corner, where VFB's junction leakage holds the adaptive element forward-biased and a rise decays faster than the 20 ms allowed. Every other row's run starts with VP joined to VFB (design notes, Adaptation from the steady state). The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). VDDD is removed in power-down, and the level shifters hold the power-down state from VDDA (design notes, Power-down current from every supply). That `.ci/run`, on a clean clone of 96fb828 with nothing else running, took 14.3 minutes and 86.2 CPU-minutes on 8 cores, against 17.8 minutes and 126.2 CPU-minutes for a clean clone of a1b9df5 run earlier the same day on the same machine: a ratio of 0.68 against the 0.45 asked for, and within the 20 minutes asked for. The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were last run before the keepers and the removal of VDDD, and are tabled in doc/design_notes.md.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 

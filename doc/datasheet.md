@@ -58,11 +58,11 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 
 | Files | Commit | Date | Command | Cores |
 |---|---|---|---|---|
-| megamotioncolumn_values.csv, core4_values.csv | 608dc03 | 2026-12-25 08:19 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
-| model_typ.json, model_slow.json, model_fast.json | 608dc03 | 2026-12-25 08:19 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
-| sequencer_flow.txt | 608dc03 | 2026-12-25 08:19 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| megamotioncolumn_values.csv, core4_values.csv | 96fb828 | 2026-12-25 08:56 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| model_typ.json, model_slow.json, model_fast.json | 96fb828 | 2026-12-25 08:56 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| sequencer_flow.txt | 96fb828 | 2026-12-25 08:56 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
 
-An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.
+An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification. Rows `steady_alpha_beta`, `steady_ratio_second`, `steady_ratio_third`, `steady_tau`, `steady_tau_second`, `steady_tau_third`, `steady_model_alpha_beta` are not met. They stand open in signoff/pending with their reasons, so the run ended SIGNOFF OPEN rather than PASS. Every other row's run starts with VP joined to VFB for the operating point (forced_start = 1), while the steady_ rows start from the state that steady light leaves at the fast corner (design notes, Adaptation from the steady state).
 
 | Row | Figure | Condition | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
@@ -111,6 +111,19 @@ An empty cell is a corner at which the row is not judged. A row that the run did
 | `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.675 | 0.687 | 0.663 | model |
 | `level_shifter_flip` | Level shifters of 35 that fail to flip within 2 us of the logic edge (mismatch, transistors) |  | 0 |  | 0 (10 samples) |  | schematic |
 | `startup_mismatch` | Bias start-up to 5% under mismatch, worse of supply ramp and enable (mismatch, transistors) |  | at most 10 ms | 0.38 to 0.406 ms (10 samples) | 0.495 to 0.533 ms (10 samples) | 0.273 to 0.288 ms (10 samples) | schematic |
+| `steady_alpha_beta` | Alpha times beta of a 10% rise from the steady state, mean of the ratios of successive samples (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 0.6 to 0.8 |  |  | 0.58 | extracted core4 |
+| `steady_alpha_beta` | Alpha times beta of a 10% rise from the steady state, mean of the ratios of successive samples (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 0.6 to 0.8 |  |  | 0.565 | extracted core4 |
+| `steady_ratio_second` | Second sample over the first after a 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 0.6 to 0.8 |  |  | 0.594 | extracted core4 |
+| `steady_ratio_second` | Second sample over the first after a 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 0.6 to 0.8 |  |  | 0.581 | extracted core4 |
+| `steady_ratio_third` | Third sample over the second after a 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 0.6 to 0.8 |  |  | 0.567 | extracted core4 |
+| `steady_ratio_third` | Third sample over the second after a 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 0.6 to 0.8 |  |  | 0.549 | extracted core4 |
+| `steady_tau` | Decay time constant of a 10% rise from the steady state, from the mean ratio (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 20 to 45 ms |  |  | 18.4 ms | extracted core4 |
+| `steady_tau` | Decay time constant of a 10% rise from the steady state, from the mean ratio (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 20 to 45 ms |  |  | 17.5 ms | extracted core4 |
+| `steady_tau_second` | Decay time constant from the second sample over the first, 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 20 to 45 ms |  |  | 19.2 ms | extracted core4 |
+| `steady_tau_second` | Decay time constant from the second sample over the first, 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 20 to 45 ms |  |  | 18.4 ms | extracted core4 |
+| `steady_tau_third` | Decay time constant from the third sample over the second, 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 20 to 45 ms |  |  | 17.6 ms | extracted core4 |
+| `steady_tau_third` | Decay time constant from the third sample over the second, 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 20 to 45 ms |  |  | 16.7 ms | extracted core4 |
+| `steady_model_alpha_beta` | Model against transistors on alpha times beta, both from the steady state under steady light | forced_start = 0 | at most 0.03 |  |  | 0.132 | model |
 | `pd_current_supplies` | Power-down current of the whole macro from VDDA, VDDD and VRST over the last 20 ms of 100 ms of power-down, VDDD removed after 50 ms, with the routed sequencer and the kit buffers on transistors, 1 nA on every pixel (extracted core) |  | at most 50 nA |  |  | 17.7 nA | extracted core4 |
 | `pd_hold` | Control lines of 70 off their power-down level by more than a tenth of VDDA after 50 ms with VDDD removed (level shifters holding from VDDA alone) |  | 0 |  |  | 0 | extracted core4 |
 | `alpha` | Share of a VP step that reaches VS, alpha = C/(C+C2), pixel 0 after a 10% step at 100 pA; at least 0.80, so that alpha beta reaches 0.60 with beta near 0.75 |  | at least 0.8 | 0.944 | 0.949 | 0.939 | extracted core4 |

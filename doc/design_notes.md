@@ -687,3 +687,5 @@ The class-AB stage's run was measured side by side with a1b9df5 on 2026-12-25: `
 The last full run, `.ci/run` on a clean clone of 2919e49 (the same decks, the one-core rig sharing cells/column_blocks.inc; ../shared beside it, an empty HOME, nothing else running) later the same day, took 12.7 minutes and 74.4 CPU-minutes (4443.8 s user, 17.8 s system) and passed both configurations, with 31 of 31 rows, 117 tests and 13087 sequencer checks with none failed: 0.59 of a1b9df5's 126.2 CPU-minutes above. A second run of a1b9df5 begun right after it was cut off by a restart of the machine and gave no figure.
 
 With VDDD removed in power-down, the pd_supplies bench and a keeper in every level shifter, `.ci/run` on a clean clone of 608dc03 (the same way, the same day) took 14.6 minutes and 86.2 CPU-minutes (5145.4 s user, 26.0 s system), passed both configurations with 33 of 33 rows, and is 0.68 of a1b9df5's. The pd_supplies bench took 138 s at fast. Summed over their runs, the column decks took 14%, the wake decks 20% and the spread draws 16% longer than in 2919e49's run, while the fall and long wake decks took about as long as before (from each run's deck to the end of its log). With two keepers a shifter, the run of c40a484 had taken 17.1 minutes and 98.1 CPU-minutes.
+
+The run of 96fb828, which adds the two fall runs and the model run from the steady state at fast, took 14.3 minutes and 86.2 CPU-minutes (5144.1 s user, 26.6 s system) the same way, 0.68 of a1b9df5's, and ended SIGNOFF OPEN on the seven steady_ rows alone.
