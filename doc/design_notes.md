@@ -512,7 +512,7 @@ Every deck starts with a bench conductance that joins VP to VFB and to VA for th
 
 The model bench's one pixel on transistors reads 0.532 from the steady state at fast against the model's 0.663, because the model carries no adaptation. At slow its step deck found no operating point without the forced start (gmin and source stepping failed in the bias), so the steady-state model row is judged at fast alone for now. These runs are `signoff sim signoff/megamotioncolumn.toml fall --corner fast --at step=1.1 --at forced_start=0 --at iph=100p,1n` and `signoff sim signoff/megamotioncolumn.toml model --corner fast --at forced_start=0` on the tree of this change.
 
-The element is not mended yet. Four variants were run on the schematic core at fast from the steady state (fall deck, rise, 100 pA), against 0.632 and 0.605 for the schematic as it stands:
+The element is not mended yet. Five variants were run on the schematic core at fast from the steady state (fall deck, rise, 100 pA), against 0.632 and 0.605 for the schematic as it stands:
 
 | Variant of the element | second/first | third/second | VP - VFB at 5 us |
 |---|---|---|---|
@@ -520,8 +520,11 @@ The element is not mended yet. Four variants were run on the schematic core at f
 | three diode pairs in series | sign change, no figure | | 1013 mV, 1122 mV at 2.4 ms |
 | a p+ junction on VFB in a well on VDDA (pMOS 0.3 by 0.4 um with every terminal on VFB) | 0.576 | 0.494 | -282 mV |
 | Cp and Cf both twice their area | 0.657 | 0.640 | 244 mV |
+| Qe2 as a pMOS in a well on VDDA, diode-connected from VFB to VA | no figure, VP at 0.43 V | | -1112 mV |
 
-Stacking the pairs adds the middle node's own leakage and the upper devices' body effect, so the bias grows to 0.6 to 1.1 V and the operating point is not even a steady state. The p+ junction injects about three times what the n+ junctions leak, so the element is held as far the other way. Doubling Cp and Cf halves the loss, but the pixel has no room for it. None of the four is drawn.
+Stacking the pairs adds the middle node's own leakage and the upper devices' body effect, so the bias grows to 0.6 to 1.1 V and the operating point is not even a steady state. The p+ junction injects about three times what the n+ junctions leak, so the element is held as far the other way. Doubling Cp and Cf halves the loss, but the pixel has no room for it. The pMOS half of a complementary pair brings its own p+ junctions onto VFB and a threshold raised by 2 V of body bias, so the element has to be reverse-biased by 1.1 V to carry the injection, and VP falls out of range. None of the five is drawn.
+
+The loss depends on the direction of the step. The schematic core at fast, 100 pA, reads 0.685 and 0.680 (second over first, third over second) for a rise from the forced start, 0.632 and 0.605 for a rise from the steady state, and 0.705 and 0.706 for a 10% fall from the steady state. A fall takes forward bias off the element, so its current can fall by no more than the leakage it carried, while a rise multiplies it. An element held near zero bias, or a larger Cp + Cf at the same At, shrinks both; holding it reverse-biased would only move the exponential to the fall.
 
 ## VRST's source
 
