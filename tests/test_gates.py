@@ -66,20 +66,29 @@ def test_node_names_are_plain_and_unique_without_case():
 
 # what the converter refuses
 
-@pytest.mark.parametrize("name, message", [
-    ("gates_unknown_cell.v", "no subcircuit"),
-    ("gates_open_input.v", "unconnected"),
-    ("gates_missing_input.v", "unconnected"),
-    ("gates_undriven.v", "no driver"),
-    ("gates_two_drivers.v", "more than once"),
-    ("gates_garbled.v", "cannot read"),
-    ("gates_positional.v", "by position"),
-    ("gates_whole_bus.v", "whole bus"),
-    ("gates_no_driver_output.v", "DONE has no driver"),
-])
-def test_faulty_netlists_are_refused(name, message):
+# Each faulty netlist is gates_pulse.v with one edit.
+FAULTS = {
+    "unknown cell": ("sg13g2_inv_1 _02_", "sg13g2_inv_9 _02_", "no subcircuit"),
+    "open input": (".B(high)", ".B()", "unconnected"),
+    "missing input": (" (.B(high),\n    .A(", " (.A(", "unconnected"),
+    "undriven": (" sg13g2_tiehi tie_1 (.L_HI(high));\n", "", "no driver"),
+    "two drivers": (".Y(_01_));", ".Y(high));", "more than once"),
+    "garbled": (" assign DONE = 1'b0;", " always @(posedge CLK) done <= 1'b0;", "cannot read"),
+    "positional": ("sg13g2_inv_1 _02_ (.A(\\count[0] ),\n    .Y(_01_));", "sg13g2_inv_1 _02_ (_01_, \\count[0] );",
+                   "by position"),
+    "whole bus": (".B(high)", ".B(OUT)", "whole bus"),
+    "no driver on an output": (" assign DONE = 1'b0;\n", "", "DONE has no driver"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(FAULTS))
+def test_faulty_netlists_are_refused(fault):
+    old, new, message = FAULTS[fault]
+    text = read("gates_pulse.v")
+    assert text.count(old) == 1
     with pytest.raises(gates.GatesError, match=message):
-        convert(name)
+        gates.convert(text.replace(old, new), PORTS, "pulse_gates", read("gates_cells.spice"),
+                      read("gates_cells.lef"))
 
 
 def test_ports_other_than_the_subcircuits_are_refused():
