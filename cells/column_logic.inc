@@ -8,9 +8,4 @@ Xseq CLK RST_N EN L_SEL0 L_SEL1 L_SEL2 L_SEL3 L_SEL4 L_SEL5 L_SEL6 L_SEL7 L_SEL8
 + L_ADAPT L_BIAS_EN L_BLANK L_VALID L_PIX0 L_PIX1 L_PIX2 L_PIX3 L_FRAME VDDD sequencer
 
 * logic outputs on VDDD
-XoVALID VALID L_VALID VDDD VSS logic_buffer
-XoPIX0 PIX0 L_PIX0 VDDD VSS logic_buffer
-XoPIX1 PIX1 L_PIX1 VDDD VSS logic_buffer
-XoPIX2 PIX2 L_PIX2 VDDD VSS logic_buffer
-XoPIX3 PIX3 L_PIX3 VDDD VSS logic_buffer
-XoFRAME FRAME L_FRAME VDDD VSS logic_buffer
+.include logic_outputs.inc

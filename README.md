@@ -111,7 +111,7 @@ The project needs these tools on the machine: ngspice 45 with its XSPICE d_cosim
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file: photoreceptor, lowpass, sampler, pixel, mux_switch, core4, buffer, bias, level_shifter, adapt_driver, logic_buffer (the kit buffer between the sequencer and a level shifter or pin), sequencer (d_cosim wrapper), column (top level, whose logic and analog parts are in column_logic.inc and column_analog.inc so that the column decks can place them at their own top level; column_analog.inc takes the blocks around its four cores from column_blocks.inc, which the one-core rig shares) |
+| cells/ | one block a file: photoreceptor, lowpass, sampler, pixel, mux_switch, core4, buffer, bias, level_shifter, adapt_driver, logic_buffer (the kit buffer between the sequencer and a level shifter or pin), sequencer (d_cosim wrapper), column (top level, whose logic and analog parts are in column_logic.inc and column_analog.inc so that the column decks can place them at their own top level; column_logic.inc takes its six output buffers from logic_outputs.inc, which the power-down bench shares; column_analog.inc takes the blocks around its four cores from column_blocks.inc, which the one-core rig shares) |
 | layout/ | core4.tcl, the Magic script that draws core4; core4_alpha.sp, the short deck of its own row; plot_core4.py, which renders doc/core4.png |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | plain ngspice testbenches, one for each row of the specification, the fall and long wake decks on one core4 with the column's own blocks (core4_rig.inc), the supply and logic buffer benches, the rigs, operating-point hints and control-section includes that the column decks share, and the stand-in for the kit's logic buffers that the column, wake and spread decks use |

@@ -299,7 +299,7 @@ With the reset lines first driven by bench sources with 50 ns edges, the pedesta
 
 The sequencer and its 41 kit buffers stayed on VDDD in power-down, and the wake deck read only VDDA with the kit buffers replaced by their stand-in and the sequencer by its RTL, so no VDDD leakage was ever simulated. The bench `pd_supplies` (megamotioncolumn/pd_bench.py) measures the macro's power-down current from VDDA, VDDD and VRST with the real logic. It runs the flow into its own folder and converts the routed 6_final.v into the subcircuit `sequencer_gates` with megamotioncolumn/gates.py (pin order from the kit's SPICE, directions from its LEF). That subcircuit sits on VDDD beside the six output buffers, in place of cells/column_logic.inc. The 35 line buffers are the kit's sg13g2_buf_1 (cells/logic_buffer.spice), and the rest of the column is as in the column decks, with the extracted core4. The deck (benches/pd_supplies.sp) starts in the ready state (EN high, RST_N low, CLK at 0), with every pixel adapted and 1 nA on every pixel. EN falls at 1 ms, VDDD falls to 0 V in 10 us at 51 ms and stays off until 101 ms. A copy of the deck with a 20 us maximum step, against the bench's 50 us, gave the same figures to five digits.
 
-With VDDD on, nearly all of the current is the leakage of the 245 routed cells (clock tree, hold and output buffers among them) and the 41 kit buffers at ff, 70 C. VDDD is therefore removed in power-down (datasheet, Power-down and wake). The first attempt removed VDDD and left the level shifters as they were. Their pull-downs need VDDD (XMn2's gate) or a high input (XMn1), so with VDDD gone the low side of every shifter was held by leakage alone. At fast the off pMOS loads won, and all 35 low lines drifted up to 0.68 to 0.69 V within 20 to 50 ms. As ADAPT passed about 0.45 V, the adapt driver's XMoff turned on and pulled ADAPT_OFF from 2.06 V to 5 mV, so the adapt switches saw their on level and the driver's diodes lifted the VDDA current from 17.6 nA to 105 nA. The second attempt added two cross-coupled nMOS keepers (0.3 by 4 um) beside the pMOS loads, which made each shifter a latch on VDDA. It held every line, but the 70 devices made every deck with the column's shifters about 25% slower a time point: the sign-off run of c40a484 took 17.1 minutes and 98.1 CPU-minutes, against 12.7 and 74.4 for 2919e49 on the same machine. The design now in cells/level_shifter.spice keeps only the keeper on the side that is low in power-down, on OUT for the SEL, ADAPT and BIAS_EN lines (level_shifter) and on OUTB for the RST and BLANK lines (level_shifter_high). A pull-down takes its node to about 0.3 V before the other side rises, so a keeper is off by then and never opposes it.
+With VDDD on, nearly all of the current is the leakage of the 245 routed cells (clock tree, hold and output buffers among them) and the 41 kit buffers at ff, 70 C. VDDD is therefore removed in power-down (datasheet, Power-down and wake). The first attempt removed VDDD and left the level shifters as they were. Their pull-downs need VDDD (XMn2's gate) or a high input (XMn1), so with VDDD gone the low side of every shifter was held by leakage alone. At fast the off pMOS loads won, and all 35 low lines drifted up to 0.68 to 0.69 V within 20 to 50 ms. As ADAPT passed about 0.45 V, the adapt driver's XMoff turned on and pulled ADAPT_OFF from 2.06 V to 5 mV, so the adapt switches saw their on level and the driver's diodes lifted the VDDA current from 17.6 nA to 105 nA. The second attempt added two cross-coupled nMOS keepers (0.3 by 4 um) beside the pMOS loads, which made each shifter a latch on VDDA. It held every line, but the 70 devices made every deck with the column's shifters about 25% slower a time point: the sign-off run of c40a484 took 17.1 minutes and 98.1 CPU-minutes, against 12.7 and 74.4 for 2919e49 on the same machine. The design now in cells/level_shifter.spice keeps only the keeper on the side that is low in power-down, on OUT for the SEL, ADAPT and BIAS_EN lines (level_shifter) and on OUTB for the RST and BLANK lines (level_shifter_high). Both place the same latch, level_shifter_latch. A pull-down takes its node to about 0.3 V before the other side rises, so a keeper is off by then and never opposes it.
 
 | Figure, nA | Averaged over | Plain shifters, fast (55ea7c0) | With keepers, fast | Plain shifters, typical (55ea7c0) |
 |---|---|---|---|---|
@@ -311,11 +311,17 @@ With VDDD on, nearly all of the current is the leakage of the 245 routed cells (
 | pd_vddd_on_vddd_na | 31 to 51 ms | 1316.2 | 1316.2 | 40.7 |
 | pd_state_errors (row pd_hold) | at 100 ms | 35 | 0 | 0 |
 
-The column "with keepers" is `signoff sim signoff/megamotioncolumn.toml pd_supplies --corner fast` with one keeper a shifter, on the working tree that became its commit (two keepers read the same to 0.01 nA). The level shifter bench at slow (10 mismatch draws, both variants in the column's order) still flips every shifter, within 9.9 to 10.6 ns.
+The column "with keepers" is the pd_supplies bench in the sign-off run of 608dc03, one keeper a shifter; two keepers (c40a484's run) read the same to 0.01 nA, and the final tree, with the shared latch, reads the same figures to five digits (`signoff sim signoff/megamotioncolumn.toml pd_supplies --corner fast`). The level shifter bench at slow (10 mismatch draws, both variants in the column's order, `signoff sim signoff/megamotioncolumn.toml level_shift --corner slow --samples 10` on the trees of 608dc03 and of the shared latch) still flips every shifter, within 9.9 to 10.6 ns.
 
-The column and wake decks keep the sequencer's RTL and the stand-in. Their rigs remove VDDD from 200 us after EN falls to 200 us before it rises, and the RTL wrapper takes VDDD through an adc_bridge and puts every line low while it is off, as the kit buffers would. The stand-in then holds each shifter's input at 0 V through 1.4 kohm, where a kit buffer without supply leaves it floating, so the hold itself is judged on transistors by pd_supplies at fast, where leakage is highest. A first version of the stand-in scaled its level by VDDD with a behavioural source; the wake deck ran more than five times longer with it and was dropped.
+The wake deck's power-down current now sums VDDA, VDDD and VRST over the last 20 ms of its 100 ms of power-down, as pd_supplies does, where it used to average VDDA over the first 50 ms, a window that began 0.1 ms before EN fell and so carried about 2 nA of active current. The column and wake decks keep the sequencer's RTL and the stand-in. Their rigs remove VDDD from 200 us after EN falls to 200 us before it rises, and the RTL wrapper takes VDDD through an adc_bridge and puts every line low while it is off, as the kit buffers would. The stand-in then holds each shifter's input at 0 V through 1.4 kohm, where a kit buffer without supply leaves it floating, so the hold itself is judged on transistors by pd_supplies at fast, where leakage is highest. A first version of the stand-in scaled its level by VDDD with a behavioural source. The wake decks at typ, slow and fast with it were stopped after 22 CPU-minutes each, unfinished, where 2919e49's sign-off run took 4.1 to 4.3 minutes a wake deck. A copy of the typ deck cut to 131 ms ran 198 s with the plain stand-in and VDDD removed, 208 s with neither change, and was still running after 5 CPU-minutes with the behavioural stand-in, with or without VDDD removed, so it was dropped.
 
 The shifters hold whatever state they had when VDDD left. A detector on VDDA that could force the power-down state when VDDD is lost, with no current while VDDD is present, was not found, so EN must fall before VDDD is removed.
+
+These failed on the way as well:
+
+- The bench first switched VDDD with `alter` on the source in benches/column_bench.inc. Once that source moved into the rigs, so that the wake decks could switch VDDD, the alter found no source; the deck now has its own VDDD source with the schedule above.
+- The first probes of VP - VFB on the fall deck measured `find v(a)-v(b)`, which ngspice does not accept, and five experiment runs gave no figure. The probes now measure each net alone.
+- The second keeper made the column, wake and spread decks slower for no gain (above), and was taken out again.
 
 ## Sequencer bench and flow
 
@@ -510,9 +516,9 @@ Every deck starts with a bench conductance that joins VP to VFB and to VA for th
 | steady state, 100 pA | 0.594 | 0.567 | 0.580 | 18.4 ms |
 | steady state, 1 nA | 0.581 | 0.549 | 0.565 | 17.5 ms |
 
-The model bench's one pixel on transistors reads 0.532 from the steady state at fast against the model's 0.663, because the model carries no adaptation. At slow its step deck found no operating point without the forced start (gmin and source stepping failed in the bias), so the steady-state model row is judged at fast alone for now. These runs are `signoff sim signoff/megamotioncolumn.toml fall --corner fast --at step=1.1 --at forced_start=0 --at iph=100p,1n` and `signoff sim signoff/megamotioncolumn.toml model --corner fast --at forced_start=0` on the tree of this change.
+The model bench's one pixel on transistors reads 0.532 from the steady state at fast against the model's 0.663, because the model carries no adaptation. At slow its step deck found no operating point without the forced start (gmin and source stepping failed in the bias), so the steady-state model row is judged at fast alone for now. These runs are `signoff sim signoff/megamotioncolumn.toml fall --corner fast --at step=1.1 --at forced_start=0 --at iph=100p,1n` and `signoff sim signoff/megamotioncolumn.toml model --corner fast --at forced_start=0` on the tree of 96fb828, and its sign-off run gave the same figures. The forced-start row of the table is the same rise from the forced start, run in a scratch copy of 608dc03, whose circuit is the same.
 
-The element is not mended yet. Five variants were run on the schematic core at fast from the steady state (fall deck, rise, 100 pA), against 0.632 and 0.605 for the schematic as it stands:
+The element is not mended yet. Five variants were run on the schematic core at fast from the steady state (fall deck, rise, 100 pA, `--schematic`, each in a scratch copy of 608dc03 with the variant in cells/photoreceptor.spice), against 0.632 and 0.605 for the schematic as it stands:
 
 | Variant of the element | second/first | third/second | VP - VFB at 5 us |
 |---|---|---|---|
