@@ -528,9 +528,48 @@ The element is not mended yet. Five variants were run on the schematic core at f
 | Cp and Cf both twice their area | 0.657 | 0.640 | 244 mV |
 | Qe2 as a pMOS in a well on VDDA, diode-connected from VFB to VA | no figure, VP at 0.43 V | | -1112 mV |
 
-Stacking the pairs adds the middle node's own leakage and the upper devices' body effect, so the bias grows to 0.6 to 1.1 V and the operating point is not even a steady state. The p+ junction injects about three times what the n+ junctions leak, so the element is held as far the other way. Doubling Cp and Cf halves the loss, but the pixel has no room for it. The pMOS half of a complementary pair brings its own p+ junctions onto VFB and a threshold raised by 2 V of body bias, so the element has to be reverse-biased by 1.1 V to carry the injection, and VP falls out of range. None of the five is drawn.
+Stacking the pairs adds the middle node's own leakage and the upper devices' body effect, so the bias grows to 0.6 to 1.1 V and the operating point is not even a steady state. The p+ junction injects about 18 times what the two n+ junctions leak at fast (table below), so the element is held as far the other way. Doubling Cp and Cf halves the loss, but the pixel has no room for it. The pMOS half of a complementary pair brings its own p+ junctions onto VFB and a threshold raised by 2 V of body bias, so the element has to be reverse-biased by 1.1 V to carry the injection, and VP falls out of range. None of the five is drawn.
 
 The loss depends on the direction of the step. The schematic core at fast, 100 pA, reads 0.685 and 0.680 (second over first, third over second) for a rise from the forced start, 0.632 and 0.605 for a rise from the steady state, and 0.705 and 0.706 for a 10% fall from the steady state. A fall takes forward bias off the element, so its current can fall by no more than the leakage it carried, while a rise multiplies it. An element held near zero bias, or a larger Cp + Cf at the same At, shrinks both; holding it reverse-biased would only move the exponential to the fall.
+
+### Where the leakage comes from, and a second round of mends
+
+The currents into VFB's terminals at the operating point were read with 0 V sources in series with each terminal (schematic core4 with the column's bias cell, 100 pA, cells of 4fa3cba, a scratch deck). At fast, Qe2's drain junction takes 1.17 fA and Qe1 supplies 1.88 fA; the rest goes to the deck's gshunt of 1e-16 S, which adds 0.14 fA on VFB and again on each probe node. With gshunt at 1e-20 S, Qe2's drain takes 1.04 fA. In the step deck below, gshunt at 1e-20 S in place of 1e-16 S moves VP - VFB from 250 to 244 mV at fast but from 494 to 185 mV at slow, and the part of the step kept at typical from 0.973 to 0.998: at typical and slow most of the element's bias in the decks comes from gshunt, at fast from the junction.
+
+The junctions on their own (DC operating points of one device, every terminal on one node at 1.2 V, the n-well on 3.6 V):
+
+| Corner, temperature | two n+ diffusions (nMOS 0.3 by 2 um, bulk on VSS) | p+ into the node (pMOS 0.3 by 0.4 um) |
+|---|---|---|
+| tt, 27 C | 0.37 fA | 0.45 fA |
+| tt, 70 C | 2.31 fA | 35.8 fA |
+| ff, 27 C | 0.35 fA | 0.47 fA |
+| ff, 70 C | 2.14 fA | 38.1 fA |
+| ss, 27 C | 0.41 fA | 0.45 fA |
+| ss, 70 C | 2.54 fA | 33.9 fA |
+
+The p+ junction grows 80 times from 27 to 70 C and the n+ junction 6 times, so no p+ junction in a well on VDDA tracks VFB's leakage over temperature, and the smallest one carries 18 times too much at fast.
+
+Six more variants were run in a scratch deck: one schematic core4 with the column's bias cell and the supplies and lines of the receptor bench, no readout, the operating point under steady light (no bench conductance), and a 10% step of pixel 0's light at 1 ms. It reads VP of pixel 0 less VP of its unstepped twin, and gives the part of the step at 3 ms that is kept at 31 ms. The cells are those of 4fa3cba with the variant in the photoreceptor, and the options those of the decks (gshunt 1e-16 S).
+
+| Element | fast, 100 pA | fast, 1 nA | fast, 10% fall | typ | slow | VP - VFB at fast |
+|---|---|---|---|---|---|---|
+| as drawn | 0.846 | 0.836 | 0.980 | 0.973 | 1.000 | 250 mV |
+| Qe1 and Qe2 sharing one diffusion on VFB | 0.910 | | | | | 228 mV |
+| a second nMOS pair between the adapt switch and the first, 100 fF from the middle node to VSS | 0.990 | 0.990 | 1.002 | VP at 3.29 V, no figure | VP at 2.98 V, no figure | 610 mV |
+| the second pair as pMOS 0.3 by 10 um in an n-well on the switch side, 100 fF to VSS | 0.974 | 0.973 | 0.985 | 0.9997 with operating-point hints | 1.001 with hints | 255 mV |
+| the same, with the 128 fF from the middle node to VFB | 0.464 | 0.432 | 0.429 | 0.948 | | |
+| a p+ junction on VFB in an n-well on VA (pMOS 0.3 by 0.4 um, every terminal on VFB) | 0.980 with hints | 0.980 with hints | 0.973 with hints | 0.969 | 0.996 | 74 mV |
+| the same with the shared diffusion | 0.980 | 0.980 | 0.967 | 0.986 | 0.999 | 51 mV |
+
+A second pair with a capacitor on its middle node low-passes the element's drive, so the first pair sees little of the step within the frames. In nMOS its body effect adds 0.36 V at fast and more at typical and slow, where the amplifier then runs into VDDA. In pMOS in its own well it adds only millivolts, but at fast, 70 C it conducts enough for the middle node to follow part of the step within the frames, so 2.6% is still lost; the capacitor must go to VSS, because from the middle node to VFB it carries the drive's charge onto VFB. The operating point of that chain is not unique at typical and slow: without .nodeset the solver settles with VP at the rail. The p+ junction in a well on VA carries VFB's leakage from VA at 50 to 75 mV of reverse bias, where a junction's current grows little with more reverse bias, so a rise adds little; a fall takes it into forward bias, and 2.7 to 3.3% is lost.
+
+None of these is drawn, for three reasons found in these runs:
+
+- Power-down. The n-well of either pMOS variant floats in power-down, on VA or on the switch side, and its junction to the substrate is in neither the kit's MOS models nor the extraction. The kit's deep n-well diode, 3 by 3 um at 1.5 V, as an estimate of such a well, leaks 1.3 fA at 27 C and 162 fA at 70 C (ff, DC operating point). Unless the adapt switch injects more than that, the well falls below VFB and its p+ junction drains VFB, where the budget is 1.6 fC in 100 ms.
+- Area. The two pMOS of 0.3 by 10 um need about 26 um of a pixel's width; core4 is drawn at 15,480 um2, 1.20 of 0.0129 mm2, and the plan allows 1.3, about 11 um a pixel.
+- The steady state in power-down. The present element from the operating point at fast (a scratch copy of the pd_charge deck with the bench conductances taken out and its start check widened, `--schematic`): while VP collapses, VA stays at 1.58 to 1.62 V, about 0.3 V above VFB, and VFB of pixel 0 (20 pA) gains about 1.0 fC from 25 to 125 ms, against 0.89 fC from the forced start in the same deck. The deck's calibration pass then lost its operating point, so the bench gives no figure from the steady state yet.
+
+A mend therefore needs the leakage gone from VFB, or a low-pass in the element's drive that fits about 11 um a pixel and holds in power-down, and every deck needs a start that reaches the steady state without the solver's choice of operating point.
 
 ## VRST's source
 
@@ -698,3 +737,5 @@ The last full run, `.ci/run` on a clean clone of 2919e49 (the same decks, the on
 With VDDD removed in power-down, the pd_supplies bench and a keeper in every level shifter, `.ci/run` on a clean clone of 608dc03 (the same way, the same day) took 14.6 minutes and 86.2 CPU-minutes (5145.4 s user, 26.0 s system), passed both configurations with 33 of 33 rows, and is 0.68 of a1b9df5's. The pd_supplies bench took 138 s at fast. Summed over their runs, the column decks took 14%, the wake decks 20% and the spread draws 16% longer than in 2919e49's run, while the fall and long wake decks took about as long as before (from each run's deck to the end of its log). With two keepers a shifter, the run of c40a484 had taken 17.1 minutes and 98.1 CPU-minutes.
 
 The run of 96fb828, which adds the two fall runs and the model run from the steady state at fast, took 14.3 minutes and 86.2 CPU-minutes (5144.1 s user, 26.6 s system) the same way, 0.68 of a1b9df5's, and ended SIGNOFF OPEN on the seven steady_ rows alone.
+
+On a later machine of the same kind, on 2026-12-25 and side by side: `.ci/run` on a clean clone of 4fa3cba (the shifters sharing one latch; ../shared beside it, an empty HOME) took 28.5 minutes and 171.2 CPU-minutes (10177.4 s user, 95.9 s system), with about one CPU-minute of short single-thread simulations of this work alongside, and ended SIGNOFF OPEN on the seven steady_ rows alone; right after it, with nothing else running, a clean clone of a1b9df5 took 41.5 minutes and 286.0 CPU-minutes (17083.2 s user, 78.5 s system) and ended SIGNOFF FAIL on the lock alone. That is 0.60 of a1b9df5's CPU. This machine ran a1b9df5 2.3 times slower than the machine of the 126.2 CPU-minutes above, and the run of 4fa3cba misses the 20 minutes on it.
