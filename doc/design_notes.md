@@ -738,4 +738,4 @@ With VDDD removed in power-down, the pd_supplies bench and a keeper in every lev
 
 The run of 96fb828, which adds the two fall runs and the model run from the steady state at fast, took 14.3 minutes and 86.2 CPU-minutes (5144.1 s user, 26.6 s system) the same way, 0.68 of a1b9df5's, and ended SIGNOFF OPEN on the seven steady_ rows alone.
 
-On a later machine of the same kind, on 2026-12-25 and side by side: `.ci/run` on a clean clone of 4fa3cba (the shifters sharing one latch; ../shared beside it, an empty HOME) took 28.5 minutes and 171.2 CPU-minutes (10177.4 s user, 95.9 s system), with about one CPU-minute of short single-thread simulations of this work alongside, and ended SIGNOFF OPEN on the seven steady_ rows alone; right after it, with nothing else running, a clean clone of a1b9df5 took 41.5 minutes and 286.0 CPU-minutes (17083.2 s user, 78.5 s system) and ended SIGNOFF FAIL on the lock alone. That is 0.60 of a1b9df5's CPU. This machine ran a1b9df5 2.3 times slower than the machine of the 126.2 CPU-minutes above, and the run of 4fa3cba misses the 20 minutes on it.
+On a later machine of the same kind, on 2026-12-25 and side by side: `.ci/run` on a clean clone of 4fa3cba (the shifters sharing one latch; ../shared beside it, an empty HOME) took 28.5 minutes and 171.2 CPU-minutes (10177.4 s user, 95.9 s system), with about one CPU-minute of short single-thread simulations of this work alongside, and ended SIGNOFF OPEN on the seven steady_ rows alone; right after it, with nothing else running, a clean clone of a1b9df5 took 41.5 minutes and 286.0 CPU-minutes (17083.2 s user, 78.5 s system) and ended SIGNOFF FAIL on the lock alone. That is 0.60 of a1b9df5's CPU. This machine ran a1b9df5 2.3 times slower than the machine of the 126.2 CPU-minutes above, and the run of 4fa3cba misses the 20 minutes on it. After them, with nothing else running, a clean clone of 4d7441b (4fa3cba's circuits and decks, documents changed) took 34.4 minutes and 205.9 CPU-minutes (12236.7 s user, 115.2 s system) on the same machine, with the same verdicts and the same 33 of 40 rows: 0.72 of a1b9df5's run there. The same decks thus took a fifth more CPU within the hour, so a ratio taken from runs an hour apart carries that much doubt.
