@@ -571,6 +571,13 @@ None of these is drawn, for three reasons found in these runs:
 
 A mend therefore needs the leakage gone from VFB, or a low-pass in the element's drive that fits about 11 um a pixel and holds in power-down, and every deck needs a start that reaches the steady state without the solver's choice of operating point.
 
+These failed on the way in this round:
+
+- The first reading of VFB's currents showed 0.28 fA into the gates of Qfb and Qe2 at fast and about 0.4 fA at slow. Cause: each 0 V probe source makes a node of its own, and the deck's gshunt of 1e-16 S hangs on it. Fix: the same reading with gshunt at 1e-20 S shows no gate current, and the text above gives the junction's share from that run.
+- The earlier text said that the p+ junction injects about three times what the n+ junctions leak. Cause: that was read back from the element's bias, not measured. Fix: the junctions were measured one device at a time (table above), 18 times at fast, and the text now says so.
+- The p+ junction in a well on VA read 0.052 of its step kept at fast. Cause: its operating point failed (gmin and source stepping), and ngspice went on from a transient start with VA below VFB. Fix: a .nodeset on VP, VA and VFB, which gives the 0.980 in the table; the variants marked "with hints" were run that way.
+- The pd_charge deck from the steady state stopped in its calibration pass (VP did not stay collapsed). Cause: not found; the pass's operating point with the planted current differs from the plain pass's. Not fixed, so the bench gives no figure from the steady state.
+
 ## VRST's source
 
 All 16 resets open together at the end of a wake, and each draws its sampling node's charge from VRST. The column decks drive VRST through 1 kohm with 10 pF on the pin. The wake deck at fast with the capacitor taken out (a copy of the deck of 029b10f, `signoff sim signoff/megamotioncolumn.toml wake --corner fast`, extracted core4) read 22.4 mV against the row's 20 mV, where the sign-off run of 2919e49 reads 7.6 mV with it. The datasheet therefore asks for 10 pF or more on VRST. The column after power-up from zero was not simulated here, so the datasheet gives no figure for it.
