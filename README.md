@@ -75,7 +75,7 @@ core4 (four pixels with their low-pass stages and their mux switches) is drawn a
 | its tau from the mean, the second and the third sample (own rows) | 20 to 45 ms | | | 16.7 to 19.2 ms | not met |
 | model against one pixel from the steady state (own row) | 0.03 or less | | | 0.132 | not met |
 
-The run ended SIGNOFF PASS for core4 and SIGNOFF OPEN for the column, with 33 of 40 rows met and the other seven open in signoff/pending, and each of the six planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16, the level shifters without their keepers and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The seven open rows start from the steady state under steady light at the fast corner, where VFB's junction leakage holds the adaptive element forward-biased and a rise decays faster than the 20 ms allowed. Every other row's run starts with VP joined to VFB (design notes, Adaptation from the steady state). The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). VDDD is removed in power-down, and the level shifters hold the power-down state from VDDA (design notes, Power-down current from every supply). The last such `.ci/run`, on a clean clone of 4fa3cba (96fb828's circuits and figures, with the level shifters' and logic outputs' netlists shared between files), ended the same way and took 28.5 minutes and 171.2 CPU-minutes on 8 cores, against 41.5 minutes and 286.0 CPU-minutes for a clean clone of a1b9df5 run right after it on the same machine: a ratio of 0.60 against the 0.45 asked for (0.72 for the same decks in 4d7441b's run an hour later, 34.4 minutes and 205.9 CPU-minutes), and over the 20 minutes asked for on that machine, which ran a1b9df5 2.3 times slower than the machine where 96fb828's run took 14.3 minutes. The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were last run before the keepers and the removal of VDDD, and are tabled in doc/design_notes.md.
+The run ended SIGNOFF PASS for core4 and SIGNOFF OPEN for the column, with 33 of 40 rows met and the other seven open in signoff/pending, and each of the six planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16, the level shifters without their keepers and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The seven open rows start from the steady state under steady light at the fast corner, where VFB's junction leakage holds the adaptive element forward-biased and a rise decays faster than the 20 ms allowed. Every other row's run starts with VP joined to VFB (design notes, Adaptation from the steady state). The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). VDDD is removed in power-down, and the level shifters hold the power-down state from VDDA (design notes, Power-down current from every supply). The last such `.ci/run`, on a clean clone of 15fa33b (96fb828's circuits and figures, with the level shifters' and logic outputs' netlists shared between files), ended the same way and took 30.3 minutes and 184.6 CPU-minutes on 8 cores, against 33.1 minutes and 232.0 CPU-minutes for a clean clone of a1b9df5 run right after it on the same machine: a ratio of 0.80 against the 0.45 asked for, and over the 20 minutes asked for. That machine ran a1b9df5 about twice as slowly as the machine where 96fb828's run took 14.3 minutes, and the same decks gave ratios of 0.60 to 0.80 on it that day (design notes, Cost of the sign-off run). The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were last run before the keepers and the removal of VDDD, and are tabled in doc/design_notes.md.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 

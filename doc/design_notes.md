@@ -536,7 +536,7 @@ The loss depends on the direction of the step. The schematic core at fast, 100 p
 
 The currents into VFB's terminals at the operating point were read with 0 V sources in series with each terminal (schematic core4 with the column's bias cell, 100 pA, cells of 4fa3cba, a scratch deck). At fast, Qe2's drain junction takes 1.17 fA and Qe1 supplies 1.88 fA; the rest goes to the deck's gshunt of 1e-16 S, which adds 0.14 fA on VFB and again on each probe node. With gshunt at 1e-20 S, Qe2's drain takes 1.04 fA. In the step deck below, gshunt at 1e-20 S in place of 1e-16 S moves VP - VFB from 250 to 244 mV at fast but from 494 to 185 mV at slow, and the part of the step kept at typical from 0.973 to 0.998: at typical and slow most of the element's bias in the decks comes from gshunt, at fast from the junction.
 
-The junctions on their own (DC operating points of one device, every terminal on one node at 1.2 V, the n-well on 3.6 V):
+The junctions on their own (a scratch DC deck with the kit's hv MOS corner library: operating points of one device, every terminal on one node at 1.2 V, the n-well on 3.6 V, gmin 1e-20 S):
 
 | Corner, temperature | two n+ diffusions (nMOS 0.3 by 2 um, bulk on VSS) | p+ into the node (pMOS 0.3 by 0.4 um) |
 |---|---|---|
@@ -746,3 +746,5 @@ With VDDD removed in power-down, the pd_supplies bench and a keeper in every lev
 The run of 96fb828, which adds the two fall runs and the model run from the steady state at fast, took 14.3 minutes and 86.2 CPU-minutes (5144.1 s user, 26.6 s system) the same way, 0.68 of a1b9df5's, and ended SIGNOFF OPEN on the seven steady_ rows alone.
 
 On a later machine of the same kind, on 2026-12-25 and side by side: `.ci/run` on a clean clone of 4fa3cba (the shifters sharing one latch; ../shared beside it, an empty HOME) took 28.5 minutes and 171.2 CPU-minutes (10177.4 s user, 95.9 s system), with about one CPU-minute of short single-thread simulations of this work alongside, and ended SIGNOFF OPEN on the seven steady_ rows alone; right after it, with nothing else running, a clean clone of a1b9df5 took 41.5 minutes and 286.0 CPU-minutes (17083.2 s user, 78.5 s system) and ended SIGNOFF FAIL on the lock alone. That is 0.60 of a1b9df5's CPU. This machine ran a1b9df5 2.3 times slower than the machine of the 126.2 CPU-minutes above, and the run of 4fa3cba misses the 20 minutes on it. After them, with nothing else running, a clean clone of 4d7441b (4fa3cba's circuits and decks, documents changed) took 34.4 minutes and 205.9 CPU-minutes (12236.7 s user, 115.2 s system) on the same machine, with the same verdicts and the same 33 of 40 rows: 0.72 of a1b9df5's run there. The same decks thus took a fifth more CPU within the hour, so a ratio taken from runs an hour apart carries that much doubt.
+
+The last full run, side by side: `.ci/run` on a clean clone of 15fa33b (4fa3cba's circuits and decks, documents changed; ../shared beside it, an empty HOME, nothing else running) took 30.3 minutes and 184.6 CPU-minutes (10977.0 s user, 101.1 s system), passed core4, ended SIGNOFF OPEN on the seven steady_ rows alone with 33 of 40 rows, 134 tests and 13087 sequencer checks with none failed, and caught all six planted faults. Right after it on the same machine, a clean clone of a1b9df5 took 33.1 minutes and 232.0 CPU-minutes (13857.0 s user, 62.1 s system) and ended SIGNOFF FAIL on the lock alone. That is 0.80 of a1b9df5's CPU against the 0.45 asked for, and 30.3 minutes against the 20 asked for on 8 cores: both are missed, and the cost stays open in signoff/pending. Across the three side-by-side pairs of this day the ratio ran from 0.60 to 0.80 on this machine for decks whose content did not change, so the run's true ratio is known to no better than that.
