@@ -433,5 +433,5 @@ covered by the run named here, or waits for the step that builds it.
      - Steady light leaves the element forward-biased at 70 C; from that state
        alpha beta reads 0.565 to 0.580 at fast.
      - blocks alpha_beta, tau, model_alpha_beta
-     - Not mended yet; rows steady_* record it.
-     - fall deck and model bench with forced_start=0
+     - A pMOS in its own well and 120 fF low-pass the element's drive.
+     - steady_* rows at fast; adapt bench at every corner

@@ -9,6 +9,7 @@ set qs_w 3.0;    set qs_l 30.0
 set qp_w 10.0;   set qp_l 20.0
 set qe_w 0.3;    set qe_l 2.0
 set qa_w 0.3;    set qa_l 0.4
+set qu_w 0.3;    set qu_l 9.0
 set ql_w 1.0;    set ql_l 2.0
 set qr_w 2.2;    set qr_l 2.0
 set qpd_w 2.2;   set qpd_l 2.0
@@ -28,7 +29,9 @@ set qd_w 4.8;    set qd_l 20.0;   set qd_ng 16
 # MIM capacitors in um: square sides, and C's w and l as in the schematic
 set cf_side 5.1
 set cp_side 24.2
-set cvp_side 14.0
+# Cvp and Ca are 14 um wide, stacked over Cf in one column
+set cvp_w 14.0;  set cvp_h 11.15
+set ca_w 14.0;   set ca_h 5.7
 set clp_side 16.7
 set c_w 20.0
 set c_l 33.0
@@ -441,6 +444,48 @@ proc capacitor {width height x y top bottom bottom_x {shield_x {}} {island 1}} {
     return $right
 }
 
+# Ca at the top of the capacitor column, over no track of its own: its
+# bottom plate reaches VA's track on a Metal4 strap under Cvp, and its top
+# plate leaves on TopMetal1 to the right, to a Metal5 island whose Metal4
+# strap reaches VSS's track and the shield under the plate.
+proc column_top_capacitor {x y} {
+    global ca_w ca_h
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $ca_w l $ca_h]
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    set half_w [expr {$ca_w / 2.0}]
+    set inner_w [expr {$half_w - 0.2}]
+    set inner_h [expr {$ca_h / 2.0 - 0.2}]
+    rect metal6 [expr {$x - $inner_w}] [expr {$y - $inner_h}] [expr {$x + $inner_w}] [expr {$y + $inner_h}]
+    # Metal4 shield on VSS under the bottom plate, with a slot for VA's strap, because the
+    # plate lies over the gate of Qp, on VAMP, whose steps at power-down and wake would
+    # otherwise reach VA (1 fF of coupling without it)
+    set bx [expr {$x + 3.5}]
+    set low [expr {$y - $ca_h / 2.0 - 0.6}]
+    set high [expr {$y + $ca_h / 2.0 + 0.6}]
+    rect metal4 [expr {$x - $half_w - 0.6}] $low [expr {$x + $half_w + 0.6}] $high
+    box [grid [expr {$bx - 0.75}]]um [grid [expr {$low - 0.1}]]um [grid [expr {$bx + 0.75}]]um [grid [expr {$y + 0.75}]]um
+    erase metal4
+    # bottom plate down to VA
+    set ay [track_y VA]
+    rect metal4 [expr {$bx - 0.25}] [expr {$ay - 0.15}] [expr {$bx + 0.25}] [expr {$y + 0.15}]
+    rect via4 [expr {$bx - 0.1}] [expr {$y - 0.1}] [expr {$bx + 0.1}] [expr {$y + 0.1}]
+    via via3 metal3 metal4 $bx $ay VA
+    touch VA $bx
+    # top plate to VSS
+    set island_x [expr {$x + $half_w + 1.6}]
+    rect metal6 [expr {$x + $inner_w - 1.8}] [expr {$y - 0.9}] [expr {$island_x + 1.4}] [expr {$y + 0.9}]
+    rect metal5 $island_x [expr {$y - 0.6}] [expr {$island_x + 1.4}] [expr {$y + 0.6}]
+    rect via5 [expr {$island_x + 0.39}] [expr {$y - 0.31}] [expr {$island_x + 1.01}] [expr {$y + 0.31}]
+    set sx [expr {$island_x + 0.7}]
+    set vy [track_y VSS]
+    rect metal4 [expr {$sx - 0.25}] [expr {$vy - 0.15}] [expr {$sx + 0.25}] [expr {$y + 0.15}]
+    rect metal4 [expr {$x + $half_w}] [expr {$y - 0.25}] [expr {$sx + 0.25}] [expr {$y + 0.25}]
+    rect via4 [expr {$sx - 0.1}] [expr {$y - 0.1}] [expr {$sx + 0.1}] [expr {$y + 0.1}]
+    via via3 metal3 metal4 $sx $vy VSS
+    touch VSS $sx
+}
+
 # vertical plan of a pixel, in um from its lower edge: the substrate tie of
 # the nMOS row, the nMOS row, the middle band, the row above and its ties
 proc plan {} {
@@ -448,7 +493,7 @@ proc plan {} {
     global qfb_w qfb_l qn_w qn_l qs_w qs_l qp_w qp_l qe_w qe_l qa_w qa_l ql_w ql_l qt_w qt_l
     global qr_w qr_l qpd_w qpd_l qdown_w qdown_l
     global rn_w rn_l rc_w rc_l qf_w qf_l qb_w qb_l mn_w mn_l mp_w mp_l qd_w qd_l qd_ng
-    global finger_pitch cp_side cf_side cvp_side clp_side c_w
+    global finger_pitch cp_side cf_side cvp_h ca_h clp_side c_w qu_w qu_l
     set tie_a 0.4
     set row_a 2.2
     set a_height 0
@@ -480,6 +525,8 @@ proc plan {} {
             sg13_hv_pmos $qpd_w $qpd_l] {
         set b_height [expr {max($b_height, [lindex [device_width $kind $w $l] 3])}]
     }
+    # Qu stands on end
+    set b_height [expr {max($b_height, [lindex [device_width sg13_hv_pmos $qu_w $qu_l] 0])}]
     set finger [lindex [device_width sg13_hv_nmos [expr {$qd_w / $qd_ng}] $qd_l] 3]
     set diode_rows [expr {max(1, int(($b_height - $finger) / $finger_pitch) + 1)}]
     set tie_b [expr {$row_b + $b_height + 0.8}]
@@ -487,7 +534,7 @@ proc plan {} {
     # The next pixel's substrate tie keeps 0.62 um from these wells, and the
     # capacitors keep TopMetal1's 1.64 um from the next pixel's.
     set height [expr {$tie_b + 1.0 + 0.7 + 0.62 - $tie_a}]
-    foreach side [list $cp_side $c_w $clp_side [expr {$cf_side + 1.8 + $cvp_side}]] {
+    foreach side [list $cp_side $c_w $clp_side [expr {$cf_side + 1.8 + $cvp_h + 1.8 + $ca_h}]] {
         set height [expr {max($height, $side + 1.8)}]
     }
     set pixel_height [expr {ceil($height * 10.0 - 1e-6) / 10.0}]
@@ -530,9 +577,9 @@ proc pixel {index px py} {
     global qfb_w qfb_l qn_w qn_l qs_w qs_l qp_w qp_l qe_w qe_l qa_w qa_l ql_w ql_l qt_w qt_l
     global qr_w qr_l qpd_w qpd_l qdown_w qdown_l
     global rn_w rn_l rc_w rc_l qf_w qf_l qb_w qb_l mn_w mn_l mp_w mp_l
-    global cf_side cp_side cvp_side clp_side c_w c_l gap pd_side
+    global cf_side cp_side cvp_w cvp_h ca_w ca_h clp_side c_w c_l gap pd_side qu_w qu_l
     global lower middle upper offset row_a row_b tie_a tie_b pixel_height diode_rows
-    global track_at span drawn row_y jog_y contexts context_tracks context_spans
+    global track_at span drawn row_y jog_y contexts context_tracks context_spans terminals
     array unset span
     array unset track_at
     set drawn {}
@@ -565,15 +612,58 @@ proc pixel {index px py} {
     lassign [diode $x0 $diode_rows] x sources
     set d_end [expr {$x - $gap}]
 
-    # pMOS on VDDA
+    # pMOS on VDDA, the adapt switch last, next to Qu. Its source, on the
+    # right, is VB, which runs up beside Qu to its top on Metal2 and has no
+    # track.
     set w1_start [expr {$d_end + 1.5}]
     set x [place [expr {$w1_start + 1.6}] [list \
-        qa sg13_hv_pmos $qa_w $qa_l VA ADAPTB VP \
         qp sg13_hv_pmos $qp_w $qp_l VP VAMP VDDA]]
+    lassign [device_width sg13_hv_pmos $qa_w $qa_l] width ox oy
+    set dev(qa) [device sg13_hv_pmos $qa_w $qa_l [expr {$x + $ox}] [expr {$row_y + $oy}]]
+    lassign [dict get $dev(qa) D] dx dy
+    lassign [dict get $dev(qa) S] sx sy
+    lassign [dict get $dev(qa) G] gx gy
+    strap metal1 [expr {$dx - 0.08}] [expr {$dy - 0.15}] [expr {$dx + 0.08}] [expr {$dy + 0.45}] VP
+    drop_metal2 $dx $dy VP
+    set jx [expr {$sx + 0.6}]
+    strap metal1 [expr {$gx - 0.1}] [expr {$jog_y - 0.1}] [expr {$gx + 0.1}] $gy ADAPTB
+    strap metal1 [expr {$gx - 0.1}] [expr {$jog_y - 0.1}] [expr {$jx + 0.1}] [expr {$jog_y + 0.1}] ADAPTB
+    drop_metal1 $jx $jog_y ADAPTB
+    set x [expr {$x + $width + $gap}]
     set w1_end [expr {$x - $gap + 1.6}]
 
+    # Qu on end in its own well on VB: drain and gate on VA at the bottom,
+    # source on VB at the top, where the well's tie joins it
+    set w5_start [expr {$w1_end + 2.5}]
+    lassign [device_width sg13_hv_pmos $qu_w $qu_l] qu_len qu_ox qu_oy qu_thick
+    set cell [device_cell sg13_hv_pmos $qu_w $qu_l]
+    set t $terminals($cell)
+    # turned by 270 degrees, (x, y) goes to (-y, x)
+    set ux [grid [expr {$w5_start + 1.6 + [lindex [dict get $t box] 3]}]]
+    set uy [grid [expr {$row_y - [lindex [dict get $t box] 0]}]]
+    box ${ux}um ${uy}um ${ux}um ${uy}um
+    getcell $cell 270 child 0 0 parent ${ux}um ${uy}um
+    foreach pin {D G S} {
+        lassign [dict get $t $pin] tx ty
+        set at($pin) [list [expr {$ux - $ty}] [expr {$uy + $tx}]]
+    }
+    lassign $at(D) qdx qdy
+    lassign $at(S) qsx qsy
+    lassign $at(G) qgx qgy
+    set va_x [expr {$ux + 1.1}]
+    # Metal1 on the contacts, out along Qu, for Metal1's minimum area
+    strap metal1 [expr {$qdx - 0.08}] [expr {$qdy - 0.45}] [expr {$qdx + 0.08}] [expr {$qdy + 0.15}] VA
+    strap metal1 [expr {$qsx - 0.08}] [expr {$qsy - 0.15}] [expr {$qsx + 0.08}] [expr {$qsy + 0.45}] VB
+    drop_metal2 $qdx $qdy VA
+    strap metal1 [expr {$qgx - 0.1}] [expr {$qgy - 0.1}] [expr {$va_x + 0.1}] [expr {$qgy + 0.1}] VA
+    drop_metal1 $va_x $qgy VA
+    strap metal1 [expr {$sx - 0.08}] [expr {$sy - 0.15}] [expr {$sx + 0.08}] [expr {$sy + 0.45}] VB
+    strap metal2 [expr {$sx - 0.1}] $sy [expr {$sx + 0.1}] [expr {$qsy + 0.1}] VB
+    strap metal2 [expr {$sx - 0.1}] [expr {$qsy - 0.1}] [expr {$qsx + 0.1}] [expr {$qsy + 0.1}] VB
+    set w5_end [expr {$va_x + 0.3 + 1.6}]
+
     # follower in its own well on FS
-    set x [expr {$w1_end + 2.5}]
+    set x [expr {$w5_end + 2.5}]
     set w2_start $x
     set x [expr {[place [expr {$x + 1.6}] [list qf sg13_hv_pmos $qf_w $qf_l VSS VS FS]] - $gap}]
     set w2_end [expr {$x + 1.6}]
@@ -618,9 +708,17 @@ proc pixel {index px py} {
 
     # wells, then ties above the row
     set tie_y [expr {$py + $tie_b}]
-    foreach {x1 x2} [list $w1_start $w1_end $w2_start $w2_end $w3_start $w3_end] {
+    foreach {x1 x2} [list $w1_start $w1_end $w5_start $w5_end $w2_start $w2_end $w3_start $w3_end] {
         rect nwell $x1 [expr {$row_y - 0.4}] $x2 [expr {$tie_y + 1.7}]
     }
+    # Qu's well tie, joined on Metal2 straight down to Qu's source
+    set vb_x1 [expr {$w5_start + 0.7}]
+    set vb_x2 [expr {$w5_end - 0.7}]
+    rect hvnsd $vb_x1 $tie_y $vb_x2 [expr {$tie_y + 1.0}]
+    rect hvnsc [expr {$vb_x1 + 0.3}] [expr {$tie_y + 0.34}] [expr {$vb_x2 - 0.3}] [expr {$tie_y + 0.66}]
+    rect metal1 [expr {$vb_x1 + 0.25}] [expr {$tie_y + 0.29}] [expr {$vb_x2 - 0.25}] [expr {$tie_y + 0.71}]
+    via via1 metal1 metal2 $qsx [expr {$tie_y + 0.5}] VB
+    strap metal2 [expr {$qsx - 0.1}] $qsy [expr {$qsx + 0.1}] [expr {$tie_y + 0.5}] VB
     tie p [expr {$r_start - 0.6}] [expr {$r_end + 0.6}] $tie_y \
         [list [expr {$r_start - 1.0}] [expr {$r_end + 1.0}]] VSS
     tie p [expr {$x0 - 0.6}] [expr {$d_end + 0.3}] $tie_y $sources VSS
@@ -630,24 +728,27 @@ proc pixel {index px py} {
     tie n [expr {$w2_start + 0.7}] [expr {$w2_end - 0.7}] $tie_y [expr {$w2_end - 1.0}] FS
     tie n [expr {$w3_start + 0.7}] [expr {$w3_end - 0.7}] $tie_y [list [expr {$w3_start + 1.0}] [expr {$w3_end - 1.0}]] VDDA
 
-    # capacitors over the transistors: Cp, Cvp with Cf under it, C on its
-    # side, then Clp. Top plates on the driven nets and bottom plates on the
-    # floating VFB and VS, because the kit's model puts its 55 mohm series
-    # resistor on the top plate (see the photoreceptor). The Metal4 shields
-    # keep the channel's switching lines off VFB and VS; Cvp and Clp have
-    # their bottom plates on VSS and need none.
+    # capacitors over the transistors: Cp, Cvp with Cf under it and Ca over
+    # it, C on its side, then Clp. Top plates on the driven nets and bottom
+    # plates on the floating VFB, VA and VS, because the kit's model puts its
+    # 55 mohm series resistor on the top plate (see the photoreceptor). The
+    # Metal4 shields keep the channel's switching lines off VFB and VS; Cvp
+    # and Clp have their bottom plates on VSS and need none. Ca has one too,
+    # against the gate of Qp under it.
     set middle_y [expr {$py + $pixel_height / 2.0}]
     set cp_x [expr {$x0 + 0.6 + $cp_side / 2.0}]
     set x [capacitor $cp_side $cp_side $cp_x $middle_y VSS VFB [expr {$cp_x - 4.0}] [expr {$cp_x + 4.0}]]
 
-    set column_x [expr {$x + 1.6 + $cvp_side / 2.0}]
+    set column_x [expr {$x + 1.6 + $cvp_w / 2.0}]
     set cf_y [expr {$middle_y - $cp_side / 2.0 + $cf_side / 2.0}]
-    set cvp_y [expr {$cf_y + $cf_side / 2.0 + 1.8 + $cvp_side / 2.0}]
-    set x [capacitor $cvp_side $cvp_side $column_x $cvp_y VP VSS [expr {$column_x - 4.0}]]
+    set cvp_y [expr {$cf_y + $cf_side / 2.0 + 1.8 + $cvp_h / 2.0}]
+    set ca_y [expr {$cvp_y + $cvp_h / 2.0 + 1.8 + $ca_h / 2.0}]
+    set x [capacitor $cvp_w $cvp_h $column_x $cvp_y VP VSS [expr {$column_x - 4.0}]]
+    column_top_capacitor $column_x $ca_y
     capacitor $cf_side $cf_side $column_x $cf_y VP VFB $column_x [expr {$column_x + 1.5}] 0
     set reach [expr {$cf_side / 2.0 - 0.2}]
     rect metal6 [expr {$column_x - $reach}] [expr {$cf_y + $reach - 0.1}] \
-        [expr {$column_x + $reach}] [expr {$cvp_y - $cvp_side / 2.0 + 0.3}]
+        [expr {$column_x + $reach}] [expr {$cvp_y - $cvp_h / 2.0 + 0.3}]
 
     set c_x [expr {$x + 1.6 + $c_l / 2.0}]
     set x [capacitor $c_l $c_w $c_x $middle_y VPF VS [expr {$c_x - $c_l / 2.0 + 1.5}] [expr {$c_x + 4.0}]]

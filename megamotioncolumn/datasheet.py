@@ -562,10 +562,6 @@ def open_text(names):
     listed = ", ".join(f"`{name}`" for name in names)
     text = (f" Rows {listed} are not met. They stand open in signoff/pending with their reasons, "
             "so the run ended SIGNOFF OPEN rather than PASS.")
-    if any(name.startswith("steady_") for name in names):
-        text += (" Every other row's run starts with VP joined to VFB for the operating point "
-                 "(forced_start = 1), while the steady_ rows start from the state that steady light "
-                 "leaves at the fast corner (design notes, Adaptation from the steady state).")
     return text
 
 
@@ -641,7 +637,7 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 |---|---|---|---|---|
 {run_lines}
 
-An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "{MISSING}". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification.{open_text(open_rows())}
+An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "{MISSING}". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification. The steady_ rows start from the state that steady light leaves at the fast corner, and the adapt rows from 300 s of steady light at each corner. Every other row's run starts with VP joined to VFB for the operating point (forced_start = 1, design notes, Adaptation from the steady state).{open_text(open_rows())}
 
 {specification_table(rows, values)}
 

@@ -1,6 +1,6 @@
 # megamotioncolumn
 
-megamotioncolumn is a hard macro on IHP SG13G2 for an edge-vision accelerator that sleeps until something moves. It holds one column of 16 time-derivative adaptive photoreceptors. Each receptor's output passes a low-pass stage (a class-AB source follower into Clp, time constant 2.9 to 3.7 ms), which sets the noise bandwidth and follows a fall of light as fast as a rise, and is coupled through a MIM capacitor C onto a sampling node. That node is read by a pMOS follower and then reset to VRST, so every sample is the change of the receptor output since the previous frame (sampled high-pass filtering by reset). The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the die's analog pad. A SystemVerilog sequencer on sg13g2_stdcell runs the scan through kit buffers and level shifters, and powers the column down and wakes it without false motion. In power-down a driver holds the gates of the adapt switches at 4/7 of VDDA, above VA so that Cp stays isolated and far enough below VDDA that the switches pass no gate-induced drain leakage into the adaptation state.
+megamotioncolumn is a hard macro on IHP SG13G2 for an edge-vision accelerator that sleeps until something moves. It holds one column of 16 time-derivative adaptive photoreceptors. Each receptor's output passes a low-pass stage (a class-AB source follower into Clp, time constant 2.9 to 3.7 ms), which sets the noise bandwidth and follows a fall of light as fast as a rise, and is coupled through a MIM capacitor C onto a sampling node. That node is read by a pMOS follower and then reset to VRST, so every sample is the change of the receptor output since the previous frame (sampled high-pass filtering by reset). The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the die's analog pad. A SystemVerilog sequencer on sg13g2_stdcell runs the scan through kit buffers and level shifters, and powers the column down and wakes it without false motion. Each receptor's diode-pair element is driven through a low-pass of its own (a pMOS in its own well and 120 fF), so that the junction leakage that steady light leaves on the element at 70 C does not pull a step back within the frames. In power-down a driver holds the gates of the adapt switches at 4/7 of VDDA, which keeps them off so that Cp stays isolated, and far enough below VDDA that the switches pass no gate-induced drain leakage into the adaptation state.
 
 After a step of light the samples decay by alpha times beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 and C2 load the receptor and sampler sides of C. C1 is the low-pass stage's Clp, and the small share of each reset's kick that VPF has not recovered by the next sample raises the decay a little. The time constant is tau = 1/(f ln(1/(alpha beta))).
 
@@ -8,7 +8,7 @@ After a step of light the samples decay by alpha times beta each frame, with alp
  PD0..PD15 (photocurrent + kit n+ diode, in the testbench)       4 x core4 = 4 pixels + 4 mux switches
    |
  [photoreceptor]--VP--[low-pass: class-AB follower, Clp]--VPF--||C--VS--[sampler: nMOS reset to VRST, compensator, pMOS follower, own 40 nA]--[mux switch]--+-- COL
-   Qfb, Qn on Qs, Qp 4 nA, Cf/Cp (At = 23), Cvp, diode-pair element, pMOS adapt switch                                                                    |
+   Qfb, Qn on Qs, Qp 4 nA, Cf/Cp (At = 23), Cvp, diode-pair element behind Qu and Ca, pMOS adapt switch                                                   |
                                                         [blank reference follower, gate at VRST]------+
  [bias: beta multiplier, rppd, start-up, power-down] --> VAMP, VBP, VBN                               |
                                                                              [buffer: Miller OTA]--- AOUT (5 pF + ESD)
@@ -79,7 +79,7 @@ The run ended SIGNOFF PASS for core4 and SIGNOFF OPEN for the column, with 33 of
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 
-The layout of core4 is drawn by a Magic Tcl script from the kit's devices. Its four pixels are identical and stacked in one orientation, each with its MIM capacitors over its transistors and a 10 by 10 um photodiode area left open beside its PD pin. The MIMs have their top plates on the driven nets and their bottom plates on VFB, VS and VSS, with a Metal4 shield on VSS under Cp, Cf and C. The shared lines run on Metal4 spines at the right edge, except VAMP and the tail bias VBL, which run at the left so that no switching line crosses them. The core measures 129 by 120 um (15480 um2, 1.20 times the core before the low-pass stage). A strip under pixel 0 holds the 87 um long Qg with a well tie along it, and each pixel carries 4 of the tail diode's 16 fingers beside its own tail. The low-pass stage's two pMOS (the pull-down Qd and the replica Qpd) sit in a small n-well of their own on VPF at the right end of each pixel's pMOS row.
+The layout of core4 is drawn by a Magic Tcl script from the kit's devices. Its four pixels are identical and stacked in one orientation, each with its MIM capacitors over its transistors and a 10 by 10 um photodiode area left open beside its PD pin. The MIMs have their top plates on the driven nets and their bottom plates on VFB, VA, VS and VSS, with a Metal4 shield on VSS under Cp, Cf, C and Ca. Ca sits over Cvp at the top of the column that holds Cf and Cvp, and reaches VA's and VSS's tracks on Metal4 straps. The shared lines run on Metal4 spines at the right edge, except VAMP and the tail bias VBL, which run at the left so that no switching line crosses them. The core measures 136 by 120 um (16,320 um2, 1.265 times the 0.0129 mm2 of the core before the low-pass stage, against 1.3 in the plan). A strip under pixel 0 holds the 87 um long Qg with a well tie along it, and each pixel carries 4 of the tail diode's 16 fingers beside its own tail. The low-pass stage's two pMOS (the pull-down Qd and the replica Qpd) sit in a small n-well of their own on VPF at the right end of each pixel's pMOS row. Qu, 9 um long, stands on end in its own n-well on VB next to the adapt switch, which is the last device of the VDDA well.
 
 ![core4 layout](doc/core4.png)
 

@@ -508,17 +508,17 @@ The fixes are a cascode between VDDA and Qfb's drain, a cascode on MN5 and a cap
 
 ## Adaptation from the steady state
 
-Every deck starts with a bench conductance that joins VP to VFB and to VA for the operating point and the first microsecond (forced_start=1 in benches/core4_rig.inc and benches/column_bench.inc). That start is not the state that steady light leaves. In the operating point itself (forced_start=0) VFB's junction leakage has to flow through the element, so Qe1 sits forward-biased, by 244 mV at 100 pA and 270 mV at 1 nA on the extracted core at fast (start_bias_mv). That bias does not move between 5 us and 40 ms on the unstepped pixels. A rising step adds to the forward bias, the element's current grows exponentially with it, and the charge it moves onto VFB pulls VP back within the frames. The rows steady_* run the fall deck with a 10% rise (step=1.1) from the operating point at fast, and steady_model_alpha_beta runs the model bench the same way.
+Before the drive low-pass (below), every deck started with a bench conductance that joined VP to VFB and to VA for the operating point and the first microsecond (forced_start=1). That start is not the state that steady light leaves. In the operating point itself (forced_start=0) VFB's junction leakage has to flow through the element, so Qe1 sat forward-biased, by 244 mV at 100 pA and 270 mV at 1 nA on the extracted core at fast (start_bias_mv). That bias does not move between 5 us and 40 ms on the unstepped pixels. A rising step adds to the forward bias, the element's current grows exponentially with it, and the charge it moves onto VFB pulls VP back within the frames. The rows steady_* run the fall deck with a 10% rise (step=1.1) from the operating point at fast, and a row steady_model_alpha_beta ran the model bench the same way.
 
-| Run at fast, extracted core4, 100 pA | second/first | third/second | mean | tau from the mean |
+| Run at fast, extracted core4 before the drive low-pass | second/first | third/second | mean | tau from the mean |
 |---|---|---|---|---|
-| forced start (fall deck, rise) | 0.646 | 0.644 | 0.645 | 22.8 ms |
+| forced start (fall deck, rise), 100 pA | 0.646 | 0.644 | 0.645 | 22.8 ms |
 | steady state, 100 pA | 0.594 | 0.567 | 0.580 | 18.4 ms |
 | steady state, 1 nA | 0.581 | 0.549 | 0.565 | 17.5 ms |
 
-The model bench's one pixel on transistors reads 0.532 from the steady state at fast against the model's 0.663, because the model carries no adaptation. At slow its step deck found no operating point without the forced start (gmin and source stepping failed in the bias), so the steady-state model row is judged at fast alone for now. These runs are `signoff sim signoff/megamotioncolumn.toml fall --corner fast --at step=1.1 --at forced_start=0 --at iph=100p,1n` and `signoff sim signoff/megamotioncolumn.toml model --corner fast --at forced_start=0` on the tree of 96fb828, and its sign-off run gave the same figures. The forced-start row of the table is the same rise from the forced start, run in a scratch copy of 608dc03, whose circuit is the same.
+The model bench's one pixel on transistors read 0.532 from the steady state at fast against the model's 0.663, because the model carries no adaptation. At slow its step deck found no operating point without the forced start (gmin and source stepping failed in the bias), so the steady-state model row was judged at fast alone. These runs are `signoff sim signoff/megamotioncolumn.toml fall --corner fast --at step=1.1 --at forced_start=0 --at iph=100p,1n` and `signoff sim signoff/megamotioncolumn.toml model --corner fast --at forced_start=0` on the tree of 96fb828, and its sign-off run gave the same figures. The forced-start row of the table is the same rise from the forced start, run in a scratch copy of 608dc03, whose circuit is the same.
 
-The element is not mended yet. Five variants were run on the schematic core at fast from the steady state (fall deck, rise, 100 pA, `--schematic`, each in a scratch copy of 608dc03 with the variant in cells/photoreceptor.spice), against 0.632 and 0.605 for the schematic as it stands:
+Five variants were run first on the schematic core at fast from the steady state (fall deck, rise, 100 pA, `--schematic`, each in a scratch copy of 608dc03 with the variant in cells/photoreceptor.spice), against 0.632 and 0.605 for the schematic as it then stood:
 
 | Variant of the element | second/first | third/second | VP - VFB at 5 us |
 |---|---|---|---|
@@ -577,6 +577,87 @@ These failed on the way in this round:
 - The earlier text said that the p+ junction injects about three times what the n+ junctions leak. Cause: that was read back from the element's bias, not measured. Fix: the junctions were measured one device at a time (table above), 18 times at fast, and the text now says so.
 - The p+ junction in a well on VA read 0.052 of its step kept at fast. Cause: its operating point failed (gmin and source stepping), and ngspice went on from a transient start with VA below VFB. Fix: a .nodeset on VP, VA and VFB, which gives the 0.980 in the table; the variants marked "with hints" were run that way.
 - The pd_charge deck from the steady state stopped in its calibration pass (VP did not stay collapsed). Cause: not found; the pass's operating point with the planted current differs from the plain pass's. Not fixed, so the bench gives no figure from the steady state.
+
+### The drive low-pass
+
+The mend leaves the diode pair and Cp as they were and slows what drives them. The adapt switch Qa now drives a node VB, one pMOS Qu (0.3 by 9 um, in an n-well of its own on VB) is diode-connected from VB to VA, and Ca (cap_cmim 14 by 5.7 um, about 120 fF) holds VA. In steady light Qu carries VA's leakage and the pair's, a few fA at fast, and with Ca it answers a step on VP with a time constant of seconds, so the pair sees little of the step within the frames. Qu has no body effect, so it carries that current at a few mV at fast and under 0.15 V at slow, where VP stays in range.
+
+The variants of this round were run in the scratch step deck of the second round (schematic core4 with the bias cell, the operating point under steady light, a 10% step on pixel 0 at 1 ms, the part of the step at 3 ms kept at 31 ms), and each was then left 300 s in steady light from the joined start with gshunt at 1e-20 S to find its steady state at typ and slow:
+
+| Drive of the diode pair | fast, 100 pA | fast, 1 nA | fast, 20 nA | fast, 10% fall | VP after 300 s at typ / slow |
+|---|---|---|---|---|---|
+| VP through the switch (before) | 0.846 | 0.836 | 0.808 | 0.980 | 2.09 / 2.26 V |
+| an nMOS pair, 1 by 0.5 um, and Ca 100 fF | 0.990 | 0.989 | | 1.001 | 2.49 / 2.71 V |
+| the same with Ca 50 fF | 0.980 | 0.977 | | | 2.51 / 2.78 V |
+| a pMOS pair, 0.3 by 10 um in a well on VB, and Ca 100 fF | 0.976 | 0.978 | | 0.984 | 2.14 / 2.39 V |
+| a pMOS pair, 0.3 by 9 um, and Ca 62 fF | 0.956 | 0.953 | | 0.981 | |
+| a pMOS pair, 0.3 by 4.5 um, and Ca 120 fF | 0.953 | 0.950 | 0.940 | | |
+| a pMOS pair, 0.3 by 9 um, and Ca 120 fF | 0.978 | 0.976 | 0.972 | 0.985 | 2.13 / 2.38 V |
+| one pMOS, 0.3 by 9 um, gate on VB, and Ca 62 fF | 0.996 | 0.996 | | 0.983 | 2.92 / 2.95 V, at the rail |
+| one pMOS, 0.3 by 9 um, gate on VA, and Ca 120 fF (drawn) | 0.982 | 0.983 | 0.976 | 0.992 | 2.14 / 2.39 V |
+
+The nMOS pair keeps the most, because it carries the leakage forward-biased, where its conductance is the least that the current allows, but its body effect at VA's 2.2 V puts VP within 0.3 V of VDDA at slow. A pMOS with its gate on VB conducts only its off current towards VA, which cannot carry VA's leakage at 27 C and below, so VP runs into the rail there. With its gate on VA it is a diode from VB, which carries the leakage at every corner. One such device keeps more than a pair, because the pair's second device adds its off current on a rise and conducts as a diode on a fall. Sharing one diffusion between Qe1 and Qe2 on VFB would keep 0.990 with the pMOS pair and Ca 120 fF (as and ps halved in the schematic), but it needs a custom two-gate device and was not drawn. The 9 um of Qu are the most that stands on end in the row of pMOS, and Ca's 14 by 5.7 um are what the capacitor column holds over Cf and Cvp once Cvp gives up 2.85 um of its height (0.24 pF, from 0.30 pF).
+
+core4 is now drawn at 136 by 120 um (16,320 um2, 1.265 times 0.0129 mm2, against 1.3 in the plan). Qu stands on end in its own well between the adapt switch, now the last device of the VDDA well, and the follower's well, with VB joined on Metal2 from the switch to Qu's source and the well tie above it. Ca sits at the top of the column over Cvp, its bottom plate reaching VA's track on a Metal4 strap under Cvp and its top plate reaching VSS's track on a second strap beside the column, with a Metal4 shield on VSS under the plate against Qp's gate (see The long wake). The extraction puts 2.0 fF from VP and 2.2 fF from VB onto VA's 137 fF, so VA takes 3% of a step at once, but the extracted core keeps about what the schematic keeps: 0.985 against 0.986 from 10 to 30 ms after a rise at fast on the adapt bench below. No switching line couples onto VA in the extraction.
+
+The fall deck's rise from the steady state at fast now reads, on the extracted core (`signoff sim signoff/megamotioncolumn.toml fall --corner fast --at step=1.1 --at forced_start=0 --at iph=100p,1n` on the tree of this work before its sign-off run):
+
+| Run at fast, extracted core4 | second/first | third/second | mean | tau from the mean, second, third |
+|---|---|---|---|---|
+| 100 pA | 0.640 | 0.633 | 0.637 | 22.1, 22.4, 21.8 ms |
+| 1 nA | 0.639 | 0.629 | 0.634 | 22.0, 22.3, 21.6 ms |
+
+### The start of the decks
+
+The decks still start with VP joined to VFB and VA for the operating point and the first microsecond (forced_start=1), and the steady_ rows start from the operating point at fast, where their pixels at 100 pA and 1 nA pass the settled-start check. Starting every deck from its operating point was tried and given up for three reasons found in these runs:
+
+- At 0 C, and at 27 C with 1 nA, the decks could not compute that operating point. With the element's currents at a few fA and less, gmin stepping, source stepping and the transient operating point all failed with a singular matrix at VFB (the fall deck at slow and typ, extracted core). A homotopy in a bench conductance from VP to VFB and VA, each operating point starting from the last, converged down to 0.3 pS with VP - VFB at 3 mV of the 324 to 347 mV that the element settles to at slow, and failed at 0.1 pS. Nodesets near the steady levels, gmin at 1e-18 S, abstol at 1e-18 A, more gmin and source steps, the sparse solver in place of KLU and gshunt at 1e-18 S all failed the same way, and gshunt at 1e-14 S converged with VP at the rail, because 20 fA on each node then stands in for the leakage (a copy of the slow fall deck of this work, 100 pA).
+- The short decks (receptor, range, settle, pd_charge and core4's own bench) with their joins taken out found no operating point at typ and slow on the drawn core either. reltol at 1e-3 converged, but put the four identical pixels at slow up to 8 mV apart in VP. With the decks' gshunt of 1e-16 S the operating point at slow puts VP at VFB + 0.68 to 0.74 V, 2.84 V at 1 nA and 2.95 V at 20 nA, because 0.1 fA on each node then stands in for a junction leakage that is far smaller at 0 C; the adapt bench, with 1e-20 S, finds 324 to 347 mV. The pd_charge deck's calibration pass from the operating point failed because its planted 16 fA, a DC source, had to flow from VFB back through the pair and Qu against Qu's direction of conduction, for which there is no operating point; a plant switched on at power-down passed at fast (1.015 fC), but the deck keeps the joined start, so that change is not kept.
+- At fast the operating point converged, but not always to a steady state. In the long wake deck the 20 pA pixel started 2.9 mV high on VFB, and VP then fell by 77 mV within 0.3 ms of the start, so the settled-start check failed. A separate `op` with abstol at 1e-18 A lands 3.3 mV higher on VP, but with abstol at 1e-15 A or 1e-16 A for the whole run VP still fell by 74 to 77 mV, and at 1e-17 A the transient did not finish 0.3 ms in a minute. A 0 V probe in series with one of the pixel's devices changes the outcome: with it on Qa or Qp the pixel started settled, on Qn VP then moved by 2 mV and on Qu by 55 mV. The converged point thus depends on the solver's path, not only on the circuit (copies of the long wake deck cut to 0.3 ms, extracted core, fast). A steady start that solved the operating point again at 1e-18 A in a separate `op` and held VP, VFB, VA, VB and PD of each pixel there by 1 nS for the transient's own operating point and first microsecond started the 20 pA pixel settled, 302 mV forward as on the schematic, in a copy cut to 1.2 ms; holding VP, VFB, VA and VB without PD had left it moving by 0.37 mV, from 16 uV on PD times At. In the decks themselves the 1e-18 A `op` then failed (gmin and source stepping, then a transient operating point that had not finished after a minute) in the long wake deck and in the fall deck at 1 nA, so that start was dropped.
+- The joined start is well conditioned at every corner, and with the drive low-pass it no longer hides the fault in the rows it serves. The fall deck's rise at fast reads 0.643 (joined) against 0.634 to 0.636 (steady state) for alpha beta, and the column deck at fast 0.659 against 0.649 to 0.650 for alpha beta, 24.0 against 23.1 to 23.2 ms for tau, 64.3 to 64.6 against 65.0 to 65.3 mV for the first sample and 8.9 against 7.8 mV for false motion (`signoff sim signoff/megamotioncolumn.toml column --corner fast` and the fall deck's rise on the extracted core of this work, once with the join and once from the operating point). Every row holds from either start.
+
+The runs of this work from the operating point at fast, on the extracted core: the column deck (first sample 65.0 / 65.3 mV, alpha beta 0.649 / 0.650, tau 23.1 / 23.2 ms, false motion 7.8 mV, power 5.86 uW), the wake deck (7.1 mV, power-down current 17.75 nA), the spread deck (5.85 mV, mean of ten draws, every draw settled), the power-down bench from every supply (17.73 nA, no line off its level) and the fall deck's rise (table above). They are not part of CI.
+
+The joined start is not the steady state, so the adapt bench shows where the steady state lies and what it does to a step. It runs one extracted core with the bias and buffer from the joined start through 300 s of steady light, with gshunt at 1e-20 S, because at 0 C 1e-16 S would draw more from each node than the junctions leak, and then steps pixel 0's light by 10%. The element settles within that time at every corner (VP - VFB moves by 0.14 mV or less over the last 100 s), and the part of the step kept from 10 to 30 ms after it is 1.001 at typ and slow, against 0.985 at fast:
+
+| adapt bench, extracted core | VP - VFB after 300 s, 100 pA / 1 nA | kept from 10 to 30 ms |
+|---|---|---|
+| typ | 361 / 387 mV | 1.0010 / 1.0010 |
+| slow | 324 / 347 mV | 1.0013 / 1.0009 |
+| fast | 249 / 269 mV | 0.9855 / 0.9854 |
+
+These runs are `signoff sim signoff/megamotioncolumn.toml adapt --corner typ,slow,fast` on the tree of this work before its sign-off run. The rows adapt_kept (0.97 or more) and adapt_settled (5 mV or less) hold them at every corner. At typ and slow the element keeps the whole step from its steady state, so the joined start costs nothing there. At fast the steady_ rows carry the steady state, and the joined start of the other decks reads about 0.01 high on alpha beta.
+
+### Power-down with a well on VB
+
+In power-down Qa opens and VB floats with Qu's n-well. The kit's models carry no junction from an n-well to the substrate, so that well's leakage is in neither the schematic nor the extraction. Qa's drain, a p+ junction in the VDDA well, pulls VB up by its reverse current, and the well pulls it down. If the well wins by more than Qa's junction supplies, VB falls until Qu's p+ drain on VA conducts, and Ca then discharges at the difference: 50 fA would take 42 mV from VA in 100 ms of power-down. The pair's forward current falls with VA, so VFB then loses at most its own leakage, about 1 fA, 0.1 fC in 100 ms at fast against the 1.6 fC allowed. This is an estimate, not a simulation.
+
+### The long wake
+
+The long wake row (frames 3 to 8 after 1 s of power-down at fast, one extracted core from the joined start) reads 20.35 mV with the drive low-pass, against 20 mV allowed and 9.2 mV before it, and it stands open in signoff/pending. The same deck reads 13.7 mV on the schematic from the joined start and 16.7 mV on the schematic from the operating point (`signoff sim signoff/megamotioncolumn.toml wake_long --corner fast`, with `--schematic` and with `--at forced_start=0`), so the figure moves by several mV with the start and the extraction. In every version the 20 pA pixel's VP moves by 32 mV within its first millisecond from the joined start, which the forced-start check, 10 mV at 5 us, does not see. These were tried, each run on the extracted core at fast:
+
+| Attempt | long wake |
+|---|---|
+| the drive low-pass as drawn first, joined start | 20.36 mV |
+| the extracted coupling from VAMP onto VA (1.0 fF a pixel, Ca's bottom plate over Qp's gate) taken out of the netlist, a diagnosis only | 7.2 mV |
+| every extracted coupling onto VA and VB taken out, a diagnosis only | 7.4 mV |
+| the couplings from ADAPTB onto VA and VB taken out, a diagnosis only | 50.5 mV |
+| a Metal4 shield on VSS under Ca, which cuts the coupling from VAMP onto VA to 0.42 fF (kept) | 20.35 mV |
+| VA joined to VP for 2 ms rather than 1 us, so that Ca follows the receptor's settling from the joined start (not kept) | 20.25 mV |
+| the operating point as the start (forced_start=0) | no figure: the 20 pA pixel's VP moves by 70 mV in its first millisecond |
+| the held steady start above | no figure: its `op` at 1e-18 A did not converge |
+
+The cause is not found. The figure is not linear in the coupling from VAMP, and it depends on the start, so the run is read as sensitive to the 20 pA pixel's state when power-down begins rather than to one coupling.
+
+These failed on the way in this round:
+
+- The nMOS pair in the drive held VP at 2.78 V at slow after 300 s, 0.22 V under VDDA. Cause: its body effect at VA's 2.2 V. Fix: a pMOS in a well on VB.
+- One pMOS with its gate on VB ran VP into the rail at typ and slow. Cause: its off current, the most that it passes towards VA, is below VA's leakage there. Fix: its gate on VA.
+- The first drawing shorted VA to VSS. Cause: VA's Metal4 strap ran through the tab that joins Cf's shield to the VSS track. Fix: the strap moved 1.5 um to the right; LVS then matched.
+- The first drawing of Qu failed DRC on Metal1 and Via1 spacing at its contacts and the switch's source. Cause: a Via1 and a Metal1 strap drawn over the contacts of the kit's device cell, which carry their own. Fix: Metal2 straight from the cell's contacts, with Metal1 only where Metal1's minimum area needs it.
+- The adapt bench first read the part kept from 2 to 31 ms after the step, 0.944 at slow. Cause: the receptor's step response at slow overshoots by 5% and settles within about 8 ms, which that window took for adaptation. Fix: the window runs from 10 to 30 ms, the first and third samples' frames.
+- The long wake row missed by 0.35 mV, see The long wake. Cause: not found. Fix: none kept; the row is open in signoff/pending.
+- Every deck from its operating point failed at typ (1 nA) and at slow, and in the long wake deck at fast, see above. Fix: none that holds; the decks keep the joined start, with the steady_ rows and the adapt bench beside it, and the item stays open in signoff/pending.
 
 ## VRST's source
 
