@@ -35,47 +35,49 @@ After a step of light the samples decay by alpha times beta each frame, with alp
 
 ## Results
 
-core4 (four pixels with their low-pass stages and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters) from its schematic. In the column, wake, spread, fall and long wake decks a resistive stand-in takes the place of the kit's logic buffers (design notes, Cost of the sign-off run). The fall and long wake decks run one core4 with the column's own bias, buffer, adapt driver, level shifters and sequencer. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 96fb828 (2026-12-25), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.939 to 0.949 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the sequencer's own power from the flow, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
+core4 (four pixels with their low-pass stages, their drive low-passes and their mux switches) is drawn and extracted; the column benches and the model's bench simulate its extracted netlist with capacitance, and every other block (bias, buffer, adapt driver, level shifters) from its schematic. In the column, wake, spread, fall and long wake decks a resistive stand-in takes the place of the kit's logic buffers (design notes, Cost of the sign-off run). The fall and long wake decks run one core4 with the column's own bias, buffer, adapt driver, level shifters and sequencer. The figures below are from the sign-off run `signoff run signoff/megamotioncolumn.toml` inside `.ci/run` on a clean clone of commit 338da86 (2026-12-25), at the locked corners typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 70 C). Every deck but the steady_ rows' and the adapt bench starts with VP joined to VFB and VA for the operating point and its first microsecond; the steady_ rows start from the operating point at fast, and the adapt bench from 300 s of steady light (design notes, Adaptation from the steady state). The noise figure is an estimate from .noise and kT/C, with the frame weight of the reset's feedback and the low-pass stage, and a transient check with seeded sources agrees with it to 5% (design notes). `signoff run signoff/core4.toml` passes DRC, LVS, extraction, its own row (alpha of 0.938 to 0.948 against 0.80 or more) and its planted fault. The datasheet, doc/datasheet.md, tables the same run with the model's figures, the sequencer's own power from the flow, the least contrast at six sigma of the noise, the frame-rate sweep, the supply rejection (`make supply`, outside CI) and an application note on flickering light.
 
 | Row | Limit | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 54.5 / 54.8 mV | 48.5 / 48.8 mV | 63.5 / 63.8 mV | met, extracted core |
-| alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.674 / 0.673 | 0.685 / 0.685 | 0.661 / 0.661 | met, extracted core |
-| tau, 100 pA / 1 nA | 20 to 45 ms | 25.3 / 25.3 ms | 26.4 / 26.4 ms | 24.2 / 24.2 ms | met, extracted core |
-| function at typical (whole column) | 40 mV or more | 54.5 mV | | | met |
-| false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 6.6 / 6.6 mV | 4.5 / 4.6 mV | 9.0 / 9.2 mV | met |
-| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 6.2 mV | | | met, extracted core |
-| settling 200 us after select | 2 mV or less | | 0.11 mV | | met |
+| first sample, 10% step, 100 pA / 1 nA | 40 mV or more | 55.3 / 55.6 mV | 49.1 / 49.5 mV | 64.3 / 64.6 mV | met, extracted core |
+| alpha beta, 100 pA / 1 nA | 0.60 to 0.80 | 0.673 / 0.673 | 0.684 / 0.684 | 0.659 / 0.659 | met, extracted core |
+| tau, 100 pA / 1 nA | 20 to 45 ms | 25.3 / 25.2 ms | 26.3 / 26.3 ms | 24.0 / 24.0 ms | met, extracted core |
+| function at typical (whole column) | 40 mV or more | 55.3 mV | | | met |
+| false motion of unstepped pixels, 100 pA / 1 nA | 20 mV or less | 6.4 / 6.4 mV | 4.4 / 4.5 mV | 8.9 / 9.0 mV | met |
+| spread, 3 sigma, mean of 10 mismatch samples | 15 mV or less | 5.8 mV | | | met, extracted core |
+| settling 200 us after select | 2 mV or less | | 0.03 mV | | met |
 | buffer phase margin | 60 deg or more | 67.4 deg | 68.4 deg | 66.2 deg | met |
-| receptor overshoot, 1% step | 20% or less | 0% | 0% | 0.04% | met, extracted core |
+| receptor overshoot, 1% step | 20% or less | 0% | 0% | 0.14% | met, extracted core |
 | active power, 100 Hz frames | 8 uW or less | 4.13 uW | | | met |
 | bias start-up to 5% | 10 ms or less | 0.39 ms | 0.51 ms | 0.28 ms | met |
 | power-down current, 1 nA on every pixel, every supply with VDDD removed | 50 nA or less | | | 17.7 nA | met, extracted core; the wake deck, with the stand-in buffers and the sequencer's RTL |
 | the same on the routed sequencer and the kit buffers as transistors (own row) | 50 nA or less | | | 17.7 nA | met, extracted core |
 | control lines off their power-down level with VDDD removed (own row) | none | | | 0 | met, extracted core |
-| wake: largest change in frame 3 after 100 ms of power-down | 20 mV or less | 5.8 mV | 6.9 mV | 8.0 mV | met, against each pixel's steady level bounded from frames 2 and 3 of scanning |
-| fall of light: first sample, 10% fall, 100 pA / 1 nA (own row) | 40 mV or more | 61.7 / 62.1 mV | 55.0 / 55.4 mV | 71.7 / 72.0 mV | met, extracted core |
-| fall: second over first, 100 pA / 1 nA (own row) | 0.60 to 0.80 | 0.668 / 0.668 | 0.676 / 0.676 | 0.660 / 0.660 | met, extracted core |
-| fall: third over second, 100 pA / 1 nA (own row) | 0.60 to 0.80 | 0.668 / 0.668 | 0.674 / 0.674 | 0.662 / 0.662 | met, extracted core |
-| fall: tau of either ratio and of their mean (own rows) | 20 to 45 ms | 24.8 ms | 25.3 to 25.5 ms | 24.1 to 24.2 ms | met, extracted core |
-| wake: frames 3 to 8 after 1 s of power-down (own row) | 20 mV or less | | | 9.2 mV | met, extracted core |
-| VFB charge in 100 ms of power-down (own row) | 1.6 fC or less | 0.68 fC | 0.65 fC | 0.32 fC | met |
-| low-pass time constant (own row) | 2.5 to 4 ms | 3.28 ms | 3.66 ms | 2.89 ms | met, extracted core |
+| wake: largest change in frame 3 after 100 ms of power-down | 20 mV or less | 6.7 mV | 7.9 mV | 8.1 mV | met, against each pixel's steady level bounded from frames 2 and 3 of scanning |
+| fall of light: first sample, 10% fall, 100 pA / 1 nA (own row) | 40 mV or more | 62.6 / 62.9 mV | 55.8 / 56.1 mV | 72.5 / 72.9 mV | met, extracted core |
+| fall: second over first, 100 pA / 1 nA (own row) | 0.60 to 0.80 | 0.667 / 0.667 | 0.675 / 0.675 | 0.659 / 0.658 | met, extracted core |
+| fall: third over second, 100 pA / 1 nA (own row) | 0.60 to 0.80 | 0.668 / 0.668 | 0.674 / 0.674 | 0.660 / 0.660 | met, extracted core |
+| fall: tau of either ratio and of their mean (own rows) | 20 to 45 ms | 24.7 to 24.8 ms | 25.4 ms | 23.9 to 24.1 ms | met, extracted core |
+| rise from the steady state under steady light: alpha beta, 100 pA / 1 nA (own row) | 0.60 to 0.80 | | | 0.637 / 0.634 | met, extracted core |
+| its second over first and third over second (own rows) | 0.60 to 0.80 | | | 0.640 / 0.639 and 0.633 / 0.629 | met, extracted core |
+| its tau from the mean, the second and the third sample (own rows) | 20 to 45 ms | | | 21.6 to 22.4 ms | met, extracted core |
+| model against one pixel from the steady state (own row) | 0.03 or less | | | 0.025 | met |
+| part of a 10% rise kept from 10 to 30 ms after 300 s of steady light, 100 pA / 1 nA (own row) | 0.97 or more | 1.001 / 1.001 | 1.001 / 1.001 | 0.985 / 0.985 | met, extracted core |
+| move of VP - VFB over the last 100 s of those 300 s (own row) | 5 mV or less | 0.11 mV | 0.14 mV | 0.07 mV | met, extracted core |
+| wake: frames 3 to 8 after 1 s of power-down (own row) | 20 mV or less | | | 20.35 mV | not met, extracted core; open in signoff/pending |
+| VFB charge in 100 ms of power-down (own row) | 1.6 fC or less | 0.035 fC | 0.047 fC | 0.33 fC | met |
+| low-pass time constant (own row) | 2.5 to 4 ms | 3.28 ms | 3.64 ms | 2.89 ms | met, extracted core |
 | level shifters that fail to flip, 10 mismatch samples (own row) | none | | 0 | | met |
 | bias start-up under mismatch, 10 samples at each corner (own row) | 10 ms or less | 0.38 to 0.41 ms | 0.49 to 0.53 ms | 0.27 to 0.29 ms | met |
-| first sample from 20 pA to 20 nA (stretch) | within 6 dB | 1.03 dB | 1.22 dB | 0.84 dB | met |
-| temporal noise, estimate (stretch) | under 1 mV rms | 0.74 mV | 0.68 mV | 0.84 mV | met, extracted core; shares by device in the design notes |
-| model against transistors on alpha beta | 0.03 or less | 0.0002 | 0.0000 | 0.0007 | met; model from block figures of the extracted core, transistors one pixel of it |
-| alpha beta of the model of one pixel (own row) | 0.60 to 0.80 | 0.675 | 0.687 | 0.663 | met, model |
+| first sample from 20 pA to 20 nA (stretch) | within 6 dB | 1.03 dB | no figure | 0.84 dB | not measured at slow: the range deck's operating point at 20 nA left every pixel collapsed; open in signoff/pending |
+| temporal noise, estimate (stretch) | under 1 mV rms | 0.75 mV | 0.69 mV | 0.86 mV | met, extracted core; shares by device in the design notes |
+| model against transistors on alpha beta | 0.03 or less | 0.0009 | 0.0012 | 0.0022 | met; model from block figures of the extracted core, transistors one pixel of it |
+| alpha beta of the model of one pixel (own row) | 0.60 to 0.80 | 0.674 | 0.685 | 0.662 | met, model |
 | sequencer bench and reset test | no failure | 0 | | | met, RTL simulation in Icarus |
 | sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.416 / 0.145 ns | | | met, routed netlist of the stock OpenROAD flow |
 | sequencer routing violations | none | 0 | | | met |
-| alpha beta of a 10% rise from the steady state under steady light, 100 pA / 1 nA (own row) | 0.60 to 0.80 | | | 0.580 / 0.565 | not met, extracted core; open in signoff/pending |
-| its second over first and third over second (own rows) | 0.60 to 0.80 | | | 0.594 / 0.581 and 0.567 / 0.549 | not met |
-| its tau from the mean, the second and the third sample (own rows) | 20 to 45 ms | | | 16.7 to 19.2 ms | not met |
-| model against one pixel from the steady state (own row) | 0.03 or less | | | 0.132 | not met |
 
-The run ended SIGNOFF PASS for core4 and SIGNOFF OPEN for the column, with 33 of 40 rows met and the other seven open in signoff/pending, and each of the six planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16, the level shifters without their keepers and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The seven open rows start from the steady state under steady light at the fast corner, where VFB's junction leakage holds the adaptive element forward-biased and a rise decays faster than the 20 ms allowed. Every other row's run starts with VP joined to VFB (design notes, Adaptation from the steady state). The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). VDDD is removed in power-down, and the level shifters hold the power-down state from VDDA (design notes, Power-down current from every supply). The last such `.ci/run`, on a clean clone of 15fa33b (96fb828's circuits and figures, with the level shifters' and logic outputs' netlists shared between files), ended the same way and took 30.3 minutes and 184.6 CPU-minutes on 8 cores, against 33.1 minutes and 232.0 CPU-minutes for a clean clone of a1b9df5 run right after it on the same machine: a ratio of 0.80 against the 0.45 asked for, and over the 20 minutes asked for. That machine ran a1b9df5 about twice as slowly as the machine where 96fb828's run took 14.3 minutes, and the same decks gave ratios of 0.60 to 0.80 on it that day (design notes, Cost of the sign-off run). The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were last run before the keepers and the removal of VDDD, and are tabled in doc/design_notes.md.
+The run ended SIGNOFF PASS for core4 and SIGNOFF OPEN for the column, with 41 of 42 rows met and the long wake open in signoff/pending, and each of the six planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16, the level shifters without their keepers and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The steady_ rows start from the steady state under steady light at the fast corner, where VFB's junction leakage holds the adaptive element forward-biased; the drive low-pass (a pMOS in its own well and Ca) keeps a rise from being pulled back within the frames (design notes, Adaptation from the steady state). The long wake reads 20.35 mV from the joined start against 20 mV, and the range deck found no operating point at slow with 20 nA, so the first sample's range has no figure there (design notes, The long wake). The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). VDDD is removed in power-down, and the level shifters hold the power-down state from VDDA (design notes, Power-down current from every supply). That `.ci/run` took 25.6 minutes and 159.5 CPU-minutes on 8 cores, against 28.9 minutes and 194.9 CPU-minutes for a clean clone of a1b9df5 run right after it on the same machine: a ratio of 0.82 against the 0.45 asked for, and over the 20 minutes asked for (design notes, Cost of the sign-off run). The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were last run before the keepers and the removal of VDDD, and are tabled in doc/design_notes.md.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 

@@ -2,7 +2,7 @@
 
 # megamotioncolumn datasheet
 
-megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 16 time-derivative adaptive photoreceptors. Each receptor drives a low-pass stage (a class-AB source follower into a capacitor, time constant near 3.3 ms), which sets the noise bandwidth and drives a MIM capacitor C onto a sampling node. That node is read through a pMOS follower and then reset to VRST. Every sample is therefore the change of the receptor output since the pixel's previous sample, and a still scene reads as the no-motion level. The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the analog pad, and a sequencer on sg13g2_stdcell runs the scan, power-down and wake. After a step of light the samples decay by alpha beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 is the load of the low-pass stage's output (Clp) and C2 that of the sampling node.
+megamotioncolumn is an analog hard macro on IHP SG13G2 that holds one column of 16 time-derivative adaptive photoreceptors. Each receptor drives a low-pass stage (a class-AB source follower into a capacitor, time constant near 3.3 ms), which sets the noise bandwidth and drives a MIM capacitor C onto a sampling node. That node is read through a pMOS follower and then reset to VRST. Every sample is therefore the change of the receptor output since the pixel's previous sample, and a still scene reads as the no-motion level. The receptor's adaptive element is driven through a low-pass of its own (a pMOS in its own well and 120 fF), so that the junction leakage that steady light leaves on it at 70 C does not pull a step back within the frames. The samples are scanned through a 16:1 transmission-gate multiplexer and a two-stage Miller buffer onto the analog pad, and a sequencer on sg13g2_stdcell runs the scan, power-down and wake. After a step of light the samples decay by alpha beta each frame, with alpha = C/(C+C2) and beta = C/(C+C1), where C1 is the load of the low-pass stage's output (Clp) and C2 that of the sampling node.
 
 ## Ports
 
@@ -58,75 +58,79 @@ Every figure below is copied from the runs listed here (doc/figures/run.md). The
 
 | Files | Commit | Date | Command | Cores |
 |---|---|---|---|---|
-| megamotioncolumn_values.csv, core4_values.csv | 96fb828 | 2026-12-25 08:56 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
-| model_typ.json, model_slow.json, model_fast.json | 96fb828 | 2026-12-25 08:56 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
-| sequencer_flow.txt | 96fb828 | 2026-12-25 08:56 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| megamotioncolumn_values.csv, core4_values.csv | 338da86 | 2026-12-25 16:24 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| model_typ.json, model_slow.json, model_fast.json | 338da86 | 2026-12-25 16:24 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
+| sequencer_flow.txt | 338da86 | 2026-12-25 16:24 UTC | `.ci/run` on a clean clone with ../shared beside it, empty HOME, nothing else running | 8 |
 
-An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification. Rows `steady_alpha_beta`, `steady_ratio_second`, `steady_ratio_third`, `steady_tau`, `steady_tau_second`, `steady_tau_third`, `steady_model_alpha_beta` are not met. They stand open in signoff/pending with their reasons, so the run ended SIGNOFF OPEN rather than PASS. Every other row's run starts with VP joined to VFB for the operating point (forced_start = 1), while the steady_ rows start from the state that steady light leaves at the fast corner (design notes, Adaptation from the steady state).
+An empty cell is a corner at which the row is not judged. A row that the run did not measure reads "no figure in this run". The verdict on each row is `signoff run`'s, which holds every figure to the locked limits of the specification. The steady_ rows start from the state that steady light leaves at the fast corner, and the adapt rows from 300 s of steady light at each corner. Every other row's run starts with VP joined to VFB for the operating point (forced_start = 1, design notes, Adaptation from the steady state). Rows `wake_long` are not met. They stand open in signoff/pending with their reasons, so the run ended SIGNOFF OPEN rather than PASS.
 
 | Row | Figure | Condition | Limit | typ | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
 | `pd_current` | Power-down current of the whole macro from every supply (VDDA, VDDD with the sequencer's cells and the kit buffers, and VRST), 1 nA on every pixel |  | at most 50 nA |  |  | 17.7 nA | extracted core4 |
-| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 5.81 mV | 6.92 mV | 7.98 mV | extracted core4 |
-| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 54.5 mV | 48.5 mV | 63.5 mV | extracted core4 |
-| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 54.8 mV | 48.8 mV | 63.8 mV | extracted core4 |
-| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.674 | 0.685 | 0.661 | extracted core4 |
-| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.674 | 0.685 | 0.661 | extracted core4 |
-| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 25.3 ms | 26.5 ms | 24.2 ms | extracted core4 |
-| `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 25.3 ms | 26.4 ms | 24.2 ms | extracted core4 |
-| `function_typ` | Whole column at typical: step on pixel 5 seen at the pad | 100 pA | at least 40 mV | 54.5 mV |  |  | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 6.55 mV | 4.53 mV | 8.96 mV | extracted core4 |
-| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 6.58 mV | 4.57 mV | 9.17 mV | extracted core4 |
-| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 6.17 mV (mean of 10 samples) |  |  | extracted core4 |
-| `settle` | Buffer output error 200 us after select, full-range step, worse of both directions (transistors) |  | at most 2 mV |  | 0.107 mV |  | extracted core4 |
+| `wake` | Largest difference of any pixel's sample in the third frame after enable from its sample before power-down |  | at most 20 mV | 6.66 mV | 7.91 mV | 8.06 mV | extracted core4 |
+| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 55.3 mV | 49.1 mV | 64.3 mV | extracted core4 |
+| `first_sample` | First sample after a 10% photocurrent step at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 55.6 mV | 49.5 mV | 64.6 mV | extracted core4 |
+| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.673 | 0.684 | 0.659 | extracted core4 |
+| `alpha_beta` | Alpha times beta at 100 Hz frames, ratio of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.673 | 0.684 | 0.659 | extracted core4 |
+| `tau` | Decay time constant at 100 Hz frames (extracted core) | 100 pA | 20 to 45 ms | 25.3 ms | 26.3 ms | 24 ms | extracted core4 |
+| `tau` | Decay time constant at 100 Hz frames (extracted core) | 1 nA | 20 to 45 ms | 25.2 ms | 26.3 ms | 24 ms | extracted core4 |
+| `function_typ` | Whole column at typical: step on pixel 5 seen at the pad | 100 pA | at least 40 mV | 55.3 mV |  |  | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 100 pA | at most 20 mV | 6.38 mV | 4.42 mV | 8.88 mV | extracted core4 |
+| `function_quiet` | Whole column: largest excursion of the 15 unstepped pixels from their steady level (no false motion) | 1 nA | at most 20 mV | 6.42 mV | 4.45 mV | 8.95 mV | extracted core4 |
+| `spread` | Untrimmed pixel-to-pixel output spread about the column mean under steady light, 3 sigma (mismatch, transistors) |  | at most 15 mV | 5.82 mV (mean of 10 samples) |  |  | extracted core4 |
+| `settle` | Buffer output error 200 us after select, full-range step, worse of both directions (transistors) |  | at most 2 mV |  | 0.0283 mV |  | extracted core4 |
 | `buffer_phase_margin` | Buffer phase margin as a follower into 5 pF and the pad's ESD diodes |  | at least 60 deg | 67.4 deg | 68.4 deg | 66.2 deg | schematic |
-| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | 0 % | 0 % | 0.0368 % | extracted core4 |
+| `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 100 pA | at most 20 % | 0 % | 0 % | 0.138 % | extracted core4 |
 | `receptor_overshoot` | Photoreceptor loop stability: overshoot of the receptor output for a 1% photocurrent step | 1 nA | at most 20 % | 0 % | 0 % | 0 % | extracted core4 |
 | `power` | Active power from every supply at 100 Hz frames | 100 pA | at most 8 uW | 4.13 uW |  |  | extracted core4 |
 | `startup` | Bias start-up: time to within 5% of the final reference current, worse of supply ramp and enable |  | at most 10 ms | 0.388 ms | 0.507 ms | 0.277 ms | schematic |
-| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 5.76e-05 | 2.64e-04 | 6.08e-04 | model |
+| `model_alpha_beta` | Model against transistors on alpha times beta, same corner |  | at most 0.03 | 9.35e-04 | 0.00115 | 0.00221 | model |
 | `logic_bench` | Self-checking sequencer bench and reset test: failed checks and unknown outputs |  | 0 | 0 |  |  | RTL simulation |
 | `logic_slack_slow` | Worst setup and hold slack of the routed sequencer at the slow corner |  | at least 0 ns | 0.416 ns |  |  | OpenROAD flow, routed netlist |
 | `logic_slack_fast` | Worst setup and hold slack of the routed sequencer at the fast corner |  | at least 0 ns | 0.145 ns |  |  | OpenROAD flow, routed netlist |
 | `logic_route` | Routing violations of the sequencer |  | 0 | 0 |  |  | OpenROAD flow, routed netlist |
-| `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | 1.03 dB | 1.22 dB | 0.843 dB | extracted core4 |
-| `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 0.741 mV | 0.678 mV | 0.842 mV | extracted core4 |
-| `wake_long` | Largest difference of a pixel's sample in frames 3 to 8 after enable from its sample before power-down, after 1 s of power-down, one core4 at 20 pA, 100 pA, 1 nA and 20 nA (extracted core) |  | at most 20 mV |  |  | 9.25 mV | extracted core4 |
-| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 61.8 mV | 55.1 mV | 71.7 mV | extracted core4 |
-| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 62.1 mV | 55.5 mV | 72 mV | extracted core4 |
-| `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.675 | 0.661 | extracted core4 |
-| `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.675 | 0.661 | extracted core4 |
-| `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.676 | 0.66 | extracted core4 |
-| `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.676 | 0.66 | extracted core4 |
-| `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.674 | 0.662 | extracted core4 |
-| `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.674 | 0.662 | extracted core4 |
-| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.5 ms | 24.2 ms | extracted core4 |
-| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.1 ms | extracted core4 |
-| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.6 ms | 24.1 ms | extracted core4 |
-| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.5 ms | 24.1 ms | extracted core4 |
-| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.2 ms | extracted core4 |
-| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.3 ms | 24.2 ms | extracted core4 |
-| `pd_charge` | Charge gained by VFB in 100 ms of power-down, worst pixel from 20 pA to 20 nA (1.6 fC on Cf = 40 fF is one n UT at wake) |  | at most 1.6 fC | 0.677 fC | 0.653 fC | 0.321 fC | extracted core4 |
-| `lowpass_tau` | Time constant of the low-pass stage between VP and C, from the corner of VPF/VP: at least 2.5 ms for the noise row, at most 4 ms for the step to be 88% complete at the next sample |  | 2.5 to 4 ms | 3.28 ms | 3.66 ms | 2.89 ms | extracted core4 |
-| `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.675 | 0.687 | 0.663 | model |
+| `range` | First sample from 20 pA to 20 nA, deviation from its 100 pA value |  | at most 6 dB (stretch) | no figure in this run | no figure in this run | no figure in this run | extracted core4 |
+| `noise` | Temporal noise of a sample, estimated from .noise and kT/C |  | at most 1 mV (stretch) | 0.754 mV | 0.692 mV | 0.858 mV | extracted core4 |
+| `wake_long` | Largest difference of a pixel's sample in frames 3 to 8 after enable from its sample before power-down, after 1 s of power-down, one core4 at 20 pA, 100 pA, 1 nA and 20 nA (extracted core) |  | at most 20 mV |  |  | 20.4 mV | extracted core4 |
+| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 100 pA | at least 40 mV | 62.6 mV | 55.8 mV | 72.5 mV | extracted core4 |
+| `fall_first_sample` | First sample after a 10% fall of photocurrent on one pixel, magnitude, at 100 pA and at 1 nA (extracted core) | 1 nA | at least 40 mV | 62.9 mV | 56.1 mV | 72.9 mV | extracted core4 |
+| `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.675 | 0.659 | extracted core4 |
+| `fall_alpha_beta` | Alpha times beta after a 10% fall of photocurrent, geometric mean of the next two ratios of successive samples (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.675 | 0.659 | extracted core4 |
+| `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | 0.667 | 0.675 | 0.659 | extracted core4 |
+| `fall_ratio_second` | Second sample over the first after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | 0.667 | 0.675 | 0.658 | extracted core4 |
+| `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 100 pA | 0.6 to 0.8 | 0.668 | 0.674 | 0.66 | extracted core4 |
+| `fall_ratio_third` | Third sample over the second after a 10% fall of photocurrent (extracted core) | 1 nA | 0.6 to 0.8 | 0.668 | 0.674 | 0.66 | extracted core4 |
+| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24 ms | extracted core4 |
+| `fall_tau` | Decay time constant at 100 Hz frames after a 10% fall of photocurrent, from alpha beta (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24 ms | extracted core4 |
+| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.7 ms | 25.4 ms | 23.9 ms | extracted core4 |
+| `fall_tau_second` | Time constant of the second sample's ratio to the first after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | 24.7 ms | 25.4 ms | 23.9 ms | extracted core4 |
+| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 100 pA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.1 ms | extracted core4 |
+| `fall_tau_third` | Time constant of the third sample's ratio to the second after a 10% fall of photocurrent (extracted core) | 1 nA | 20 to 45 ms | 24.8 ms | 25.4 ms | 24.1 ms | extracted core4 |
+| `pd_charge` | Charge gained by VFB in 100 ms of power-down, worst pixel from 20 pA to 20 nA (1.6 fC on Cf = 40 fF is one n UT at wake) |  | at most 1.6 fC | 0.0349 fC | 0.0472 fC | 0.328 fC | extracted core4 |
+| `lowpass_tau` | Time constant of the low-pass stage between VP and C, from the corner of VPF/VP: at least 2.5 ms for the noise row, at most 4 ms for the step to be 88% complete at the next sample |  | 2.5 to 4 ms | 3.28 ms | 3.64 ms | 2.89 ms | extracted core4 |
+| `pixel_alpha_beta` | Alpha times beta at 100 Hz frames from the model of one pixel's block figures, held to the column's limits in a short bench |  | 0.6 to 0.8 | 0.674 | 0.685 | 0.662 | model |
 | `level_shifter_flip` | Level shifters of 35 that fail to flip within 2 us of the logic edge (mismatch, transistors) |  | 0 |  | 0 (10 samples) |  | schematic |
 | `startup_mismatch` | Bias start-up to 5% under mismatch, worse of supply ramp and enable (mismatch, transistors) |  | at most 10 ms | 0.38 to 0.406 ms (10 samples) | 0.495 to 0.533 ms (10 samples) | 0.273 to 0.288 ms (10 samples) | schematic |
-| `steady_alpha_beta` | Alpha times beta of a 10% rise from the steady state, mean of the ratios of successive samples (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 0.6 to 0.8 |  |  | 0.58 | extracted core4 |
-| `steady_alpha_beta` | Alpha times beta of a 10% rise from the steady state, mean of the ratios of successive samples (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 0.6 to 0.8 |  |  | 0.565 | extracted core4 |
-| `steady_ratio_second` | Second sample over the first after a 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 0.6 to 0.8 |  |  | 0.594 | extracted core4 |
-| `steady_ratio_second` | Second sample over the first after a 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 0.6 to 0.8 |  |  | 0.581 | extracted core4 |
-| `steady_ratio_third` | Third sample over the second after a 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 0.6 to 0.8 |  |  | 0.567 | extracted core4 |
-| `steady_ratio_third` | Third sample over the second after a 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 0.6 to 0.8 |  |  | 0.549 | extracted core4 |
-| `steady_tau` | Decay time constant of a 10% rise from the steady state, from the mean ratio (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 20 to 45 ms |  |  | 18.4 ms | extracted core4 |
-| `steady_tau` | Decay time constant of a 10% rise from the steady state, from the mean ratio (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 20 to 45 ms |  |  | 17.5 ms | extracted core4 |
-| `steady_tau_second` | Decay time constant from the second sample over the first, 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 20 to 45 ms |  |  | 19.2 ms | extracted core4 |
-| `steady_tau_second` | Decay time constant from the second sample over the first, 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 20 to 45 ms |  |  | 18.4 ms | extracted core4 |
-| `steady_tau_third` | Decay time constant from the third sample over the second, 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 20 to 45 ms |  |  | 17.6 ms | extracted core4 |
-| `steady_tau_third` | Decay time constant from the third sample over the second, 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 20 to 45 ms |  |  | 16.7 ms | extracted core4 |
-| `steady_model_alpha_beta` | Model against transistors on alpha times beta, both from the steady state under steady light | forced_start = 0 | at most 0.03 |  |  | 0.132 | model |
+| `steady_alpha_beta` | Alpha times beta of a 10% rise from the steady state, mean of the ratios of successive samples (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 0.6 to 0.8 |  |  | 0.637 | extracted core4 |
+| `steady_alpha_beta` | Alpha times beta of a 10% rise from the steady state, mean of the ratios of successive samples (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 0.6 to 0.8 |  |  | 0.634 | extracted core4 |
+| `steady_ratio_second` | Second sample over the first after a 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 0.6 to 0.8 |  |  | 0.64 | extracted core4 |
+| `steady_ratio_second` | Second sample over the first after a 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 0.6 to 0.8 |  |  | 0.639 | extracted core4 |
+| `steady_ratio_third` | Third sample over the second after a 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 0.6 to 0.8 |  |  | 0.633 | extracted core4 |
+| `steady_ratio_third` | Third sample over the second after a 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 0.6 to 0.8 |  |  | 0.629 | extracted core4 |
+| `steady_tau` | Decay time constant of a 10% rise from the steady state, from the mean ratio (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 20 to 45 ms |  |  | 22.1 ms | extracted core4 |
+| `steady_tau` | Decay time constant of a 10% rise from the steady state, from the mean ratio (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 20 to 45 ms |  |  | 22 ms | extracted core4 |
+| `steady_tau_second` | Decay time constant from the second sample over the first, 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 20 to 45 ms |  |  | 22.4 ms | extracted core4 |
+| `steady_tau_second` | Decay time constant from the second sample over the first, 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 20 to 45 ms |  |  | 22.3 ms | extracted core4 |
+| `steady_tau_third` | Decay time constant from the third sample over the second, 10% rise from the steady state (extracted core) | forced_start = 0, 100 pA, step = 1.1 | 20 to 45 ms |  |  | 21.8 ms | extracted core4 |
+| `steady_tau_third` | Decay time constant from the third sample over the second, 10% rise from the steady state (extracted core) | forced_start = 0, 1 nA, step = 1.1 | 20 to 45 ms |  |  | 21.6 ms | extracted core4 |
+| `steady_model_alpha_beta` | Model against transistors on alpha times beta, both from the steady state under steady light | forced_start = 0 | at most 0.03 |  |  | 0.0249 | model |
+| `adapt_kept` | Part of a 10% rise kept from 10 ms to 30 ms after it, from the steady state after 300 s of steady light (extracted core) | 100 pA | at least 0.97 | 1 | 1 | 0.985 | schematic |
+| `adapt_kept` | Part of a 10% rise kept from 10 ms to 30 ms after it, from the steady state after 300 s of steady light (extracted core) | 1 nA | at least 0.97 | 1 | 1 | 0.985 | schematic |
+| `adapt_settled` | Move of VP - VFB over the last 100 s of the 300 s settle, showing the steady state (extracted core) | 100 pA | at most 5 mV | 0.101 mV | 0.0473 mV | 0.0695 mV | schematic |
+| `adapt_settled` | Move of VP - VFB over the last 100 s of the 300 s settle, showing the steady state (extracted core) | 1 nA | at most 5 mV | 0.105 mV | 0.136 mV | 0.0496 mV | schematic |
 | `pd_current_supplies` | Power-down current of the whole macro from VDDA, VDDD and VRST over the last 20 ms of 100 ms of power-down, VDDD removed after 50 ms, with the routed sequencer and the kit buffers on transistors, 1 nA on every pixel (extracted core) |  | at most 50 nA |  |  | 17.7 nA | extracted core4 |
 | `pd_hold` | Control lines of 70 off their power-down level by more than a tenth of VDDA after 50 ms with VDDD removed (level shifters holding from VDDA alone) |  | 0 |  |  | 0 | extracted core4 |
-| `alpha` | Share of a VP step that reaches VS, alpha = C/(C+C2), pixel 0 after a 10% step at 100 pA; at least 0.80, so that alpha beta reaches 0.60 with beta near 0.75 |  | at least 0.8 | 0.944 | 0.949 | 0.939 | extracted core4 |
+| `alpha` | Share of a VP step that reaches VS, alpha = C/(C+C2), pixel 0 after a 10% step at 100 pA; at least 0.80, so that alpha beta reaches 0.60 with beta near 0.75 |  | at least 0.8 | 0.944 | 0.948 | 0.938 | extracted core4 |
 
 The power row counts VDDA and VDDD as the column decks simulate them, with the sequencer in an RTL co-simulation and a resistive stand-in for every kit buffer between the sequencer and the level shifters. The sequencer's own power on VDDD is 0.0896 uW at the typical Liberty corner with CLK at 12.8 kHz, from the routed netlist of the stock OpenROAD flow with the switching activity of two scanned frames of its gate-level simulation (sequencer_flow.txt of the same run). The macro's total at 100 Hz frames is the power row plus this figure.
 
@@ -136,31 +140,31 @@ The model of one pixel (megamotioncolumn/model.py) takes its parameters from blo
 
 | Figure | Unit | typ (model) | slow (model) | fast (model) |
 |---|---|---|---|---|
-| first sample after a 10% step | mV | 54.3 | 47.6 | 64.5 |
-| decay per frame, alpha beta |  | 0.675 | 0.687 | 0.663 |
-| time constant | ms | 25.5 | 26.6 | 24.3 |
-| first sample after a 10% fall, magnitude | mV | 60.3 | 52.9 | 71.5 |
-| decay per frame after a 10% fall |  | 0.674 | 0.685 | 0.662 |
-| alpha = C/(C+C2) |  | 0.943 | 0.948 | 0.938 |
+| first sample after a 10% step | mV | 55.1 | 48.4 | 65.2 |
+| decay per frame, alpha beta |  | 0.674 | 0.685 | 0.662 |
+| time constant | ms | 25.3 | 26.5 | 24.2 |
+| first sample after a 10% fall, magnitude | mV | 61.2 | 53.8 | 72.3 |
+| decay per frame after a 10% fall |  | 0.673 | 0.684 | 0.661 |
+| alpha = C/(C+C2) |  | 0.942 | 0.947 | 0.937 |
 | beta = C/(C+C1) |  | 0.693 | 0.694 | 0.692 |
 | C | fF | 997 | 1096 | 898 |
-| C1 | fF | 442 | 484 | 400 |
-| C2 | fF | 59.8 | 59.9 | 59.7 |
-| transient gain At |  | 24.7 | 24.6 | 24.9 |
+| C1 | fF | 442 | 483 | 400 |
+| C2 | fF | 60.9 | 61 | 60.8 |
+| transient gain At |  | 25.1 | 24.9 | 25.2 |
 | gain from VS to the pad |  | 1.03 | 1.02 | 1.05 |
-| receptor time constant | ms | 0.301 | 0.365 | 0.245 |
-| low-pass stage time constant | ms | 3.29 | 3.68 | 2.9 |
-| low-pass stage gain, VPF over VP |  | 0.817 | 0.819 | 0.809 |
-| share of a reset kick left on VPF after a frame |  | 0.048 | 0.0661 | 0.0318 |
-| reset pedestal on VS | mV | -4.47 | -2.8 | -6.47 |
-| offset at the pad, pedestal built up over frames | mV | -14.2 | -9.18 | -20.1 |
+| receptor time constant | ms | 0.263 | 0.316 | 0.214 |
+| low-pass stage time constant | ms | 3.29 | 3.66 | 2.9 |
+| low-pass stage gain, VPF over VP |  | 0.817 | 0.82 | 0.809 |
+| share of a reset kick left on VPF after a frame |  | 0.0479 | 0.0649 | 0.032 |
+| reset pedestal on VS | mV | -4.49 | -2.78 | -6.49 |
+| offset at the pad, pedestal built up over frames | mV | -14.2 | -9.05 | -20.1 |
 | follower level shift, source above gate | mV | 605 | 685 | 505 |
-| charge injected onto VS at reset release | fC | -1.64 | -1.11 | -2.18 |
+| charge injected onto VS at reset release | fC | -1.65 | -1.1 | -2.19 |
 | kT/C on VS | mV rms | 0.0626 | 0.0571 | 0.0703 |
-| receptor and low-pass noise in one sample, estimate | mV rms | 0.703 | 0.642 | 0.804 |
-| reset noise at the pad, estimate | mV rms | 0.0482 | 0.0431 | 0.0556 |
+| receptor and low-pass noise in one sample, estimate | mV rms | 0.717 | 0.656 | 0.821 |
+| reset noise at the pad, estimate | mV rms | 0.0482 | 0.0431 | 0.0557 |
 | readout noise at the pad, estimate | mV rms | 0.224 | 0.213 | 0.242 |
-| total noise of one sample, estimate | mV rms | 0.74 | 0.677 | 0.841 |
+| total noise of one sample, estimate | mV rms | 0.753 | 0.692 | 0.857 |
 
 ![column output after a 10% step](step_response.png)
 
@@ -168,7 +172,7 @@ The plot shows the five samples after a 10% step at 100 Hz frames. The first sam
 
 ## Frame rate
 
-Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 25.5 ms at 100 Hz frames at typ (model). Two effects of the low-pass stage between VP and C move the decay per frame. The reset holds VS for half a tick, and what VPF recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates VPF has not recovered the reset's kick by the next sample. A share r = exp(-T/tau) of it is left, and the decay per frame rises to r + alpha beta (1 - r).
+Alpha beta is set by capacitor ratios, so the decay per frame changes little with the frame rate, and the time constant scales about as 1/f, 25.3 ms at 100 Hz frames at typ (model). Two effects of the low-pass stage between VP and C move the decay per frame. The reset holds VS for half a tick, and what VPF recovers in that time never reaches VS, so the decay per frame falls at low frame rates, where the half tick is long. At high frame rates VPF has not recovered the reset's kick by the next sample. A share r = exp(-T/tau) of it is left, and the decay per frame rises to r + alpha beta (1 - r).
 
 ![time constant against frame rate](sweep_rate.png)
 
@@ -189,9 +193,9 @@ Each sample carries the receptor's noise, filtered by the low-pass stage between
 
 | Corner | Sample noise (mV rms) | Six sigma (mV) | Low-pass tau (ms) | First sample, 100 pA (mV) | Least contrast, 100 pA | First sample, 1 nA (mV) | Least contrast, 1 nA |
 |---|---|---|---|---|---|---|---|
-| typ | 0.741 | 4.45 | 3.28 | 54.5 | 0.78% | 54.8 | 0.78% |
-| slow | 0.678 | 4.07 | 3.66 | 48.5 | 0.80% | 48.8 | 0.80% |
-| fast | 0.842 | 5.05 | 2.89 | 63.5 | 0.76% | 63.8 | 0.76% |
+| typ | 0.754 | 4.52 | 3.28 | 55.3 | 0.78% | 55.6 | 0.78% |
+| slow | 0.692 | 4.15 | 3.64 | 49.1 | 0.81% | 49.5 | 0.80% |
+| fast | 0.858 | 5.15 | 2.89 | 64.3 | 0.77% | 64.6 | 0.76% |
 
 ## Supply rejection
 
@@ -215,7 +219,7 @@ From about 1 kHz up the readout path dominates. The buffer's pMOS driver passes 
 
 ## Application note: flicker from mains lighting
 
-Lamps on the mains flicker at twice its frequency, 100 Hz on 50 Hz mains and 120 Hz on 60 Hz mains. LED and fluorescent lamps often modulate their light by 10 to 20% or more. The receptor responds to the logarithm of light, so light of L0 (1 + m sin(2 pi f t)) drives VP towards step_vp/ln(1.1) times ln(1 + m sin(2 pi f t)), where step_vp is the receptor's response to a 10% step. For m = 10% that target swings from -82.3 to 74.5 mV at typ, as far as a 10% step of light moves it, before the low-pass stage. Because every sample is a difference over one frame, what reaches the output depends on how the flicker relates to the frame rate.
+Lamps on the mains flicker at twice its frequency, 100 Hz on 50 Hz mains and 120 Hz on 60 Hz mains. LED and fluorescent lamps often modulate their light by 10 to 20% or more. The receptor responds to the logarithm of light, so light of L0 (1 + m sin(2 pi f t)) drives VP towards step_vp/ln(1.1) times ln(1 + m sin(2 pi f t)), where step_vp is the receptor's response to a 10% step. For m = 10% that target swings from -83.5 to 75.5 mV at typ, as far as a 10% step of light moves it, before the low-pass stage. Because every sample is a difference over one frame, what reaches the output depends on how the flicker relates to the frame rate.
 
 When the frame rate is a sub-multiple of the flicker frequency, every pixel sees the flicker at the same phase in every frame, so the flicker aliases to DC and the reset removes it. What is left comes from the part of the frame that the sampling node does not follow. It floats only from the release of its reset (middle of tick 7 of its slot) to its next sample (end of tick 5), 1.5 ticks short of a frame, and during the reset C loads the low-pass stage. The residue follows the slope of the flicker at the pixel's own sample instant. Pixel k is sampled 8k + 6 ticks into the frame, so the residue forms a fixed pattern along the column, with one period for each flicker period in a frame. A tick lasts longer at a lower frame rate, and the pattern grows as the frame rate falls.
 
@@ -227,32 +231,32 @@ The table gives the model's output at typ for sinusoidal flicker of 10% depth, u
 
 | Frame rate | Flicker | Alias | Largest output (mV) | Largest change between frames (mV) | Range across pixels (mV) | Largest output, flicker up to 0.4 Hz off (mV) | Largest output at 20% depth (mV) |
 |---|---|---|---|---|---|---|---|
-| 20 Hz | 100 Hz | DC | 14.5 | 2.94e-04 | 28.5 | 26.8 | 39.8 |
-| 20 Hz | 120 Hz | DC | 16.2 | 2.65e-04 | 31.5 | 26.6 | 41.3 |
-| 25 Hz | 100 Hz | DC | 11.4 | 2.99e-04 | 21.9 | 22.1 | 24.8 |
-| 25 Hz | 120 Hz | 5 Hz | 40.3 | 51.2 | 80.4 | as at nominal | 113 |
-| 30 Hz | 100 Hz | 10 Hz | 43.9 | 74.3 | 86.4 | as at nominal | 119 |
-| 30 Hz | 120 Hz | DC | 10.7 | 3.05e-04 | 20.7 | 18.7 | 25.3 |
-| 50 Hz | 100 Hz | DC | 5.35 | 3.58e-04 | 10.6 | 11.7 | 16.3 |
-| 50 Hz | 120 Hz | 20 Hz | 38.1 | 72.6 | 75.2 | as at nominal | 105 |
-| 60 Hz | 100 Hz | 20 Hz | 44.7 | 77.9 | 88.6 | as at nominal | 118 |
-| 60 Hz | 120 Hz | DC | 5.16 | 3.51e-04 | 9.92 | 9.84 | 15.4 |
-| 100 Hz | 100 Hz | DC | 3.06 | 4.53e-04 | 5.94 | 5.99 | 8.33 |
-| 100 Hz | 120 Hz | 20 Hz | 36.6 | 47.1 | 71.9 | as at nominal | 101 |
-| 120 Hz | 100 Hz | 20 Hz | 42.2 | 45.2 | 83.9 | as at nominal | 113 |
-| 120 Hz | 120 Hz | DC | 2.78 | 4.77e-04 | 5.43 | 5.02 | 7.98 |
+| 20 Hz | 100 Hz | DC | 14.9 | 2.98e-04 | 29.4 | 27.5 | 40.4 |
+| 20 Hz | 120 Hz | DC | 16.7 | 2.64e-04 | 32.3 | 27.4 | 42.6 |
+| 25 Hz | 100 Hz | DC | 11.5 | 2.94e-04 | 22.1 | 22.7 | 24.6 |
+| 25 Hz | 120 Hz | 5 Hz | 41.3 | 52.5 | 82.2 | as at nominal | 117 |
+| 30 Hz | 100 Hz | 10 Hz | 44.8 | 76.1 | 88.3 | as at nominal | 122 |
+| 30 Hz | 120 Hz | DC | 10.9 | 3.03e-04 | 21.1 | 19.3 | 25.1 |
+| 50 Hz | 100 Hz | DC | 5.49 | 3.59e-04 | 10.9 | 12 | 16.8 |
+| 50 Hz | 120 Hz | 20 Hz | 39.4 | 74.9 | 77.5 | as at nominal | 108 |
+| 60 Hz | 100 Hz | 20 Hz | 45.9 | 79.9 | 90.7 | as at nominal | 121 |
+| 60 Hz | 120 Hz | DC | 5.21 | 3.50e-04 | 10 | 10.1 | 16.1 |
+| 100 Hz | 100 Hz | DC | 3.13 | 4.44e-04 | 6.06 | 6.15 | 8.52 |
+| 100 Hz | 120 Hz | 20 Hz | 37.6 | 48.6 | 74 | as at nominal | 104 |
+| 120 Hz | 100 Hz | 20 Hz | 43.2 | 46.3 | 86 | as at nominal | 115 |
+| 120 Hz | 120 Hz | DC | 2.87 | 4.65e-04 | 5.6 | 5.17 | 8.26 |
 
 ![output under flickering light](flicker.png)
 
 The plot shows pixel 0 over 20 frames under 100 Hz flicker (left), where 30 and 60 Hz frames beat and 25 and 100 Hz frames hold a small steady residue, and the residue along the column in one frame at three sub-multiple rates (right).
 
-At a sub-multiple rate and nominal mains, the largest output is 3.06 mV at 100 Hz frames, 5.35 mV at 50 Hz and 11.4 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 5.99, 11.7 and 22.1 mV, and changes by at most 1.92 mV between frames. At any other rate it reaches 36.6 to 44.7 mV and changes by up to 77.9 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
+At a sub-multiple rate and nominal mains, the largest output is 3.13 mV at 100 Hz frames, 5.49 mV at 50 Hz and 11.5 mV at 25 Hz under 100 Hz flicker, and it stays the same from frame to frame. With the flicker 0.4 Hz off it grows to 6.15, 12 and 22.7 mV, and changes by at most 1.97 mV between frames. At any other rate it reaches 37.6 to 45.9 mV and changes by up to 79.9 mV between frames, as much as a 10% step of light, which no motion threshold can tell from a real edge. The output grows about in proportion to the depth of the flicker.
 
 We choose the frame rate by these rules:
 
 - Run at a sub-multiple of the local flicker frequency, the highest that the application allows: 100 Hz frames on 50 Hz mains and 120 Hz frames on 60 Hz mains. Lower sub-multiples (50 and 25 Hz, or 60 and 30 Hz) also reject the flicker, but their residue under mains wander grows with the frame period.
-- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 26.8 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
+- Where the mains frequency is not known, run at 20 Hz, a sub-multiple of both 100 and 120 Hz. Its residue reaches 27.5 mV with the flicker 0.4 Hz off at 10% depth, and the motion threshold must sit above it.
 - Avoid every other rate. Under 50 Hz mains 30 and 60 Hz frames give a beat as large as a 10% step, and so do 25, 50 and 100 Hz frames under 60 Hz mains.
 - Leave the residual pattern to the motion threshold rather than subtract it, because it slides with the mains phase.
 
-Note that the rows of the specification are signed off at 100 Hz frames. At 120 Hz frames the model gives alpha beta of 0.688 and a time constant of 22.3 ms at typ.
+Note that the rows of the specification are signed off at 100 Hz frames. At 120 Hz frames the model gives alpha beta of 0.687 and a time constant of 22.2 ms at typ.

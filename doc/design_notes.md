@@ -649,6 +649,8 @@ The long wake row (frames 3 to 8 after 1 s of power-down at fast, one extracted 
 
 The cause is not found. The figure is not linear in the coupling from VAMP, and it depends on the start, so the run is read as sensitive to the 20 pA pixel's state when power-down begins rather than to one coupling.
 
+The range deck (a stretch row) found no operating point at slow with 20 nA in the sign-off run of 338da86: every pixel collapsed, with VP at 0.10 V, from the joined start, where it read 1.22 dB before the drive low-pass. That was not investigated in this work, and the row is open in signoff/pending.
+
 These failed on the way in this round:
 
 - The nMOS pair in the drive held VP at 2.78 V at slow after 300 s, 0.22 V under VDDA. Cause: its body effect at VA's 2.2 V. Fix: a pMOS in a well on VB.
@@ -657,6 +659,7 @@ These failed on the way in this round:
 - The first drawing of Qu failed DRC on Metal1 and Via1 spacing at its contacts and the switch's source. Cause: a Via1 and a Metal1 strap drawn over the contacts of the kit's device cell, which carry their own. Fix: Metal2 straight from the cell's contacts, with Metal1 only where Metal1's minimum area needs it.
 - The adapt bench first read the part kept from 2 to 31 ms after the step, 0.944 at slow. Cause: the receptor's step response at slow overshoots by 5% and settles within about 8 ms, which that window took for adaptation. Fix: the window runs from 10 to 30 ms, the first and third samples' frames.
 - The long wake row missed by 0.35 mV, see The long wake. Cause: not found. Fix: none kept; the row is open in signoff/pending.
+- The range deck found no operating point at slow with 20 nA in the sign-off run. Cause: not found. Fix: none yet; the stretch row is open in signoff/pending.
 - Every deck from its operating point failed at typ (1 nA) and at slow, and in the long wake deck at fast, see above. Fix: none that holds; the decks keep the joined start, with the steady_ rows and the adapt bench beside it, and the item stays open in signoff/pending.
 
 ## VRST's source
@@ -712,6 +715,8 @@ From the side-by-side ratios, the decks of ff3e2d4 would have taken about 405 CP
 The whole column will be extracted later, so one column deck was run on a flat netlist as a scratch run: the extracted core4 and every schematic block (bias, buffer, level shifters, adapt driver, the 41 kit buffers) flattened into 1,938 top-level cards, with core4's 1,332 extracted capacitors and inner nets named as a flat extraction names them (xcore0_xpix0_vp), and the sequencer in d_cosim as before. At slow, 100 pA, 50.2 ms, it made the same 3,690 equations, 224,961 iterations and 77,727 time points as the hierarchical deck, and byte-identical waveforms and figures, in 21.8 CPU-minutes against 20.5 to 25.4 for three hierarchical runs under the same load. ngspice flattens the hierarchy itself, so what a whole extraction adds is capacitance on nets that exist already. A rough stand-in, 0.3 fF between the terminals of every schematic transistor and 1 fF to VSS on 221 nets, raised the matrix's non-zeros by 2.4% and changed the CPU by under 1% (scratch runs of 2026-12-23 on the column deck of ff3e2d4, with its 5 us step). A column deck on a flat capacitance extraction should therefore cost about what it costs now. RC extraction, which adds nodes, was not tried.
 
 The low-pass stage made the run dearer. Its 32 transistors and the tail diode's 16 fingers per column (a first drawing had 48 fingers a core, see Low-pass stage and a quieter receptor) raise the devices that every column, wake and spread deck evaluates. The sign-off run of e2bd7be (`.ci/run` on a clean clone in /work/ci15 with ../shared beside it, an empty HOME and nothing else running) passed both configurations and took 64.5 minutes and 454 CPU-minutes (user plus system) on 8 cores, about 227 minutes on 2. Its column decks took 30 to 33 minutes each, the wake decks 38, and the spread draws 10 to 14. The figures of that run match those of the `make signoff` run of 672b3bf in every row both measured. The 150 CPU-minutes and the 30 minutes stay open in signoff/pending, and the deck time-outs of the column and wake rows are now 60 minutes so that a loaded machine does not stop them.
+
+The run of 338da86, with the drive low-pass and the adapt bench, side by side: `.ci/run` on a clean clone (../shared beside it, an empty HOME, nothing else running) took 25.6 minutes and 159.5 CPU-minutes (9485.0 s user, 83.4 s system), passed core4, ended SIGNOFF OPEN on the long wake row alone with 41 of 42 rows, with 134 tests and 13087 sequencer checks with none failed, and caught all six planted faults. Right after it on the same machine, a clean clone of a1b9df5 took 28.9 minutes and 194.9 CPU-minutes (11641.7 s user, 54.4 s system) and ended SIGNOFF FAIL on the lock alone. That is 0.82 of a1b9df5's CPU. The adapt bench's six runs take seconds each; the standalone operating points of this work's trials are not in it.
 
 ### The run at 0.45 of a1b9df5's
 
