@@ -95,6 +95,10 @@ let bias_then = -1
 let bias_now = -1
 meas tran bias_then find bias at=200
 meas tran bias_now find bias at=300
+if bias_then <= 0 or bias_now <= 0
+  echo "no steady state read: VP - VFB $&bias_then V at 200 s, $&bias_now V at 300 s"
+  quit 1
+end
 let settle_bias_mv = bias_now*1e3
 let settle_drift_mv = abs(bias_now - bias_then)*1e3
 
@@ -108,6 +112,10 @@ meas tran d_before find d at=300.0005
 meas tran d_early find d at=300.011
 meas tran d_late find d at=300.031
 let step_mv = (d_early - d_before)*1e3
+if step_mv < 10
+  echo "no step read on pixel 0: $&step_mv mV"
+  quit 1
+end
 let kept = (d_late - d_before)/(d_early - d_before)
 echo "settle_bias_mv = $&settle_bias_mv"
 echo "settle_drift_mv = $&settle_drift_mv"

@@ -659,6 +659,8 @@ These failed on the way in this round:
 - The first drawing of Qu failed DRC on Metal1 and Via1 spacing at its contacts and the switch's source. Cause: a Via1 and a Metal1 strap drawn over the contacts of the kit's device cell, which carry their own. Fix: Metal2 straight from the cell's contacts, with Metal1 only where Metal1's minimum area needs it.
 - The adapt bench first read the part kept from 2 to 31 ms after the step, 0.944 at slow. Cause: the receptor's step response at slow overshoots by 5% and settles within about 8 ms, which that window took for adaptation. Fix: the window runs from 10 to 30 ms, the first and third samples' frames.
 - The long wake row missed by 0.35 mV, see The long wake. Cause: not found. Fix: none kept; the row is open in signoff/pending.
+- The adapt bench's drift figure read 0 when its measures found nothing, because each measure starts at -1 and the drift is their difference. Cause: no check that the steady state and the step were read. Fix: the bench now quits with an error when VP - VFB at 200 s or 300 s is not positive or the step on pixel 0 is under 10 mV.
+- The adapt switch drawn 0.6 um wide started the long wake's 20 pA pixel settled in one extraction but not in the next. Cause: the start of that pixel depends on the solver's path (The start of the decks), not on the switch. Fix: the switch is back at 0.3 um.
 - The range deck found no operating point at slow with 20 nA in the sign-off run. Cause: not found. Fix: none yet; the stretch row is open in signoff/pending.
 - Every deck from its operating point failed at typ (1 nA) and at slow, and in the long wake deck at fast, see above. Fix: none that holds; the decks keep the joined start, with the steady_ rows and the adapt bench beside it, and the item stays open in signoff/pending.
 
