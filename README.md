@@ -77,7 +77,7 @@ core4 (four pixels with their low-pass stages, their drive low-passes and their 
 | sequencer slack at the slow / fast Liberty corner, 5% derate | 0 ns or more | 0.416 / 0.145 ns | | | met, routed netlist of the stock OpenROAD flow |
 | sequencer routing violations | none | 0 | | | met |
 
-The run ended SIGNOFF PASS for core4 and SIGNOFF OPEN for the column, with 41 of 42 rows met and the long wake open in signoff/pending, and each of the six planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16, the level shifters without their keepers and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The steady_ rows start from the steady state under steady light at the fast corner, where VFB's junction leakage holds the adaptive element forward-biased; the drive low-pass (a pMOS in its own well and Ca) keeps a rise from being pulled back within the frames (design notes, Adaptation from the steady state). The long wake reads 20.35 mV from the joined start against 20 mV, and the range deck found no operating point at slow with 20 nA, so the first sample's range has no figure there (design notes, The long wake). The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). VDDD is removed in power-down, and the level shifters hold the power-down state from VDDA (design notes, Power-down current from every supply). That `.ci/run` took 25.6 minutes and 159.5 CPU-minutes on 8 cores, against 28.9 minutes and 194.9 CPU-minutes for a clean clone of a1b9df5 run right after it on the same machine: a ratio of 0.82 against the 0.45 asked for, and over the 20 minutes asked for (design notes, Cost of the sign-off run). The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were last run before the keepers and the removal of VDDD, and are tabled in doc/design_notes.md.
+The run ended SIGNOFF PASS for core4 and SIGNOFF OPEN for the column, with 41 of 42 rows met and the long wake open in signoff/pending, and each of the six planted faults was caught: the buffer's Miller capacitor, C drawn at half its area, the low-pass tail diode drawn with 4 fingers in place of 16, the level shifters without their keepers and VALID left out of the sequencer's clear in the column's configuration, and the follower's well tie left out in core4's. The steady_ rows start from the steady state under steady light at the fast corner, where VFB's junction leakage holds the adaptive element forward-biased; the drive low-pass (a pMOS in its own well and Ca) keeps a rise from being pulled back within the frames (design notes, Adaptation from the steady state). The long wake reads 20.35 mV from the joined start against 20 mV, and the range deck found no operating point at slow with 20 nA, so the first sample's range has no figure there (design notes, The long wake). The low-pass stage is a class-AB follower, so a 10% fall of light decays like a rise (design notes, A fall of light). VDDD is removed in power-down, and the level shifters hold the power-down state from VDDA (design notes, Power-down current from every supply). The last `.ci/run`, on a clean clone of 6644a60 (the same circuits and decks, the adapt bench's own checks added), ended the same way and took 25.1 minutes and 156.7 CPU-minutes on 8 cores. That of 338da86 took 25.6 minutes and 159.5 CPU-minutes, against 28.9 minutes and 194.9 CPU-minutes for a clean clone of a1b9df5 run right after it on the same machine: a ratio of 0.82 against the 0.45 asked for, and over the 20 minutes asked for (design notes, Cost of the sign-off run). The budget stays open in signoff/pending with its three recorded attempts. The records outside CI (`make records`) were last run before the keepers and the removal of VDDD, and are tabled in doc/design_notes.md.
 
 The bench photodiode is a current source with the 74 fF junction capacitance of a 10 by 10 um n+ diode. The kit's dantenna is not used for it, because its model carries tens of picoamps of soft-breakdown current, which no real junction of that size has.
 

@@ -598,7 +598,7 @@ The variants of this round were run in the scratch step deck of the second round
 
 The nMOS pair keeps the most, because it carries the leakage forward-biased, where its conductance is the least that the current allows, but its body effect at VA's 2.2 V puts VP within 0.3 V of VDDA at slow. A pMOS with its gate on VB conducts only its off current towards VA, which cannot carry VA's leakage at 27 C and below, so VP runs into the rail there. With its gate on VA it is a diode from VB, which carries the leakage at every corner. One such device keeps more than a pair, because the pair's second device adds its off current on a rise and conducts as a diode on a fall. Sharing one diffusion between Qe1 and Qe2 on VFB would keep 0.990 with the pMOS pair and Ca 120 fF (as and ps halved in the schematic), but it needs a custom two-gate device and was not drawn. The 9 um of Qu are the most that stands on end in the row of pMOS, and Ca's 14 by 5.7 um are what the capacitor column holds over Cf and Cvp once Cvp gives up 2.85 um of its height (0.24 pF, from 0.30 pF).
 
-core4 is now drawn at 136 by 120 um (16,320 um2, 1.265 times 0.0129 mm2, against 1.3 in the plan). Qu stands on end in its own well between the adapt switch, now the last device of the VDDA well, and the follower's well, with VB joined on Metal2 from the switch to Qu's source and the well tie above it. Ca sits at the top of the column over Cvp, its bottom plate reaching VA's track on a Metal4 strap under Cvp and its top plate reaching VSS's track on a second strap beside the column, with a Metal4 shield on VSS under the plate against Qp's gate (see The long wake). The extraction puts 2.0 fF from VP and 2.2 fF from VB onto VA's 137 fF, so VA takes 3% of a step at once, but the extracted core keeps about what the schematic keeps: 0.985 against 0.986 from 10 to 30 ms after a rise at fast on the adapt bench below. No switching line couples onto VA in the extraction.
+core4 is now drawn at 136 by 120 um (16,320 um2, 1.265 times 0.0129 mm2, against 1.3 in the plan). Qu stands on end in its own well between the adapt switch, now the last device of the VDDA well, and the follower's well, with VB joined on Metal2 from the switch to Qu's source and the well tie above it. Ca sits at the top of the column over Cvp, its bottom plate reaching VA's track on a Metal4 strap under Cvp and its top plate reaching VSS's track on a second strap beside the column, with a Metal4 shield on VSS under the plate against Qp's gate (see The long wake). The extraction (sign-off run of 338da86) puts 2.0 fF from VP and 2.2 fF from VB onto VA's 143 fF (Ca and 23 fF of wiring), so VA takes 3% of a step at once, but the extracted core keeps about what the schematic keeps: 0.985 against 0.986 from 10 to 30 ms after a rise at fast on the adapt bench below. No switching line couples onto VA in the extraction.
 
 The fall deck's rise from the steady state at fast now reads, on the extracted core (`signoff sim signoff/megamotioncolumn.toml fall --corner fast --at step=1.1 --at forced_start=0 --at iph=100p,1n` on the tree of this work before its sign-off run):
 
@@ -719,6 +719,8 @@ The whole column will be extracted later, so one column deck was run on a flat n
 The low-pass stage made the run dearer. Its 32 transistors and the tail diode's 16 fingers per column (a first drawing had 48 fingers a core, see Low-pass stage and a quieter receptor) raise the devices that every column, wake and spread deck evaluates. The sign-off run of e2bd7be (`.ci/run` on a clean clone in /work/ci15 with ../shared beside it, an empty HOME and nothing else running) passed both configurations and took 64.5 minutes and 454 CPU-minutes (user plus system) on 8 cores, about 227 minutes on 2. Its column decks took 30 to 33 minutes each, the wake decks 38, and the spread draws 10 to 14. The figures of that run match those of the `make signoff` run of 672b3bf in every row both measured. The 150 CPU-minutes and the 30 minutes stay open in signoff/pending, and the deck time-outs of the column and wake rows are now 60 minutes so that a loaded machine does not stop them.
 
 The run of 338da86, with the drive low-pass and the adapt bench, side by side: `.ci/run` on a clean clone (../shared beside it, an empty HOME, nothing else running) took 25.6 minutes and 159.5 CPU-minutes (9485.0 s user, 83.4 s system), passed core4, ended SIGNOFF OPEN on the long wake row alone with 41 of 42 rows, with 134 tests and 13087 sequencer checks with none failed, and caught all six planted faults. Right after it on the same machine, a clean clone of a1b9df5 took 28.9 minutes and 194.9 CPU-minutes (11641.7 s user, 54.4 s system) and ended SIGNOFF FAIL on the lock alone. That is 0.82 of a1b9df5's CPU. The adapt bench's six runs take seconds each; the standalone operating points of this work's trials are not in it.
+
+The last full run: `.ci/run` on a clean clone of 6644a60 (338da86's circuits, the adapt bench's checks on its own readings, documents; ../shared beside it, an empty HOME, nothing else running) took 25.1 minutes and 156.7 CPU-minutes (9323.3 s user, 79.7 s system), passed core4 and ended SIGNOFF OPEN on the long wake row alone, 41 of 42 rows, with all six planted faults caught. Against the run of a1b9df5 on the same machine about an hour before (194.9 CPU-minutes, above) that is 0.80, against the 0.45 asked for, and 25.1 minutes against the 20 asked for on 8 cores: both are missed, and the cost stays open in signoff/pending.
 
 ### The run at 0.45 of a1b9df5's
 
